@@ -1,0 +1,1 @@
+"""Analog IP layout generators and checks for IHP SG13G2."""

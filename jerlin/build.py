@@ -1,0 +1,46 @@
+"""Build the reference primitives: GDS and schematic netlist of each"""
+
+import argparse
+import sys
+from pathlib import Path
+
+from jerlin import cells
+from jerlin.array import ArrayError, draw_array, write_gds
+from jerlin.devices import DeviceError
+from jerlin.kit import KitError
+from jerlin.schematic import write_netlist
+
+
+def build(names, out, cache, kit_name):
+    for name in names:
+        spec = cells.REFERENCE[name]
+        print(f"building {name}: {spec.rows} x {spec.columns} of {spec.unit.name}", flush=True)
+        layout = draw_array(spec, cache, kit_name)
+        gds = write_gds(layout, out / f"{name}.gds")
+        netlist = write_netlist(spec, out / f"{name}.spice")
+        print(f"  wrote {gds} and {netlist}", flush=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("cells", nargs="*", help="cells to build (default: all reference cells)")
+    parser.add_argument("--out", default="build/primitives", type=Path)
+    parser.add_argument("--cache", default="build/devices", type=Path)
+    parser.add_argument("--kit", default="ihp-sg13g2")
+    options = parser.parse_args(argv)
+
+    names = options.cells or list(cells.REFERENCE)
+    unknown = [name for name in names if name not in cells.REFERENCE]
+    if unknown:
+        print(f"error: unknown cell {', '.join(unknown)}; known are {', '.join(cells.REFERENCE)}", file=sys.stderr)
+        return 1
+    try:
+        build(names, options.out, options.cache, options.kit)
+    except (ArrayError, DeviceError, KitError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,164 @@
+"""Device layer: SG13G2 MOS devices from Magic's generators"""
+
+import os
+import subprocess
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from jerlin import kit
+
+KINDS = {
+    "sg13_lv_nmos": {"short": "nmos", "width_min": 0.15, "length_min": 0.13, "well": None},
+    "sg13_lv_pmos": {"short": "pmos", "width_min": 0.15, "length_min": 0.13, "well": "NWell"},
+}
+
+MAGIC_SEED = 1729
+MAGIC_TIMEOUT = 120
+
+# Gate contact on the top only, no vias over the gate: the array draws its own
+GENERATOR_OPTIONS = "m 1 guard 0 topc 1 botc 0 viagate 0 viasrc 100 viadrn 100 doports 0"
+
+
+class DeviceError(ValueError):
+    """A device that the kit or this library can't draw"""
+
+
+def _length_text(value):
+    return f"{value:.3f}".rstrip("0").rstrip(".").replace(".", "p")
+
+
+@dataclass(frozen=True)
+class DeviceSpec:
+    """One MOS unit: kind, finger width and length in um, finger count"""
+
+    kind: str
+    width: float
+    length: float
+    fingers: int = 1
+
+    def check(self):
+        """Raise DeviceError for a device that can't be drawn"""
+
+        if self.kind not in KINDS:
+            raise DeviceError(f"unknown device {self.kind!r}: known are {', '.join(KINDS)}")
+        limits = KINDS[self.kind]
+        for name, value, least in (("W", self.width, limits["width_min"]),
+                                   ("L", self.length, limits["length_min"])):
+            if not isinstance(value, (int, float)) or isinstance(value, bool):
+                raise DeviceError(f"{name} must be a number in um, not {value!r}")
+            if value < least - 1e-9:
+                raise DeviceError(f"{name} = {value} um is below the kit minimum of {least} um for {self.kind}")
+            if not kit.on_grid(value):
+                raise DeviceError(f"{name} = {value} um is off the {kit.GRID} um grid")
+        if not isinstance(self.fingers, int) or isinstance(self.fingers, bool) or self.fingers < 1:
+            raise DeviceError(f"fingers must be a whole number of 1 or more, not {self.fingers!r}")
+        return self
+
+    @property
+    def name(self):
+        short = KINDS[self.kind]["short"]
+        return f"{short}_w{_length_text(self.width)}_l{_length_text(self.length)}_f{self.fingers}"
+
+    @property
+    def well(self):
+        return KINDS[self.kind]["well"]
+
+
+def _magic_script(spec, gds_path):
+    return "\n".join([
+        f"random seed {MAGIC_SEED}",
+        f"set cell [magic::gencell_makecell sg13g2::{spec.kind} w {spec.width} l {spec.length} "
+        f"nf {spec.fingers} {GENERATOR_OPTIONS}]",
+        "load $cell",
+        f"gds write {gds_path}",
+        "quit -noprompt",
+        "",
+    ])
+
+
+def draw(spec, cache_dir, kit_name=kit.KIT):
+    """GDS of one device from Magic, cached in cache_dir by its parameters"""
+
+    spec.check()
+    rc = kit.magic_rc(kit_name)
+    cache_dir = Path(cache_dir).resolve()
+    cache_dir.mkdir(parents=True, exist_ok=True)
+    target = cache_dir / f"{spec.name}.gds"
+    if target.is_file():
+        return target
+
+    # Draw in a private folder, then move into the cache in one step
+    with tempfile.TemporaryDirectory(dir=cache_dir) as work:
+        script = Path(work) / "draw.tcl"
+        out = Path(work) / "device.gds"
+        script.write_text(_magic_script(spec, out))
+        try:
+            run = subprocess.run(
+                ["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
+                cwd=work, capture_output=True, text=True, timeout=MAGIC_TIMEOUT)
+        except FileNotFoundError as error:
+            raise DeviceError("magic is not on PATH") from error
+        except subprocess.TimeoutExpired as error:
+            raise DeviceError(f"magic took over {MAGIC_TIMEOUT} s drawing {spec.name}") from error
+        if run.returncode != 0 or not out.is_file():
+            raise DeviceError(f"magic failed drawing {spec.name}:\n{run.stdout[-2000:]}\n{run.stderr[-2000:]}")
+        os.replace(out, target)
+    return target
+
+
+@dataclass
+class Terminals:
+    """Metal1 of one device in its own cell: strips from left to right, gate strips"""
+
+    drains: list
+    sources: list
+    gates: list
+    activ: db.Box
+    bbox: db.Box
+
+
+def _layer(layout, name):
+    layer, datatype = kit.LAYERS[name]
+    return layout.layer(layer, datatype)
+
+
+def load(layout, spec, cache_dir, kit_name=kit.KIT):
+    """Copy a device into layout as cell spec.name, and find its terminals"""
+
+    cell = layout.cell(spec.name)
+    if cell is None:
+        source = db.Layout()
+        source.read(str(draw(spec, cache_dir, kit_name)))
+        top = source.top_cell()
+        if top is None:
+            raise DeviceError(f"magic wrote no cell for {spec.name}")
+
+        # Drop Magic's terminal labels, which would name nets in the flattened array
+        for index in source.layer_indexes():
+            for shape in list(top.shapes(index).each(db.Shapes.STexts)):
+                top.shapes(index).erase(shape)
+
+        cell = layout.create_cell(spec.name)
+        cell.copy_tree(top)
+    return cell, terminals(layout, cell)
+
+
+def terminals(layout, cell):
+    """Metal1 strips over Activ alternate drain and source from the left; strips above are gates"""
+
+    activ = db.Region(cell.begin_shapes_rec(_layer(layout, "Activ"))).merged()
+    metal = db.Region(cell.begin_shapes_rec(_layer(layout, "Metal1"))).merged()
+    if activ.is_empty() or metal.is_empty():
+        raise DeviceError(f"{cell.name} has no Activ or no Metal1")
+    active_box = activ.bbox()
+    strips = sorted((polygon.bbox() for polygon in metal.each()
+                     if polygon.bbox().top <= active_box.top), key=lambda box: box.left)
+    gates = sorted((polygon.bbox() for polygon in metal.each()
+                    if polygon.bbox().bottom >= active_box.top), key=lambda box: box.left)
+    if len(strips) < 2 or not gates:
+        raise DeviceError(f"{cell.name}: found {len(strips)} source and drain strips and {len(gates)} gate strips")
+    return Terminals(drains=strips[0::2], sources=strips[1::2], gates=gates,
+                     activ=active_box, bbox=cell.bbox())
