@@ -13,7 +13,7 @@ from jerlin.schematic import write_netlist
 
 def build(names, out, cache, kit_name):
     for name in names:
-        spec = cells.REFERENCE[name]
+        spec = cells.REFERENCE[name].check()
         print(f"building {name}: {spec.rows} x {spec.columns} of {spec.unit.name}", flush=True)
         layout = draw_array(spec, cache, kit_name)
         gds = write_gds(layout, out / f"{name}.gds")

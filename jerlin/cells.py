@@ -4,7 +4,7 @@ from jerlin.array import ArraySpec
 from jerlin.devices import DeviceSpec
 
 # Sensing array of the plan: base of 33 units and binary trim segments of 1 to 16 units
-SENSE_UNIT = DeviceSpec("sg13_lv_nmos", width=2.0, length=20.0)
+SENSE_UNIT = DeviceSpec("sg13_lv_nmos", width=2.4, length=24.0)
 SENSE_ARRAY = ArraySpec(
     name="sense_array", unit=SENSE_UNIT, rows=16, columns=4,
     segments=(("base", 33), ("t0", 1), ("t1", 2), ("t2", 4), ("t3", 8), ("t4", 16)))

@@ -8,11 +8,13 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-PSD = (14, 0)
+from jerlin.kit import LAYERS
+
+ACTIV = LAYERS["Activ"]
+GATPOLY = LAYERS["GatPoly"]
+CONT = LAYERS["Cont"]
+METAL1 = LAYERS["Metal1"]
+PSD = LAYERS["pSD"]
 
 GDS_HEADER = b"\x00\x06\x00\x02"
 GZIP_MAGIC = b"\x1f\x8b"
@@ -232,6 +234,16 @@ def evaluate(path, cell=None):
         )
     if ring.is_empty():
         result.failures.append(f"guard ring missing: no Activ and pSD and Metal1 in cell {top.name}")
+        return result
+
+    # Tap pieces that reach round no gate are no ring at all
+    reaching = [piece for piece in ring.each_merged()
+                if not gates.inside(db.Region(piece.bbox())).is_empty()]
+    if not gates.is_empty() and not reaching:
+        result.failures.append(
+            f"guard ring missing: no tap reaches round the gates of cell {top.name}, "
+            f"tap pieces span {_span(ring.bbox(), dbu)}"
+        )
         return result
 
     loop = _find_loop(ring, layers, dbu, result.failures)

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 FAILING = [
     ("missing", "guard ring missing: no Activ and pSD and Metal1 in cell array"),
+    ("taps_only", "guard ring missing: no tap reaches round the gates of cell array"),
     ("metal1_gap", "guard ring open: gap of 0.001 um in Metal1 at x 6.000..6.001"),
     ("activ_gap", "guard ring open: gap of 0.001 um in Activ at x 6.000..6.001"),
     ("psd_gap", "guard ring open: gap of 0.001 um in pSD at x 6.000..6.001"),

@@ -20,10 +20,12 @@ DEVICE_ORIGINS = [(2, 3), (5, 3), (8, 3)]
 OUTSIDE_ORIGIN = (14, 3)
 CROSSING_ACTIV = db.DBox(10.5, 2, 13, 4)
 CROSSING_POLY = db.DBox(10.5, 3, 13, 3.2)
+TAP_STRIPS = [db.DBox(4.3, 2, 4.7, 8), db.DBox(7.3, 2, 7.7, 8)]
 
 CASES = {
     "closed": {},
     "missing": {"ring": False},
+    "taps_only": {"ring": False, "tap_strips": True},
     "metal1_gap": {"gap_layer": METAL1},
     "activ_gap": {"gap_layer": ACTIV},
     "psd_gap": {"gap_layer": PSD},
@@ -79,6 +81,7 @@ def draw(
     crossing_gate=False,
     bare_side=None,
     spare_top=False,
+    tap_strips=False,
 ):
     """Write a guard ring layout to path"""
     layout = db.Layout()
@@ -117,6 +120,12 @@ def draw(
         contacts = top.shapes(layout.layer(*CONT))
         for x, y in _contact_centers(bare_side):
             contacts.insert(db.DBox(x - half, y - half, x + half, y + half))
+
+    # draw taps between devices, with no ring round them
+    if tap_strips:
+        for strip in TAP_STRIPS:
+            for layer in (ACTIV, PSD, METAL1):
+                top.shapes(layout.layer(*layer)).insert(strip)
 
     if spare_top:
         layout.create_cell("spare").shapes(layout.layer(*METAL1)).insert(db.DBox(0, 0, 1, 1))

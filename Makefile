@@ -1,0 +1,34 @@
+# tsense and the SG13G2 primitive library
+
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+PYTHON ?= python3
+SIGNOFF ?= signoff
+
+.PHONY: all setup primitives check signoff test clean
+
+all: signoff
+
+setup: build/setup.done
+
+build/setup.done: pyproject.toml scripts/setup.sh
+	mkdir -p build
+	sh scripts/setup.sh
+	touch $@
+
+primitives: setup
+	$(PYTHON) -m jerlin.build
+
+check: primitives
+	$(PYTHON) -m jerlin.guard_ring build/primitives/sense_array.gds
+
+signoff: check
+	$(SIGNOFF) run signoff/primitives.toml 2>&1 | tee build/signoff_primitives.txt
+	$(SIGNOFF) run signoff/tsense.toml 2>&1 | tee build/signoff_tsense.txt
+
+test: setup
+	$(PYTHON) -m pytest -q
+	$(MAKE) signoff
+
+clean:
+	rm -rf build

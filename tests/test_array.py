@@ -1,0 +1,105 @@
+"""Unit-device array and device layer tests"""
+
+import hashlib
+
+import klayout.db as db
+import pytest
+
+from jerlin import build, cells, kit
+from jerlin.array import ArrayError, ArraySpec, assign, draw_array, write_gds
+from jerlin.devices import DeviceError, DeviceSpec, draw
+from jerlin.schematic import array_netlist
+
+NMOS = DeviceSpec("sg13_lv_nmos", 1.0, 5.0)
+SMALL = ArraySpec("small", NMOS, 2, 3, (("low", 2), ("high", 4)))
+
+
+def _with(**changes):
+    values = dict(name=SMALL.name, unit=SMALL.unit, rows=SMALL.rows, columns=SMALL.columns,
+                  segments=SMALL.segments)
+    values.update(changes)
+    return ArraySpec(**values)
+
+
+BAD_ARRAYS = [
+    ("W below minimum", _with(unit=DeviceSpec("sg13_lv_nmos", 0.145, 5.0)), DeviceError, "below the kit minimum"),
+    ("L below minimum", _with(unit=DeviceSpec("sg13_lv_nmos", 1.0, 0.125)), DeviceError, "below the kit minimum"),
+    ("W off grid", _with(unit=DeviceSpec("sg13_lv_nmos", 1.002, 5.0)), DeviceError, "off the 0.005 um grid"),
+    ("L off grid", _with(unit=DeviceSpec("sg13_lv_nmos", 1.0, 5.0025)), DeviceError, "off the 0.005 um grid"),
+    ("unknown device", _with(unit=DeviceSpec("sg13_hv_nmos", 1.0, 5.0)), DeviceError, "unknown device"),
+    ("zero fingers", _with(unit=DeviceSpec("sg13_lv_nmos", 1.0, 5.0, 0)), DeviceError, "fingers"),
+    ("zero rows", _with(rows=0), ArrayError, "rows"),
+    ("zero columns", _with(columns=0), ArrayError, "columns"),
+    ("segments short", _with(segments=(("low", 2), ("high", 3))), ArrayError, "add up to 5 units"),
+    ("segments over", _with(segments=(("low", 3), ("high", 4))), ArrayError, "add up to 7 units"),
+    ("no segments", _with(segments=()), ArrayError, "empty"),
+    ("segment of zero", _with(segments=(("low", 0), ("high", 6))), ArrayError, "whole number of units"),
+    ("repeated name", _with(segments=(("low", 2), ("low", 4))), ArrayError, "repeat"),
+    ("reserved name", _with(segments=(("g", 2), ("high", 4))), ArrayError, "not one of"),
+]
+
+
+@pytest.mark.parametrize("case, spec, error, words", BAD_ARRAYS, ids=[case[0] for case in BAD_ARRAYS])
+def test_bad_array_is_refused_and_nothing_written(tmp_path, monkeypatch, case, spec, error, words):
+    with pytest.raises(error, match=words):
+        spec.check()
+
+    # Build it through the command line and find no file
+    monkeypatch.setattr(cells, "REFERENCE", {"small": spec})
+    status = build.main(["small", "--out", str(tmp_path / "out"), "--cache", str(tmp_path / "cache")])
+    assert status == 1
+    assert not (tmp_path / "out").exists() or not any((tmp_path / "out").iterdir())
+    assert not (tmp_path / "cache").exists() or not any((tmp_path / "cache").glob("*.gds"))
+
+
+def test_wrong_kit_is_refused(tmp_path):
+    with pytest.raises(kit.KitError, match="unknown kit 'nokit'"):
+        draw(NMOS, tmp_path, kit_name="nokit")
+    assert not any(tmp_path.iterdir())
+
+
+def test_missing_kit_is_refused(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nowhere"))
+    with pytest.raises(kit.KitError, match="not installed"):
+        draw(NMOS, tmp_path / "cache")
+
+
+def test_smallest_segment_sits_at_the_centre():
+    owner = assign(ArraySpec("grid", NMOS, 3, 3, (("big", 8), ("one", 1))))
+    assert owner[(1, 1)] == "one"
+    assert sum(1 for name in owner.values() if name == "big") == 8
+
+
+def test_netlist_has_one_instance_a_unit_and_no_multiplier():
+    text = array_netlist(SMALL)
+    assert ".subckt small d_low d_high g s b" in text
+    assert text.count(" d_low g s b sg13_lv_nmos") == 2
+    assert text.count(" d_high g s b sg13_lv_nmos") == 4
+    assert text.count(" s s s b sg13_lv_nmos") == SMALL.dummies == 2 * 5 + 2 * 2
+    assert " m=" not in text
+
+
+def test_pmos_netlist_has_a_substrate_port():
+    spec = cells.PMOS_SMALL
+    assert spec.ports == ["d_ref", "d_out", "g", "s", "b", "sub"]
+    assert "w=2u l=2u ng=2" in array_netlist(spec)
+
+
+def test_repeated_build_gives_identical_bytes(tmp_path, device_cache):
+    print("building the small array twice")
+    first = write_gds(draw_array(SMALL, device_cache), tmp_path / "first.gds")
+    second = write_gds(draw_array(SMALL, device_cache), tmp_path / "second.gds")
+    assert hashlib.sha256(first.read_bytes()).digest() == hashlib.sha256(second.read_bytes()).digest()
+
+
+def test_array_has_every_unit_and_labelled_ports(tmp_path, device_cache):
+    layout = draw_array(SMALL, device_cache)
+    top = layout.cell("small")
+    assert sum(1 for _ in top.each_inst()) == (SMALL.rows + 2) * (SMALL.columns + 2)
+
+    # Find each port's label on a metal pin layer of the top cell
+    labels = set()
+    for name in ("Metal1.pin", "Metal2.pin"):
+        layer = layout.layer(*kit.LAYERS[name])
+        labels |= {shape.text.string for shape in top.shapes(layer).each(db.Shapes.STexts)}
+    assert labels == set(SMALL.ports)
