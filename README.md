@@ -1,0 +1,58 @@
+# tsense and the SG13G2 primitive library
+
+This project holds two things for IHP SG13G2.
+
+- A Python library of 1.2 V layout primitives, `jerlin`. Its first primitive is the unit-device array, which draws rows by columns of identical MOS units with a ring of dummies, tap strips and a p-tap guard ring.
+- tsense, a subthreshold-MOS temperature sensor built and trimmed with that library. An sg13_lv_nmos array in weak inversion is biased from a ZTC reference, so that Isense/Iref rises about 3 %/K, and a 5-bit width trim set at 27 °C fixes the ratio. The sensor is not drawn yet. signoff/pending says what is still open.
+
+## What you need
+
+| Tool | Used for |
+|---|---|
+| The ihp-sg13g2 kit under `PDK_ROOT` | models, Magic's device generators, DRC deck |
+| `magic`, `netgen`, `ngspice` | device generation, extraction and LVS, simulation |
+| `signoff` | the project's sign-off, which the project does not ship |
+| `python3` with pip | the `jerlin` package with numpy, pytest and the `klayout` wheel from PyPI |
+
+The layout code uses the `klayout` module of the klayout wheel, which the set-up installs with pip. Every device so far comes from Magic's SG13G2 generators. The SG13_dev PCells of KLayout are not used.
+
+## Two commands
+
+On a fresh machine you run:
+
+```
+make        # builds every view from source into build/ and signs it off
+make test   # runs the tests, then the same sign-off
+```
+
+Each command does its own set-up first (`scripts/setup.sh`). It installs missing tools with apt-get where it runs as root, and the Python package with its dependencies with pip. It stops with a clear message when the kit or `signoff` is missing.
+
+| Target | What it does |
+|---|---|
+| `make primitives` | GDS and schematic netlist of each reference primitive in build/primitives/ |
+| `make check` | the guard-ring check on the sensing array |
+| `make signoff` | `signoff run` on signoff/primitives.toml and signoff/tsense.toml |
+| `make test` | pytest, then `make signoff` |
+
+## Reading the sign-off
+
+`signoff run` ends with one verdict line.
+
+| Last line | Meaning |
+|---|---|
+| SIGNOFF PASS | every check passed. Only this is signed off. |
+| SIGNOFF OPEN | every failure is on the pending list. Nothing is signed off. |
+| SIGNOFF FAIL or ERROR | a check failed that is not on the list, or the configuration can't be read |
+
+signoff/pending holds one row for each open item, as `NAME:CHECK:ITEM` and a plain reason. For example `tsense:spec:tcc` means the row tcc of the tsense configuration is not met yet. Rows that start with another name (`characterisation:*`, `calibration:*`, `handover:*`, `option:*`) are steps of the plan not started yet. No release is cut while the list holds a row.
+
+## Where things are
+
+| Path | Contents |
+|---|---|
+| jerlin/ | device layer, array generator, schematic writer, guard-ring check, bias bench |
+| signoff/ | sign-off configurations, the locked sensor specification, the project's primitive limits, pending list |
+| tests/ | pytest cases, case generators in tests/cases/, planted faults in tests/faults/ |
+| doc/ | the primitive guide and the design review table |
+
+doc/primitives.rst describes the unit-device array and its results. doc/design_review.rst keeps the review findings with their fixes and the runs that cover them.
