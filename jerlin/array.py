@@ -126,14 +126,15 @@ class _Canvas:
         for layer in (f"{metal}.pin", f"{metal}.text"):
             self.cell.shapes(self.layer(layer)).insert(db.Text(text, round(x / self.dbu), round(y / self.dbu)))
 
-    def contacts(self, x, y0, y1):
-        """Column of contacts centred on x from y0 to y1"""
+    def contacts(self, start, stop, fixed, horizontal):
+        """Row or column of contacts centred between start and stop, at fixed across"""
 
         half = kit.CONTACT_SIZE / 2
-        count = int((y1 - y0 - 2 * half) // CONTACT_PITCH) + 1
-        first = (y0 + y1) / 2 - (count - 1) * CONTACT_PITCH / 2
+        count = int((stop - start - 2 * half) // CONTACT_PITCH) + 1
+        first = (start + stop) / 2 - (count - 1) * CONTACT_PITCH / 2
         for index in range(count):
-            y = first + index * CONTACT_PITCH
+            position = first + index * CONTACT_PITCH
+            x, y = (position, fixed) if horizontal else (fixed, position)
             self.box("Cont", x - half, y - half, x + half, y + half)
 
     def tap(self, x, y0, y1, implant):
@@ -144,7 +145,7 @@ class _Canvas:
         self.box("Metal1", x - half, y0, x + half, y1)
         if implant:
             self.box(implant, x - half - 0.1, y0 - 0.1, x + half + 0.1, y1 + 0.1)
-        self.contacts(x, y0 + 0.1, y1 - 0.1)
+        self.contacts(y0 + 0.1, y1 - 0.1, x, horizontal=False)
 
     def ring(self, x0, y0, x1, y1, implant):
         """Tap ring of Activ, implant, contacts and Metal1; inner edge at (x0, y0, x1, y1)"""
@@ -160,17 +161,11 @@ class _Canvas:
                 self.box(implant, side[0] - 0.1, side[1] - 0.1, side[2] + 0.1, side[3] + 0.1)
 
         # Place contacts along each side, clear of the corners
-        half = kit.CONTACT_SIZE / 2
         middle = width / 2
-        for along, start, stop, fixed, horizontal in (
-                ("bottom", x0, x1, y0 - middle, True), ("top", x0, x1, y1 + middle, True),
-                ("left", y0, y1, x0 - middle, False), ("right", y0, y1, x1 + middle, False)):
-            count = int((stop - start - 2 * half) // CONTACT_PITCH) + 1
-            first = (start + stop) / 2 - (count - 1) * CONTACT_PITCH / 2
-            for index in range(count):
-                position = first + index * CONTACT_PITCH
-                x, y = (position, fixed) if horizontal else (fixed, position)
-                self.box("Cont", x - half, y - half, x + half, y + half)
+        self.contacts(x0, x1, y0 - middle, horizontal=True)
+        self.contacts(x0, x1, y1 + middle, horizontal=True)
+        self.contacts(y0, y1, x0 - middle, horizontal=False)
+        self.contacts(y0, y1, x1 + middle, horizontal=False)
         return outer
 
 

@@ -26,13 +26,7 @@ LAYERS = {
 
 # Rules drawn against, in um, from the kit's DRC rule table
 CONTACT_SIZE = 0.16
-CONTACT_SPACE = 0.18
-CONTACT_IN_ACTIV = 0.07
 VIA_SIZE = 0.19
-VIA_SPACE = 0.22
-METAL_WIDTH = 0.3
-METAL_SPACE = 0.3
-NWELL_OVER_PACTIV = 0.31
 
 
 class KitError(Exception):
