@@ -63,7 +63,7 @@ Review of the plan
    * - Rejected, R in the ratio
      - A reviewer held that the ratio scales with rppd sheet resistance.
      - none
-     - A loop simulation of the plan moved the ratio 1.6 % for ±10 % R. The second review's case 3 disputes it, so the rppd corners run every row.
+     - The plan's review reports a loop simulation in which ±10 % of R moved the ratio by 1.6 %. The second review's case 3 disputes it, and this project has not simulated it yet, so the rppd corners run every row.
      - the rppd corners of signoff/tsense.toml
 
 Second review

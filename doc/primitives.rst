@@ -78,6 +78,8 @@ Row                               Limit      Measured     Status
 
 The mismatch row agrees with a hand calculation. The kit gives σVT = 3.9 mV·µm / √57.6 µm² = 0.51 mV. With a weak-inversion slope of about 1.35 × 25.9 mV this is 1.5 % of current, and the width and mobility terms add less than 0.2 %. The 40 samples gave 1.38 %, within the ±11 % that 40 samples allow on a σ. A unit of 2 × 20 µm (40 µm²) gave 2.31 % in a run of the same configuration before commit e5afe50, which is why the unit grew.
 
+The two small arrays have no bench. signoff checks their DRC, LVS and extraction only.
+
 A pytest case simulates the schematic of the whole array at the searched gate and finds 22.5 nA per square and 2.25 nA in the one-unit segment, within 1 %. This is the second simulation that holds the bench's density and unit figures against a factor of 2.
 
 Guard-ring check
