@@ -68,13 +68,13 @@ ss, 27 °C  115.2        22.50                     −0.014 %
 ff, 27 °C  61.0         22.50                     −0.015 %
 ========== ============ ========================= ===========================
 
-================================= ========== ============ =====================
-Row                               Limit      Measured     Status
-================================= ========== ============ =====================
-``array_density``                 ±15 %      −0.015 %     met at tt, ss and ff
-``array_unit_mismatch`` (40 seeds) ≤ 0.02    0.0138       met at tt
-``switch_leakage``                ≤ 10 %     not measured open, switches not drawn
-================================= ========== ============ =====================
+===================================== ========== ============ ==========================
+Row                                   Limit      Measured     Status
+===================================== ========== ============ ==========================
+``array_density``                     ±15 %      −0.015 %     met at tt, ss and ff
+``array_unit_mismatch`` (40 seeds)    ≤ 0.02     0.0138       met at tt
+``switch_leakage``                    ≤ 10 %     not measured open, switches not drawn
+===================================== ========== ============ ==========================
 
 The mismatch row agrees with a hand calculation. The kit gives σVT = 3.9 mV·µm / √57.6 µm² = 0.51 mV. With a weak-inversion slope of about 1.35 × 25.9 mV this is 1.5 % of current, and the width and mobility terms add less than 0.2 %. The 40 samples gave 1.38 %, within the ±11 % that 40 samples allow on a σ. A unit of 2 × 20 µm (40 µm²) gave 2.31 % in a run of the same configuration before commit e5afe50, which is why the unit grew.
 
