@@ -64,6 +64,13 @@ def test_missing_kit_is_refused(tmp_path, monkeypatch):
         draw(NMOS, tmp_path / "cache")
 
 
+def test_missing_magic_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(DeviceError, match="magic is not on PATH"):
+        draw(NMOS, tmp_path / "cache")
+    assert not any((tmp_path / "cache").glob("*.gds"))
+
+
 def test_smallest_segment_sits_at_the_centre():
     owner = assign(ArraySpec("grid", NMOS, 3, 3, (("big", 8), ("one", 1))))
     assert owner[(1, 1)] == "one"
@@ -85,10 +92,11 @@ def test_pmos_netlist_has_a_substrate_port():
     assert "w=2u l=2u ng=2" in array_netlist(spec)
 
 
-def test_repeated_build_gives_identical_bytes(tmp_path, device_cache):
-    print("building the small array twice")
-    first = write_gds(draw_array(SMALL, device_cache), tmp_path / "first.gds")
-    second = write_gds(draw_array(SMALL, device_cache), tmp_path / "second.gds")
+def test_repeated_build_gives_identical_bytes(tmp_path):
+    # Each build draws its device with Magic into a cache of its own
+    print("building the small array twice from empty caches")
+    first = write_gds(draw_array(SMALL, tmp_path / "cache_first"), tmp_path / "first.gds")
+    second = write_gds(draw_array(SMALL, tmp_path / "cache_second"), tmp_path / "second.gds")
     assert hashlib.sha256(first.read_bytes()).digest() == hashlib.sha256(second.read_bytes()).digest()
 
 

@@ -77,6 +77,12 @@ def test_failing_deck_fails(tmp_path):
         spice.run(deck, tmp_path, "broken")
 
 
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SpiceError, match="ngspice is not on PATH"):
+        spice.run("* empty\n.end\n", tmp_path, "empty")
+
+
 def test_wrong_kit_fails(tmp_path):
     with pytest.raises(kit.KitError, match="nokit"):
         spice.run("* empty\n.end\n", tmp_path, "empty", kit_name="nokit")
