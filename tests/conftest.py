@@ -1,11 +1,6 @@
 """Shared fixtures"""
 
-from pathlib import Path
-
 import pytest
-
-ROOT = Path(__file__).resolve().parents[1]
-
 
 @pytest.fixture(scope="session")
 def device_cache(tmp_path_factory):

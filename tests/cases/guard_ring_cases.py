@@ -4,11 +4,13 @@ import random
 
 import klayout.db as db
 
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-PSD = (14, 0)
+from jerlin.kit import LAYERS
+
+ACTIV = LAYERS["Activ"]
+GATPOLY = LAYERS["GatPoly"]
+CONT = LAYERS["Cont"]
+METAL1 = LAYERS["Metal1"]
+PSD = LAYERS["pSD"]
 
 RING_BOX = db.DBox(0, 0, 12, 10)
 RING_WIDTH = 0.6
