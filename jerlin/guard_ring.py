@@ -237,9 +237,8 @@ def evaluate(path, cell=None):
         return result
 
     # Tap pieces that reach round no gate are no ring at all
-    reaching = [piece for piece in ring.each_merged()
-                if not gates.inside(db.Region(piece.bbox())).is_empty()]
-    if not gates.is_empty() and not reaching:
+    if not gates.is_empty() and not any(not gates.inside(db.Region(piece.bbox())).is_empty()
+                                        for piece in ring.each_merged()):
         result.failures.append(
             f"guard ring missing: no tap reaches round the gates of cell {top.name}, "
             f"tap pieces span {_span(ring.bbox(), dbu)}"

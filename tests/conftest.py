@@ -2,6 +2,7 @@
 
 import pytest
 
+
 @pytest.fixture(scope="session")
 def device_cache(tmp_path_factory):
     """One Magic device cache for the whole session"""
