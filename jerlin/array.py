@@ -1,5 +1,6 @@
 """Unit-device array with dummies and guard ring"""
 
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -7,24 +8,63 @@ from pathlib import Path
 import klayout.db as db
 
 from jerlin import devices, kit
-from jerlin.devices import DeviceError, DeviceSpec
+from jerlin.devices import DeviceSpec
 
+# Design choices in um; every rule value comes from the kit's rule table
 DEVICE_GAP = 1.4
 ROW_GAP = 0.6
 TAP_WIDTH = 0.36
-TRACK_PITCH = 0.5
-TRACK_WIDTH = 0.26
-COLUMN_WIDTH = 0.3
+IMPLANT_MARGIN = 0.1
 COLLECTOR_WIDTH = 0.4
 COLLECTOR_PITCH = 0.8
 RING_WIDTH = 0.6
 RING_CLEARANCE = 1.0
+WELL_MARGIN = 0.4
 CONTACT_PITCH = 0.5
+LABEL_HEIGHT = 0.4
 RESERVED_NETS = ("g", "s", "b", "sub")
+DBU = 0.001
+
+# Activ of a Magic unit beyond its gates: ends and the shared strips between fingers, at the narrowest W
+ACTIV_ENDS = 0.74
+ACTIV_BETWEEN = 0.44
 
 
 class ArrayError(ValueError):
     """An array that can't be drawn as asked"""
+
+
+def nm(value):
+    """A length in um as whole database units"""
+
+    return int(round(value / DBU))
+
+
+def snap_up(value):
+    """Round database units up onto the manufacturing grid"""
+
+    step = nm(kit.GRID)
+    return -(-value // step) * step
+
+
+def snap_down(value):
+    """Round database units down onto the manufacturing grid"""
+
+    step = nm(kit.GRID)
+    return value // step * step
+
+
+def longest_pmos_activ(kit_name=kit.KIT):
+    """Widest PMOS unit Activ, in um, whose centre stays within LU.a of the tap strips beside it"""
+
+    margin = kit.rule("NW_c", kit_name) + (DEVICE_GAP - TAP_WIDTH) / 2
+    return 2 * (kit.rule("LU_a", kit_name) - margin)
+
+
+def predicted_activ(unit):
+    """Activ width of a Magic unit in um, at or above what Magic draws"""
+
+    return unit.fingers * unit.length + ACTIV_ENDS + (unit.fingers - 1) * ACTIV_BETWEEN
 
 
 @dataclass(frozen=True)
@@ -37,7 +77,7 @@ class ArraySpec:
     columns: int
     segments: tuple = field(default_factory=tuple)
 
-    def check(self):
+    def check(self, kit_name=kit.KIT):
         """Raise ArrayError or DeviceError for an array that can't be drawn"""
 
         if not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", str(self.name)):
@@ -66,6 +106,16 @@ class ArraySpec:
         if total != self.rows * self.columns:
             raise ArrayError(f"segments add up to {total} units, the array holds "
                              f"{self.rows} x {self.columns} = {self.rows * self.columns}")
+
+        # Refuse PMOS units too long for the tap strips on either side
+        if self.unit.well:
+            widest = longest_pmos_activ(kit_name)
+            if predicted_activ(self.unit) > widest + 1e-9:
+                fingers = self.unit.fingers
+                longest = math.floor((widest - ACTIV_ENDS - (fingers - 1) * ACTIV_BETWEEN) / fingers / kit.GRID) * kit.GRID
+                raise ArrayError(
+                    f"{self.unit.name}: LU.a allows P+ Activ at most {kit.rule('LU_a', kit_name):g} um from an "
+                    f"n-tap, so a PMOS unit of {fingers} finger(s) may be at most L = {longest:.3f} um long here")
         return self
 
     @property
@@ -80,6 +130,12 @@ class ArraySpec:
     @property
     def dummies(self):
         return 2 * (self.columns + 2) + 2 * self.rows
+
+    @property
+    def unit_cell(self):
+        """Name of the unit's cell inside the array, never the array's own"""
+
+        return f"{self.name}_{self.unit.name}"
 
 
 def assign(spec):
@@ -98,59 +154,117 @@ def assign(spec):
     return owner
 
 
-def _box(x0, y0, x1, y1, dbu):
-    return db.Box(round(x0 / dbu), round(y0 / dbu), round(x1 / dbu), round(y1 / dbu))
+@dataclass(frozen=True)
+class Rules:
+    """Wiring sizes in database units, from the kit's rule table by name"""
+
+    contact: int
+    metal1_width: int
+    metal1_space: int
+    metal1_area: int
+    riser: int
+    wire: int
+    metal_space: int
+    metal_area: int
+    track_pitch: int
+    via1: int
+    via2: int
+    reach: int
+
+    @classmethod
+    def read(cls, kit_name=kit.KIT):
+        def rule(name):
+            return nm(kit.rule(name, kit_name))
+
+        def area(name):
+            return int(round(kit.rule(name, kit_name) / DBU / DBU))
+
+        via1, via2 = rule("V1_a"), rule("Vn_a")
+        end = max(rule("V1_c1"), rule("Mn_c1"), rule("Vn_c1"))
+        wire = snap_up(max(rule("Mn_a"), via1 + 2 * rule("Mn_c"), via2 + 2 * rule("Vn_c")))
+        return cls(
+            contact=rule("Cnt_a"),
+            metal1_width=rule("M1_a"),
+            metal1_space=rule("M1_b"),
+            metal1_area=area("M1_d"),
+            riser=snap_up(max(rule("M1_a"), via1 + 2 * rule("V1_c"))),
+            wire=wire,
+            metal_space=rule("Mn_b"),
+            metal_area=area("Mn_d"),
+            track_pitch=snap_up(wire + rule("Mn_b")),
+            via1=via1,
+            via2=via2,
+            reach=max(via1, via2) // 2 + end)
+
+    def length_for_area(self, width, area):
+        """Shortest length on the grid, with one step to spare, that gives a piece of this width its area"""
+
+        return snap_up(-(-area // width)) + nm(kit.GRID)
 
 
-class _Canvas:
-    """Shapes in um on the kit's layers of one cell"""
+class Canvas:
+    """Boxes in database units on the kit's layers of one cell"""
 
-    def __init__(self, layout, cell):
+    def __init__(self, layout, cell, rules):
         self.layout = layout
         self.cell = cell
-        self.dbu = layout.dbu
+        self.rules = rules
 
     def layer(self, name):
         layer, datatype = kit.LAYERS[name]
         return self.layout.layer(layer, datatype)
 
     def box(self, name, x0, y0, x1, y1):
-        self.cell.shapes(self.layer(name)).insert(_box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1), self.dbu))
+        grid = nm(kit.GRID)
+        values = (x0, y0, x1, y1)
+        if any(not isinstance(value, int) or value % grid for value in values):
+            raise ArrayError(f"{name} box {values} is off the {kit.GRID} um grid")
+        self.cell.shapes(self.layer(name)).insert(db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
-    def via(self, name, x, y):
-        half = kit.VIA_SIZE / 2
-        self.box(name, x - half, y - half, x + half, y + half)
+    def put(self, name, box, x, y):
+        """A box of a unit's own frame, placed with that unit at (x, y)"""
 
-    def label(self, metal, text, x, y, x0, y0, x1, y1):
+        self.box(name, box.left + x, box.bottom + y, box.right + x, box.top + y)
+
+    def square(self, name, x, y, size):
+        """A via or contact of the kit's one size, centred on a grid point"""
+
+        half = size // 2
+        self.box(name, x - half, y - half, x - half + size, y - half + size)
+
+    def label(self, metal, text, x0, y0, x1, y1):
         self.box(f"{metal}.pin", x0, y0, x1, y1)
         for layer in (f"{metal}.pin", f"{metal}.text"):
-            self.cell.shapes(self.layer(layer)).insert(db.Text(text, round(x / self.dbu), round(y / self.dbu)))
+            centre = db.Point(snap_down((x0 + x1) // 2), snap_down((y0 + y1) // 2))
+            self.cell.shapes(self.layer(layer)).insert(db.Text(text, db.Trans(centre)))
 
     def contacts(self, start, stop, fixed, horizontal):
         """Row or column of contacts centred between start and stop, at fixed across"""
 
-        half = kit.CONTACT_SIZE / 2
-        count = int((stop - start - 2 * half) // CONTACT_PITCH) + 1
-        first = (start + stop) / 2 - (count - 1) * CONTACT_PITCH / 2
+        size, pitch = self.rules.contact, nm(CONTACT_PITCH)
+        count = (stop - start - size) // pitch + 1
+        if count < 1:
+            raise ArrayError(f"no room for a contact between {start} and {stop} nm")
+        first = start + snap_down((stop - start - (count - 1) * pitch - size) // 2) + size // 2
         for index in range(count):
-            position = first + index * CONTACT_PITCH
+            position = first + index * pitch
             x, y = (position, fixed) if horizontal else (fixed, position)
-            self.box("Cont", x - half, y - half, x + half, y + half)
+            self.square("Cont", x, y, size)
 
     def tap(self, x, y0, y1, implant):
         """Vertical tap strip of Activ, implant, contacts and Metal1 centred on x"""
 
-        half = TAP_WIDTH / 2
+        half, margin = nm(TAP_WIDTH) // 2, nm(IMPLANT_MARGIN)
         self.box("Activ", x - half, y0, x + half, y1)
         self.box("Metal1", x - half, y0, x + half, y1)
         if implant:
-            self.box(implant, x - half - 0.1, y0 - 0.1, x + half + 0.1, y1 + 0.1)
-        self.contacts(y0 + 0.1, y1 - 0.1, x, horizontal=False)
+            self.box(implant, x - half - margin, y0 - margin, x + half + margin, y1 + margin)
+        self.contacts(y0 + margin, y1 - margin, x, horizontal=False)
 
     def ring(self, x0, y0, x1, y1, implant):
         """Tap ring of Activ, implant, contacts and Metal1; inner edge at (x0, y0, x1, y1)"""
 
-        width = RING_WIDTH
+        width, margin = nm(RING_WIDTH), nm(IMPLANT_MARGIN)
         outer = (x0 - width, y0 - width, x1 + width, y1 + width)
         sides = [(outer[0], outer[1], outer[2], y0), (outer[0], y1, outer[2], outer[3]),
                  (outer[0], y0, x0, y1), (x1, y0, outer[2], y1)]
@@ -158,10 +272,10 @@ class _Canvas:
             self.box("Activ", *side)
             self.box("Metal1", *side)
             if implant:
-                self.box(implant, side[0] - 0.1, side[1] - 0.1, side[2] + 0.1, side[3] + 0.1)
+                self.box(implant, side[0] - margin, side[1] - margin, side[2] + margin, side[3] + margin)
 
         # Place contacts along each side, clear of the corners
-        middle = width / 2
+        middle = width // 2
         self.contacts(x0, x1, y0 - middle, horizontal=True)
         self.contacts(x0, x1, y1 + middle, horizontal=True)
         self.contacts(y0, y1, x0 - middle, horizontal=False)
@@ -169,170 +283,217 @@ class _Canvas:
         return outer
 
 
-def _centre(box, dbu):
-    return (box.left + box.right) / 2 * dbu
+@dataclass
+class Strip:
+    """One source or drain strip of a unit, in the unit's own frame"""
+
+    role: str
+    metal1: db.Box
+    metal2: db.Box
+
+    @property
+    def via_x(self):
+        return self.metal2.left + self.metal2.width() // 2 // nm(kit.GRID) * nm(kit.GRID)
+
+
+class UnitPlan:
+    """Wiring of one unit in its own frame, sized from the kit's rules and the unit's terminals"""
+
+    def __init__(self, terminals, rules, tracks):
+        self.rules = rules
+        self.bbox = terminals.bbox
+        self.gates = terminals.gates
+        drains = {(box.left, box.bottom) for box in terminals.drains}
+        strips = sorted(terminals.drains + terminals.sources, key=lambda box: box.left)
+        self.strips = [Strip("d" if (box.left, box.bottom) in drains else "s", box, cover)
+                       for box, cover in zip(strips, terminals.metal2)]
+
+        # Lengthen short strips down to the Metal1 area rule
+        self.metal1 = []
+        for strip in self.strips:
+            width = strip.metal1.width()
+            need = rules.length_for_area(width, rules.metal1_area)
+            bottom = min(strip.metal1.bottom, strip.metal1.top - need)
+            self.metal1.append(db.Box(strip.metal1.left, bottom, strip.metal1.right, strip.metal1.top))
+
+        # Gate: a bar over the gate strips, held M1.b above the strips between fingers
+        strip_top = max(box.top for box in self.metal1)
+        gate_bottom = max(min(box.bottom for box in self.gates), strip_top + rules.metal1_space)
+        gate_top = max(max(box.top for box in self.gates), gate_bottom + rules.metal1_width)
+        self.gate_bar = db.Box(self.gates[0].left, gate_bottom, self.gates[-1].right, gate_top)
+
+        # Lift it on a Metal1 riser to Via1 clear of the strips' Metal2, and a Metal2 pad up to the track
+        middle = self.gate_bar.center().x
+        gate = min(self.gates, key=lambda box: abs(box.center().x - middle))
+        self.gate_x = snap_down(gate.center().x)
+        metal2_top = max(strip.metal2.top for strip in self.strips)
+        self.via1_y = snap_up(max(gate_bottom + rules.reach, metal2_top + rules.metal_space + rules.reach))
+        riser_top = self.via1_y + rules.reach
+        bar_area = self.gate_bar.width() * self.gate_bar.height()
+        riser_need = -(-(rules.metal1_area - bar_area) // rules.riser) if bar_area < rules.metal1_area else 0
+        riser_top = max(riser_top, snap_up(gate_top + riser_need) + nm(kit.GRID))
+        half = rules.riser // 2
+        self.riser = db.Box(self.gate_x - half, gate_bottom, self.gate_x - half + rules.riser, riser_top)
+        pad_length = rules.length_for_area(rules.wire, rules.metal_area)
+        self.gate_track = snap_up(self.via1_y - rules.reach + pad_length - rules.reach)
+        self.pad = self._wire(self.gate_x, self.via1_y - rules.reach, self.gate_track + rules.reach)
+
+        # Source and drain tracks run across the strips' Metal2 from its top down, and below it where W is small
+        self.track_zero = snap_down(metal2_top - rules.reach)
+        self.tracks = tracks
+        self.lowest_metal2 = min(self.stub(strip, tracks - 1).bottom for strip in self.strips)
+        self.lowest_metal1 = min(box.bottom for box in self.metal1)
+
+        # Row pitch: the pad and riser of one row clear the stubs and strips of the row above
+        needs = [
+            self.bbox.height() + nm(ROW_GAP),
+            self.pad.top + rules.metal_space - self.lowest_metal2,
+            self.riser.top + rules.metal1_space - self.lowest_metal1,
+            self.gate_track + rules.track_pitch - self.track(tracks - 1),
+        ]
+        self.pitch_y = snap_up(max(needs))
+
+    def track(self, index):
+        return self.track_zero - index * self.rules.track_pitch
+
+    def _wire(self, x, y0, y1):
+        half = self.rules.wire // 2
+        return db.Box(x - half, y0, x - half + self.rules.wire, y1)
+
+    def stub(self, strip, index):
+        """Metal2 from a strip's own Metal2 down to its track, long enough for the area rule"""
+
+        length = self.rules.length_for_area(self.rules.wire, self.rules.metal_area)
+        bottom = min(self.track(index) - self.rules.reach, strip.metal2.top - length, strip.metal2.bottom)
+        return self._wire(strip.via_x, bottom, strip.metal2.top)
+
+    def dummy_tie(self):
+        """Metal1 that joins a dummy's gates to the source strip nearest them"""
+
+        sources = [strip for strip in self.strips if strip.role == "s"]
+        middle = self.gate_bar.center().x
+        source = min(sources, key=lambda strip: abs(strip.metal1.center().x - middle)).metal1
+
+        # Widen the rise to the gate strips beside it, which would leave a notch under the bar
+        left = max((gate.right for gate in self.gates if gate.right <= source.left), default=source.left)
+        right = min((gate.left for gate in self.gates if gate.left >= source.right), default=source.right)
+        rise = db.Box(left, source.top, right, self.gate_bar.top)
+        bar = db.Box(min(source.left, self.gate_bar.left), self.gate_bar.bottom,
+                     max(source.right, self.gate_bar.right), self.gate_bar.top)
+        return [rise, bar]
 
 
 def draw_array(spec, cache_dir, kit_name=kit.KIT):
     """Layout of the array as a klayout.db.Layout whose top cell is spec.name"""
 
-    spec.check()
+    spec.check(kit_name)
+    rules = Rules.read(kit_name)
     layout = db.Layout()
-    layout.dbu = 0.001
-    unit_cell, unit = devices.load(layout, spec.unit, cache_dir, kit_name)
+    layout.dbu = DBU
+    unit_cell, unit = devices.load(layout, spec.unit, cache_dir, kit_name, cell_name=spec.unit_cell)
     top = layout.create_cell(spec.name)
-    canvas = _Canvas(layout, top)
-    dbu = layout.dbu
+    canvas = Canvas(layout, top, rules)
     owner = assign(spec)
 
-    # Unit outline and terminals in um
-    left, bottom, right, upper = (value * dbu for value in (unit.bbox.left, unit.bbox.bottom,
-                                                            unit.bbox.right, unit.bbox.top))
-    drains = [_centre(strip, dbu) for strip in unit.drains]
-    sources = [_centre(strip, dbu) for strip in unit.sources]
-    strip_bottom = min(strip.bottom for strip in unit.drains + unit.sources) * dbu
-    strip_top = max(strip.top for strip in unit.drains + unit.sources) * dbu
-    gate_bottom = unit.gates[0].bottom * dbu
-    gate_top = unit.gates[0].top * dbu
-    gate_x = _centre(unit.gates[0], dbu)
-    metal2_bottom = strip_bottom - 0.05
-
-    # Size the pitches: one track for the gate and one for each segment in the row
-    rows_segments = [sorted({owner[(row, column)] for column in range(spec.columns)},
-                            key=[name for name, _ in spec.segments].index) for row in range(spec.rows)]
-    tracks = 1 + max(len(names) for names in rows_segments)
-    pitch_x = round((right - left) + DEVICE_GAP, 3)
-    pitch_y = round(max(upper - bottom + ROW_GAP, (tracks + 1) * TRACK_PITCH), 3)
+    # Tracks of each grid row: the source first, then the row's segments in spec order
+    order = [name for name, _ in spec.segments]
+    row_tracks = [["s"]]
+    for row in range(spec.rows):
+        row_tracks.append(["s"] + sorted({owner[(row, column)] for column in range(spec.columns)}, key=order.index))
+    row_tracks.append(["s"])
+    plan = UnitPlan(unit, rules, max(len(nets) for nets in row_tracks))
+    pitch_x = plan.bbox.width() + nm(DEVICE_GAP)
+    pitch_y = plan.pitch_y
     grid_rows = spec.rows + 2
     grid_columns = spec.columns + 2
-
-    def origin(grid_row, grid_column):
-        return grid_column * pitch_x, grid_row * pitch_y
-
-    def track_y(grid_row, index):
-        return grid_row * pitch_y + metal2_bottom + TRACK_WIDTH / 2 + index * TRACK_PITCH
 
     # Place units
     for grid_row in range(grid_rows):
         for grid_column in range(grid_columns):
-            x, y = origin(grid_row, grid_column)
             top.insert(db.CellInstArray(unit_cell.cell_index(),
-                                        db.Trans(db.Point(round(x / dbu), round(y / dbu)))))
+                                        db.Trans(db.Point(grid_column * pitch_x, grid_row * pitch_y))))
 
-    # Tie each dummy off: all strips joined below, gate to the first source
-    for grid_row in range(grid_rows):
+    # Wire each unit to the tracks of its row; dummies put everything on the source
+    vias = {}
+    for grid_row, nets in enumerate(row_tracks):
         for grid_column in range(grid_columns):
-            if 0 < grid_row < grid_rows - 1 and 0 < grid_column < grid_columns - 1:
+            x, y = grid_column * pitch_x, grid_row * pitch_y
+            active = 0 < grid_row < grid_rows - 1 and 0 < grid_column < grid_columns - 1
+            drain_net = owner[(grid_row - 1, grid_column - 1)] if active else "s"
+            for box in plan.metal1:
+                canvas.put("Metal1", box, x, y)
+            for strip in plan.strips:
+                index = nets.index(drain_net if strip.role == "d" else "s")
+                canvas.put("Metal2", plan.stub(strip, index), x, y)
+                canvas.square("Via2", x + strip.via_x, y + plan.track(index), rules.via2)
+                vias.setdefault((grid_row, nets[index]), []).append(x + strip.via_x)
+            if not active:
+                for box in plan.dummy_tie():
+                    canvas.put("Metal1", box, x, y)
                 continue
-            x, y = origin(grid_row, grid_column)
-            strips = unit.drains + unit.sources
-            canvas.box("Metal1", x + min(s.left for s in strips) * dbu, y + strip_bottom - 0.3,
-                       x + max(s.right for s in strips) * dbu, y + strip_bottom + 0.1)
-            first = min(unit.sources, key=lambda s: abs(_centre(s, dbu) - gate_x))
-            canvas.box("Metal1", x + first.left * dbu, y + strip_top - 0.1, x + first.right * dbu, y + gate_top)
-            canvas.box("Metal1", x + min(first.left * dbu, unit.gates[-1].right * dbu - 0.1), y + gate_bottom,
-                       x + max(first.right * dbu, unit.gates[0].left * dbu + 0.1), y + gate_top)
-            for gate in unit.gates[1:]:
-                canvas.box("Metal1", x + unit.gates[0].left * dbu, y + gate_bottom, x + gate.right * dbu, y + gate_top)
-
-    # Join the gate strips of each active unit
-    for grid_row in range(1, grid_rows - 1):
-        for grid_column in range(1, grid_columns - 1):
-            x, y = origin(grid_row, grid_column)
-            canvas.box("Metal1", x + unit.gates[0].left * dbu, y + gate_bottom,
-                       x + unit.gates[-1].right * dbu, y + gate_top)
-
-    # Run source columns from the bottom row to the bus above the top row
-    bus_y = (grid_rows - 1) * pitch_y + upper + 2 * TRACK_PITCH
-    bus_half = TRACK_WIDTH / 2 + 0.05
-    for grid_column in range(grid_columns):
-        x, _ = origin(0, grid_column)
-        for centre in sources:
-            canvas.box("Metal2", x + centre - COLUMN_WIDTH / 2, metal2_bottom,
-                       x + centre + COLUMN_WIDTH / 2, bus_y + bus_half)
-            canvas.via("Via2", x + centre, bus_y)
-
-    # Collectors to the right of the dummy column: gate first, then segments
-    nets = ["g"] + [name for name, _ in spec.segments]
-    collector_first = (grid_columns - 1) * pitch_x + right + RING_CLEARANCE
-    collector_x = {net: collector_first + index * COLLECTOR_PITCH for index, net in enumerate(nets)}
-    reach = {net: [] for net in nets}
-
-    # Wire drains and gates of each active row onto its tracks
-    for row in range(spec.rows):
-        grid_row = row + 1
-        names = rows_segments[row]
-        track_of = {name: index for index, name in enumerate(names)}
-        track_of["g"] = len(names)
-        first_x = {}
-        for column in range(spec.columns):
-            x, y = origin(grid_row, column + 1)
-            name = owner[(row, column)]
-            level = track_y(grid_row, track_of[name])
-            for centre in drains:
-                canvas.box("Metal2", x + centre - COLUMN_WIDTH / 2, y + metal2_bottom,
-                           x + centre + COLUMN_WIDTH / 2, max(level + 0.2, y + strip_top + 0.05))
-                canvas.via("Via2", x + centre, level)
-                first_x.setdefault(name, x + centre)
 
             # Lift the gate through Via1 and Via2 onto the gate track
-            gate_level = track_y(grid_row, track_of["g"])
-            canvas.box("Metal1", x + gate_x - 0.2, y + gate_bottom, x + gate_x + 0.2, y + gate_bottom + 0.3)
-            canvas.via("Via1", x + gate_x, y + gate_bottom + 0.15)
-            pad_low = min(gate_level - 0.2, y + gate_bottom)
-            canvas.box("Metal2", x + gate_x - 0.15, pad_low,
-                       x + gate_x + 0.15, max(gate_level + 0.2, y + gate_bottom + 0.3, pad_low + 0.6))
-            canvas.via("Via2", x + gate_x, gate_level)
-            first_x.setdefault("g", x + gate_x)
+            canvas.put("Metal1", plan.gate_bar, x, y)
+            canvas.put("Metal1", plan.riser, x, y)
+            canvas.square("Via1", x + plan.gate_x, y + plan.via1_y, rules.via1)
+            canvas.put("Metal2", plan.pad, x, y)
+            canvas.square("Via2", x + plan.gate_x, y + plan.gate_track, rules.via2)
+            vias.setdefault((grid_row, "g"), []).append(x + plan.gate_x)
 
-        for name, index in track_of.items():
-            level = track_y(grid_row, index)
-            canvas.box("Metal3", first_x[name] - 0.2, level - TRACK_WIDTH / 2,
-                       collector_x[name] + COLLECTOR_WIDTH / 2, level + TRACK_WIDTH / 2)
-            canvas.via("Via2", collector_x[name], level)
-            reach[name].append(level)
+    # Collectors to the right of the dummy column: source, gate, then segments
+    collector_nets = ["s", "g"] + order
+    first = snap_up((grid_columns - 1) * pitch_x + plan.bbox.right + nm(RING_CLEARANCE))
+    collector_x = {net: first + index * nm(COLLECTOR_PITCH) for index, net in enumerate(collector_nets)}
+    reach = {net: [] for net in collector_nets}
 
-    # Draw collectors and label them
-    for net in nets:
-        low, high = min(reach[net]) - 0.3, max(reach[net]) + 0.3
-        x = collector_x[net]
-        canvas.box("Metal2", x - COLLECTOR_WIDTH / 2, low, x + COLLECTOR_WIDTH / 2, high)
-        port = "g" if net == "g" else f"d_{net}"
-        canvas.label("Metal2", port, x, low + 0.2, x - COLLECTOR_WIDTH / 2, low, x + COLLECTOR_WIDTH / 2, low + 0.4)
+    # Run Metal3 tracks from each row's first via to its collector
+    for (grid_row, net), xs in sorted(vias.items()):
+        level = grid_row * pitch_y + (plan.gate_track if net == "g" else plan.track(row_tracks[grid_row].index(net)))
+        half = rules.wire // 2
+        canvas.box("Metal3", min(xs) - rules.reach, level - half,
+                   collector_x[net] + rules.reach, level - half + rules.wire)
+        canvas.square("Via2", collector_x[net], level, rules.via2)
+        reach[net].append(level)
 
-    # Source bus from the first column to its pad past the collectors
-    source_x = collector_first + len(nets) * COLLECTOR_PITCH
-    canvas.box("Metal3", sources[0] - 0.3, bus_y - bus_half, source_x + COLLECTOR_WIDTH / 2, bus_y + bus_half)
-    canvas.via("Via2", source_x, bus_y)
-    canvas.box("Metal2", source_x - COLLECTOR_WIDTH / 2, bus_y - 0.4, source_x + COLLECTOR_WIDTH / 2, bus_y + 0.4)
-    canvas.label("Metal2", "s", source_x, bus_y, source_x - COLLECTOR_WIDTH / 2, bus_y - 0.4,
-                 source_x + COLLECTOR_WIDTH / 2, bus_y + 0.4)
+    # Draw collectors and label them at their foot
+    width = nm(COLLECTOR_WIDTH)
+    length = max(rules.length_for_area(width, rules.metal_area), nm(LABEL_HEIGHT))
+    for net in collector_nets:
+        low = min(reach[net]) - rules.reach
+        high = max(max(reach[net]) + rules.reach, low + length)
+        x0 = collector_x[net] - width // 2
+        canvas.box("Metal2", x0, low, x0 + width, high)
+        port = net if net in ("s", "g") else f"d_{net}"
+        canvas.label("Metal2", port, x0, low, x0 + width, low + nm(LABEL_HEIGHT))
 
     # Tap strips between unit columns keep every channel near a substrate or well tie
     implant = None if spec.unit.well else "pSD"
-    tap_low = bottom
-    tap_high = (grid_rows - 1) * pitch_y + upper
-    taps = [grid_column * pitch_x + right + DEVICE_GAP / 2 for grid_column in range(grid_columns - 1)]
+    tap_low = plan.bbox.bottom
+    tap_high = (grid_rows - 1) * pitch_y + plan.bbox.top
+    taps = [grid_column * pitch_x + plan.bbox.right + nm(DEVICE_GAP) // 2 for grid_column in range(grid_columns - 1)]
     for x in taps:
         canvas.tap(x, tap_low, tap_high, implant)
 
     # Guard rings around all
-    inner = db.Box(top.bbox())
-    x0, y0 = inner.left * dbu - RING_CLEARANCE, inner.bottom * dbu - RING_CLEARANCE
-    x1, y1 = inner.right * dbu + RING_CLEARANCE, inner.top * dbu + RING_CLEARANCE
+    inner = top.bbox()
+    clearance = nm(RING_CLEARANCE)
+    x0, y0 = inner.left - clearance, inner.bottom - clearance
+    x1, y1 = inner.right + clearance, inner.top + clearance
+    half = nm(TAP_WIDTH) // 2
     for x in taps:
-        canvas.box("Metal1", x - TAP_WIDTH / 2, y0, x + TAP_WIDTH / 2, tap_low)
-        canvas.box("Metal1", x - TAP_WIDTH / 2, tap_high, x + TAP_WIDTH / 2, y1)
+        canvas.box("Metal1", x - half, y0, x + half, tap_low)
+        canvas.box("Metal1", x - half, tap_high, x + half, y1)
+    width = nm(RING_WIDTH)
     if spec.unit.well:
         well_ring = canvas.ring(x0, y0, x1, y1, None)
-        canvas.label("Metal1", "b", well_ring[0] + RING_WIDTH / 2, (y0 + y1) / 2,
-                     well_ring[0], y0, x0, y1)
-        well = (well_ring[0] - 0.4, well_ring[1] - 0.4, well_ring[2] + 0.4, well_ring[3] + 0.4)
+        canvas.label("Metal1", "b", well_ring[0], y0, x0, y1)
+        margin = nm(WELL_MARGIN)
+        well = (well_ring[0] - margin, well_ring[1] - margin, well_ring[2] + margin, well_ring[3] + margin)
         canvas.box("NWell", *well)
-        x0, y0, x1, y1 = well[0] - RING_CLEARANCE, well[1] - RING_CLEARANCE, well[2] + RING_CLEARANCE, well[3] + RING_CLEARANCE
+        x0, y0, x1, y1 = well[0] - clearance, well[1] - clearance, well[2] + clearance, well[3] + clearance
     outer = canvas.ring(x0, y0, x1, y1, "pSD")
     substrate = "sub" if spec.unit.well else "b"
-    canvas.label("Metal1", substrate, outer[0] + RING_WIDTH / 2, (y0 + y1) / 2, outer[0], y0, x0, y1)
+    canvas.label("Metal1", substrate, outer[0], y0, x0, y1)
     return layout
 
 

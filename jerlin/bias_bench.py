@@ -119,7 +119,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     try:
-        spec = cells.REFERENCE.get(options.cell)
+        spec = cells.reference().get(options.cell)
         if spec is None:
             raise BenchError(f"unknown cell {options.cell!r}")
         missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]

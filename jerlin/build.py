@@ -13,7 +13,7 @@ from jerlin.schematic import write_netlist
 
 def build(names, out, cache, kit_name):
     for name in names:
-        spec = cells.REFERENCE[name].check()
+        spec = cells.reference()[name].check(kit_name)
         print(f"building {name}: {spec.rows} x {spec.columns} of {spec.unit.name}", flush=True)
         layout = draw_array(spec, cache, kit_name)
         gds = write_gds(layout, out / f"{name}.gds")
@@ -29,12 +29,12 @@ def main(argv=None):
     parser.add_argument("--kit", default="ihp-sg13g2")
     options = parser.parse_args(argv)
 
-    names = options.cells or list(cells.REFERENCE)
-    unknown = [name for name in names if name not in cells.REFERENCE]
-    if unknown:
-        print(f"error: unknown cell {', '.join(unknown)}; known are {', '.join(cells.REFERENCE)}", file=sys.stderr)
-        return 1
     try:
+        known = cells.reference()
+        names = options.cells or list(known)
+        unknown = [name for name in names if name not in known]
+        if unknown:
+            raise ArrayError(f"unknown cell {', '.join(unknown)}; known are {', '.join(known)}")
         build(names, options.out, options.cache, options.kit)
     except (ArrayError, DeviceError, KitError) as error:
         print(f"error: {error}", file=sys.stderr)

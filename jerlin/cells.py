@@ -1,6 +1,10 @@
 """Reference cells of the primitive library"""
 
-from jerlin.array import ArraySpec
+import functools
+import math
+
+from jerlin import devices, kit
+from jerlin.array import ACTIV_BETWEEN, ACTIV_ENDS, ArraySpec, longest_pmos_activ
 from jerlin.devices import DeviceSpec
 
 # Sensing array of the plan: base of 33 units and binary trim segments of 1 to 16 units
@@ -17,4 +21,40 @@ PMOS_SMALL = ArraySpec(
     name="pmos_array_small", unit=DeviceSpec("sg13_lv_pmos", width=1.0, length=2.0, fingers=2),
     rows=2, columns=2, segments=(("ref", 2), ("out", 2)))
 
-REFERENCE = {spec.name: spec for spec in (SENSE_ARRAY, NMOS_SMALL, PMOS_SMALL)}
+
+def longest_pmos_length(fingers=1):
+    """Longest PMOS unit that the array accepts, on Magic's grid"""
+
+    steps = (longest_pmos_activ() - ACTIV_ENDS - (fingers - 1) * ACTIV_BETWEEN) / fingers / devices.MAGIC_GRID
+    return round(math.floor(steps + 1e-6) * devices.MAGIC_GRID, 3)
+
+
+def sweep():
+    """Arrays at the edges of the generator's range, for DRC and LVS in isolation"""
+
+    width = kit.rule(devices.WIDTH_RULE)
+    length = kit.rule(devices.LENGTH_RULE)
+    narrow = round(devices.NARROW_WIDTH - devices.MAGIC_GRID, 3)
+    cells = []
+    for kind, short in (("sg13_lv_nmos", "nmos"), ("sg13_lv_pmos", "pmos")):
+        cells += [
+            ArraySpec(f"{short}_sweep_least", DeviceSpec(kind, width, length), 2, 2, (("a", 1), ("e", 3))),
+            ArraySpec(f"{short}_sweep_fingers", DeviceSpec(kind, width, length, 4), 2, 3, (("a", 2), ("e", 4))),
+            ArraySpec(f"{short}_sweep_single", DeviceSpec(kind, narrow, devices.NARROW_LONGEST), 1, 1, (("a", 1),)),
+            ArraySpec(f"{short}_sweep_row", DeviceSpec(kind, devices.NARROW_WIDTH, round(devices.NARROW_LONGEST
+                      + devices.MAGIC_GRID, 3)), 1, 4, (("a", 1), ("e", 3))),
+            ArraySpec(f"{short}_sweep_column", DeviceSpec(kind, 1.0, 1.0, 2), 4, 1, (("a", 1), ("e", 1), ("f", 2))),
+            ArraySpec(f"{short}_sweep_wide", DeviceSpec(kind, 5.0, 0.5, 3), 2, 2, (("a", 4),)),
+        ]
+    cells.append(ArraySpec("pmos_sweep_longest", DeviceSpec("sg13_lv_pmos", devices.NARROW_WIDTH,
+                                                          longest_pmos_length()), 1, 1, (("a", 1),)))
+    cells.append(ArraySpec("pmos_sweep_longest_fingers", DeviceSpec("sg13_lv_pmos", devices.NARROW_WIDTH,
+                                                                  longest_pmos_length(4), 4), 1, 1, (("a", 1),)))
+    return cells
+
+
+@functools.cache
+def reference():
+    """Every reference cell by name; the sweep reads the kit's rule table"""
+
+    return {spec.name: spec for spec in (SENSE_ARRAY, NMOS_SMALL, PMOS_SMALL, *sweep())}

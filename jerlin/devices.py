@@ -1,5 +1,6 @@
 """Device layer: SG13G2 MOS devices from Magic's generators"""
 
+import math
 import os
 import subprocess
 import tempfile
@@ -11,12 +12,24 @@ import klayout.db as db
 from jerlin import kit
 
 KINDS = {
-    "sg13_lv_nmos": {"short": "nmos", "width_min": 0.15, "length_min": 0.13, "well": None},
-    "sg13_lv_pmos": {"short": "pmos", "width_min": 0.15, "length_min": 0.13, "well": "NWell"},
+    "sg13_lv_nmos": {"short": "nmos", "well": None},
+    "sg13_lv_pmos": {"short": "pmos", "well": "NWell"},
 }
+
+# Least W and L by rule name: Activ width and GatPoly width
+WIDTH_RULE = "Act_a"
+LENGTH_RULE = "Gat_a"
 
 MAGIC_SEED = 1729
 MAGIC_TIMEOUT = 120
+
+# Magic's generator rounds W and L to 10 nm, so the schematic would no longer match
+MAGIC_GRID = 0.01
+
+# Below this W Magic puts the top gate contact's Metal1 0.146 to 0.179 um from the corners of the
+# source and drain strips once L reaches NARROW_LONGEST + 0.01 um, which breaks M1.b
+NARROW_WIDTH = 0.25
+NARROW_LONGEST = 0.29
 
 # Gate contact on the top only, no vias over the gate: the array draws its own
 GENERATOR_OPTIONS = "m 1 guard 0 topc 1 botc 0 viagate 0 viasrc 100 viadrn 100 doports 0"
@@ -40,19 +53,29 @@ class DeviceSpec:
     fingers: int = 1
 
     def check(self):
-        """Raise DeviceError for a device that can't be drawn"""
+        """Raise DeviceError for a device that can't be drawn, naming the rule"""
 
         if self.kind not in KINDS:
             raise DeviceError(f"unknown device {self.kind!r}: known are {', '.join(KINDS)}")
-        limits = KINDS[self.kind]
-        for name, value, least in (("W", self.width, limits["width_min"]),
-                                   ("L", self.length, limits["length_min"])):
+        for name, value, rule in (("W", self.width, WIDTH_RULE), ("L", self.length, LENGTH_RULE)):
             if not isinstance(value, (int, float)) or isinstance(value, bool):
                 raise DeviceError(f"{name} must be a number in um, not {value!r}")
+            if not math.isfinite(value):
+                raise DeviceError(f"{name} = {value} um is not a finite number")
+            least = kit.rule(rule)
             if value < least - 1e-9:
-                raise DeviceError(f"{name} = {value} um is below the kit minimum of {least} um for {self.kind}")
+                raise DeviceError(f"{name} = {value} um is below the kit minimum of {least:g} um for "
+                                  f"{self.kind} ({rule.replace('_', '.')})")
             if not kit.on_grid(value):
                 raise DeviceError(f"{name} = {value} um is off the {kit.GRID} um grid")
+            steps = value / MAGIC_GRID
+            if abs(steps - round(steps)) > 1e-6:
+                raise DeviceError(f"{name} = {value} um is off the {MAGIC_GRID} um grid on which "
+                                  f"Magic's generator draws, so the layout would not match the schematic")
+        if self.width < NARROW_WIDTH - 1e-9 and self.length > NARROW_LONGEST + 1e-9:
+            raise DeviceError(f"M1.b: Magic's {self.kind} at W = {self.width} um and L = {self.length} um puts its "
+                              f"gate contact too near the source and drain strips; below W = {NARROW_WIDTH} um "
+                              f"the longest L that works is {NARROW_LONGEST} um")
         if not isinstance(self.fingers, int) or isinstance(self.fingers, bool) or self.fingers < 1:
             raise DeviceError(f"fingers must be a whole number of 1 or more, not {self.fingers!r}")
         return self
@@ -111,11 +134,12 @@ def draw(spec, cache_dir, kit_name=kit.KIT):
 
 @dataclass
 class Terminals:
-    """Metal1 of one device in its own cell: strips from left to right, gate strips"""
+    """Metal of one device in its own cell: strips and their Metal2 from left to right, gate strips"""
 
     drains: list
     sources: list
     gates: list
+    metal2: list
     activ: db.Box
     bbox: db.Box
 
@@ -125,10 +149,11 @@ def _layer(layout, name):
     return layout.layer(layer, datatype)
 
 
-def load(layout, spec, cache_dir, kit_name=kit.KIT):
-    """Copy a device into layout as cell spec.name, and find its terminals"""
+def load(layout, spec, cache_dir, kit_name=kit.KIT, cell_name=None):
+    """Copy a device into layout as cell cell_name (default spec.name), and find its terminals"""
 
-    cell = layout.cell(spec.name)
+    cell_name = cell_name or spec.name
+    cell = layout.cell(cell_name)
     if cell is None:
         source = db.Layout()
         source.read(str(draw(spec, cache_dir, kit_name)))
@@ -141,7 +166,7 @@ def load(layout, spec, cache_dir, kit_name=kit.KIT):
             for shape in list(top.shapes(index).each(db.Shapes.STexts)):
                 top.shapes(index).erase(shape)
 
-        cell = layout.create_cell(spec.name)
+        cell = layout.create_cell(cell_name)
         cell.copy_tree(top)
     return cell, terminals(layout, cell)
 
@@ -151,6 +176,7 @@ def terminals(layout, cell):
 
     activ = db.Region(cell.begin_shapes_rec(_layer(layout, "Activ"))).merged()
     metal = db.Region(cell.begin_shapes_rec(_layer(layout, "Metal1"))).merged()
+    metal2 = db.Region(cell.begin_shapes_rec(_layer(layout, "Metal2"))).merged()
     if activ.is_empty() or metal.is_empty():
         raise DeviceError(f"{cell.name} has no Activ or no Metal1")
     active_box = activ.bbox()
@@ -160,5 +186,13 @@ def terminals(layout, cell):
                     if polygon.bbox().bottom >= active_box.top), key=lambda box: box.left)
     if len(strips) < 2 or not gates:
         raise DeviceError(f"{cell.name}: found {len(strips)} source and drain strips and {len(gates)} gate strips")
-    return Terminals(drains=strips[0::2], sources=strips[1::2], gates=gates,
+
+    # Pair each strip with the Metal2 that Magic drew over it
+    covers = []
+    for strip in strips:
+        over = [polygon.bbox() for polygon in metal2.each() if polygon.bbox().overlaps(strip)]
+        if len(over) != 1:
+            raise DeviceError(f"{cell.name}: {len(over)} Metal2 shapes over the strip at {strip}, expected one")
+        covers.append(over[0])
+    return Terminals(drains=strips[0::2], sources=strips[1::2], gates=gates, metal2=covers,
                      activ=active_box, bbox=cell.bbox())

@@ -1,5 +1,8 @@
 """Kit facts for IHP SG13G2"""
 
+import functools
+import json
+import math
 import os
 from pathlib import Path
 
@@ -24,9 +27,7 @@ LAYERS = {
     "NWell": (31, 0),
 }
 
-# Rules drawn against, in um, from the kit's DRC rule table
-CONTACT_SIZE = 0.16
-VIA_SIZE = 0.19
+RULE_TABLE = Path("libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json")
 
 
 class KitError(Exception):
@@ -54,6 +55,27 @@ def magic_rc(kit=KIT):
     if not path.is_file():
         raise KitError(f"no magicrc for {kit} at {path}")
     return path
+
+
+@functools.cache
+def _rule_table(kit_name):
+    path = kit_root(kit_name) / RULE_TABLE
+    try:
+        return json.loads(path.read_text())["techParams"]
+    except (OSError, ValueError, KeyError) as error:
+        raise KitError(f"can't read the rule table {path}: {error}") from error
+
+
+def rule(name, kit_name=KIT):
+    """A rule value from the kit's rule table by its name, such as M1_b, in um or um2"""
+
+    table = _rule_table(kit_name)
+    if name not in table:
+        raise KitError(f"rule {name} is not in the rule table of {kit_name}")
+    value = table[name]
+    if not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise KitError(f"rule {name} of {kit_name} is {value!r}, not a number")
+    return float(value)
 
 
 def on_grid(value):

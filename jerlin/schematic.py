@@ -33,7 +33,10 @@ def array_netlist(spec):
 
 
 def write_netlist(spec, path):
+    """Write the netlist, checking the spec before any folder is made"""
+
+    text = array_netlist(spec)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(array_netlist(spec))
+    path.write_text(text)
     return path

@@ -1,14 +1,16 @@
 """Unit-device array and device layer tests"""
 
 import hashlib
+import math
+import tomllib
 
 import klayout.db as db
 import pytest
 
-from jerlin import build, cells, kit
-from jerlin.array import ArrayError, ArraySpec, assign, draw_array, write_gds
+from jerlin import build, cells, devices, kit
+from jerlin.array import ArrayError, ArraySpec, Canvas, Rules, assign, draw_array, write_gds
 from jerlin.devices import DeviceError, DeviceSpec, draw
-from jerlin.schematic import array_netlist
+from jerlin.schematic import array_netlist, write_netlist
 
 NMOS = DeviceSpec("sg13_lv_nmos", 1.0, 5.0)
 SMALL = ArraySpec("small", NMOS, 2, 3, (("low", 2), ("high", 4)))
@@ -36,6 +38,13 @@ BAD_ARRAYS = [
     ("segment of zero", _with(segments=(("low", 0), ("high", 6))), ArrayError, "whole number of units"),
     ("repeated name", _with(segments=(("low", 2), ("low", 4))), ArrayError, "repeat"),
     ("reserved name", _with(segments=(("g", 2), ("high", 4))), ArrayError, "not one of"),
+    ("W not a number", _with(unit=DeviceSpec("sg13_lv_nmos", math.nan, 5.0)), DeviceError, "not a finite number"),
+    ("L not a number", _with(unit=DeviceSpec("sg13_lv_nmos", 1.0, math.nan)), DeviceError, "not a finite number"),
+    ("W infinite", _with(unit=DeviceSpec("sg13_lv_nmos", math.inf, 5.0)), DeviceError, "not a finite number"),
+    ("L infinite", _with(unit=DeviceSpec("sg13_lv_nmos", 1.0, math.inf)), DeviceError, "not a finite number"),
+    ("W off Magic grid", _with(unit=DeviceSpec("sg13_lv_nmos", 0.155, 5.0)), DeviceError, "Magic's generator"),
+    ("L off Magic grid", _with(unit=DeviceSpec("sg13_lv_nmos", 1.0, 0.135)), DeviceError, "Magic's generator"),
+    ("narrow and long", _with(unit=DeviceSpec("sg13_lv_nmos", 0.24, 0.3)), DeviceError, "M1.b"),
 ]
 
 
@@ -45,7 +54,7 @@ def test_bad_array_is_refused_and_nothing_written(tmp_path, monkeypatch, case, s
         spec.check()
 
     # Build it through the command line and find no file
-    monkeypatch.setattr(cells, "REFERENCE", {"small": spec})
+    monkeypatch.setattr(cells, "reference", lambda: {"small": spec})
     status = build.main(["small", "--out", str(tmp_path / "out"), "--cache", str(tmp_path / "cache")])
     assert status == 1
     assert not (tmp_path / "out").exists() or not any((tmp_path / "out").iterdir())
@@ -111,3 +120,81 @@ def test_array_has_every_unit_and_labelled_ports(tmp_path, device_cache):
         layer = layout.layer(*kit.LAYERS[name])
         labels |= {shape.text.string for shape in top.shapes(layer).each(db.Shapes.STexts)}
     assert labels == set(SMALL.ports)
+
+
+# Sizes just inside and just past each limit of the generator
+LIMIT_CASES = [
+    ("least W", DeviceSpec("sg13_lv_nmos", 0.15, 0.13), None),
+    ("W below least", DeviceSpec("sg13_lv_nmos", 0.145, 0.13), "Act.a"),
+    ("least L", DeviceSpec("sg13_lv_nmos", 1.0, 0.13), None),
+    ("L below least", DeviceSpec("sg13_lv_nmos", 1.0, 0.125), "Gat.a"),
+    ("W on Magic grid", DeviceSpec("sg13_lv_nmos", 0.16, 0.14), None),
+    ("W off Magic grid", DeviceSpec("sg13_lv_nmos", 0.165, 0.14), "Magic's generator"),
+    ("L off Magic grid", DeviceSpec("sg13_lv_nmos", 0.16, 0.145), "Magic's generator"),
+    ("narrow at longest L", DeviceSpec("sg13_lv_nmos", 0.24, 0.29), None),
+    ("narrow past longest L", DeviceSpec("sg13_lv_pmos", 0.24, 0.3), "M1.b"),
+    ("least wide W past longest L", DeviceSpec("sg13_lv_nmos", 0.25, 0.3), None),
+    ("longest PMOS", DeviceSpec("sg13_lv_pmos", 0.25, cells.longest_pmos_length()), None),
+    ("PMOS past longest", DeviceSpec("sg13_lv_pmos", 0.25, round(cells.longest_pmos_length() + 0.01, 2)), "LU.a"),
+    ("NMOS past longest PMOS", DeviceSpec("sg13_lv_nmos", 0.25, round(cells.longest_pmos_length() + 0.01, 2)), None),
+    ("PMOS fingers at longest", DeviceSpec("sg13_lv_pmos", 0.25, 9.0, 4), None),
+    ("PMOS fingers past longest", DeviceSpec("sg13_lv_pmos", 0.25, 9.1, 4), "LU.a"),
+]
+
+
+@pytest.mark.parametrize("case, unit, words", LIMIT_CASES, ids=[case[0] for case in LIMIT_CASES])
+def test_size_limits_name_their_rule(case, unit, words):
+    spec = ArraySpec("edge", unit, 1, 1, (("a", 1),))
+    if words is None:
+        assert spec.check() is spec
+    else:
+        with pytest.raises((ArrayError, DeviceError), match=words):
+            spec.check()
+
+
+def test_longest_pmos_follows_the_latch_up_rule():
+    # Hand: 2 x (LU.a - NW.c - (1.4 - 0.36) / 2) - 0.74 = 2 x (20 - 0.31 - 0.52) - 0.74 = 37.6 um
+    assert cells.longest_pmos_length() == pytest.approx(37.6)
+
+
+def test_refused_netlist_leaves_no_folder(tmp_path):
+    spec = _with(rows=0)
+    with pytest.raises(ArrayError):
+        write_netlist(spec, tmp_path / "netlists" / "small.spice")
+    assert not (tmp_path / "netlists").exists()
+
+
+def test_array_named_after_its_unit_keeps_its_name(tmp_path, device_cache):
+    spec = _with(name=NMOS.name)
+    path = write_gds(draw_array(spec, device_cache), tmp_path / "clash.gds")
+    layout = db.Layout()
+    layout.read(str(path))
+    assert [cell.name for cell in layout.top_cells()] == [NMOS.name]
+    assert not any("$" in cell.name for cell in layout.each_cell())
+
+
+def test_canvas_refuses_boxes_off_the_grid():
+    layout = db.Layout()
+    canvas = Canvas(layout, layout.create_cell("grid"), Rules.read())
+    canvas.box("Metal1", 0, 0, 200, 160)
+    with pytest.raises(ArrayError, match="off the 0.005 um grid"):
+        canvas.box("Metal1", 0, 0, 202, 160)
+
+
+def test_contacts_are_the_kit_size_on_the_grid(device_cache):
+    # An odd unit puts the ring and tap contacts on spans that don't divide evenly
+    spec = ArraySpec("odd", DeviceSpec("sg13_lv_nmos", 0.37, 0.23, 3), 2, 3, (("a", 1), ("e", 5)))
+    layout = draw_array(spec, device_cache)
+    size = round(kit.rule("Cnt_a") / layout.dbu)
+    contacts = db.Region(layout.cell("odd").begin_shapes_rec(layout.layer(*kit.LAYERS["Cont"])))
+    assert contacts.count() > 0
+    for polygon in contacts.each():
+        box = polygon.bbox()
+        assert (box.width(), box.height()) == (size, size)
+        assert all(value % 5 == 0 for value in (box.left, box.bottom))
+
+
+def test_every_reference_cell_is_signed_off():
+    with open("signoff/primitives.toml", "rb") as stream:
+        listed = tomllib.load(stream)["library"]["cells"]
+    assert set(cells.reference()) <= set(listed)
