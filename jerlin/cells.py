@@ -45,7 +45,9 @@ def sweep():
                       + devices.MAGIC_GRID, 3)), 1, 4, (("a", 1), ("e", 3))),
             ArraySpec(f"{short}_sweep_column", DeviceSpec(kind, 1.0, 1.0, 2), 4, 1, (("a", 1), ("e", 1), ("f", 2))),
             ArraySpec(f"{short}_sweep_wide", DeviceSpec(kind, 5.0, 0.5, 3), 2, 2, (("a", 4),)),
+            ArraySpec(f"{short}_sweep_tall", DeviceSpec(kind, 20.0, 0.5), 1, 2, (("a", 1), ("e", 1))),
         ]
+    cells.append(ArraySpec("nmos_sweep_long", DeviceSpec("sg13_lv_nmos", 10.0, 40.0, 2), 1, 2, (("a", 1), ("e", 1))))
     cells.append(ArraySpec("pmos_sweep_longest", DeviceSpec("sg13_lv_pmos", devices.NARROW_WIDTH,
                                                           longest_pmos_length()), 1, 1, (("a", 1),)))
     cells.append(ArraySpec("pmos_sweep_longest_fingers", DeviceSpec("sg13_lv_pmos", devices.NARROW_WIDTH,
