@@ -54,11 +54,26 @@ def snap_down(value):
     return value // step * step
 
 
-def longest_pmos_activ(kit_name=kit.KIT):
-    """Widest PMOS unit Activ, in um, whose centre stays within LU.a of the tap strips beside it"""
+def latch_up_rule(unit):
+    """Name of the kit's latch-up distance rule for the unit's kind: LU_a for PMOS, LU_b for NMOS"""
 
-    margin = kit.rule("NW_c", kit_name) + (DEVICE_GAP - TAP_WIDTH) / 2
-    return 2 * (kit.rule("LU_a", kit_name) - margin)
+    return "LU_a" if unit.well else "LU_b"
+
+
+def longest_activ(unit, kit_name=kit.KIT):
+    """Widest unit Activ, in um, whose centre stays within the latch-up distance of the tap strips beside it"""
+
+    # A PMOS unit's cell reaches NW.c beyond its Activ; an NMOS unit's cell ends at its Activ
+    margin = (DEVICE_GAP - TAP_WIDTH) / 2 + (kit.rule("NW_c", kit_name) if unit.well else 0.0)
+    return 2 * (kit.rule(latch_up_rule(unit), kit_name) - margin)
+
+
+def longest_length(unit, kit_name=kit.KIT):
+    """Longest L on Magic's grid for the unit's kind and fingers"""
+
+    room = longest_activ(unit, kit_name) - ACTIV_ENDS - (unit.fingers - 1) * ACTIV_BETWEEN
+    steps = math.floor(room / unit.fingers / devices.MAGIC_GRID + 1e-6)
+    return round(steps * devices.MAGIC_GRID, 3)
 
 
 def predicted_activ(unit):
@@ -107,15 +122,14 @@ class ArraySpec:
             raise ArrayError(f"segments add up to {total} units, the array holds "
                              f"{self.rows} x {self.columns} = {self.rows * self.columns}")
 
-        # Refuse PMOS units too long for the tap strips on either side
-        if self.unit.well:
-            widest = longest_pmos_activ(kit_name)
-            if predicted_activ(self.unit) > widest + 1e-9:
-                fingers = self.unit.fingers
-                longest = math.floor((widest - ACTIV_ENDS - (fingers - 1) * ACTIV_BETWEEN) / fingers / kit.GRID) * kit.GRID
-                raise ArrayError(
-                    f"{self.unit.name}: LU.a allows P+ Activ at most {kit.rule('LU_a', kit_name):g} um from an "
-                    f"n-tap, so a PMOS unit of {fingers} finger(s) may be at most L = {longest:.3f} um long here")
+        # Refuse units too long for the tap strips on either side
+        if predicted_activ(self.unit) > longest_activ(self.unit, kit_name) + 1e-9:
+            rule = latch_up_rule(self.unit)
+            tie = "an n-tap" if self.unit.well else "a p-tap"
+            raise ArrayError(
+                f"{self.unit.name}: {rule.replace('_', '.')} allows Activ at most {kit.rule(rule, kit_name):g} um "
+                f"from {tie}, so a unit of {self.unit.fingers} finger(s) may be at most "
+                f"L = {longest_length(self.unit, kit_name):.2f} um long here")
         return self
 
     @property

@@ -1,10 +1,9 @@
 """Reference cells of the primitive library"""
 
 import functools
-import math
 
 from jerlin import devices, kit
-from jerlin.array import ACTIV_BETWEEN, ACTIV_ENDS, ArraySpec, longest_pmos_activ
+from jerlin.array import ArraySpec, longest_length
 from jerlin.devices import DeviceSpec
 
 # Sensing array of the plan: base of 33 units and binary trim segments of 1 to 16 units
@@ -20,13 +19,6 @@ NMOS_SMALL = ArraySpec(
 PMOS_SMALL = ArraySpec(
     name="pmos_array_small", unit=DeviceSpec("sg13_lv_pmos", width=1.0, length=2.0, fingers=2),
     rows=2, columns=2, segments=(("ref", 2), ("out", 2)))
-
-
-def longest_pmos_length(fingers=1):
-    """Longest PMOS unit that the array accepts, on Magic's grid"""
-
-    steps = (longest_pmos_activ() - ACTIV_ENDS - (fingers - 1) * ACTIV_BETWEEN) / fingers / devices.MAGIC_GRID
-    return round(math.floor(steps + 1e-6) * devices.MAGIC_GRID, 3)
 
 
 def sweep():
@@ -47,11 +39,12 @@ def sweep():
             ArraySpec(f"{short}_sweep_wide", DeviceSpec(kind, 5.0, 0.5, 3), 2, 2, (("a", 4),)),
             ArraySpec(f"{short}_sweep_tall", DeviceSpec(kind, 20.0, 0.5), 1, 2, (("a", 1), ("e", 1))),
         ]
-    cells.append(ArraySpec("nmos_sweep_long", DeviceSpec("sg13_lv_nmos", 10.0, 40.0, 2), 1, 2, (("a", 1), ("e", 1))))
-    cells.append(ArraySpec("pmos_sweep_longest", DeviceSpec("sg13_lv_pmos", devices.NARROW_WIDTH,
-                                                          longest_pmos_length()), 1, 1, (("a", 1),)))
-    cells.append(ArraySpec("pmos_sweep_longest_fingers", DeviceSpec("sg13_lv_pmos", devices.NARROW_WIDTH,
-                                                                  longest_pmos_length(4), 4), 1, 1, (("a", 1),)))
+
+        # Longest units that the latch-up rule allows, at one and four fingers
+        for fingers, suffix in ((1, ""), (4, "_fingers")):
+            longest = longest_length(DeviceSpec(kind, devices.NARROW_WIDTH, 1.0, fingers))
+            unit = DeviceSpec(kind, devices.NARROW_WIDTH, longest, fingers)
+            cells.append(ArraySpec(f"{short}_sweep_longest{suffix}", unit, 1, 1, (("a", 1),)))
     return cells
 
 

@@ -8,7 +8,7 @@ import klayout.db as db
 import pytest
 
 from jerlin import build, cells, devices, kit
-from jerlin.array import ArrayError, ArraySpec, Canvas, Rules, assign, draw_array, write_gds
+from jerlin.array import ArrayError, ArraySpec, Canvas, Rules, assign, draw_array, longest_length, write_gds
 from jerlin.devices import DeviceError, DeviceSpec, draw
 from jerlin.schematic import array_netlist, write_netlist
 
@@ -134,11 +134,15 @@ LIMIT_CASES = [
     ("narrow at longest L", DeviceSpec("sg13_lv_nmos", 0.24, 0.29), None),
     ("narrow past longest L", DeviceSpec("sg13_lv_pmos", 0.24, 0.3), "M1.b"),
     ("least wide W past longest L", DeviceSpec("sg13_lv_nmos", 0.25, 0.3), None),
-    ("longest PMOS", DeviceSpec("sg13_lv_pmos", 0.25, cells.longest_pmos_length()), None),
-    ("PMOS past longest", DeviceSpec("sg13_lv_pmos", 0.25, round(cells.longest_pmos_length() + 0.01, 2)), "LU.a"),
-    ("NMOS past longest PMOS", DeviceSpec("sg13_lv_nmos", 0.25, round(cells.longest_pmos_length() + 0.01, 2)), None),
-    ("PMOS fingers at longest", DeviceSpec("sg13_lv_pmos", 0.25, 9.0, 4), None),
-    ("PMOS fingers past longest", DeviceSpec("sg13_lv_pmos", 0.25, 9.1, 4), "LU.a"),
+    ("longest PMOS", DeviceSpec("sg13_lv_pmos", 0.25, 37.6), None),
+    ("PMOS past longest", DeviceSpec("sg13_lv_pmos", 0.25, 37.61), "LU.a"),
+    ("NMOS past longest PMOS", DeviceSpec("sg13_lv_nmos", 0.25, 37.61), None),
+    ("longest NMOS", DeviceSpec("sg13_lv_nmos", 0.25, 38.22), None),
+    ("NMOS past longest", DeviceSpec("sg13_lv_nmos", 0.25, 38.23), "LU.b"),
+    ("PMOS fingers at longest", DeviceSpec("sg13_lv_pmos", 0.25, 9.07, 4), None),
+    ("PMOS fingers past longest", DeviceSpec("sg13_lv_pmos", 0.25, 9.08, 4), "LU.a"),
+    ("NMOS fingers at longest", DeviceSpec("sg13_lv_nmos", 0.25, 9.22, 4), None),
+    ("NMOS fingers past longest", DeviceSpec("sg13_lv_nmos", 0.25, 9.23, 4), "LU.b"),
 ]
 
 
@@ -152,9 +156,20 @@ def test_size_limits_name_their_rule(case, unit, words):
             spec.check()
 
 
-def test_longest_pmos_follows_the_latch_up_rule():
-    # Hand: 2 x (LU.a - NW.c - (1.4 - 0.36) / 2) - 0.74 = 2 x (20 - 0.31 - 0.52) - 0.74 = 37.6 um
-    assert cells.longest_pmos_length() == pytest.approx(37.6)
+def test_longest_units_follow_the_latch_up_rules():
+    # Hand, PMOS: 2 x (LU.a - NW.c - (1.4 - 0.36) / 2) - 0.74 = 2 x (20 - 0.31 - 0.52) - 0.74 = 37.6 um
+    assert longest_length(DeviceSpec("sg13_lv_pmos", 0.25, 1.0)) == pytest.approx(37.6)
+
+    # Hand, NMOS: 2 x (LU.b - (1.4 - 0.36) / 2) - 0.74 = 38.96 - 0.74 = 38.22 um
+    assert longest_length(DeviceSpec("sg13_lv_nmos", 0.25, 1.0)) == pytest.approx(38.22)
+
+    # Hand, four fingers: (38.96 - 0.74 - 3 x 0.44) / 4 = 9.225, down to 9.22 on Magic's grid
+    assert longest_length(DeviceSpec("sg13_lv_nmos", 0.25, 1.0, 4)) == pytest.approx(9.22)
+
+
+def test_refusal_names_the_longest_length():
+    with pytest.raises(ArrayError, match="at most L = 37.60 um"):
+        ArraySpec("edge", DeviceSpec("sg13_lv_pmos", 0.25, 40.0), 1, 1, (("a", 1),)).check()
 
 
 def test_refused_netlist_leaves_no_folder(tmp_path):
