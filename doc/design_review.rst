@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table keeps every finding on the sensor plan with its failing case, its severity, the fix or the reason for none, and the row, fault or run that covers it. Findings on parts not built yet point to their row on signoff/pending. The plan's review is "Design review of the sensor plan"; the second review is the list of cases from a second reading of the plan and the specification.
+This table keeps every finding on the sensor plan with its failing case, its severity, the fix or the reason for none, and the row, fault or run that covers it. Findings on parts not built yet point to their row on signoff/pending. The plan's review is "Design review of the sensor plan", with its second and third rounds. The second review is the list of cases from a second reading of the plan and the specification. No loop or sensor simulation has been run for the second review's cases yet, since the reference loop and the sensor are not built.
 
 Review of the plan
 ------------------
@@ -96,7 +96,7 @@ Second review
    * - 4 mismatch at tt only
      - A corner part that needs code 30 without mismatch runs out of codes with 2 mV of offset, and no row sees it.
      - high
-     - Not built yet. New rows run 40 samples at ss, ff, sf and fs, each with its own trim search.
+     - Not built yet. New rows run 40 samples at ss, ff, sf and fs, and at ff with rppd wcs and ss with rppd bcs, each with its own trim search.
      - ratio_error_mismatch_corners and tcc_mismatch_corners, open
    * - 5 output compliance
      - Benches hold both pins at 0.5 V, though the customer may hold them at vdd − 0.45 V, where the isense mirror leaves saturation first.
@@ -127,7 +127,90 @@ Findings while building
      - Tap strips between unit columns, joined to the ring in Metal1 only, so the ring stays one loop.
      - drc of sense_array
    * - B3 array area
-     - The sensing array with its dummy ring and taps is 11,272 µm², nearly the plan's 12,000 µm² sensor budget on its own.
+     - The sensing array with its dummy ring and taps was 11,272 µm², over the plan's budget of 8,500 µm² for it, and leaves too little of the 20,000 µm² limit for the divider, loop, mirrors and decoder.
      - medium
-     - None yet. The unit size follows the mismatch row and the dummies follow the plan. The sensor layout must fit the divider and loop in the 20,000 µm² limit.
-     - area, open
+     - The new wiring brings it to 11,057 µm² (run at commit 7848a83). The rest waits for the thermometer array of smaller units, which replaces this binary one in the sensor.
+     - area and the switched_thermometer cells, open
+   * - B4 shorts at short L
+     - At L = 0.13 µm the Metal2 gate pad overlapped the Metal2 source and drain columns, shorting g, s and the drains. At somewhat longer L, M2.b failed.
+     - high
+     - The gate rises on a Metal1 riser to a Via1 placed M2.b clear of the strips' Metal2, and its pad reaches a Metal3 track of its own. Every piece is placed from the kit's rules and the unit's terminals.
+     - drc and lvs of nmos_sweep_least, pmos_sweep_least and the four-finger sweep cells
+   * - B5 minimum area
+     - At small W and in short rows, Metal1 and Metal2 pieces fell below M1.d and M2.d.
+     - medium
+     - Source and drain strips grow down to the Metal1 area, and every Metal2 stub and collector is sized from the area rule with one grid step spare.
+     - drc of the sweep_least, sweep_single and sweep_row cells
+   * - B6 contacts off the grid
+     - Contacts centred by arithmetic fell off the 5 nm grid, and some came out 0.160 × 0.161 µm, which the deck reads as contact bars (CntB.a1).
+     - medium
+     - The array works in whole nanometres. Every contact is exactly Cnt.a square on the grid, and a box off the grid raises ArrayError.
+     - drc of every cell, pytest contact and off-grid cases
+   * - B7 W or L not a number
+     - nan or inf raised a bare ValueError or OverflowError.
+     - low
+     - Refused with DeviceError, "not a finite number".
+     - pytest refusal cases
+   * - B8 empty folder
+     - A refused array left an empty netlist folder behind.
+     - low
+     - The netlist is built and checked before its folder is made.
+     - pytest refused-netlist case
+   * - B9 name clash
+     - An array named after its own unit cell came out with its top cell renamed NAME$1.
+     - low
+     - The unit's cell inside the array carries the array's name as a prefix.
+     - pytest name-clash case
+   * - B10 Magic's 10 nm grid
+     - Magic rounds W and L to 10 nm. A unit of W = 0.155 µm is drawn 0.16 µm wide, and LVS finds the difference.
+     - medium
+     - Sizes off the 0.01 µm grid are refused, naming Magic's grid.
+     - pytest cases either side of the grid
+   * - B11 narrow long units
+     - Below W = 0.25 µm and above L = 0.29 µm, Magic's own device puts its gate contact 0.146 to 0.179 µm from the strip Metal1, against M1.b.
+     - medium
+     - Refused with DeviceError naming M1.b. The edges are in the sweep as 0.24 × 0.29 µm and 0.25 × 0.30 µm.
+     - drc and lvs of the sweep_single and sweep_row cells, pytest limit cases
+   * - B12 latch-up length
+     - A long unit puts the middle of its Activ over 20 µm from the tap strips beside it (LU.a for PMOS, LU.b for NMOS). The kit's deck flags LU.b only when a device has no tie within 20 µm at all.
+     - medium
+     - Units longer than the rule allows are refused, naming the rule and the longest L (37.6 µm PMOS, 38.22 µm NMOS at one finger).
+     - drc and lvs of the sweep_longest cells, pytest hand calculation and limit cases
+   * - B13 poly spacing fault
+     - While the drc check holds the open rows of the unbuilt cells, signoff names a failing item CELL/RULE and a passing one CELL, so the planted Gat.b fault is never counted as caught.
+     - low
+     - None in the project. The row stays on the pending list as a tool item, and an own test stands in.
+     - tests/test_faults.py, primitives:faults:poly_spacing_cut open
+
+Third review round
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 30 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - T1 thermometer range
+     - MOS corners, rppd and 3σ of M1 mismatch together need a trim range of 2.9 to 3.7, against 2.5 for thermometer steps of 3.0 %.
+     - high
+     - The project's mismatch rows now also run at ff with rppd wcs and ss with rppd bcs, the two extremes of the range. The thermometer array of 3.0 % steps and the reference study are not built yet.
+     - ratio_error_mismatch_corners and tcc_mismatch_corners, open, and the switched_thermometer cells
+   * - T2 doubled-LSB fault
+     - Doubling the smallest segment only changes the step from code 0 to 1, which the tt samples near code 15 never reach.
+     - medium
+     - Not built yet. The trim bench is to measure all 32 codes and report the larger of the residual at the chosen code and half the largest step between adjacent codes. The patch doubles the smallest segment of the decoding in use.
+     - trim_lsb_doubled fault against ratio_error_mismatch, open
+   * - T3 binary build area
+     - The drawn binary array, a 2.2 MΩ divider and the rest come to over 20,000 µm² before top-level wiring.
+     - low
+     - The plan's divider falls to about 1.1 MΩ. The binary sensing array as drawn is 11,057 µm² (run at commit 7848a83), given in the primitive guide.
+     - area, open, and the divider cells
+   * - T4 tap settling
+     - About 0.46 MΩ of tap into about 14 pF of array gate settles to 1 % in about 36 µs, against the 10 µs stretch row.
+     - low
+     - Not built yet. The start-up design counts the gate capacitance and may precharge the tap, but puts no buffer in the tap path.
+     - the settle stretch row of the startup bench, not measured

@@ -2,7 +2,7 @@
 
 This project holds two things for IHP SG13G2.
 
-- A Python library of 1.2 V layout primitives, `jerlin`. Its first primitive is the unit-device array, which draws rows by columns of identical MOS units with a ring of dummies, tap strips and a p-tap guard ring.
+- A Python library of 1.2 V layout primitives, `jerlin`. Its first primitive is the unit-device array, which draws rows by columns of identical MOS units with a ring of dummies, tap strips and a p-tap guard ring. It draws every unit size it accepts clean in DRC and LVS, and refuses the others by the rule they would break. A sweep of cells at the edges of that range is signed off with the reference cells.
 - tsense, a subthreshold-MOS temperature sensor built and trimmed with that library. An sg13_lv_nmos array in weak inversion is biased from a ZTC reference, so that Isense/Iref rises about 3 %/K, and a 5-bit width trim set at 27 °C fixes the ratio. The sensor is not drawn yet. signoff/pending says what is still open.
 
 ## What you need
@@ -12,9 +12,9 @@ This project holds two things for IHP SG13G2.
 | The ihp-sg13g2 kit under `PDK_ROOT` | models, Magic's device generators, DRC deck |
 | `magic`, `netgen`, `ngspice` | device generation, extraction and LVS, simulation |
 | `signoff` | the project's sign-off, which the project does not ship |
-| `python3` with pip | the `jerlin` package with numpy, pytest and the `klayout` wheel from PyPI |
+| `python3` 3.11 or newer, with pip | the `jerlin` package with numpy, pytest and the `klayout` wheel from PyPI |
 
-The layout code uses the `klayout` module of the klayout wheel, which the set-up installs with pip. Every device so far comes from Magic's SG13G2 generators. The SG13_dev PCells of KLayout are not used.
+The layout code uses the `klayout` module of the klayout wheel, which the set-up installs with pip. Every device so far comes from Magic's SG13G2 generators, and the SG13_dev PCells of KLayout are not used. Magic draws W and L on a 10 nm grid, so the array takes sizes on that grid only.
 
 ## Two commands
 
@@ -29,7 +29,7 @@ Each command does its own set-up first (`scripts/setup.sh`). It installs missing
 
 | Target | What it does |
 |---|---|
-| `make primitives` | GDS and schematic netlist of each reference primitive in build/primitives/ |
+| `make primitives` | GDS and schematic netlist of each reference primitive and sweep cell in build/primitives/ |
 | `make check` | the guard-ring check on the sensing array |
 | `make signoff` | `signoff run` on signoff/primitives.toml and signoff/tsense.toml |
 | `make test` | pytest, then `make signoff` |
