@@ -179,7 +179,7 @@ Findings while building
    * - B13 poly spacing fault
      - While the drc check holds the open rows of the unbuilt cells, signoff names a failing item CELL/RULE and a passing one CELL, so the planted Gat.b fault is never counted as caught.
      - low
-     - None in the project. The row stays on the pending list as a tool item, and an own test stands in.
+     - None in the project. The unbuilt cells stay in the configuration, because signoff accepts a pending row only over an item that fails. The fault's row stays on the pending list as a tool item, and an own test stands in.
      - tests/test_faults.py, primitives:faults:poly_spacing_cut open
 
 Third review round
