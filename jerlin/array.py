@@ -248,8 +248,8 @@ class Canvas:
 
     def label(self, metal, text, x0, y0, x1, y1):
         self.box(f"{metal}.pin", x0, y0, x1, y1)
+        centre = db.Point(snap_down((x0 + x1) // 2), snap_down((y0 + y1) // 2))
         for layer in (f"{metal}.pin", f"{metal}.text"):
-            centre = db.Point(snap_down((x0 + x1) // 2), snap_down((y0 + y1) // 2))
             self.cell.shapes(self.layer(layer)).insert(db.Text(text, db.Trans(centre)))
 
     def contacts(self, start, stop, fixed, horizontal):

@@ -68,8 +68,7 @@ class DeviceSpec:
                                   f"{self.kind} ({rule.replace('_', '.')})")
             if not kit.on_grid(value):
                 raise DeviceError(f"{name} = {value} um is off the {kit.GRID} um grid")
-            steps = value / MAGIC_GRID
-            if abs(steps - round(steps)) > 1e-6:
+            if not kit.on_grid(value, MAGIC_GRID):
                 raise DeviceError(f"{name} = {value} um is off the {MAGIC_GRID} um grid on which "
                                   f"Magic's generator draws, so the layout would not match the schematic")
         if self.width < NARROW_WIDTH - 1e-9 and self.length > NARROW_LONGEST + 1e-9:

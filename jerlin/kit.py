@@ -78,8 +78,8 @@ def rule(name, kit_name=KIT):
     return float(value)
 
 
-def on_grid(value):
-    """True when a length in um lies on the manufacturing grid"""
+def on_grid(value, step=GRID):
+    """True when a length in um lies on a grid, by default the manufacturing grid"""
 
-    steps = value / GRID
+    steps = value / step
     return abs(steps - round(steps)) < 1e-6
