@@ -20,7 +20,9 @@ primitives: setup
 	$(PYTHON) -m jerlin.build
 
 check: primitives
-	$(PYTHON) -m jerlin.guard_ring build/primitives/sense_array.gds
+	$(PYTHON) -m jerlin.checks.guard_ring build/primitives/sense_array.gds
+	$(PYTHON) -m jerlin.checks.guard_ring build/primitives/pair_reference.gds
+	$(PYTHON) -m jerlin.checks.guard_ring build/primitives/pair_large.gds
 
 signoff: check
 	$(SIGNOFF) run signoff/primitives.toml 2>&1 | tee build/signoff_primitives.txt

@@ -144,7 +144,7 @@ Findings while building
    * - B6 contacts off the grid
      - Contacts centred by arithmetic fell off the 5 nm grid, and some came out 0.160 × 0.161 µm, which the deck reads as contact bars (CntB.a1).
      - medium
-     - The array works in whole nanometres. Every contact is exactly Cnt.a square on the grid, and a box off the grid raises ArrayError.
+     - The array works in whole nanometres. Every contact is exactly Cnt.a square on the grid, and a box off the grid raises LayoutError.
      - drc of every cell, pytest contact and off-grid cases
    * - B7 W or L not a number
      - nan or inf raised a bare ValueError or OverflowError.

@@ -29,7 +29,7 @@ Parameter       Meaning                                                      Che
 Size range
 ----------
 
-The array draws every unit size it accepts clean in DRC and LVS. It refuses any other size before any file is written, with a ``DeviceError`` or ``ArrayError`` that names the reason or the rule.
+The array draws every unit size it accepts clean in DRC and LVS. It refuses any other size before any file is written, with a ``DeviceError`` or ``LayoutError`` that names the reason or the rule.
 
 =================================== ========================================== ==================================================
 Limit                               Value                                      Reason
@@ -99,7 +99,7 @@ Results
 
 All figures in this section are from ``signoff run signoff/primitives.toml`` at commit 7848a83 (``make signoff``). Every built cell, the 3 reference cells and the 18 sweep cells, passed DRC, LVS and extraction in that run. The 8 cells of the plan that are not drawn yet are on the pending list.
 
-The bias bench (``python3 -m jerlin.bias_bench``) runs as a signoff command bench on the extracted sensing array with wire resistance. It finds the gate voltage at which a mismatch-free unit carries 22.5 nA per square at VDS = 0.25 V, then measures every segment of the extracted array and of its schematic at that gate.
+The bias bench (``python3 -m jerlin.benches.bias``) runs as a signoff command bench on the extracted sensing array with wire resistance. It finds the gate voltage at which a mismatch-free unit carries 22.5 nA per square at VDS = 0.25 V, then measures every segment of the extracted array and of its schematic at that gate.
 
 ========== ============ ========================= ===========================
 Corner     Gate (mV)    Current per square (nA)   Extracted against schematic
@@ -128,7 +128,7 @@ Guard-ring check
 
 You check the ring of any NMOS array with::
 
-    python3 -m jerlin.guard_ring build/primitives/sense_array.gds
+    python3 -m jerlin.checks.guard_ring build/primitives/sense_array.gds
 
 The ring is the AND of Activ, pSD and Metal1. It passes when that ring is one closed loop with every NMOS gate of the cell inside it and a contact on each side. It fails with one line for each fault: ring missing, ring open (with the gap's place and layers), gates outside, a side without contacts, or a file it can't read.
 

@@ -5,17 +5,31 @@ import sys
 from pathlib import Path
 
 from jerlin import cells
-from jerlin.array import ArrayError, draw_array, write_gds
 from jerlin.devices import DeviceError
 from jerlin.kit import KitError
+from jerlin.layout.array import ArraySpec, draw_array
+from jerlin.layout.draw import LayoutError, write_gds
+from jerlin.layout.mirror import MirrorSpec, draw_mirror
+from jerlin.layout.pair import PairSpec, draw_pair
 from jerlin.schematic import write_netlist
+
+DRAWERS = {ArraySpec: draw_array, PairSpec: draw_pair, MirrorSpec: draw_mirror}
+
+
+def draw(spec, cache, kit_name):
+    """Layout of any primitive spec"""
+
+    drawer = DRAWERS.get(type(spec))
+    if drawer is None:
+        raise LayoutError(f"no layout generator for {spec!r}")
+    return drawer(spec, cache, kit_name)
 
 
 def build(names, out, cache, kit_name):
     for name in names:
         spec = cells.reference()[name].check(kit_name)
-        print(f"building {name}: {spec.rows} x {spec.columns} of {spec.unit.name}", flush=True)
-        layout = draw_array(spec, cache, kit_name)
+        print(f"building {name}: {type(spec).__name__} of {spec.unit.name}", flush=True)
+        layout = draw(spec, cache, kit_name)
         gds = write_gds(layout, out / f"{name}.gds")
         netlist = write_netlist(spec, out / f"{name}.spice")
         print(f"  wrote {gds} and {netlist}", flush=True)
@@ -34,9 +48,9 @@ def main(argv=None):
         names = options.cells or list(known)
         unknown = [name for name in names if name not in known]
         if unknown:
-            raise ArrayError(f"unknown cell {', '.join(unknown)}; known are {', '.join(known)}")
+            raise LayoutError(f"unknown cell {', '.join(unknown)}; known are {', '.join(known)}")
         build(names, options.out, options.cache, options.kit)
-    except (ArrayError, DeviceError, KitError) as error:
+    except (LayoutError, DeviceError, KitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -3,8 +3,11 @@
 import functools
 
 from jerlin import devices, kit
-from jerlin.array import ArraySpec, longest_length
 from jerlin.devices import DeviceSpec
+from jerlin.layout.array import ArraySpec
+from jerlin.layout.grid import longest_length
+from jerlin.layout.mirror import MirrorSpec
+from jerlin.layout.pair import PairSpec
 
 # Sensing array of the plan: base of 33 units and binary trim segments of 1 to 16 units
 SENSE_UNIT = DeviceSpec("sg13_lv_nmos", width=2.4, length=24.0)
@@ -19,6 +22,17 @@ NMOS_SMALL = ArraySpec(
 PMOS_SMALL = ArraySpec(
     name="pmos_array_small", unit=DeviceSpec("sg13_lv_pmos", width=1.0, length=2.0, fingers=2),
     rows=2, columns=2, segments=(("ref", 2), ("out", 2)))
+
+# Reference device M1 of the loop: four narrow 0.3/19 um units a side, and twice that
+REFERENCE_UNIT = DeviceSpec("sg13_lv_nmos", width=0.3, length=19.0)
+PAIR_REFERENCE = PairSpec("pair_reference", REFERENCE_UNIT, units=4, rows=2)
+PAIR_LARGE = PairSpec("pair_large", REFERENCE_UNIT, units=8, rows=4)
+
+# Cascoded PMOS output mirror, 1:1, and a cascoded NMOS 1:4 mirror
+MIRROR_OUTPUT = MirrorSpec("mirror_output", DeviceSpec("sg13_lv_pmos", width=4.0, length=5.0),
+                           input_units=4, output_units=4, rows=2, cascode=True)
+MIRROR_NMOS = MirrorSpec("mirror_nmos", DeviceSpec("sg13_lv_nmos", width=1.0, length=20.0),
+                         input_units=2, output_units=8, rows=2, cascode=True)
 
 
 def sweep():
@@ -48,8 +62,28 @@ def sweep():
     return cells
 
 
+def pattern_sweep():
+    """Pairs and mirrors at the edges of their patterns and of the unit's range"""
+
+    width = kit.rule(devices.WIDTH_RULE)
+    length = kit.rule(devices.LENGTH_RULE)
+    least_nmos = DeviceSpec("sg13_lv_nmos", width, length)
+    least_pmos = DeviceSpec("sg13_lv_pmos", width, length)
+    return [
+        PairSpec("pair_sweep_nmos_least", least_nmos, units=2, rows=2),
+        PairSpec("pair_sweep_pmos_row", DeviceSpec("sg13_lv_pmos", 1.0, 1.0, 2), units=4, rows=1),
+        MirrorSpec("mirror_sweep_pmos_least", least_pmos, input_units=1, output_units=1, rows=1, cascode=True),
+        MirrorSpec("mirror_sweep_nmos_odd", DeviceSpec("sg13_lv_nmos", 0.5, 1.0, 2), input_units=3,
+                   output_units=6, rows=3, cascode=True),
+        MirrorSpec("mirror_sweep_pmos_wide", DeviceSpec("sg13_lv_pmos", 5.0, 0.5, 3), input_units=1,
+                   output_units=2, rows=1),
+    ]
+
+
 @functools.cache
 def reference():
     """Every reference cell by name; the sweep reads the kit's rule table"""
 
-    return {spec.name: spec for spec in (SENSE_ARRAY, NMOS_SMALL, PMOS_SMALL, *sweep())}
+    specs = (SENSE_ARRAY, NMOS_SMALL, PMOS_SMALL, *sweep(), PAIR_REFERENCE, PAIR_LARGE, MIRROR_OUTPUT, MIRROR_NMOS,
+             *pattern_sweep())
+    return {spec.name: spec for spec in specs}

@@ -2,6 +2,11 @@
 
 from pathlib import Path
 
+from jerlin.layout.array import ArraySpec
+from jerlin.layout.draw import LayoutError
+from jerlin.layout.mirror import MirrorSpec
+from jerlin.layout.pair import PairSpec
+
 
 def _um(value):
     return f"{value:g}u"
@@ -14,28 +19,70 @@ def device_line(name, drain, gate, source, body, unit):
             f"w={_um(round(unit.width * unit.fingers, 6))} l={_um(unit.length)} ng={unit.fingers}")
 
 
-def array_netlist(spec):
-    """Subcircuit of a unit-device array: one instance a unit, dummies tied to the source"""
+def _subcircuit(spec, title, devices):
+    """Subcircuit text: one line a unit as (name, drain, gate, source), then dummies tied to s"""
 
-    spec.check()
-    lines = [f"* {spec.name}: {spec.rows} x {spec.columns} units of {spec.unit.name} "
-             f"with {spec.dummies} dummies",
-             f".subckt {spec.name} {' '.join(spec.ports)}"]
-    count = 0
-    for name, units in spec.segments:
-        for _ in range(units):
-            count += 1
-            lines.append(device_line(f"M{count}", f"d_{name}", "g", "s", "b", spec.unit))
+    lines = [f"* {spec.name}: {title} with {spec.dummies} dummies", f".subckt {spec.name} {' '.join(spec.ports)}"]
+    for name, drain, gate, source in devices:
+        lines.append(device_line(name, drain, gate, source, "b", spec.unit))
     for index in range(spec.dummies):
         lines.append(device_line(f"D{index + 1}", "s", "s", "s", "b", spec.unit))
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
 
+def array_netlist(spec):
+    """Unit-device array: one instance a unit on its segment's drain"""
+
+    spec.check()
+    units = [f"d_{name}" for name, count in spec.segments for _ in range(count)]
+    devices = [(f"M{index + 1}", drain, "g", "s") for index, drain in enumerate(units)]
+    title = f"{spec.rows} x {spec.columns} units of {spec.unit.name}"
+    return _subcircuit(spec, title, devices)
+
+
+def pair_netlist(spec):
+    """Common-centroid pair: units of a, then units of b, on a common source"""
+
+    spec.check()
+    devices = [(f"MA{index + 1}", "da", "ga", "s") for index in range(spec.units)]
+    devices += [(f"MB{index + 1}", "db", "gb", "s") for index in range(spec.units)]
+    return _subcircuit(spec, f"pair of {spec.units} + {spec.units} units of {spec.unit.name}", devices)
+
+
+def mirror_netlist(spec):
+    """Ratioed mirror: input units diode-connected, output units, and the cascode units where asked"""
+
+    spec.check()
+    devices = []
+    for side, count in (("in", spec.input_units), ("out", spec.output_units)):
+        prefix = "MI" if side == "in" else "MO"
+        for index in range(count):
+            if spec.cascode:
+                devices.append((f"{prefix}{index + 1}", f"mid_{side}", "in", "s"))
+                devices.append((f"{prefix}C{index + 1}", side, "cas", f"mid_{side}"))
+            else:
+                devices.append((f"{prefix}{index + 1}", side, "in", "s"))
+    title = f"{spec.input_units}:{spec.output_units} mirror of {spec.unit.name}"
+    if spec.cascode:
+        title += ", cascoded"
+    return _subcircuit(spec, title, devices)
+
+
+def netlist(spec):
+    """Netlist of any primitive spec"""
+
+    writers = {ArraySpec: array_netlist, PairSpec: pair_netlist, MirrorSpec: mirror_netlist}
+    writer = writers.get(type(spec))
+    if writer is None:
+        raise LayoutError(f"no schematic for {spec!r}")
+    return writer(spec)
+
+
 def write_netlist(spec, path):
     """Write the netlist, checking the spec before any folder is made"""
 
-    text = array_netlist(spec)
+    text = netlist(spec)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)

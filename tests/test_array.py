@@ -8,7 +8,9 @@ import klayout.db as db
 import pytest
 
 from jerlin import build, cells, devices, kit
-from jerlin.array import ArrayError, ArraySpec, Canvas, Rules, assign, draw_array, longest_length, write_gds
+from jerlin.layout.array import ArraySpec, assign, draw_array
+from jerlin.layout.draw import Canvas, LayoutError, Rules, write_gds
+from jerlin.layout.grid import longest_length
 from jerlin.devices import DeviceError, DeviceSpec, draw
 from jerlin.schematic import array_netlist, write_netlist
 
@@ -30,14 +32,14 @@ BAD_ARRAYS = [
     ("L off grid", _with(unit=DeviceSpec("sg13_lv_nmos", 1.0, 5.0025)), DeviceError, "off the 0.005 um grid"),
     ("unknown device", _with(unit=DeviceSpec("sg13_hv_nmos", 1.0, 5.0)), DeviceError, "unknown device"),
     ("zero fingers", _with(unit=DeviceSpec("sg13_lv_nmos", 1.0, 5.0, 0)), DeviceError, "fingers"),
-    ("zero rows", _with(rows=0), ArrayError, "rows"),
-    ("zero columns", _with(columns=0), ArrayError, "columns"),
-    ("segments short", _with(segments=(("low", 2), ("high", 3))), ArrayError, "add up to 5 units"),
-    ("segments over", _with(segments=(("low", 3), ("high", 4))), ArrayError, "add up to 7 units"),
-    ("no segments", _with(segments=()), ArrayError, "empty"),
-    ("segment of zero", _with(segments=(("low", 0), ("high", 6))), ArrayError, "whole number of units"),
-    ("repeated name", _with(segments=(("low", 2), ("low", 4))), ArrayError, "repeat"),
-    ("reserved name", _with(segments=(("g", 2), ("high", 4))), ArrayError, "not one of"),
+    ("zero rows", _with(rows=0), LayoutError, "rows"),
+    ("zero columns", _with(columns=0), LayoutError, "columns"),
+    ("segments short", _with(segments=(("low", 2), ("high", 3))), LayoutError, "add up to 5 units"),
+    ("segments over", _with(segments=(("low", 3), ("high", 4))), LayoutError, "add up to 7 units"),
+    ("no segments", _with(segments=()), LayoutError, "empty"),
+    ("segment of zero", _with(segments=(("low", 0), ("high", 6))), LayoutError, "whole number of units"),
+    ("repeated name", _with(segments=(("low", 2), ("low", 4))), LayoutError, "repeat"),
+    ("reserved name", _with(segments=(("g", 2), ("high", 4))), LayoutError, "not one of"),
     ("W not a number", _with(unit=DeviceSpec("sg13_lv_nmos", math.nan, 5.0)), DeviceError, "not a finite number"),
     ("L not a number", _with(unit=DeviceSpec("sg13_lv_nmos", 1.0, math.nan)), DeviceError, "not a finite number"),
     ("W infinite", _with(unit=DeviceSpec("sg13_lv_nmos", math.inf, 5.0)), DeviceError, "not a finite number"),
@@ -152,7 +154,7 @@ def test_size_limits_name_their_rule(case, unit, words):
     if words is None:
         assert spec.check() is spec
     else:
-        with pytest.raises((ArrayError, DeviceError), match=words):
+        with pytest.raises((LayoutError, DeviceError), match=words):
             spec.check()
 
 
@@ -168,13 +170,13 @@ def test_longest_units_follow_the_latch_up_rules():
 
 
 def test_refusal_names_the_longest_length():
-    with pytest.raises(ArrayError, match="at most L = 37.60 um"):
+    with pytest.raises(LayoutError, match="at most L = 37.60 um"):
         ArraySpec("edge", DeviceSpec("sg13_lv_pmos", 0.25, 40.0), 1, 1, (("a", 1),)).check()
 
 
 def test_refused_netlist_leaves_no_folder(tmp_path):
     spec = _with(rows=0)
-    with pytest.raises(ArrayError):
+    with pytest.raises(LayoutError):
         write_netlist(spec, tmp_path / "netlists" / "small.spice")
     assert not (tmp_path / "netlists").exists()
 
@@ -192,7 +194,7 @@ def test_canvas_refuses_boxes_off_the_grid():
     layout = db.Layout()
     canvas = Canvas(layout, layout.create_cell("grid"), Rules.read())
     canvas.box("Metal1", 0, 0, 200, 160)
-    with pytest.raises(ArrayError, match="off the 0.005 um grid"):
+    with pytest.raises(LayoutError, match="off the 0.005 um grid"):
         canvas.box("Metal1", 0, 0, 202, 160)
 
 

@@ -4,10 +4,12 @@ import math
 
 import pytest
 
-from jerlin import bias_bench, cells, kit, spice
-from jerlin.bias_bench import BenchError, gate_for_density
+from jerlin import cells, kit
+from jerlin.benches import bias as bias_bench
+from jerlin.benches import spice
+from jerlin.benches.bias import BenchError, gate_for_density
 from jerlin.schematic import write_netlist
-from jerlin.spice import SpiceError
+from jerlin.benches.spice import SpiceError
 
 SLOPE_VOLTS = 1.35 * 0.02585
 LEAK_AMPS = 1e-12
@@ -69,6 +71,9 @@ def test_printed_values_are_read_once():
         spice.read_values(log + "current_d_a = 1e-9\n", ["current_d_a"])
     with pytest.raises(SpiceError, match="not a number"):
         spice.read_values("current_d_a = nan(x)\n", ["current_d_a"])
+    for text in ("nan", "inf", "-inf"):
+        with pytest.raises(SpiceError, match="not a finite number"):
+            spice.read_values(f"current_d_a = {text}\n", ["current_d_a"])
 
 
 def test_failing_deck_fails(tmp_path):

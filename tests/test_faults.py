@@ -48,7 +48,7 @@ def test_poly_spacing_fault_is_caught(tmp_path, device_cache):
     print("faults: applying poly_spacing_cut.patch to a copy", flush=True)
     patch = FAULTS / "poly_spacing_cut.patch"
     subprocess.run(["patch", "-p1", "--quiet", "-i", str(patch)], cwd=planted, check=True)
-    assert (planted / "jerlin" / "array.py").read_text() != (clean / "jerlin" / "array.py").read_text()
+    assert (planted / "jerlin" / "layout" / "grid.py").read_text() != (clean / "jerlin" / "layout" / "grid.py").read_text()
 
     print(f"faults: building {CELL} clean and planted", flush=True)
     clean_errors = _poly_spacing_errors(_build(clean, tmp_path / "clean_out", device_cache))

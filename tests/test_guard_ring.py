@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from cases.guard_ring_cases import write_case, write_empty, write_garbled
-from jerlin.guard_ring import check, main
+from jerlin.checks.guard_ring import check, main
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -73,7 +73,7 @@ def test_named_cell_passes(tmp_path):
 def test_command_line_fails(tmp_path):
     path = write_case("metal1_gap", tmp_path)
     run = subprocess.run(
-        [sys.executable, "-m", "jerlin.guard_ring", str(path)],
+        [sys.executable, "-m", "jerlin.checks.guard_ring", str(path)],
         cwd=ROOT,
         capture_output=True,
         text=True,

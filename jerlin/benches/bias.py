@@ -6,8 +6,9 @@ import os
 import sys
 from pathlib import Path
 
-from jerlin import cells, spice
-from jerlin.spice import SpiceError
+from jerlin import cells
+from jerlin.benches import spice
+from jerlin.benches.spice import SpiceError
 
 DENSITY_TARGET_NA = 22.5
 DRAIN_VOLTS = 0.25

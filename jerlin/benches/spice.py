@@ -1,5 +1,6 @@
 """Batch ngspice runs, one thread each"""
 
+import math
 import os
 import re
 import subprocess
@@ -92,4 +93,6 @@ def read_values(log, names):
             values[name] = float(found[0])
         except ValueError as error:
             raise SpiceError(f"{name} = {found[0]!r} is not a number") from error
+        if not math.isfinite(values[name]):
+            raise SpiceError(f"{name} = {found[0]!r} is not a finite number")
     return values

@@ -280,7 +280,7 @@ def check(path, cell=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        prog="python3 -m jerlin.guard_ring",
+        prog="python3 -m jerlin.checks.guard_ring",
         description="Check that the p-tap guard ring around an NMOS array is closed.",
     )
     parser.add_argument("gds", help="GDS file to check")

@@ -1,0 +1,1 @@
+"""ngspice runner and command benches"""

@@ -1,0 +1,365 @@
+"""Grid of identical units with dummies, tap strips, tracks and guard rings"""
+
+import math
+import re
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from jerlin import devices, kit
+from jerlin.devices import DeviceSpec
+from jerlin.layout.draw import TAP_WIDTH, Canvas, LayoutError, Rules, nm, snap_down, snap_up
+
+# Design choices in um
+DEVICE_GAP = 1.4
+ROW_GAP = 0.6
+COLLECTOR_WIDTH = 0.4
+COLLECTOR_PITCH = 0.8
+RING_CLEARANCE = 1.0
+WELL_MARGIN = 0.4
+LABEL_HEIGHT = 0.4
+DBU = 0.001
+
+# Activ of a Magic unit beyond its gates: ends and the shared strips between fingers, at the narrowest W
+ACTIV_ENDS = 0.74
+ACTIV_BETWEEN = 0.44
+
+NET_PATTERN = r"[a-z][a-z0-9_]*"
+
+
+def latch_up_rule(unit):
+    """Name of the kit's latch-up distance rule for the unit's kind: LU_a for PMOS, LU_b for NMOS"""
+
+    return "LU_a" if unit.well else "LU_b"
+
+
+def longest_activ(unit, kit_name=kit.KIT):
+    """Widest unit Activ, in um, whose centre stays within the latch-up distance of the tap strips beside it"""
+
+    # A PMOS unit's cell reaches NW.c beyond its Activ; an NMOS unit's cell ends at its Activ
+    margin = (DEVICE_GAP - TAP_WIDTH) / 2 + (kit.rule("NW_c", kit_name) if unit.well else 0.0)
+    return 2 * (kit.rule(latch_up_rule(unit), kit_name) - margin)
+
+
+def longest_length(unit, kit_name=kit.KIT):
+    """Longest L on Magic's grid for the unit's kind and fingers"""
+
+    room = longest_activ(unit, kit_name) - ACTIV_ENDS - (unit.fingers - 1) * ACTIV_BETWEEN
+    steps = math.floor(room / unit.fingers / devices.MAGIC_GRID + 1e-6)
+    return round(steps * devices.MAGIC_GRID, 3)
+
+
+def predicted_activ(unit):
+    """Activ width of a Magic unit in um, at or above what Magic draws"""
+
+    return unit.fingers * unit.length + ACTIV_ENDS + (unit.fingers - 1) * ACTIV_BETWEEN
+
+
+def check_name(name):
+    if not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", str(name)):
+        raise LayoutError(f"cell name {name!r} is not a plain identifier")
+
+
+def check_unit(unit, kit_name=kit.KIT):
+    """Refuse a unit that is not a device, or that the grid's tap strips can't hold"""
+
+    if not isinstance(unit, DeviceSpec):
+        raise LayoutError(f"unit must be a DeviceSpec, not {unit!r}")
+    unit.check()
+    if predicted_activ(unit) > longest_activ(unit, kit_name) + 1e-9:
+        rule = latch_up_rule(unit)
+        tie = "an n-tap" if unit.well else "a p-tap"
+        raise LayoutError(
+            f"{unit.name}: {rule.replace('_', '.')} allows Activ at most {kit.rule(rule, kit_name):g} um "
+            f"from {tie}, so a unit of {unit.fingers} finger(s) may be at most "
+            f"L = {longest_length(unit, kit_name):.2f} um long here")
+
+
+def check_count(label, value, least=1):
+    if not isinstance(value, int) or isinstance(value, bool) or value < least:
+        raise LayoutError(f"{label} must be a whole number of {least} or more, not {value!r}")
+
+
+@dataclass(frozen=True)
+class Place:
+    """Nets of one active unit"""
+
+    drain: str
+    gate: str
+    source: str
+
+
+@dataclass
+class Grid:
+    """Active units by (row, column), ringed by dummies whose every terminal is on the dummy net"""
+
+    name: str
+    unit: DeviceSpec
+    rows: int
+    columns: int
+    places: dict
+    nets: tuple
+    ports: tuple
+    dummy: str = "s"
+
+    @property
+    def unit_cell(self):
+        """Name of the unit's cell inside the grid, never the grid's own"""
+
+        return f"{self.name}_{self.unit.name}"
+
+
+def centroid(places):
+    """Mean (row, column) of a list of places"""
+
+    return (sum(row for row, _ in places) / len(places), sum(column for _, column in places) / len(places))
+
+
+class UnitPlan:
+    """Wiring of one unit in its own frame, sized from the kit's rules and the unit's terminals"""
+
+    def __init__(self, terminals, rules, tracks, gate_tracks):
+        self.rules = rules
+        self.bbox = terminals.bbox
+        self.gates = terminals.gates
+        drains = {(box.left, box.bottom) for box in terminals.drains}
+        strips = sorted(terminals.drains + terminals.sources, key=lambda box: box.left)
+        self.strips = [Strip("d" if (box.left, box.bottom) in drains else "s", box, cover)
+                       for box, cover in zip(strips, terminals.metal2)]
+
+        # Lengthen short strips down to the Metal1 area rule
+        self.metal1 = []
+        for strip in self.strips:
+            width = strip.metal1.width()
+            need = rules.length_for_area(width, rules.metal1_area)
+            bottom = min(strip.metal1.bottom, strip.metal1.top - need)
+            self.metal1.append(db.Box(strip.metal1.left, bottom, strip.metal1.right, strip.metal1.top))
+
+        # Gate: a bar over the gate strips, held M1.b above the strips between fingers
+        strip_top = max(box.top for box in self.metal1)
+        gate_bottom = max(min(box.bottom for box in self.gates), strip_top + rules.metal1_space)
+        gate_top = max(max(box.top for box in self.gates), gate_bottom + rules.metal1_width)
+        self.gate_bar = db.Box(self.gates[0].left, gate_bottom, self.gates[-1].right, gate_top)
+
+        # Lift it on a Metal1 riser to Via1 clear of the strips' Metal2, and a Metal2 pad up to the tracks
+        middle = self.gate_bar.center().x
+        gate = min(self.gates, key=lambda box: abs(box.center().x - middle))
+        self.gate_x = snap_down(gate.center().x)
+        metal2_top = max(strip.metal2.top for strip in self.strips)
+        self.via1_y = snap_up(max(gate_bottom + rules.reach, metal2_top + rules.metal_space + rules.reach))
+        riser_top = self.via1_y + rules.reach
+        bar_area = self.gate_bar.width() * self.gate_bar.height()
+        riser_need = -(-(rules.metal1_area - bar_area) // rules.riser) if bar_area < rules.metal1_area else 0
+        riser_top = max(riser_top, snap_up(gate_top + riser_need) + nm(kit.GRID))
+        half = rules.riser // 2
+        self.riser = db.Box(self.gate_x - half, gate_bottom, self.gate_x - half + rules.riser, riser_top)
+        pad_length = rules.length_for_area(rules.wire, rules.metal_area)
+        self.gate_track = snap_up(self.via1_y - rules.reach + pad_length - rules.reach)
+
+        # Source and drain tracks run across the strips' Metal2 from its top down, and below it where W is small
+        self.track_zero = snap_down(metal2_top - rules.reach)
+        self.tracks = tracks
+        self.gate_tracks = gate_tracks
+        self.lowest_metal2 = min(self.stub(strip, tracks - 1).bottom for strip in self.strips)
+        self.lowest_metal1 = min(box.bottom for box in self.metal1)
+
+        # Row pitch: the pad and riser of one row clear the stubs and strips of the row above
+        needs = [
+            self.bbox.height() + nm(ROW_GAP),
+            self.pad(gate_tracks - 1).top + rules.metal_space - self.lowest_metal2,
+            self.riser.top + rules.metal1_space - self.lowest_metal1,
+            self.gate_level(gate_tracks - 1) + rules.track_pitch - self.track(tracks - 1),
+        ]
+        self.pitch_y = snap_up(max(needs))
+
+    def track(self, index):
+        return self.track_zero - index * self.rules.track_pitch
+
+    def gate_level(self, index):
+        return self.gate_track + index * self.rules.track_pitch
+
+    def _wire(self, x, y0, y1):
+        half = self.rules.wire // 2
+        return db.Box(x - half, y0, x - half + self.rules.wire, y1)
+
+    def pad(self, index):
+        """Metal2 from the gate's Via1 up to gate track index"""
+
+        return self._wire(self.gate_x, self.via1_y - self.rules.reach, self.gate_level(index) + self.rules.reach)
+
+    def stub(self, strip, index):
+        """Metal2 from a strip's own Metal2 down to its track, long enough for the area rule"""
+
+        length = self.rules.length_for_area(self.rules.wire, self.rules.metal_area)
+        bottom = min(self.track(index) - self.rules.reach, strip.metal2.top - length, strip.metal2.bottom)
+        return self._wire(strip.via_x, bottom, strip.metal2.top)
+
+    def dummy_tie(self):
+        """Metal1 that joins a dummy's gates to the source strip nearest them"""
+
+        sources = [strip for strip in self.strips if strip.role == "s"]
+        middle = self.gate_bar.center().x
+        source = min(sources, key=lambda strip: abs(strip.metal1.center().x - middle)).metal1
+
+        # Widen the rise to the gate strips beside it, which would leave a notch under the bar
+        left = max((gate.right for gate in self.gates if gate.right <= source.left), default=source.left)
+        right = min((gate.left for gate in self.gates if gate.left >= source.right), default=source.right)
+        rise = db.Box(left, source.top, right, self.gate_bar.top)
+        bar = db.Box(min(source.left, self.gate_bar.left), self.gate_bar.bottom,
+                     max(source.right, self.gate_bar.right), self.gate_bar.top)
+        return [rise, bar]
+
+
+@dataclass
+class Strip:
+    """One source or drain strip of a unit, in the unit's own frame"""
+
+    role: str
+    metal1: db.Box
+    metal2: db.Box
+
+    @property
+    def via_x(self):
+        return self.metal2.left + self.metal2.width() // 2 // nm(kit.GRID) * nm(kit.GRID)
+
+
+def row_nets(grid):
+    """Source and drain nets, and gate nets, of each grid row including the two dummy rows"""
+
+    order = list(grid.nets)
+    strips = [[grid.dummy]]
+    gates = [[]]
+    for row in range(grid.rows):
+        places = [grid.places[(row, column)] for column in range(grid.columns)]
+        found = {net for place in places for net in (place.drain, place.source)} - {grid.dummy}
+        strips.append([grid.dummy] + sorted(found, key=order.index))
+        gates.append(sorted({place.gate for place in places}, key=order.index))
+    strips.append([grid.dummy])
+    gates.append([])
+    return strips, gates
+
+
+def check_grid(grid):
+    """Refuse a grid whose places or nets don't add up"""
+
+    expected = {(row, column) for row in range(grid.rows) for column in range(grid.columns)}
+    if set(grid.places) != expected:
+        raise LayoutError(f"{grid.name}: places do not fill {grid.rows} x {grid.columns}")
+    used = {net for place in grid.places.values() for net in (place.drain, place.gate, place.source)}
+    nets = set(grid.nets)
+    if len(nets) != len(grid.nets) or not used | {grid.dummy} <= nets:
+        raise LayoutError(f"{grid.name}: nets {sorted(used)} are not all listed once in {grid.nets}")
+    if not set(grid.ports) <= nets or any(not re.fullmatch(NET_PATTERN, net) for net in nets):
+        raise LayoutError(f"{grid.name}: ports {grid.ports} must be lower-case nets of the grid")
+
+
+def draw_grid(grid, cache_dir, kit_name=kit.KIT):
+    """Layout of the grid as a klayout.db.Layout whose top cell is grid.name"""
+
+    check_grid(grid)
+    rules = Rules.read(kit_name)
+    layout = db.Layout()
+    layout.dbu = DBU
+    unit_cell, unit = devices.load(layout, grid.unit, cache_dir, kit_name, cell_name=grid.unit_cell)
+    top = layout.create_cell(grid.name)
+    canvas = Canvas(layout, top, rules)
+
+    # Tracks of each grid row: the dummy net first, then the row's other nets in collector order
+    strip_nets, gate_nets = row_nets(grid)
+    plan = UnitPlan(unit, rules, max(len(nets) for nets in strip_nets), max(len(nets) for nets in gate_nets))
+    pitch_x = plan.bbox.width() + nm(DEVICE_GAP)
+    pitch_y = plan.pitch_y
+    grid_rows = grid.rows + 2
+    grid_columns = grid.columns + 2
+
+    # Place units
+    for grid_row in range(grid_rows):
+        for grid_column in range(grid_columns):
+            top.insert(db.CellInstArray(unit_cell.cell_index(),
+                                        db.Trans(db.Point(grid_column * pitch_x, grid_row * pitch_y))))
+
+    # Wire each unit to the tracks of its row; dummies put everything on the dummy net
+    vias = {}
+    dummy = Place(grid.dummy, grid.dummy, grid.dummy)
+    for grid_row in range(grid_rows):
+        nets = strip_nets[grid_row]
+        for grid_column in range(grid_columns):
+            x, y = grid_column * pitch_x, grid_row * pitch_y
+            place = grid.places.get((grid_row - 1, grid_column - 1), dummy)
+            active = 0 < grid_row < grid_rows - 1 and 0 < grid_column < grid_columns - 1
+            for box in plan.metal1:
+                canvas.put("Metal1", box, x, y)
+            for strip in plan.strips:
+                index = nets.index(place.drain if strip.role == "d" else place.source)
+                canvas.put("Metal2", plan.stub(strip, index), x, y)
+                canvas.square("Via2", x + strip.via_x, y + plan.track(index), rules.via2)
+                vias.setdefault((grid_row, nets[index], plan.track(index)), []).append(x + strip.via_x)
+            if not active:
+                for box in plan.dummy_tie():
+                    canvas.put("Metal1", box, x, y)
+                continue
+
+            # Lift the gate through Via1 and Via2 onto its gate track
+            index = gate_nets[grid_row].index(place.gate)
+            canvas.put("Metal1", plan.gate_bar, x, y)
+            canvas.put("Metal1", plan.riser, x, y)
+            canvas.square("Via1", x + plan.gate_x, y + plan.via1_y, rules.via1)
+            canvas.put("Metal2", plan.pad(index), x, y)
+            canvas.square("Via2", x + plan.gate_x, y + plan.gate_level(index), rules.via2)
+            vias.setdefault((grid_row, place.gate, plan.gate_level(index)), []).append(x + plan.gate_x)
+
+    # Collectors to the right of the dummy column, in the grid's net order
+    first = snap_up((grid_columns - 1) * pitch_x + plan.bbox.right + nm(RING_CLEARANCE))
+    collector_x = {net: first + index * nm(COLLECTOR_PITCH) for index, net in enumerate(grid.nets)}
+    reach = {net: [] for net in grid.nets}
+
+    # Run Metal3 tracks from each row's first via to its collector
+    for (grid_row, net, level), xs in sorted(vias.items()):
+        level += grid_row * pitch_y
+        half = rules.wire // 2
+        canvas.box("Metal3", min(xs) - rules.reach, level - half,
+                   collector_x[net] + rules.reach, level - half + rules.wire)
+        canvas.square("Via2", collector_x[net], level, rules.via2)
+        reach[net].append(level)
+
+    # Draw collectors and label the ports at their foot
+    width = nm(COLLECTOR_WIDTH)
+    length = max(rules.length_for_area(width, rules.metal_area), nm(LABEL_HEIGHT))
+    for net in grid.nets:
+        if not reach[net]:
+            raise LayoutError(f"{grid.name}: net {net} reaches no unit")
+        low = min(reach[net]) - rules.reach
+        high = max(max(reach[net]) + rules.reach, low + length)
+        x0 = collector_x[net] - width // 2
+        canvas.box("Metal2", x0, low, x0 + width, high)
+        if net in grid.ports:
+            canvas.label("Metal2", net, x0, low, x0 + width, low + nm(LABEL_HEIGHT))
+
+    # Tap strips between unit columns keep every channel near a substrate or well tie
+    implant = None if grid.unit.well else "pSD"
+    tap_low = plan.bbox.bottom
+    tap_high = (grid_rows - 1) * pitch_y + plan.bbox.top
+    taps = [grid_column * pitch_x + plan.bbox.right + nm(DEVICE_GAP) // 2 for grid_column in range(grid_columns - 1)]
+    for x in taps:
+        canvas.tap(x, tap_low, tap_high, implant)
+
+    # Guard rings around all
+    inner = top.bbox()
+    clearance = nm(RING_CLEARANCE)
+    x0, y0 = inner.left - clearance, inner.bottom - clearance
+    x1, y1 = inner.right + clearance, inner.top + clearance
+    half = nm(TAP_WIDTH) // 2
+    for x in taps:
+        canvas.box("Metal1", x - half, y0, x + half, tap_low)
+        canvas.box("Metal1", x - half, tap_high, x + half, y1)
+    if grid.unit.well:
+        well_ring = canvas.ring(x0, y0, x1, y1, None)
+        canvas.label("Metal1", "b", well_ring[0], y0, x0, y1)
+        margin = nm(WELL_MARGIN)
+        well = (well_ring[0] - margin, well_ring[1] - margin, well_ring[2] + margin, well_ring[3] + margin)
+        canvas.box("NWell", *well)
+        x0, y0, x1, y1 = well[0] - clearance, well[1] - clearance, well[2] + clearance, well[3] + clearance
+    outer = canvas.ring(x0, y0, x1, y1, "pSD")
+    substrate = "sub" if grid.unit.well else "b"
+    canvas.label("Metal1", substrate, outer[0], y0, x0, y1)
+    return layout

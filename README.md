@@ -2,7 +2,7 @@
 
 This project holds two things for IHP SG13G2.
 
-- A Python library of 1.2 V layout primitives, `jerlin`. Its first primitive is the unit-device array, which draws rows by columns of identical MOS units with a ring of dummies, tap strips and a p-tap guard ring. It draws every unit size it accepts clean in DRC and LVS, and refuses the others by the rule they would break. A sweep of cells at the edges of that range is signed off with the reference cells.
+- A Python library of 1.2 V layout primitives, `jerlin`. It has three primitives so far. The unit-device array draws rows by columns of identical MOS units with a ring of dummies, tap strips and a p-tap guard ring. The common-centroid pair and the ratioed mirror, with an optional cascode, are drawn on the same grid. Each draws every size it accepts clean in DRC and LVS, and refuses the others by the rule they would break. A sweep of cells at the edges of that range is signed off with the reference cells.
 - tsense, a subthreshold-MOS temperature sensor built and trimmed with that library. An sg13_lv_nmos array in weak inversion is biased from a ZTC reference, so that Isense/Iref rises about 3 %/K, and a 5-bit width trim set at 27 °C fixes the ratio. The sensor is not drawn yet. signoff/pending says what is still open.
 
 ## What you need
@@ -30,7 +30,7 @@ Each command does its own set-up first (`scripts/setup.sh`). It installs missing
 | Target | What it does |
 |---|---|
 | `make primitives` | GDS and schematic netlist of each reference primitive and sweep cell in build/primitives/ |
-| `make check` | the guard-ring check on the sensing array |
+| `make check` | the guard-ring check on the sensing array and the two NMOS pairs |
 | `make signoff` | `signoff run` on signoff/primitives.toml and signoff/tsense.toml |
 | `make test` | pytest, then `make signoff` |
 
@@ -50,9 +50,13 @@ signoff/pending holds one row for each open item, as `NAME:CHECK:ITEM` and a pla
 
 | Path | Contents |
 |---|---|
-| jerlin/ | device layer, array generator, schematic writer, guard-ring check, bias bench |
+| jerlin/kit.py, jerlin/devices.py | kit facts and rules by their rule-table names, Magic devices |
+| jerlin/layout/ | drawing helpers, the unit grid, and one module for each primitive (array, pair, mirror) |
+| jerlin/schematic.py | schematic netlists, written apart from the layouts |
+| jerlin/checks/ | the guard-ring check |
+| jerlin/benches/ | ngspice runner and the command benches that signoff calls (bias, pair, mirror) |
 | signoff/ | sign-off configurations, the locked sensor specification, the project's primitive limits, pending list |
 | tests/ | pytest cases, case generators in tests/cases/, planted faults in tests/faults/ |
 | doc/ | the primitive guide and the design review table |
 
-doc/primitives.rst describes the unit-device array and its results. doc/design_review.rst keeps the review findings with their fixes and the runs that cover them.
+doc/primitives.rst describes each primitive with its ports and results. doc/design_review.rst keeps the review findings with their fixes and the runs that cover them.
