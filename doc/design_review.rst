@@ -181,6 +181,36 @@ Findings while building
      - low
      - None in the project. The unbuilt cells stay in the configuration, because signoff accepts a pending row only over an item that fails. The fault's row stays on the pending list as a tool item, and an own test stands in.
      - tests/test_faults.py, primitives:faults:poly_spacing_cut open
+   * - B14 reference pair margin
+     - pair_reference, the plan's M1 of four 0.3/19 µm units a side, gives an offset σ of 1.10 mV on the 40 fixed seeds against 1.28 mV. The hand value is 1.53 mV, and a scratch run of 240 seeds on the schematic gave 1.40 mV. The row passes on its seeds only. The 4 nm width term of the narrow units is as large as the VT term.
+     - medium
+     - None yet. pair_large, eight units a side, gives 0.94 mV (0.98 mV by hand). The reference study sizes M1 and should take it at least that large.
+     - pair_offset and pair_large_offset at commit 89fb9ae
+   * - B15 mirrors outside the mismatch budget
+     - The plan's 1 % budget for σ of the ratio comes from a concept with ideal mirrors. The cascoded output mirror at 4 × 5 µm units, 80 µm² a side, adds 0.99 % at 0.1 µA, where its units work in weak inversion. Each sensor has two such mirrors.
+     - high
+     - The limits file shares the budget as M1 0.7 %, divider 0.3 % and each output mirror 0.45 %. The mirror row stays open. Scratch runs gave 0.63 % at 160 µm² a side, and a stronger-inverted 1 × 20 µm unit broke the compliance row. The reference study splits the budget again with the mirrors in it.
+     - mirror_output_mismatch, open
+   * - B16 NMOS cascode in weak inversion
+     - The cascoded NMOS 1:4 mirror at 0.1 µA in gives 2.86 % at ff and 85 °C. Its input VGS is 0.18 V, which can't hold the mirror device and the input cascode both in saturation, since the mirror's gates join the input at the top of the cascode. The input cascode runs at 43 mV.
+     - medium
+     - None yet. A cascode biased apart from the input, or units in moderate inversion, are the candidates. The sensor does not use this mirror yet.
+     - mirror_nmos_ratio, open
+   * - B17 plain NMOS mirror
+     - The first NMOS 1:4 mirror had no cascode and 2 × 5 µm units. With its output at 0.5 V and its input near 0.17 V, the ratio was 27 to 74 % high at 25 nA in, from the drain-voltage sensitivity of sg13_lv_nmos.
+     - medium
+     - mirror_nmos is cascoded, with 1 × 20 µm units, at 0.1 and 0.25 µA in.
+     - mirror_nmos_ratio
+   * - B18 area of small grids
+     - The dummy ring makes the small grids large. mirror_output is 2,209 µm² with 16 active units among 40, and pair_reference 1,674 µm². The plan gives 3,000 µm² to the loop, the mirrors, the cascode, the switches and the start-up together.
+     - medium
+     - None yet. The end-dummy treatment that the switched-array step brings applies to every grid, since all three primitives share it.
+     - tsense:spec:area, open
+   * - B19 one-column pairs
+     - A pair with one unit a row, such as 2 units a device on 4 rows, puts all of a on even rows, and the centroids of a and b part by one row pitch.
+     - low
+     - Refused before any file is written, naming the common centroid.
+     - pytest pattern and refusal cases
 
 Third review round
 ------------------

@@ -1,10 +1,15 @@
-Unit-device array
+Primitive library
 =================
+
+The library has three primitives so far. The unit-device array, the common-centroid pair and the ratioed mirror all place identical MOS units on one grid with the same dummies, tap strips, wiring and guard rings, so a size that one of them draws clean the others draw clean too. The drawing helpers are in ``jerlin.layout.draw``, the shared grid in ``jerlin.layout.grid``, and each primitive has its own module in ``jerlin/layout/``.
+
+Unit-device array
+-----------------
 
 The unit-device array is the first primitive of the library and the sensing array of tsense. It places rows by columns of identical MOS units and puts each unit on the drain net of its segment. A ring of dummy units surrounds the active units, tap strips run between the columns, and a p-tap guard ring closes round the whole cell.
 
 Design
-------
+~~~~~~
 
 Each unit comes from Magic's SG13G2 generator (``sg13_lv_nmos`` or ``sg13_lv_pmos``), drawn once for each size and cached in build/devices/. The array places the units on a regular grid and wires them with klayout.db. All coordinates are whole database units of 1 nm, and every box lies on the kit's 5 nm grid. Every rule value comes from the rule table of the kit's KLayout PCell library by its name, such as ``M1_b`` or ``V1_c1``.
 
@@ -15,7 +20,7 @@ Each unit comes from Magic's SG13G2 generator (``sg13_lv_nmos`` or ``sg13_lv_pmo
 - Tap strips between unit columns tie the substrate (NMOS) or the well (PMOS) beside every unit. For a PMOS array they are n-taps inside one NWell, with an n-tap ring round the well and the p-tap ring outside it.
 
 Parameters
-----------
+~~~~~~~~~~
 
 =============== ============================================================ ==========================================
 Parameter       Meaning                                                      Checked
@@ -27,7 +32,7 @@ Parameter       Meaning                                                      Che
 =============== ============================================================ ==========================================
 
 Size range
-----------
+~~~~~~~~~~
 
 The array draws every unit size it accepts clean in DRC and LVS. It refuses any other size before any file is written, with a ``DeviceError`` or ``LayoutError`` that names the reason or the rule.
 
@@ -46,7 +51,7 @@ W and L                             finite numbers                             a
 The longest unit is 37.6 µm for PMOS and 38.22 µm for NMOS at one finger, and 9.07 µm and 9.22 µm at four fingers. The kit's deck flags LU.b only for a device with no p-tap within 20 µm at all. The array holds every part of the Activ within 20 µm of a tap, as the rule's text asks.
 
 Ports
------
+~~~~~
 
 ========== ========= ======================================================
 Port       Layer     Description
@@ -59,7 +64,7 @@ Port       Layer     Description
 ========== ========= ======================================================
 
 Reference cells
----------------
+~~~~~~~~~~~~~~~
 
 ``make primitives`` writes each reference cell's GDS and schematic netlist into build/primitives/. The schematic comes from ``jerlin.schematic``, which reads the same parameters and none of the layout.
 
@@ -74,7 +79,7 @@ Cell                 Unit (W × L, fingers)  Grid     Segments (units)          
 The sense unit has W·L = 57.6 µm² and W/L = 0.1. At 22.5 nA per square the array carries 74 nA at code 0 and 144 nA at code 31. The base of 33 units keeps every trim step at or below 1/33 = 3.0 %.
 
 Size sweep
-----------
+~~~~~~~~~~
 
 The sweep cells put the generator at the edges of its range, one cell for each edge and kind. signoff checks DRC, LVS and extraction of each, like the reference cells. Each size in the table exists for both ``nmos`` and ``pmos``.
 
@@ -95,9 +100,9 @@ Cell (``nmos_`` or ``pmos_``)    Unit (W × L µm, nf)   Grid     NMOS µm²    
 The longest L is 38.22 µm (NMOS) and 37.6 µm (PMOS) at one finger, and 9.22 µm and 9.07 µm at four. The tests build sizes just inside and just past each limit of the size range and check that the refusal names its rule.
 
 Results
--------
+~~~~~~~
 
-All figures in this section are from ``signoff run signoff/primitives.toml`` at commit 7848a83 (``make signoff``). Every built cell, the 3 reference cells and the 18 sweep cells, passed DRC, LVS and extraction in that run. The 8 cells of the plan that are not drawn yet are on the pending list.
+All figures in this section are from ``signoff run signoff/primitives.toml`` at commit 89fb9ae (``make signoff``). Every built cell, the 3 reference cells and the 18 sweep cells, passed DRC, LVS and extraction in that run, as they did at commit 7848a83 with the same figures. The 4 cells of the plan that are not drawn yet, the switched arrays and the divider, are on the pending list.
 
 The bias bench (``python3 -m jerlin.benches.bias``) runs as a signoff command bench on the extracted sensing array with wire resistance. It finds the gate voltage at which a mismatch-free unit carries 22.5 nA per square at VDS = 0.25 V, then measures every segment of the extracted array and of its schematic at that gate.
 
@@ -123,12 +128,126 @@ The small arrays and the sweep cells have no bench. signoff checks their DRC, LV
 
 A pytest case simulates the schematic of the whole array at the searched gate and finds 22.5 nA per square and 2.25 nA in the one-unit segment, within 1 %. This is the second simulation that holds the bench's density and unit figures against a factor of 2.
 
+Common-centroid pair
+--------------------
+
+The pair draws two devices a and b of the same kind and size, each split into an even number of units, on the unit grid of the array. Along each row the units run ABBA, and every other row is mirrored to BAAB, so the centroids of a and b coincide. The dummy ring, tap strips and guard rings are the array's: a p-tap ring for NMOS, and for PMOS an n-tap ring inside the NWell with the p-tap ring outside it. a and b have their own drains and gates and share the source, so the cell serves as a differential pair, or, with the gates joined outside, as the matched half of a mirror.
+
+=========== ============================================================ ==========================================
+Parameter   Meaning                                                      Checked
+=========== ============================================================ ==========================================
+``unit``    device kind, finger width W, length L, fingers               the array's size range
+``units``   units of each device                                         even, 2 or more
+``rows``    rows of the grid                                             divides 2 × units, and the centroids of a and b coincide
+=========== ============================================================ ==========================================
+
+A row count that leaves one unit a row, such as 2 units a device on 4 rows, puts all of a on even rows, so the generator refuses it and says so. A test checks every accepted pattern up to 32 units a device and finds the centroids of a and b equal, and it reads the drawn unit positions of two cells and finds them within one 5 nm grid step.
+
+======= ========= ==============================================
+Port    Layer     Description
+======= ========= ==============================================
+``da``  Metal2    drain of a
+``db``  Metal2    drain of b
+``ga``  Metal2    gate of a
+``gb``  Metal2    gate of b
+``s``   Metal2    common source, also the dummies' terminals
+``b``   Metal1    body ring
+``sub`` Metal1    substrate p-tap ring of a PMOS pair only
+======= ========= ==============================================
+
+Ratioed mirror
+--------------
+
+The mirror draws an input of m units and an output of n units of the same size. Input units take the places nearest the centre in pairs that are point-symmetric about it, so their centroid coincides with the output's whenever m is even or the grid has a centre place for an odd m. The diode connection is drawn: the gate tracks and the input's drain tracks end on one collector, ``in``. With ``cascode`` set, a cascode unit sits in the same column above each mirror unit, its gate on the port ``cas`` and its source on the internal net ``mid_in`` or ``mid_out``. The mirror units' gates then connect to ``in`` at the top of the input cascode, so the cascode gate must sit below ``in`` for PMOS, or above it for NMOS, by at least one saturation voltage.
+
+================ ============================================================ ==========================================
+Parameter        Meaning                                                      Checked
+================ ============================================================ ==========================================
+``unit``         device kind, finger width W, length L, fingers               the array's size range
+``input_units``  m, units of the input                                        1 or more
+``output_units`` n, units of the output                                       1 or more
+``rows``         rows of the mirror units, doubled with a cascode             divides m + n
+``cascode``      a cascode unit above each mirror unit                        True or False
+================ ============================================================ ==========================================
+
+========= ========= ========================================================
+Port      Layer     Description
+========= ========= ========================================================
+``in``    Metal2    input, joined to every mirror gate
+``out``   Metal2    output
+``cas``   Metal2    cascode gates, with ``cascode`` only
+``s``     Metal2    source of the mirror units, also the dummies' terminals
+``b``     Metal1    body ring
+``sub``   Metal1    substrate p-tap ring of a PMOS mirror only
+========= ========= ========================================================
+
+Reference cells and sweep
+-------------------------
+
+``make primitives`` builds these with the array's cells. The pattern sweep puts both generators at the edges of their patterns and of the unit's size range.
+
+============================ ======================== ==================== ================== =========
+Cell                         Unit (W × L µm, nf)      Pattern              Grid               Area µm²
+============================ ======================== ==================== ================== =========
+``pair_reference``           nmos 0.3 × 19, 1         4 + 4 units          2 × 4              1,674
+``pair_large``               nmos 0.3 × 19, 1         8 + 8 units          4 × 4              2,382
+``mirror_output``            pmos 4 × 5, 1            4 : 4, cascoded      4 × 4              2,209
+``mirror_nmos``              nmos 1 × 20, 1           2 : 8, cascoded      4 × 5              3,320
+``pair_sweep_nmos_least``    nmos 0.15 × 0.13, 1      2 + 2 units          2 × 2              195
+``pair_sweep_pmos_row``      pmos 1 × 1, 2            4 + 4 units          1 × 8              882
+``mirror_sweep_pmos_least``  pmos 0.15 × 0.13, 1      1 : 1, cascoded      2 × 2              403
+``mirror_sweep_nmos_odd``    nmos 0.5 × 1, 2          3 : 6, cascoded      6 × 3              772
+``mirror_sweep_pmos_wide``   pmos 5 × 0.5, 3          1 : 2                1 × 3              862
+============================ ======================== ==================== ================== =========
+
+``pair_reference`` is the plan's M1, four narrow 0.3/19 µm units a side, about four times the gate area of one. ``mirror_output`` is the sensor's 1:1 output mirror, sized to stay in saturation with 0.45 V across it at 1 µA, 85 °C and vdd = 1.08 V. Every one of these cells passed DRC, LVS and extraction in the run at commit 89fb9ae. The dummy ring costs much of each area: ``mirror_output`` has 16 active units among 40.
+
+Benches and results
+-------------------
+
+Two command benches measure the extracted cells for signoff.
+
+- ``python3 -m jerlin.benches.pair CELL`` diode-connects a and b, feeds each 0.4 µA (Iref of the plan), and prints the offset ``offset_mv``, VGS of a less VGS of b, and their mean ``vgs_mv``.
+- ``python3 -m jerlin.benches.mirror CELL --currents I1 I2`` feeds the input, holds the output at 0.5 V, and prints the error of I(out)/I(in) against n/m at the first and last current (``error_low_pct``, ``error_high_pct``) and the larger of the two (``ratio_error_pct``). It biases ``cas`` at 0.25 V below ``in`` (PMOS) or, with ``--cascode-offset``, that far above it (NMOS). With ``--compliance`` it prints ``compliance_change_pct``, the change of the ratio at the last current as the output goes from 0.4 V to vdd − 0.45 V.
+
+The limits are rows of signoff/primitives.limits.toml. The plan allows σ of Isense/Iref from mismatch of 1 % in all, and the file shares it as M1 0.7 %, divider 0.3 % and each output mirror 0.45 %. Through the tap the ratio moves by k/(n·UT) = 0.27/(1.35 × 25.85 mV) = 7.74 per volt of M1's gate voltage, so M1's share allows 0.90 mV, and the offset of two such devices √2 × 0.90 = 1.28 mV. A mirror error of 1 % is a third of a trim step. Each output mirror takes 0.25 % of the 0.75 % supply-change limit at the pins' extremes.
+
+All figures below are from ``signoff run signoff/primitives.toml`` at commit 89fb9ae, on the extracted cells.
+
+============================== ================================ ============== ============ =============================
+Row                            Condition                        Limit          Worst        Status
+============================== ================================ ============== ============ =============================
+``pair_offset``                tt, σ of 40 samples              ≤ 1.28 mV      1.10 mV      met, see below
+``pair_large_offset``          tt, σ of 40 samples              ≤ 1.28 mV      0.94 mV      met
+``mirror_output_ratio``        tt, ss, ff at 0, 27 and 85 °C    ±1 %           0.20 %       met, worst at ff and 85 °C
+``mirror_output_compliance``   tt, ss, ff at 85 °C, 1.08 V      ±0.25 %        −0.008 %     met
+``mirror_output_mismatch``     tt, σ of 40 samples              ≤ 0.45 %       0.99 %       missed, open
+``mirror_nmos_ratio``          tt, ss, ff at 0, 27 and 85 °C    ±1 %           2.86 %       missed at 85 °C, open
+``mirror_nmos_mismatch``       tt, σ of 40 samples              ≤ 0.45 %       1.18 %       missed, open
+============================== ================================ ============== ============ =============================
+
+The output mirror holds its ratio within 0.01 % from 0.4 V to vdd − 0.45 V, because at 1 µA the cascode's source sits near 0.87 V at vdd = 1.08 V and the cascode leaves saturation only with the output near 0.88 V. Its mismatch is another matter. A unit of 4 × 5 µm works in weak inversion at 0.1 µA, and 80 µm² a side gives 0.99 %, over twice its share. The NMOS 1:4 mirror misses at 85 °C because its input VGS, 0.18 V at ff, can't hold both the mirror device and its cascode in saturation. Its input cascode runs at 43 mV, and the mirror devices see 0.13 V and 0.18 V. signoff/pending names both with their figures.
+
+The pair row passes on its 40 fixed seeds, but not by a wide margin. The hand value for pair_reference is 1.53 mV, √2 times the kit's 3.9 mV·µm over √(W·L) for VT together with the current-factor and 4 nm width terms at the simulated gm/Id of 9.5 per volt. The width term of the 0.3 µm units is as large as the VT term. A scratch run of 240 seeds on the schematic gave 1.40 mV, over the limit, so the reference device of the plan meets its share only on these seeds. pair_large, with twice the area, gives 0.94 mV, and 0.98 mV by hand.
+
+Each kind of figure is held against a hand calculation or a second simulation by a pytest case on the schematic netlists.
+
+================================ ======================================================================== ===================================
+Figure                           Hand calculation or second simulation                                    Agreement
+================================ ======================================================================== ===================================
+pair offset σ                    √2 × the kit's VT, current-factor and width terms at the simulated gm/Id  within 35 % (1.21 mV against 1.53 mV over 40 seeds)
+mirror ratio                     n/m                                                                      mirror_nmos within 2 % of 4, mirror_output within 1 % of 1
+output compliance                knee from single-device sweeps of the mirror and cascode devices         within 60 mV (0.882 V against 0.883 V)
+================================ ======================================================================== ===================================
+
 Guard-ring check
 ----------------
 
-You check the ring of any NMOS array with::
+You check the ring of any NMOS cell with::
 
     python3 -m jerlin.checks.guard_ring build/primitives/sense_array.gds
+
+``make check`` runs it on the sensing array and on both NMOS pairs, since the plan rings the reference device too.
 
 The ring is the AND of Activ, pSD and Metal1. It passes when that ring is one closed loop with every NMOS gate of the cell inside it and a contact on each side. It fails with one line for each fault: ring missing, ring open (with the gap's place and layers), gates outside, a side without contacts, or a file it can't read.
 
@@ -137,12 +256,14 @@ Planted faults
 
 Each fault is a patch in tests/faults/ that signoff applies to a copy of the project. Its first line says that it is a deliberate test bug.
 
-====================== ========================================================= =========================== ==========================
-Fault                  Patch                                                     Must fail                   Run at commit 7848a83
-====================== ========================================================= =========================== ==========================
-``finger_opened``      drops the Via2 of one unit's drain strip                  lvs of ``sense_array``      caught
-``poly_spacing_cut``   draws two gate poly pieces 0.15 µm apart in each array    drc                         see below
-``guard_ring_missing`` leaves out the p-tap ring                                 the guard-ring check        caught
-====================== ========================================================= =========================== ==========================
+======================== ========================================================= =========================== ==========================
+Fault                    Patch                                                     Must fail                   Run at commit 89fb9ae
+======================== ========================================================= =========================== ==========================
+``finger_opened``        drops the Via2 of one unit's drain strip                  lvs of ``sense_array``      caught
+``poly_spacing_cut``     draws two gate poly pieces 0.15 µm apart in each grid     drc                         see below
+``guard_ring_missing``   leaves out the p-tap ring                                 the guard-ring check        caught
+``pair_gate_swapped``    wires one unit of a to the gate of b                      lvs of ``pair_reference``   caught
+``mirror_diode_swapped`` puts a cascoded mirror's gates on the output              lvs of ``mirror_nmos``      caught
+======================== ========================================================= =========================== ==========================
 
 The poly spacing fault makes Gat.b fail in every cell of the fault run, but signoff does not count it as caught. While the drc check holds the open rows of the unbuilt cells, signoff names a failing item CELL/RULE and a passing one CELL, so no item can go from pass to fail. The row stays on the pending list with a reason that starts with 'tool:'. ``tests/test_faults.py`` stands in. It applies the same patch to a copy of the package, builds ``nmos_array_small`` clean and planted, and finds no Gat.b space below 0.18 µm in the clean cell and one in the planted cell.
