@@ -226,7 +226,7 @@ Row                            Condition                        Limit          W
 ``mirror_nmos_mismatch``       tt, σ of 40 samples              ≤ 0.45 %       1.18 %       missed, open
 ============================== ================================ ============== ============ =============================
 
-The output mirror holds its ratio within 0.01 % from 0.4 V to vdd − 0.45 V, because at 1 µA the cascode's source sits near 0.87 V at vdd = 1.08 V and the cascode leaves saturation only with the output near 0.88 V. Its mismatch is another matter. A unit of 4 × 5 µm works in weak inversion at 0.1 µA, and 80 µm² a side gives 0.99 %, over twice its share. The NMOS 1:4 mirror misses at 85 °C because its input VGS, 0.18 V at ff, can't hold both the mirror device and its cascode in saturation. Its input cascode runs at 43 mV, and the mirror devices see 0.13 V and 0.18 V. signoff/pending names both with their figures.
+The output mirror holds its ratio within 0.01 % from 0.4 V to vdd − 0.45 V. In the pytest compliance case on its schematic at tt, 85 °C, 1.08 V and 1 µA, the cascode's source sits at 0.87 V and the ratio falls by 1 % only with the output at 0.88 V, well above vdd − 0.45 V = 0.63 V. Its mismatch is another matter. A unit of 4 × 5 µm works in weak inversion at 0.1 µA, and 80 µm² a side gives 0.99 %, over twice its share. The NMOS 1:4 mirror misses at 85 °C because its input VGS, 0.18 V at ff, can't hold both the mirror device and its cascode in saturation. Its input cascode runs at 43 mV, and the mirror devices see 0.13 V and 0.18 V. signoff/pending names both with their figures.
 
 The pair row passes on its 40 fixed seeds, but not by a wide margin. The hand value for pair_reference is 1.53 mV, √2 times the kit's 3.9 mV·µm over √(W·L) for VT together with the current-factor and 4 nm width terms at the simulated gm/Id of 9.5 per volt. The width term of the 0.3 µm units is as large as the VT term. A scratch run of 240 seeds on the schematic gave 1.40 mV, over the limit, so the reference device of the plan meets its share only on these seeds. pair_large, with twice the area, gives 0.94 mV, and 0.98 mV by hand.
 

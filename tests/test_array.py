@@ -7,7 +7,7 @@ import tomllib
 import klayout.db as db
 import pytest
 
-from jerlin import build, cells, devices, kit
+from jerlin import build, cells, kit
 from jerlin.layout.array import ArraySpec, assign, draw_array
 from jerlin.layout.draw import Canvas, LayoutError, Rules, write_gds
 from jerlin.layout.grid import longest_length

@@ -8,7 +8,7 @@ import klayout.db as db
 
 from jerlin import devices, kit
 from jerlin.devices import DeviceSpec
-from jerlin.layout.draw import TAP_WIDTH, Canvas, LayoutError, Rules, nm, snap_down, snap_up
+from jerlin.layout.draw import DBU, TAP_WIDTH, Canvas, LayoutError, Rules, nm, snap_down, snap_up
 
 # Design choices in um
 DEVICE_GAP = 1.4
@@ -18,7 +18,6 @@ COLLECTOR_PITCH = 0.8
 RING_CLEARANCE = 1.0
 WELL_MARGIN = 0.4
 LABEL_HEIGHT = 0.4
-DBU = 0.001
 
 # Activ of a Magic unit beyond its gates: ends and the shared strips between fingers, at the narrowest W
 ACTIV_ENDS = 0.74
