@@ -2,21 +2,17 @@
 
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
 from jerlin import cells
 from jerlin.benches import spice
+from jerlin.benches.common import BenchError, signoff_inputs
 from jerlin.benches.spice import SpiceError
 
 DENSITY_TARGET_NA = 22.5
 DRAIN_VOLTS = 0.25
 SWEEP_VOLTS = (0.0, 0.8, 0.002)
-
-
-class BenchError(RuntimeError):
-    """A bench that can't measure what it was asked"""
 
 
 def squares(spec, units):
@@ -123,15 +119,9 @@ def main(argv=None):
         spec = cells.reference().get(options.cell)
         if spec is None:
             raise BenchError(f"unknown cell {options.cell!r}")
-        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
-        if missing:
-            raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
         schematic = Path(options.schematic or f"build/primitives/{spec.name}.spice").resolve()
-        for path in (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), schematic):
-            if not path.is_file():
-                raise BenchError(f"missing input {path}")
-        figures = measure(spec, options.unit_segment, os.environ["SIGNOFF_HEADER"],
-                          os.environ["SIGNOFF_NETLIST"], schematic, os.environ["SIGNOFF_DIR"])
+        header, netlist, folder = signoff_inputs(schematic)
+        figures = measure(spec, options.unit_segment, header, netlist, schematic, folder)
     except (BenchError, SpiceError) as error:
         print(f"array_bias: error: {error}", file=sys.stderr)
         return 1

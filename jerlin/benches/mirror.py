@@ -6,18 +6,14 @@ import os
 import sys
 from pathlib import Path
 
-from jerlin import cells, kit
+from jerlin import kit
 from jerlin.benches import spice
+from jerlin.benches.common import BenchError, check_current, print_figures, reference_spec, signoff_inputs
 from jerlin.benches.spice import SpiceError
 from jerlin.layout.mirror import MirrorSpec
 
 NAME = "mirror_ratio"
 DEFAULT_OUTPUT = 0.5
-LARGEST_CURRENT = 10e-6
-
-# Figures print to 1e-4 of their unit. A mismatch-free zero then prints as 0 rather than as 1e-10,
-# which signoff would take for a figure missing its unit's prefix
-PRINTED_DECIMALS = 4
 
 # The cascode gate sits this far from the input by default, which leaves about as much across the
 # mirror device. An NMOS mirror in weak inversion has too little VGS for that and takes less
@@ -27,20 +23,6 @@ LARGEST_OFFSET = 0.5
 # Compliance output levels
 COMPLIANCE_FLOOR = 0.4
 COMPLIANCE_HEADROOM = 0.45
-
-
-class BenchError(RuntimeError):
-    """A bench that can't measure what it was asked"""
-
-
-def check_current(value):
-    """An input current in A, finite and in (0, 10 uA]"""
-
-    if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
-        raise BenchError(f"current {value!r} is not a finite number of A")
-    if not 0 < value <= LARGEST_CURRENT:
-        raise BenchError(f"current {value:g} A is outside (0, {LARGEST_CURRENT:g}] A")
-    return float(value)
 
 
 def check_currents(values):
@@ -80,12 +62,7 @@ def check_compliance(spec, headroom):
 def mirror_spec(name):
     """The reference mirror of that name"""
 
-    spec = cells.reference().get(name)
-    if spec is None:
-        raise BenchError(f"unknown cell {name!r}")
-    if not isinstance(spec, MirrorSpec):
-        raise BenchError(f"{name} is a {type(spec).__name__}, not a mirror")
-    return spec
+    return reference_spec(name, MirrorSpec, "mirror")
 
 
 def signoff_vdd():
@@ -166,16 +143,6 @@ def ratio_deck(spec, header, netlist, currents, output, headroom=None, offset=CA
     return "\n".join(lines)
 
 
-def read_figures(log, names):
-    """Values printed by the deck, each a finite number"""
-
-    values = spice.read_values(log, names)
-    for name, value in values.items():
-        if not math.isfinite(value):
-            raise SpiceError(f"{name} = {value} is not a finite number")
-    return values
-
-
 def measure(spec, header, netlist, folder, currents, output=DEFAULT_OUTPUT, headroom=None, offset=CASCODE_OFFSET):
     """Figures of the bench as a dict, errors in % of the nominal ratio"""
 
@@ -196,7 +163,7 @@ def measure(spec, header, netlist, folder, currents, output=DEFAULT_OUTPUT, head
     names = [f"ratio_{index}" for index in range(1, len(currents) + 1)]
     if headroom is not None:
         names += ["ratio_floor", "ratio_ceiling"]
-    values = read_figures(log, names)
+    values = spice.read_values(log, names)
 
     # Compare each ratio with the nominal one
     nominal = spec.output_units / spec.input_units
@@ -230,20 +197,13 @@ def main(argv=None):
         headroom = check_compliance(spec, COMPLIANCE_HEADROOM) if options.compliance else None
         if headroom is not None and vdd is not None and vdd - headroom <= COMPLIANCE_FLOOR:
             raise BenchError(f"vdd - {headroom:g} V at vdd = {vdd:g} V is not above {COMPLIANCE_FLOOR:g} V")
-        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
-        if missing:
-            raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
-        for path in (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])):
-            if not path.is_file():
-                raise BenchError(f"missing input {path}")
-        figures = measure(spec, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                          os.environ["SIGNOFF_DIR"], options.currents, options.output, headroom,
+        header, netlist, folder = signoff_inputs()
+        figures = measure(spec, header, netlist, folder, options.currents, options.output, headroom,
                           options.cascode_offset)
     except (BenchError, SpiceError, kit.KitError) as error:
         print(f"{NAME}: error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {round(value, PRINTED_DECIMALS) + 0.0:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 from jerlin import kit
 from jerlin.devices import DeviceSpec
 from jerlin.layout.draw import LayoutError
-from jerlin.layout.grid import Grid, Place, check_count, check_name, check_unit, draw_grid
+from jerlin.layout.grid import Grid, Place, check_count, check_name, check_reach, check_unit, draw_grid, dummy_count
 
 RESERVED_NETS = ("g", "s", "b", "sub")
 
@@ -25,9 +25,7 @@ class ArraySpec:
         """Raise LayoutError or DeviceError for an array that can't be drawn"""
 
         check_name(self.name)
-        if not isinstance(self.unit, DeviceSpec):
-            raise LayoutError(f"unit must be a DeviceSpec, not {self.unit!r}")
-        self.unit.check()
+        check_unit(self.unit)
         check_count("rows", self.rows)
         check_count("columns", self.columns)
         if not self.segments:
@@ -48,7 +46,7 @@ class ArraySpec:
         if total != self.rows * self.columns:
             raise LayoutError(f"segments add up to {total} units, the array holds "
                               f"{self.rows} x {self.columns} = {self.rows * self.columns}")
-        check_unit(self.unit, kit_name)
+        check_reach(self.unit, kit_name)
         return self
 
     @property
@@ -62,7 +60,7 @@ class ArraySpec:
 
     @property
     def dummies(self):
-        return 2 * (self.columns + 2) + 2 * self.rows
+        return dummy_count(self.rows, self.columns)
 
     def grid(self):
         owner = assign(self)

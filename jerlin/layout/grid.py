@@ -59,12 +59,17 @@ def check_name(name):
         raise LayoutError(f"cell name {name!r} is not a plain identifier")
 
 
-def check_unit(unit, kit_name=kit.KIT):
-    """Refuse a unit that is not a device, or that the grid's tap strips can't hold"""
+def check_unit(unit):
+    """Refuse a unit that is not a device the kit can draw"""
 
     if not isinstance(unit, DeviceSpec):
         raise LayoutError(f"unit must be a DeviceSpec, not {unit!r}")
     unit.check()
+
+
+def check_reach(unit, kit_name=kit.KIT):
+    """Refuse a unit too long for the tap strips on either side"""
+
     if predicted_activ(unit) > longest_activ(unit, kit_name) + 1e-9:
         rule = latch_up_rule(unit)
         tie = "an n-tap" if unit.well else "a p-tap"
@@ -72,6 +77,12 @@ def check_unit(unit, kit_name=kit.KIT):
             f"{unit.name}: {rule.replace('_', '.')} allows Activ at most {kit.rule(rule, kit_name):g} um "
             f"from {tie}, so a unit of {unit.fingers} finger(s) may be at most "
             f"L = {longest_length(unit, kit_name):.2f} um long here")
+
+
+def dummy_count(rows, columns):
+    """Dummies in the ring round rows by columns of active units"""
+
+    return 2 * (columns + 2) + 2 * rows
 
 
 def check_count(label, value, least=1):

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from jerlin import kit
 from jerlin.devices import DeviceSpec
 from jerlin.layout.draw import LayoutError
-from jerlin.layout.grid import Grid, Place, check_count, check_name, check_unit, draw_grid
+from jerlin.layout.grid import Grid, Place, check_count, check_name, check_reach, check_unit, draw_grid, dummy_count
 
 
 def pattern(input_units, output_units, rows):
@@ -61,7 +61,8 @@ class MirrorSpec:
             raise LayoutError(f"{self.name}: {total} units do not fill {self.rows} rows")
         if not isinstance(self.cascode, bool):
             raise LayoutError(f"{self.name}: cascode must be True or False, not {self.cascode!r}")
-        check_unit(self.unit, kit_name)
+        check_unit(self.unit)
+        check_reach(self.unit, kit_name)
         return self
 
     @property
@@ -82,8 +83,7 @@ class MirrorSpec:
 
     @property
     def dummies(self):
-        rows = self.rows * (2 if self.cascode else 1)
-        return 2 * (self.columns + 2) + 2 * rows
+        return dummy_count(self.rows * (2 if self.cascode else 1), self.columns)
 
     def grid(self):
         owner = pattern(self.input_units, self.output_units, self.rows)

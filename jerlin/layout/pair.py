@@ -5,7 +5,8 @@ from dataclasses import dataclass
 from jerlin import kit
 from jerlin.devices import DeviceSpec
 from jerlin.layout.draw import LayoutError
-from jerlin.layout.grid import Grid, Place, centroid, check_count, check_name, check_unit, draw_grid
+from jerlin.layout.grid import (Grid, Place, centroid, check_count, check_name, check_reach, check_unit, draw_grid,
+                               dummy_count)
 
 NETS = ("s", "ga", "gb", "da", "db")
 
@@ -49,7 +50,8 @@ class PairSpec:
             raise LayoutError(f"{self.name}: {self.units} units a device on {self.rows} rows give no common "
                               f"centroid in ABBA rows; choose another row count")
 
-        check_unit(self.unit, kit_name)
+        check_unit(self.unit)
+        check_reach(self.unit, kit_name)
         return self
 
     @property
@@ -63,7 +65,7 @@ class PairSpec:
 
     @property
     def dummies(self):
-        return 2 * (self.columns + 2) + 2 * self.rows
+        return dummy_count(self.rows, self.columns)
 
     def grid(self):
         nets = {"a": Place("da", "ga", "s"), "b": Place("db", "gb", "s")}

@@ -1,0 +1,59 @@
+"""Pieces that every command bench shares"""
+
+import math
+import os
+from pathlib import Path
+
+from jerlin import cells
+
+LARGEST_CURRENT = 10e-6
+SIGNOFF_INPUTS = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+
+# Figures print to 1e-4 of their unit. A mismatch-free zero then prints as 0 rather than as 1e-10,
+# which signoff would take for a figure missing its unit's prefix
+PRINTED_DECIMALS = 4
+
+
+class BenchError(RuntimeError):
+    """A bench that can't measure what it was asked"""
+
+
+def check_current(value):
+    """A current in A, finite and in (0, 10 uA]"""
+
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+        raise BenchError(f"current {value!r} is not a finite number of A")
+    if not 0 < value <= LARGEST_CURRENT:
+        raise BenchError(f"current {value:g} A is outside (0, {LARGEST_CURRENT:g}] A")
+    return float(value)
+
+
+def reference_spec(name, kind, noun):
+    """The reference cell of that name, which must be a spec of kind"""
+
+    spec = cells.reference().get(name)
+    if spec is None:
+        raise BenchError(f"unknown cell {name!r}")
+    if not isinstance(spec, kind):
+        raise BenchError(f"{name} is a {type(spec).__name__}, not a {noun}")
+    return spec
+
+
+def signoff_inputs(*extra):
+    """Header, netlist and run folder that signoff hands over, each input and extra path checked"""
+
+    missing = [name for name in SIGNOFF_INPUTS if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+    header, netlist, folder = (os.environ[name] for name in SIGNOFF_INPUTS)
+    for path in (Path(header), Path(netlist), *extra):
+        if not path.is_file():
+            raise BenchError(f"missing input {path}")
+    return header, netlist, folder
+
+
+def print_figures(figures):
+    """Each figure as 'name = value', rounded to PRINTED_DECIMALS"""
+
+    for name, value in figures.items():
+        print(f"{name} = {round(value, PRINTED_DECIMALS) + 0.0:.6g}")
