@@ -11,9 +11,10 @@ from jerlin.layout.array import ArraySpec, draw_array
 from jerlin.layout.draw import LayoutError, write_gds
 from jerlin.layout.mirror import MirrorSpec, draw_mirror
 from jerlin.layout.pair import PairSpec, draw_pair
+from jerlin.layout.switched import SwitchedSpec, draw_switched
 from jerlin.schematic import write_netlist
 
-DRAWERS = {ArraySpec: draw_array, PairSpec: draw_pair, MirrorSpec: draw_mirror}
+DRAWERS = {ArraySpec: draw_array, PairSpec: draw_pair, MirrorSpec: draw_mirror, SwitchedSpec: draw_switched}
 
 
 def draw(spec, cache, kit_name):

@@ -8,6 +8,7 @@ from jerlin.layout.array import ArraySpec
 from jerlin.layout.grid import longest_length
 from jerlin.layout.mirror import MirrorSpec
 from jerlin.layout.pair import PairSpec
+from jerlin.layout.switched import SwitchedSpec, geometric_widths, split_width
 
 # Sensing array of the plan: base of 33 units and binary trim segments of 1 to 16 units
 SENSE_UNIT = DeviceSpec("sg13_lv_nmos", width=2.4, length=24.0)
@@ -33,6 +34,22 @@ MIRROR_OUTPUT = MirrorSpec("mirror_output", DeviceSpec("sg13_lv_pmos", width=4.0
                            input_units=4, output_units=4, rows=2, cascode=True)
 MIRROR_NMOS = MirrorSpec("mirror_nmos", DeviceSpec("sg13_lv_nmos", width=1.0, length=20.0),
                          input_units=2, output_units=8, rows=2, cascode=True)
+
+# Binary switched array: 33 base units and 1 to 16 units of 2 x 20 um, one thick-oxide switch column
+SWITCHED_BINARY = SwitchedSpec(
+    "switched_binary", DeviceSpec("sg13_lv_nmos", width=2.0, length=20.0),
+    segments=(("base", 33), ("t0", 1), ("t1", 2), ("t2", 4), ("t3", 8), ("t4", 16)),
+    rows=16, pattern="aaaas", switch_kind="sg13_hv_nmos", switch_length=12.5)
+
+# Thermometer switched array: base of 42.67 um in 13 devices and 31 segments of 3.0 % steps, L = 15 um,
+# about 0.1 uA at code 15 at 22.5 nA per square. The first segment's switch sets the switch length.
+THERMOMETER_FIRST = 1.28
+THERMOMETER_WIDTHS = geometric_widths(THERMOMETER_FIRST, 0.03, 31)
+SWITCHED_THERMOMETER = SwitchedSpec(
+    "switched_thermometer", DeviceSpec("sg13_lv_nmos", width=1.0, length=15.0),
+    segments=(("base", split_width(THERMOMETER_FIRST / 0.03, 13)),
+              *((f"t{index + 1}", (width,)) for index, width in enumerate(THERMOMETER_WIDTHS))),
+    rows=22, pattern="saas", switch_kind="sg13_hv_nmos", switch_length=14.7, thermometer=True)
 
 
 def sweep():
@@ -80,10 +97,26 @@ def pattern_sweep():
     ]
 
 
+def switched_sweep():
+    """Switched arrays at the edges of the generator's range: least units, thin-oxide switches, two fingers"""
+
+    return [
+        SwitchedSpec("switched_sweep_least", DeviceSpec("sg13_lv_nmos", 0.5, 1.0),
+                     segments=(("base", 2), ("t0", 1), ("t1", 1)), rows=2, pattern="saas",
+                     switch_kind="sg13_hv_nmos", switch_length=2.5),
+        SwitchedSpec("switched_sweep_thin", DeviceSpec("sg13_lv_nmos", 1.0, 2.0),
+                     segments=(("base", (2.0,)), ("t1", (0.5,)), ("t2", (0.6,))), rows=3, pattern="sa",
+                     switch_kind="sg13_lv_nmos", switch_length=5.0, thermometer=True),
+        SwitchedSpec("switched_sweep_fingers", DeviceSpec("sg13_lv_nmos", 1.0, 5.0, 2),
+                     segments=(("base", (1.5, 1.5)), ("t1", (1.0,)), ("t2", (1.2,))), rows=2, pattern="saas",
+                     switch_kind="sg13_hv_nmos", switch_length=3.2, thermometer=True),
+    ]
+
+
 @functools.cache
 def reference():
     """Every reference cell by name; the sweep reads the kit's rule table"""
 
     specs = (SENSE_ARRAY, NMOS_SMALL, PMOS_SMALL, *sweep(), PAIR_REFERENCE, PAIR_LARGE, MIRROR_OUTPUT, MIRROR_NMOS,
-             *pattern_sweep())
+             *pattern_sweep(), SWITCHED_BINARY, SWITCHED_THERMOMETER, *switched_sweep())
     return {spec.name: spec for spec in specs}

@@ -11,12 +11,14 @@ import klayout.db as db
 
 from jerlin import kit
 
+# The thick-oxide NMOS serves as a low-leakage switch; its least L is the rule for thick-oxide gates
 KINDS = {
-    "sg13_lv_nmos": {"short": "nmos", "well": None},
-    "sg13_lv_pmos": {"short": "pmos", "well": "NWell"},
+    "sg13_lv_nmos": {"short": "nmos", "well": None, "length_rule": "Gat_a", "thick": False},
+    "sg13_lv_pmos": {"short": "pmos", "well": "NWell", "length_rule": "Gat_a", "thick": False},
+    "sg13_hv_nmos": {"short": "hvnmos", "well": None, "length_rule": "Gat_a3", "thick": True},
 }
 
-# Least W and L by rule name: Activ width and GatPoly width
+# Least W and L by rule name: Activ width and GatPoly width of thin-oxide gates
 WIDTH_RULE = "Act_a"
 LENGTH_RULE = "Gat_a"
 
@@ -57,7 +59,8 @@ class DeviceSpec:
 
         if self.kind not in KINDS:
             raise DeviceError(f"unknown device {self.kind!r}: known are {', '.join(KINDS)}")
-        for name, value, rule in (("W", self.width, WIDTH_RULE), ("L", self.length, LENGTH_RULE)):
+        length_rule = KINDS[self.kind]["length_rule"]
+        for name, value, rule in (("W", self.width, WIDTH_RULE), ("L", self.length, length_rule)):
             if not isinstance(value, (int, float)) or isinstance(value, bool):
                 raise DeviceError(f"{name} must be a number in um, not {value!r}")
             if not math.isfinite(value):
@@ -87,6 +90,14 @@ class DeviceSpec:
     @property
     def well(self):
         return KINDS[self.kind]["well"]
+
+    @property
+    def thick(self):
+        return KINDS[self.kind]["thick"]
+
+    @property
+    def squares(self):
+        return self.width * self.fingers / self.length
 
 
 def _magic_script(spec, gds_path):

@@ -25,6 +25,7 @@ LAYERS = {
     "Via2": (29, 0),
     "Metal3": (30, 0),
     "NWell": (31, 0),
+    "ThickGateOx": (44, 0),
 }
 
 RULE_TABLE = Path("libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json")

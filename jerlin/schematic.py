@@ -6,6 +6,7 @@ from jerlin.layout.array import ArraySpec
 from jerlin.layout.draw import LayoutError
 from jerlin.layout.mirror import MirrorSpec
 from jerlin.layout.pair import PairSpec
+from jerlin.layout.switched import SwitchedSpec
 
 
 def _um(value):
@@ -69,10 +70,27 @@ def mirror_netlist(spec):
     return _subcircuit(spec, title, devices)
 
 
+def switched_netlist(spec):
+    """Switched array: each sense device on its segment's middle net, each switch part from there to d"""
+
+    spec.check()
+    lines = [f"* {spec.name}: switched array of {spec.unit.kind} behind {spec.switch_kind} switches",
+             f".subckt {spec.name} {' '.join(spec.ports)}"]
+    for index, (name, device) in enumerate(spec.sense_devices()):
+        lines.append(device_line(f"M{index + 1}", f"m_{name}", "g", "s", "b", device))
+    for index, (name, device) in enumerate(spec.switch_parts()):
+        lines.append(device_line(f"MS{index + 1}", "d", spec.gate(name), f"m_{name}", "b", device))
+    for index, device in enumerate(spec.dummies()):
+        lines.append(device_line(f"D{index + 1}", "s", "s", "s", "b", device))
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
 def netlist(spec):
     """Netlist of any primitive spec"""
 
-    writers = {ArraySpec: array_netlist, PairSpec: pair_netlist, MirrorSpec: mirror_netlist}
+    writers = {ArraySpec: array_netlist, PairSpec: pair_netlist, MirrorSpec: mirror_netlist,
+               SwitchedSpec: switched_netlist}
     writer = writers.get(type(spec))
     if writer is None:
         raise LayoutError(f"no schematic for {spec!r}")

@@ -121,7 +121,7 @@ BAD_SPECS = [
     ("no common centroid", PairSpec("pair", NMOS, 2, 4), LayoutError, "no common centroid"),
     ("one unit", PairSpec("pair", NMOS, 1, 1), LayoutError, "units must be a whole number of 2"),
     ("rows do not divide", PairSpec("pair", NMOS, 4, 3), LayoutError, "do not fill 3 rows"),
-    ("pair of unknown kind", PairSpec("pair", DeviceSpec("sg13_hv_nmos", 0.5, 1.0), 2, 2), DeviceError,
+    ("pair of unknown kind", PairSpec("pair", DeviceSpec("nokit_nmos", 0.5, 1.0), 2, 2), DeviceError,
      "unknown device"),
     ("pair too long for the taps", PairSpec("pair", DeviceSpec("sg13_lv_nmos", 0.3, 38.3), 2, 2), LayoutError,
      "LU.b"),

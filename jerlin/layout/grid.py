@@ -35,8 +35,9 @@ def latch_up_rule(unit):
 def longest_activ(unit, kit_name=kit.KIT):
     """Widest unit Activ, in um, whose centre stays within the latch-up distance of the tap strips beside it"""
 
-    # A PMOS unit's cell reaches NW.c beyond its Activ; an NMOS unit's cell ends at its Activ
+    # A PMOS unit's cell reaches NW.c beyond its Activ, a thick-oxide unit's TGO.a; a thin NMOS unit's ends at its Activ
     margin = (DEVICE_GAP - TAP_WIDTH) / 2 + (kit.rule("NW_c", kit_name) if unit.well else 0.0)
+    margin += kit.rule("TGO_a", kit_name) if unit.thick else 0.0
     return 2 * (kit.rule(latch_up_rule(unit), kit_name) - margin)
 
 
@@ -92,16 +93,20 @@ def check_count(label, value, least=1):
 
 @dataclass(frozen=True)
 class Place:
-    """Nets of one active unit"""
+    """Nets of one place, and its unit where it differs from the grid's"""
 
     drain: str
     gate: str
     source: str
+    unit: DeviceSpec = None
 
 
 @dataclass
 class Grid:
-    """Active units by (row, column), ringed by dummies whose every terminal is on the dummy net"""
+    """Active places by (row, column), ringed by dummies whose every terminal is on the dummy net.
+
+    A place whose three nets are all the dummy net is a dummy inside the grid. With end_length set,
+    the two end columns hold short dummies of that L, one finger and the width of the unit beside them."""
 
     name: str
     unit: DeviceSpec
@@ -111,12 +116,35 @@ class Grid:
     nets: tuple
     ports: tuple
     dummy: str = "s"
+    end_length: float = None
 
-    @property
-    def unit_cell(self):
-        """Name of the unit's cell inside the grid, never the grid's own"""
+    def unit_cell(self, unit):
+        """Name of a unit's cell inside the grid, never the grid's own"""
 
-        return f"{self.name}_{self.unit.name}"
+        return f"{self.name}_{unit.name}"
+
+    def is_dummy(self, place):
+        return place.drain == place.gate == place.source == self.dummy
+
+    def unit_at(self, grid_row, grid_column):
+        """Unit at a position of the grid with its ring: ring rows copy the edge rows, end columns the edge columns"""
+
+        row = min(max(grid_row - 1, 0), self.rows - 1)
+        column = min(max(grid_column - 1, 0), self.columns - 1)
+        unit = self.places[(row, column)].unit or self.unit
+        if grid_column in (0, self.columns + 1) and self.end_length is not None:
+            unit = DeviceSpec(unit.kind, unit.width, self.end_length)
+        return unit
+
+    def units(self):
+        """Every distinct unit of the grid and its ring, in a fixed order"""
+
+        found = {}
+        for grid_row in range(self.rows + 2):
+            for grid_column in range(self.columns + 2):
+                unit = self.unit_at(grid_row, grid_column)
+                found.setdefault(unit.name, unit)
+        return list(found.values())
 
 
 def centroid(places):
@@ -128,9 +156,10 @@ def centroid(places):
 class UnitPlan:
     """Wiring of one unit in its own frame, sized from the kit's rules and the unit's terminals"""
 
-    def __init__(self, terminals, rules, tracks, gate_tracks):
+    def __init__(self, terminals, rules, thick=None):
         self.rules = rules
         self.bbox = terminals.bbox
+        self.thick = thick
         self.gates = terminals.gates
         drains = {(box.left, box.bottom) for box in terminals.drains}
         strips = sorted(terminals.drains + terminals.sources, key=lambda box: box.left)
@@ -144,6 +173,7 @@ class UnitPlan:
             need = rules.length_for_area(width, rules.metal1_area)
             bottom = min(strip.metal1.bottom, strip.metal1.top - need)
             self.metal1.append(db.Box(strip.metal1.left, bottom, strip.metal1.right, strip.metal1.top))
+        self.lowest_metal1 = min(box.bottom for box in self.metal1)
 
         # Gate: a bar over the gate strips, held M1.b above the strips between fingers
         strip_top = max(box.top for box in self.metal1)
@@ -168,41 +198,6 @@ class UnitPlan:
 
         # Source and drain tracks run across the strips' Metal2 from its top down, and below it where W is small
         self.track_zero = snap_down(metal2_top - rules.reach)
-        self.tracks = tracks
-        self.gate_tracks = gate_tracks
-        self.lowest_metal2 = min(self.stub(strip, tracks - 1).bottom for strip in self.strips)
-        self.lowest_metal1 = min(box.bottom for box in self.metal1)
-
-        # Row pitch: the pad and riser of one row clear the stubs and strips of the row above
-        needs = [
-            self.bbox.height() + nm(ROW_GAP),
-            self.pad(gate_tracks - 1).top + rules.metal_space - self.lowest_metal2,
-            self.riser.top + rules.metal1_space - self.lowest_metal1,
-            self.gate_level(gate_tracks - 1) + rules.track_pitch - self.track(tracks - 1),
-        ]
-        self.pitch_y = snap_up(max(needs))
-
-    def track(self, index):
-        return self.track_zero - index * self.rules.track_pitch
-
-    def gate_level(self, index):
-        return self.gate_track + index * self.rules.track_pitch
-
-    def _wire(self, x, y0, y1):
-        half = self.rules.wire // 2
-        return db.Box(x - half, y0, x - half + self.rules.wire, y1)
-
-    def pad(self, index):
-        """Metal2 from the gate's Via1 up to gate track index"""
-
-        return self._wire(self.gate_x, self.via1_y - self.rules.reach, self.gate_level(index) + self.rules.reach)
-
-    def stub(self, strip, index):
-        """Metal2 from a strip's own Metal2 down to its track, long enough for the area rule"""
-
-        length = self.rules.length_for_area(self.rules.wire, self.rules.metal_area)
-        bottom = min(self.track(index) - self.rules.reach, strip.metal2.top - length, strip.metal2.bottom)
-        return self._wire(strip.via_x, bottom, strip.metal2.top)
 
     def dummy_tie(self):
         """Metal1 that joins a dummy's gates to the source strip nearest them"""
@@ -218,6 +213,62 @@ class UnitPlan:
         bar = db.Box(min(source.left, self.gate_bar.left), self.gate_bar.bottom,
                      max(source.right, self.gate_bar.right), self.gate_bar.top)
         return [rise, bar]
+
+
+class RowPlan:
+    """Tracks of one grid row, shared by its units; each unit is lifted so that its strips' tops line up"""
+
+    def __init__(self, plans, rules, tracks, gate_tracks):
+        self.rules = rules
+        self.plans = plans
+        self.tracks = tracks
+        self.gate_tracks = gate_tracks
+        self.track_zero = max(plan.track_zero for plan in plans)
+        self.lift = [self.track_zero - plan.track_zero for plan in plans]
+        self.gate_track = max(plan.gate_track + lift for plan, lift in zip(plans, self.lift))
+
+        # Extents of the row in its own frame, for the pitch to the rows beside it
+        self.bottom = min(plan.bbox.bottom + lift for plan, lift in zip(plans, self.lift))
+        self.top = max(plan.bbox.top + lift for plan, lift in zip(plans, self.lift))
+        self.lowest_metal1 = min(plan.lowest_metal1 + lift for plan, lift in zip(plans, self.lift))
+        self.lowest_metal2 = min(self.stub(plan, lift, strip, tracks - 1).bottom
+                                 for plan, lift in zip(plans, self.lift) for strip in plan.strips)
+        self.riser_top = max(plan.riser.top + lift for plan, lift in zip(plans, self.lift))
+
+    def track(self, index):
+        return self.track_zero - index * self.rules.track_pitch
+
+    def gate_level(self, index):
+        return self.gate_track + index * self.rules.track_pitch
+
+    def _wire(self, x, y0, y1):
+        half = self.rules.wire // 2
+        return db.Box(x - half, y0, x - half + self.rules.wire, y1)
+
+    def pad(self, plan, lift, index):
+        """Metal2 from a unit's gate Via1 up to gate track index"""
+
+        return self._wire(plan.gate_x, plan.via1_y + lift - self.rules.reach, self.gate_level(index) + self.rules.reach)
+
+    def stub(self, plan, lift, strip, index):
+        """Metal2 from a strip's own Metal2 down to its track, long enough for the area rule"""
+
+        length = self.rules.length_for_area(self.rules.wire, self.rules.metal_area)
+        top = strip.metal2.top + lift
+        bottom = min(self.track(index) - self.rules.reach, top - length, strip.metal2.bottom + lift)
+        return self._wire(strip.via_x, bottom, top)
+
+    def pitch_to(self, above):
+        """Least distance from this row's origin to the origin of the row above it"""
+
+        rules = self.rules
+        needs = [
+            self.top - above.bottom + nm(ROW_GAP),
+            self.gate_level(self.gate_tracks - 1) + rules.reach + rules.metal_space - above.lowest_metal2,
+            self.riser_top + rules.metal1_space - above.lowest_metal1,
+            self.gate_level(self.gate_tracks - 1) + rules.track_pitch - above.track(above.tracks - 1),
+        ]
+        return snap_up(max(needs))
 
 
 @dataclass
@@ -243,7 +294,7 @@ def row_nets(grid):
         places = [grid.places[(row, column)] for column in range(grid.columns)]
         found = {net for place in places for net in (place.drain, place.source)} - {grid.dummy}
         strips.append([grid.dummy] + sorted(found, key=order.index))
-        gates.append(sorted({place.gate for place in places}, key=order.index))
+        gates.append(sorted({place.gate for place in places if not grid.is_dummy(place)}, key=order.index))
     strips.append([grid.dummy])
     gates.append([])
     return strips, gates
@@ -261,6 +312,26 @@ def check_grid(grid):
         raise LayoutError(f"{grid.name}: nets {sorted(used)} are not all listed once in {grid.nets}")
     if not set(grid.ports) <= nets or any(not re.fullmatch(NET_PATTERN, net) for net in nets):
         raise LayoutError(f"{grid.name}: ports {grid.ports} must be lower-case nets of the grid")
+    kinds = {unit.well for unit in grid.units()}
+    if len(kinds) != 1:
+        raise LayoutError(f"{grid.name}: units with and without a well can't share one grid")
+
+
+def pack_lanes(spans, space):
+    """Lane of each net's collector: the first lane whose spans all clear the net's by space"""
+
+    lanes = []
+    found = {}
+    for net, (low, high) in spans.items():
+        for index, taken in enumerate(lanes):
+            if all(high + space <= other_low or other_high + space <= low for other_low, other_high in taken):
+                taken.append((low, high))
+                found[net] = index
+                break
+        else:
+            lanes.append([(low, high)])
+            found[net] = len(lanes) - 1
+    return found
 
 
 def draw_grid(grid, cache_dir, kit_name=kit.KIT):
@@ -270,41 +341,72 @@ def draw_grid(grid, cache_dir, kit_name=kit.KIT):
     rules = Rules.read(kit_name)
     layout = db.Layout()
     layout.dbu = DBU
-    unit_cell, unit = devices.load(layout, grid.unit, cache_dir, kit_name, cell_name=grid.unit_cell)
     top = layout.create_cell(grid.name)
     canvas = Canvas(layout, top, rules)
 
+    # Load each unit once, with the extent of its thick oxide where it has one
+    cells = {}
+    plans = {}
+    thick_layer = canvas.layer("ThickGateOx")
+    for unit in grid.units():
+        cell, terminals = devices.load(layout, unit, cache_dir, kit_name, cell_name=grid.unit_cell(unit))
+        thick = db.Region(cell.begin_shapes_rec(thick_layer)).bbox() if unit.thick else None
+        cells[unit.name] = cell
+        plans[unit.name] = UnitPlan(terminals, rules, thick)
+
     # Tracks of each grid row: the dummy net first, then the row's other nets in collector order
     strip_nets, gate_nets = row_nets(grid)
-    plan = UnitPlan(unit, rules, max(len(nets) for nets in strip_nets), max(len(nets) for nets in gate_nets))
-    pitch_x = plan.bbox.width() + nm(DEVICE_GAP)
-    pitch_y = plan.pitch_y
+    tracks = max(len(nets) for nets in strip_nets)
+    gate_tracks = max(1, max(len(nets) for nets in gate_nets))
     grid_rows = grid.rows + 2
     grid_columns = grid.columns + 2
+    units = [[grid.unit_at(grid_row, grid_column) for grid_column in range(grid_columns)]
+             for grid_row in range(grid_rows)]
+    rows = [RowPlan([plans[unit.name] for unit in row], rules, tracks, gate_tracks) for row in units]
+
+    # Stack rows at their pitches, and size each column to its widest unit
+    row_y = [0]
+    for below, above in zip(rows, rows[1:]):
+        row_y.append(row_y[-1] + below.pitch_to(above))
+    widths = [max(plans[units[grid_row][grid_column].name].bbox.width() for grid_row in range(grid_rows))
+              for grid_column in range(grid_columns)]
+    column_x = [min(plans[units[grid_row][0].name].bbox.left for grid_row in range(grid_rows))]
+    for width in widths[:-1]:
+        column_x.append(column_x[-1] + width + nm(DEVICE_GAP))
+
+    def origin(grid_row, grid_column):
+        plan = plans[units[grid_row][grid_column].name]
+        spare = snap_down((widths[grid_column] - plan.bbox.width()) // 2)
+        return column_x[grid_column] + spare - plan.bbox.left, row_y[grid_row] + rows[grid_row].lift[grid_column]
 
     # Place units
     for grid_row in range(grid_rows):
         for grid_column in range(grid_columns):
-            top.insert(db.CellInstArray(unit_cell.cell_index(),
-                                        db.Trans(db.Point(grid_column * pitch_x, grid_row * pitch_y))))
+            x, y = origin(grid_row, grid_column)
+            top.insert(db.CellInstArray(cells[units[grid_row][grid_column].name].cell_index(),
+                                        db.Trans(db.Point(x, y))))
 
     # Wire each unit to the tracks of its row; dummies put everything on the dummy net
     vias = {}
     dummy = Place(grid.dummy, grid.dummy, grid.dummy)
     for grid_row in range(grid_rows):
         nets = strip_nets[grid_row]
+        row = rows[grid_row]
+        y_row = row_y[grid_row]
         for grid_column in range(grid_columns):
-            x, y = grid_column * pitch_x, grid_row * pitch_y
+            plan = row.plans[grid_column]
+            lift = row.lift[grid_column]
+            x, y = origin(grid_row, grid_column)
             place = grid.places.get((grid_row - 1, grid_column - 1), dummy)
             active = 0 < grid_row < grid_rows - 1 and 0 < grid_column < grid_columns - 1
             for box in plan.metal1:
                 canvas.put("Metal1", box, x, y)
             for strip in plan.strips:
                 index = nets.index(place.drain if strip.role == "d" else place.source)
-                canvas.put("Metal2", plan.stub(strip, index), x, y)
-                canvas.square("Via2", x + strip.via_x, y + plan.track(index), rules.via2)
-                vias.setdefault((grid_row, nets[index], plan.track(index)), []).append(x + strip.via_x)
-            if not active:
+                canvas.put("Metal2", row.stub(plan, lift, strip, index), x, y_row)
+                canvas.square("Via2", x + strip.via_x, y_row + row.track(index), rules.via2)
+                vias.setdefault((grid_row, nets[index], row.track(index)), []).append(x + strip.via_x)
+            if not active or grid.is_dummy(place):
                 for box in plan.dummy_tie():
                     canvas.put("Metal1", box, x, y)
                 continue
@@ -314,42 +416,66 @@ def draw_grid(grid, cache_dir, kit_name=kit.KIT):
             canvas.put("Metal1", plan.gate_bar, x, y)
             canvas.put("Metal1", plan.riser, x, y)
             canvas.square("Via1", x + plan.gate_x, y + plan.via1_y, rules.via1)
-            canvas.put("Metal2", plan.pad(index), x, y)
-            canvas.square("Via2", x + plan.gate_x, y + plan.gate_level(index), rules.via2)
-            vias.setdefault((grid_row, place.gate, plan.gate_level(index)), []).append(x + plan.gate_x)
+            canvas.put("Metal2", row.pad(plan, lift, index), x, y_row)
+            canvas.square("Via2", x + plan.gate_x, y_row + row.gate_level(index), rules.via2)
+            vias.setdefault((grid_row, place.gate, row.gate_level(index)), []).append(x + plan.gate_x)
 
-    # Collectors to the right of the dummy column, in the grid's net order
-    first = snap_up((grid_columns - 1) * pitch_x + plan.bbox.right + nm(RING_CLEARANCE))
-    collector_x = {net: first + index * nm(COLLECTOR_PITCH) for index, net in enumerate(grid.nets)}
+    # Collect each net's track levels, then pack the collectors into lanes right of the dummy column
     reach = {net: [] for net in grid.nets}
-
-    # Run Metal3 tracks from each row's first via to its collector
-    for (grid_row, net, level), xs in sorted(vias.items()):
-        level += grid_row * pitch_y
-        half = rules.wire // 2
-        canvas.box("Metal3", min(xs) - rules.reach, level - half,
-                   collector_x[net] + rules.reach, level - half + rules.wire)
-        canvas.square("Via2", collector_x[net], level, rules.via2)
-        reach[net].append(level)
-
-    # Draw collectors and label the ports at their foot
+    for (grid_row, net, level), xs in vias.items():
+        reach[net].append(level + row_y[grid_row])
     width = nm(COLLECTOR_WIDTH)
     length = max(rules.length_for_area(width, rules.metal_area), nm(LABEL_HEIGHT))
+    spans = {}
     for net in grid.nets:
         if not reach[net]:
             raise LayoutError(f"{grid.name}: net {net} reaches no unit")
         low = min(reach[net]) - rules.reach
-        high = max(max(reach[net]) + rules.reach, low + length)
+        spans[net] = (low, max(max(reach[net]) + rules.reach, low + length))
+    lanes = pack_lanes(spans, rules.metal_space)
+    last = grid_columns - 1
+    first = snap_up(origin(0, last)[0] + max(plans[units[grid_row][last].name].bbox.right for grid_row in
+                                             range(grid_rows)) + nm(RING_CLEARANCE))
+    collector_x = {net: first + lanes[net] * nm(COLLECTOR_PITCH) for net in grid.nets}
+
+    # Run Metal3 tracks from each row's first via to its collector
+    for (grid_row, net, level), xs in sorted(vias.items()):
+        level += row_y[grid_row]
+        half = rules.wire // 2
+        canvas.box("Metal3", min(xs) - rules.reach, level - half,
+                   collector_x[net] + rules.reach, level - half + rules.wire)
+        canvas.square("Via2", collector_x[net], level, rules.via2)
+
+    # Draw collectors and label the ports at their foot
+    for net in grid.nets:
+        low, high = spans[net]
         x0 = collector_x[net] - width // 2
         canvas.box("Metal2", x0, low, x0 + width, high)
         if net in grid.ports:
             canvas.label("Metal2", net, x0, low, x0 + width, low + nm(LABEL_HEIGHT))
 
+    # Join the thick oxide of each column's run of thick units, which would otherwise break TGO.e
+    for grid_column in range(grid_columns):
+        run = []
+        for grid_row in range(grid_rows + 1):
+            plan = plans[units[grid_row][grid_column].name] if grid_row < grid_rows else None
+            if plan is not None and plan.thick is not None:
+                x, y = origin(grid_row, grid_column)
+                run.append(plan.thick.moved(x, y))
+                continue
+            if len(run) > 1:
+                canvas.box("ThickGateOx", min(box.left for box in run), min(box.bottom for box in run),
+                           max(box.right for box in run), max(box.top for box in run))
+            run = []
+
     # Tap strips between unit columns keep every channel near a substrate or well tie
     implant = None if grid.unit.well else "pSD"
-    tap_low = plan.bbox.bottom
-    tap_high = (grid_rows - 1) * pitch_y + plan.bbox.top
-    taps = [grid_column * pitch_x + plan.bbox.right + nm(DEVICE_GAP) // 2 for grid_column in range(grid_columns - 1)]
+    tap_low = min(row_y[0] + rows[0].lift[column] + rows[0].plans[column].bbox.bottom
+                  for column in range(grid_columns))
+    tap_high = max(row_y[-1] + rows[-1].lift[column] + rows[-1].plans[column].bbox.top
+                   for column in range(grid_columns))
+    taps = [column_x[grid_column] + widths[grid_column] + nm(DEVICE_GAP) // 2
+            for grid_column in range(grid_columns - 1)]
     for x in taps:
         canvas.tap(x, tap_low, tap_high, implant)
 

@@ -1,0 +1,250 @@
+"""Switched-width array: sense devices behind series switches, binary or thermometer"""
+
+import math
+import re
+from dataclasses import dataclass
+
+from jerlin import devices, kit
+from jerlin.devices import DeviceError, DeviceSpec
+from jerlin.layout.draw import LayoutError
+from jerlin.layout.grid import Grid, Place, check_count, check_name, check_reach, check_unit, draw_grid
+
+# The plan allows each switch at most a fifth of its segment's W/L
+LARGEST_SWITCH_RATIO = 0.2
+
+# Short end dummies: long enough for a thick-oxide gate, and a fraction of a sense unit's length
+END_LENGTH = 0.5
+
+BASE = "base"
+BASE_GATE = "en"
+RESERVED_NETS = ("d", "g", "s", "b", "sub", BASE_GATE)
+
+
+@dataclass(frozen=True)
+class SwitchedSpec:
+    """Sense devices on a common gate and source, each segment behind its own series switch to the drain d.
+
+    segments: (name, count) pairs of whole sense units, or (name, widths) pairs with one sense device of the
+    unit's L for each width in um. The segment named base has its switch on en, every other on a port of
+    its own name. pattern: the grid's columns from left to right, "a" for sense and "s" for switch columns."""
+
+    name: str
+    unit: DeviceSpec
+    segments: tuple
+    rows: int
+    pattern: str
+    switch_kind: str
+    switch_length: float
+    switch_ratio: float = LARGEST_SWITCH_RATIO
+    thermometer: bool = False
+
+    def check(self, kit_name=kit.KIT):
+        """Raise LayoutError or DeviceError for an array that can't be drawn"""
+
+        check_name(self.name)
+        check_unit(self.unit)
+        check_count("rows", self.rows)
+        if self.unit.well:
+            raise LayoutError(f"{self.unit.kind}: the switched array takes NMOS sense devices only")
+        if devices.KINDS.get(self.switch_kind, {}).get("well", "") is not None:
+            raise LayoutError(f"switch kind {self.switch_kind!r} must be an NMOS of "
+                              f"{', '.join(kind for kind, facts in devices.KINDS.items() if facts['well'] is None)}")
+        if not isinstance(self.pattern, str) or not re.fullmatch(r"[as]+", self.pattern) \
+                or "a" not in self.pattern or "s" not in self.pattern:
+            raise LayoutError(f"pattern {self.pattern!r} must hold only 'a' and 's', and at least one of each")
+        self._check_segments()
+        self._check_ratio()
+        sense = self.sense_devices()
+        places = self.rows * self.pattern.count("a")
+        if len(sense) != places:
+            raise LayoutError(f"segments make {len(sense)} sense devices, the array holds "
+                              f"{self.rows} x {self.pattern.count('a')} = {places}")
+        parts = self.switch_parts()
+        room = self.rows * self.pattern.count("s")
+        if len(parts) > room:
+            raise LayoutError(f"the switches need {len(parts)} parts no wider than the widest sense device, "
+                              f"the array has {room} switch places")
+        for unit in {unit.name: unit for unit in self.grid().units()}.values():
+            unit.check()
+            check_reach(unit, kit_name)
+        return self
+
+    def _check_segments(self):
+        if not isinstance(self.segments, (tuple, list)) or not self.segments:
+            raise LayoutError("the segment list is empty")
+        names = []
+        modes = set()
+        for segment in self.segments:
+            if not isinstance(segment, (tuple, list)) or len(segment) != 2:
+                raise LayoutError(f"segment {segment!r} is not a (name, units) or (name, widths) pair")
+            name, value = segment
+            if not re.fullmatch(r"[a-z][a-z0-9_]*", str(name)) or name in RESERVED_NETS:
+                raise LayoutError(f"segment name {name!r} must be lower-case and not one of {RESERVED_NETS}")
+            names.append(name)
+            if isinstance(value, int) and not isinstance(value, bool):
+                if value < 1:
+                    raise LayoutError(f"segment {name} needs one unit or more, not {value}")
+                modes.add("units")
+                continue
+            if not isinstance(value, (tuple, list)) or not value:
+                raise LayoutError(f"segment {name} needs a whole number of units or a list of widths, not {value!r}")
+            for width in value:
+                if not isinstance(width, (int, float)) or isinstance(width, bool) or not math.isfinite(width):
+                    raise LayoutError(f"segment {name}: width {width!r} is not a number of um")
+                if not kit.on_grid(width) or not kit.on_grid(width, devices.MAGIC_GRID):
+                    raise LayoutError(f"segment {name}: width {width} um is off the {kit.GRID} um grid or the "
+                                      f"{devices.MAGIC_GRID} um grid on which Magic's generator draws")
+            modes.add("widths")
+        if len(modes) != 1:
+            raise LayoutError("segments must all be whole units or all be widths, not a mix")
+        if len(set(names)) != len(names):
+            raise LayoutError(f"segment names repeat: {names}")
+        if BASE not in names:
+            raise LayoutError(f"no segment named {BASE}: the base is the always-on part of the array")
+        if self.thermometer:
+            sizes = [self.segment_width(name) for name in names if name != BASE]
+            for index, (before, after) in enumerate(zip(sizes, sizes[1:])):
+                if after <= before:
+                    raise LayoutError(f"a thermometer series must increase: segment {index + 2} is "
+                                      f"{after:g} um against {before:g} um before it")
+
+    def _check_ratio(self):
+        ratio = self.switch_ratio
+        if not isinstance(ratio, (int, float)) or isinstance(ratio, bool) or not math.isfinite(ratio):
+            raise LayoutError(f"switch ratio {ratio!r} is not a number")
+        if not 0 < ratio <= LARGEST_SWITCH_RATIO:
+            raise LayoutError(f"switch ratio {ratio:g}: each switch may have at most a fifth of its segment's W/L, "
+                              f"so the ratio must be above 0 and at most {LARGEST_SWITCH_RATIO:g}")
+        DeviceSpec(self.switch_kind, 1.0, self.switch_length).check()
+
+    @property
+    def names(self):
+        return [name for name, _ in self.segments]
+
+    def widths(self, name):
+        """Finger widths of the segment's sense devices in um"""
+
+        value = dict(self.segments)[name]
+        if isinstance(value, int):
+            return [self.unit.width] * value
+        return list(value)
+
+    def segment_width(self, name):
+        return sum(self.widths(name)) * self.unit.fingers
+
+    def sense_devices(self):
+        """(segment, device) for each sense device, segments in the given order"""
+
+        return [(name, DeviceSpec(self.unit.kind, width, self.unit.length, self.unit.fingers))
+                for name in self.names for width in self.widths(name)]
+
+    def switch_parts(self):
+        """(segment, device) for each switch part: W/L at the ratio, split no wider than the widest sense device"""
+
+        widest = max(device.width for _, device in self.sense_devices())
+        parts = []
+        for name in self.names:
+            total = self.switch_ratio * self.segment_width(name) / self.unit.length * self.switch_length
+            count = max(1, math.ceil(total / widest - 1e-9))
+            width = math.floor(total / count / devices.MAGIC_GRID + 1e-6) * devices.MAGIC_GRID
+            device = DeviceSpec(self.switch_kind, round(width, 3), self.switch_length)
+            try:
+                device.check()
+            except DeviceError as error:
+                raise LayoutError(f"the switch of segment {name} at {self.switch_ratio:g} of its W/L would be "
+                                  f"{width:.3f} um wide at L = {self.switch_length:g} um: {error}") from error
+            parts += [(name, device)] * count
+        return parts
+
+    def gate(self, name):
+        return BASE_GATE if name == BASE else name
+
+    @property
+    def ports(self):
+        return ["d", "g", "s", BASE_GATE] + [name for name in self.names if name != BASE] + ["b"]
+
+    @property
+    def nets(self):
+        return ("s", "g", "d", BASE_GATE, *[name for name in self.names if name != BASE],
+                *[f"m_{name}" for name in self.names])
+
+    def places(self):
+        """Place of every sense and switch device by (row, column); spare switch places hold dummies"""
+
+        sense_columns = [column for column, kind in enumerate(self.pattern) if kind == "a"]
+        switch_columns = [column for column, kind in enumerate(self.pattern) if kind == "s"]
+
+        # Sense devices centre-out, the smallest segments nearest the centre
+        centre_row = (self.rows - 1) / 2
+        centre_column = (len(sense_columns) - 1) / 2
+        order = sorted(((row, index) for row in range(self.rows) for index in range(len(sense_columns))),
+                       key=lambda place: ((place[0] - centre_row) ** 2 + (place[1] - centre_column) ** 2,
+                                          place[0], place[1]))
+        sense = self.sense_devices()
+        ranked = sorted(self.names, key=self.segment_width)
+        places = {}
+        for name in ranked:
+            for segment, device in sense:
+                if segment == name:
+                    row, index = order.pop(0)
+                    places[(row, sense_columns[index])] = Place(f"m_{name}", "g", "s", device)
+
+        # Switch parts: each switch place takes a part of the nearest segment in its row, else the next part left
+        parts = self.switch_parts()
+        filler = min((device for _, device in parts), key=lambda device: device.width)
+        for row in range(self.rows):
+            for column in switch_columns:
+                near = sorted(sense_columns, key=lambda sense_column: (abs(sense_column - column), sense_column))
+                wanted = [places[(row, sense_column)].drain[2:] for sense_column in near]
+                choice = next((part for name in wanted for part in parts if part[0] == name), None)
+                choice = choice or (parts[0] if parts else None)
+                if choice is None:
+                    places[(row, column)] = Place("s", "s", "s", filler)
+                    continue
+                parts.remove(choice)
+                name, device = choice
+                places[(row, column)] = Place("d", self.gate(name), f"m_{name}", device)
+        return places
+
+    def grid(self):
+        return Grid(self.name, self.unit, self.rows, len(self.pattern), self.places(), self.nets,
+                    tuple(self.ports[:-1]), end_length=END_LENGTH)
+
+    def dummies(self):
+        """Every dummy device of the grid and its ring, in a fixed order"""
+
+        grid = self.grid()
+        found = []
+        for grid_row in range(grid.rows + 2):
+            for grid_column in range(grid.columns + 2):
+                inside = 0 < grid_row <= grid.rows and 0 < grid_column <= grid.columns
+                if inside and not grid.is_dummy(grid.places[(grid_row - 1, grid_column - 1)]):
+                    continue
+                found.append(grid.unit_at(grid_row, grid_column))
+        return found
+
+
+def geometric_widths(first, step, count):
+    """Widths of count segments that each add step to the width before them, from first, on Magic's grid"""
+
+    base = first / step
+    widths = []
+    for index in range(1, count + 1):
+        exact = base * ((1 + step) ** index - (1 + step) ** (index - 1))
+        widths.append(round(round(exact / devices.MAGIC_GRID) * devices.MAGIC_GRID, 3))
+    return tuple(widths)
+
+
+def split_width(total, parts):
+    """total um as parts equal widths on Magic's grid, the remainder spread one grid step at a time"""
+
+    steps = round(total / devices.MAGIC_GRID)
+    share, extra = divmod(steps, parts)
+    return tuple(round((share + (1 if index < extra else 0)) * devices.MAGIC_GRID, 3) for index in range(parts))
+
+
+def draw_switched(spec, cache_dir, kit_name=kit.KIT):
+    """Layout of the switched array as a klayout.db.Layout whose top cell is spec.name"""
+
+    spec.check(kit_name)
+    return draw_grid(spec.grid(), cache_dir, kit_name)
