@@ -35,9 +35,9 @@ MIRROR_OUTPUT = MirrorSpec("mirror_output", DeviceSpec("sg13_lv_pmos", width=4.0
 MIRROR_NMOS = MirrorSpec("mirror_nmos", DeviceSpec("sg13_lv_nmos", width=1.0, length=20.0),
                          input_units=2, output_units=8, rows=2, cascode=True)
 
-# Binary switched array: 33 base units and 1 to 16 units of 2 x 20 um, one thick-oxide switch column
+# Binary switched array: 33 base units and 1 to 16 units of 1.9 x 19 um, one thick-oxide switch column
 SWITCHED_BINARY = SwitchedSpec(
-    "switched_binary", DeviceSpec("sg13_lv_nmos", width=2.0, length=20.0),
+    "switched_binary", DeviceSpec("sg13_lv_nmos", width=1.9, length=19.0),
     segments=(("base", 33), ("t0", 1), ("t1", 2), ("t2", 4), ("t3", 8), ("t4", 16)),
     rows=16, pattern="aaaas", switch_kind="sg13_hv_nmos", switch_length=12.5)
 

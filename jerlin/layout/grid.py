@@ -106,7 +106,8 @@ class Grid:
     """Active places by (row, column), ringed by dummies whose every terminal is on the dummy net.
 
     A place whose three nets are all the dummy net is a dummy inside the grid. With end_length set,
-    the two end columns hold short dummies of that L, one finger and the width of the unit beside them."""
+    the two end columns hold short dummies of that L, one finger and the width of the unit beside them.
+    ends says whether the left and the right end column are drawn at all."""
 
     name: str
     unit: DeviceSpec
@@ -117,6 +118,7 @@ class Grid:
     ports: tuple
     dummy: str = "s"
     end_length: float = None
+    ends: tuple = (True, True)
 
     def unit_cell(self, unit):
         """Name of a unit's cell inside the grid, never the grid's own"""
@@ -127,8 +129,11 @@ class Grid:
         return place.drain == place.gate == place.source == self.dummy
 
     def unit_at(self, grid_row, grid_column):
-        """Unit at a position of the grid with its ring: ring rows copy the edge rows, end columns the edge columns"""
+        """Unit at a position of the grid with its ring: ring rows copy the edge rows, end columns the edge columns.
+        None where an end column is left out."""
 
+        if (grid_column == 0 and not self.ends[0]) or (grid_column == self.columns + 1 and not self.ends[1]):
+            return None
         row = min(max(grid_row - 1, 0), self.rows - 1)
         column = min(max(grid_column - 1, 0), self.columns - 1)
         unit = self.places[(row, column)].unit or self.unit
@@ -143,8 +148,20 @@ class Grid:
         for grid_row in range(self.rows + 2):
             for grid_column in range(self.columns + 2):
                 unit = self.unit_at(grid_row, grid_column)
-                found.setdefault(unit.name, unit)
+                if unit is not None:
+                    found.setdefault(unit.name, unit)
         return list(found.values())
+
+    def local_nets(self):
+        """Nets that are no port and join places of one row only: they need a track but no collector"""
+
+        rows = {}
+        for (row, _), place in self.places.items():
+            for net in (place.drain, place.gate, place.source):
+                rows.setdefault(net, set()).add(row)
+        gates = {place.gate for place in self.places.values()}
+        return {net for net, found in rows.items()
+                if len(found) == 1 and net not in self.ports and net != self.dummy and net not in gates}
 
 
 def centroid(places):
@@ -223,17 +240,19 @@ class RowPlan:
         self.plans = plans
         self.tracks = tracks
         self.gate_tracks = gate_tracks
-        self.track_zero = max(plan.track_zero for plan in plans)
-        self.lift = [self.track_zero - plan.track_zero for plan in plans]
-        self.gate_track = max(plan.gate_track + lift for plan, lift in zip(plans, self.lift))
+        present = [plan for plan in plans if plan is not None]
+        self.track_zero = max(plan.track_zero for plan in present)
+        self.lift = [None if plan is None else self.track_zero - plan.track_zero for plan in plans]
+        placed = [(plan, lift) for plan, lift in zip(plans, self.lift) if plan is not None]
+        self.gate_track = max(plan.gate_track + lift for plan, lift in placed)
 
         # Extents of the row in its own frame, for the pitch to the rows beside it
-        self.bottom = min(plan.bbox.bottom + lift for plan, lift in zip(plans, self.lift))
-        self.top = max(plan.bbox.top + lift for plan, lift in zip(plans, self.lift))
-        self.lowest_metal1 = min(plan.lowest_metal1 + lift for plan, lift in zip(plans, self.lift))
+        self.bottom = min(plan.bbox.bottom + lift for plan, lift in placed)
+        self.top = max(plan.bbox.top + lift for plan, lift in placed)
+        self.lowest_metal1 = min(plan.lowest_metal1 + lift for plan, lift in placed)
         self.lowest_metal2 = min(self.stub(plan, lift, strip, tracks - 1).bottom
-                                 for plan, lift in zip(plans, self.lift) for strip in plan.strips)
-        self.riser_top = max(plan.riser.top + lift for plan, lift in zip(plans, self.lift))
+                                 for plan, lift in placed for strip in plan.strips)
+        self.riser_top = max(plan.riser.top + lift for plan, lift in placed)
 
     def track(self, index):
         return self.track_zero - index * self.rules.track_pitch
@@ -285,18 +304,40 @@ class Strip:
 
 
 def row_nets(grid):
-    """Source and drain nets, and gate nets, of each grid row including the two dummy rows"""
+    """Track of each source and drain net, and of each gate net, by grid row including the two dummy rows.
+
+    The dummy net takes track 0 and the row's other nets follow in collector order. Local nets come last
+    and share a track where the columns that they join don't overlap."""
 
     order = list(grid.nets)
-    strips = [[grid.dummy]]
-    gates = [[]]
+    local = grid.local_nets()
+    strips = [{grid.dummy: 0}]
+    gates = [{}]
     for row in range(grid.rows):
         places = [grid.places[(row, column)] for column in range(grid.columns)]
         found = {net for place in places for net in (place.drain, place.source)} - {grid.dummy}
-        strips.append([grid.dummy] + sorted(found, key=order.index))
-        gates.append(sorted({place.gate for place in places if not grid.is_dummy(place)}, key=order.index))
-    strips.append([grid.dummy])
-    gates.append([])
+        tracks = {grid.dummy: 0}
+        for net in sorted(found - local, key=order.index):
+            tracks[net] = len(tracks)
+
+        # Pack local nets onto shared tracks by the columns they span
+        first = len(tracks)
+        shared = []
+        for net in sorted(found & local, key=order.index):
+            columns = [column for column, place in enumerate(places) if net in (place.drain, place.source)]
+            span = (min(columns), max(columns))
+            level = next((index for index, spans in enumerate(shared)
+                          if all(span[1] < other[0] or other[1] < span[0] for other in spans)), None)
+            if level is None:
+                shared.append([])
+                level = len(shared) - 1
+            shared[level].append(span)
+            tracks[net] = first + level
+        strips.append(tracks)
+        gate_order = sorted({place.gate for place in places if not grid.is_dummy(place)}, key=order.index)
+        gates.append({net: index for index, net in enumerate(gate_order)})
+    strips.append({grid.dummy: 0})
+    gates.append({})
     return strips, gates
 
 
@@ -356,21 +397,28 @@ def draw_grid(grid, cache_dir, kit_name=kit.KIT):
 
     # Tracks of each grid row: the dummy net first, then the row's other nets in collector order
     strip_nets, gate_nets = row_nets(grid)
-    tracks = max(len(nets) for nets in strip_nets)
+    tracks = max(max(nets.values()) + 1 for nets in strip_nets)
     gate_tracks = max(1, max(len(nets) for nets in gate_nets))
     grid_rows = grid.rows + 2
     grid_columns = grid.columns + 2
     units = [[grid.unit_at(grid_row, grid_column) for grid_column in range(grid_columns)]
              for grid_row in range(grid_rows)]
-    rows = [RowPlan([plans[unit.name] for unit in row], rules, tracks, gate_tracks) for row in units]
+    rows = [RowPlan([None if unit is None else plans[unit.name] for unit in row], rules, tracks, gate_tracks)
+            for row in units]
+    drawn = [(grid_row, grid_column) for grid_row in range(grid_rows) for grid_column in range(grid_columns)
+             if units[grid_row][grid_column] is not None]
 
-    # Stack rows at their pitches, and size each column to its widest unit
+    # Stack rows at their pitches, and size each column to its widest unit; a left-out end column has no width
     row_y = [0]
     for below, above in zip(rows, rows[1:]):
         row_y.append(row_y[-1] + below.pitch_to(above))
-    widths = [max(plans[units[grid_row][grid_column].name].bbox.width() for grid_row in range(grid_rows))
+    widths = [max((plans[units[grid_row][grid_column].name].bbox.width() for grid_row in range(grid_rows)
+                   if units[grid_row][grid_column] is not None), default=0)
               for grid_column in range(grid_columns)]
-    column_x = [min(plans[units[grid_row][0].name].bbox.left for grid_row in range(grid_rows))]
+    first_column = 0 if grid.ends[0] else 1
+    column_x = [min(plans[units[grid_row][first_column].name].bbox.left for grid_row in range(grid_rows))]
+    if not grid.ends[0]:
+        column_x = [column_x[0] - nm(DEVICE_GAP)]
     for width in widths[:-1]:
         column_x.append(column_x[-1] + width + nm(DEVICE_GAP))
 
@@ -380,11 +428,10 @@ def draw_grid(grid, cache_dir, kit_name=kit.KIT):
         return column_x[grid_column] + spare - plan.bbox.left, row_y[grid_row] + rows[grid_row].lift[grid_column]
 
     # Place units
-    for grid_row in range(grid_rows):
-        for grid_column in range(grid_columns):
-            x, y = origin(grid_row, grid_column)
-            top.insert(db.CellInstArray(cells[units[grid_row][grid_column].name].cell_index(),
-                                        db.Trans(db.Point(x, y))))
+    for grid_row, grid_column in drawn:
+        x, y = origin(grid_row, grid_column)
+        top.insert(db.CellInstArray(cells[units[grid_row][grid_column].name].cell_index(),
+                                    db.Trans(db.Point(x, y))))
 
     # Wire each unit to the tracks of its row; dummies put everything on the dummy net
     vias = {}
@@ -395,6 +442,8 @@ def draw_grid(grid, cache_dir, kit_name=kit.KIT):
         y_row = row_y[grid_row]
         for grid_column in range(grid_columns):
             plan = row.plans[grid_column]
+            if plan is None:
+                continue
             lift = row.lift[grid_column]
             x, y = origin(grid_row, grid_column)
             place = grid.places.get((grid_row - 1, grid_column - 1), dummy)
@@ -402,17 +451,18 @@ def draw_grid(grid, cache_dir, kit_name=kit.KIT):
             for box in plan.metal1:
                 canvas.put("Metal1", box, x, y)
             for strip in plan.strips:
-                index = nets.index(place.drain if strip.role == "d" else place.source)
+                net = place.drain if strip.role == "d" else place.source
+                index = nets[net]
                 canvas.put("Metal2", row.stub(plan, lift, strip, index), x, y_row)
                 canvas.square("Via2", x + strip.via_x, y_row + row.track(index), rules.via2)
-                vias.setdefault((grid_row, nets[index], row.track(index)), []).append(x + strip.via_x)
+                vias.setdefault((grid_row, net, row.track(index)), []).append(x + strip.via_x)
             if not active or grid.is_dummy(place):
                 for box in plan.dummy_tie():
                     canvas.put("Metal1", box, x, y)
                 continue
 
             # Lift the gate through Via1 and Via2 onto its gate track
-            index = gate_nets[grid_row].index(place.gate)
+            index = gate_nets[grid_row][place.gate]
             canvas.put("Metal1", plan.gate_bar, x, y)
             canvas.put("Metal1", plan.riser, x, y)
             canvas.square("Via1", x + plan.gate_x, y + plan.via1_y, rules.via1)
@@ -420,7 +470,9 @@ def draw_grid(grid, cache_dir, kit_name=kit.KIT):
             canvas.square("Via2", x + plan.gate_x, y_row + row.gate_level(index), rules.via2)
             vias.setdefault((grid_row, place.gate, row.gate_level(index)), []).append(x + plan.gate_x)
 
-    # Collect each net's track levels, then pack the collectors into lanes right of the dummy column
+    # Collect each net's track levels, then pack the collectors into lanes right of the last column
+    local = grid.local_nets()
+    collected = [net for net in grid.nets if net not in local]
     reach = {net: [] for net in grid.nets}
     for (grid_row, net, level), xs in vias.items():
         reach[net].append(level + row_y[grid_row])
@@ -432,22 +484,25 @@ def draw_grid(grid, cache_dir, kit_name=kit.KIT):
             raise LayoutError(f"{grid.name}: net {net} reaches no unit")
         low = min(reach[net]) - rules.reach
         spans[net] = (low, max(max(reach[net]) + rules.reach, low + length))
-    lanes = pack_lanes(spans, rules.metal_space)
-    last = grid_columns - 1
-    first = snap_up(origin(0, last)[0] + max(plans[units[grid_row][last].name].bbox.right for grid_row in
-                                             range(grid_rows)) + nm(RING_CLEARANCE))
-    collector_x = {net: first + lanes[net] * nm(COLLECTOR_PITCH) for net in grid.nets}
+    lanes = pack_lanes({net: spans[net] for net in collected}, rules.metal_space)
+    right = max(origin(grid_row, grid_column)[0] + plans[units[grid_row][grid_column].name].bbox.right
+                for grid_row, grid_column in drawn)
+    first = snap_up(right + nm(RING_CLEARANCE))
+    collector_x = {net: first + lanes[net] * nm(COLLECTOR_PITCH) for net in collected}
 
-    # Run Metal3 tracks from each row's first via to its collector
+    # Run Metal3 tracks from each row's first via to its collector, and a local net's only across its vias
     for (grid_row, net, level), xs in sorted(vias.items()):
         level += row_y[grid_row]
         half = rules.wire // 2
+        if net in local:
+            canvas.box("Metal3", min(xs) - rules.reach, level - half, max(xs) + rules.reach, level - half + rules.wire)
+            continue
         canvas.box("Metal3", min(xs) - rules.reach, level - half,
                    collector_x[net] + rules.reach, level - half + rules.wire)
         canvas.square("Via2", collector_x[net], level, rules.via2)
 
     # Draw collectors and label the ports at their foot
-    for net in grid.nets:
+    for net in collected:
         low, high = spans[net]
         x0 = collector_x[net] - width // 2
         canvas.box("Metal2", x0, low, x0 + width, high)
@@ -458,7 +513,8 @@ def draw_grid(grid, cache_dir, kit_name=kit.KIT):
     for grid_column in range(grid_columns):
         run = []
         for grid_row in range(grid_rows + 1):
-            plan = plans[units[grid_row][grid_column].name] if grid_row < grid_rows else None
+            unit = units[grid_row][grid_column] if grid_row < grid_rows else None
+            plan = plans[unit.name] if unit is not None else None
             if plan is not None and plan.thick is not None:
                 x, y = origin(grid_row, grid_column)
                 run.append(plan.thick.moved(x, y))
@@ -471,9 +527,9 @@ def draw_grid(grid, cache_dir, kit_name=kit.KIT):
     # Tap strips between unit columns keep every channel near a substrate or well tie
     implant = None if grid.unit.well else "pSD"
     tap_low = min(row_y[0] + rows[0].lift[column] + rows[0].plans[column].bbox.bottom
-                  for column in range(grid_columns))
+                  for column in range(grid_columns) if rows[0].plans[column] is not None)
     tap_high = max(row_y[-1] + rows[-1].lift[column] + rows[-1].plans[column].bbox.top
-                   for column in range(grid_columns))
+                   for column in range(grid_columns) if rows[-1].plans[column] is not None)
     taps = [column_x[grid_column] + widths[grid_column] + nm(DEVICE_GAP) // 2
             for grid_column in range(grid_columns - 1)]
     for x in taps:

@@ -189,26 +189,40 @@ class SwitchedSpec:
                     row, index = order.pop(0)
                     places[(row, sense_columns[index])] = Place(f"m_{name}", "g", "s", device)
 
-        # Switch parts: each switch place takes a part of the nearest segment in its row, else the next part left
+        # Give each switch place a part of the nearest segment in its row
         parts = self.switch_parts()
         filler = min((device for _, device in parts), key=lambda device: device.width)
+        free = []
         for row in range(self.rows):
             for column in switch_columns:
                 near = sorted(sense_columns, key=lambda sense_column: (abs(sense_column - column), sense_column))
                 wanted = [places[(row, sense_column)].drain[2:] for sense_column in near]
                 choice = next((part for name in wanted for part in parts if part[0] == name), None)
-                choice = choice or (parts[0] if parts else None)
                 if choice is None:
-                    places[(row, column)] = Place("s", "s", "s", filler)
+                    free.append((row, column))
                     continue
                 parts.remove(choice)
-                name, device = choice
-                places[(row, column)] = Place("d", self.gate(name), f"m_{name}", device)
+                places[(row, column)] = self.switch_place(*choice)
+
+        # Put parts left over in the free places nearest their segment's rows, then fill the rest
+        for name, device in parts:
+            rows = [row for (row, _), place in places.items() if place.drain == f"m_{name}"]
+            centre = sum(rows) / len(rows)
+            place = min(free, key=lambda spot: (abs(spot[0] - centre), spot))
+            free.remove(place)
+            places[place] = self.switch_place(name, device)
+        for place in free:
+            places[place] = Place("s", "s", "s", filler)
         return places
 
+    def switch_place(self, name, device):
+        return Place("d", self.gate(name), f"m_{name}", device)
+
     def grid(self):
+        # Only sense devices need dummies at their ends, so an end column beside switches is left out
+        ends = (self.pattern[0] == "a", self.pattern[-1] == "a")
         return Grid(self.name, self.unit, self.rows, len(self.pattern), self.places(), self.nets,
-                    tuple(self.ports[:-1]), end_length=END_LENGTH)
+                    tuple(self.ports[:-1]), end_length=END_LENGTH, ends=ends)
 
     def dummies(self):
         """Every dummy device of the grid and its ring, in a fixed order"""
@@ -220,7 +234,9 @@ class SwitchedSpec:
                 inside = 0 < grid_row <= grid.rows and 0 < grid_column <= grid.columns
                 if inside and not grid.is_dummy(grid.places[(grid_row - 1, grid_column - 1)]):
                     continue
-                found.append(grid.unit_at(grid_row, grid_column))
+                unit = grid.unit_at(grid_row, grid_column)
+                if unit is not None:
+                    found.append(unit)
         return found
 
 

@@ -1,0 +1,180 @@
+"""Switched array bench: drain current at each of the 32 trim codes, and the all-off leakage"""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+from jerlin import kit
+from jerlin.benches import spice
+from jerlin.benches.bias import DENSITY_TARGET_NA, DRAIN_VOLTS, gate_for_density, search_deck
+from jerlin.benches.common import BenchError, print_figures, reference_spec, signoff_inputs
+from jerlin.benches.spice import SpiceError
+from jerlin.layout.switched import SwitchedSpec
+
+NAME = "switched"
+CODES = 32
+
+
+def code_names():
+    return [f"current_{code:02d}" for code in range(CODES)]
+
+
+def trim_ports(spec):
+    """Switch-gate ports of the trim segments in segment order, as many as 32 codes need"""
+
+    ports = spec.ports[4:-1]
+    wanted = CODES - 1 if spec.thermometer else int(math.log2(CODES))
+    if len(ports) != wanted:
+        kind = "thermometer" if spec.thermometer else "binary"
+        raise BenchError(f"{spec.name} has {len(ports)} trim ports, a {kind} array of {CODES} codes needs {wanted}")
+    return ports
+
+
+def trim_levels(spec, code, vdd):
+    """Voltage of each trim port at code, vdd on and 0 V off"""
+
+    if not isinstance(code, int) or isinstance(code, bool) or not 0 <= code < CODES:
+        raise BenchError(f"code {code!r} is outside 0 to {CODES - 1}")
+    ports = trim_ports(spec)
+    if spec.thermometer:
+        on = [index < code for index in range(len(ports))]
+    else:
+        on = [bool(code >> index & 1) for index in range(len(ports))]
+    return {port: vdd if state else 0.0 for port, state in zip(ports, on)}
+
+
+def check_code_currents(currents):
+    """Drain currents in A, one a code, each finite and positive"""
+
+    currents = list(currents)
+    if len(currents) != CODES:
+        raise BenchError(f"{len(currents)} currents given, expected one for each of {CODES} codes")
+    for code, current in enumerate(currents):
+        if not isinstance(current, (int, float)) or not math.isfinite(current) or current <= 0:
+            raise BenchError(f"current {current!r} A at code {code} is not positive")
+    return [float(current) for current in currents]
+
+
+def code_steps(currents):
+    """Step in % from each code to the next, 31 of them"""
+
+    currents = check_code_currents(currents)
+    return [100 * (after / before - 1) for before, after in zip(currents, currents[1:])]
+
+
+def step_extremes(steps):
+    """Largest step, smallest step and the code of the largest, the first one on a tie"""
+
+    if not steps:
+        raise BenchError("no steps to pick from")
+    largest = max(range(len(steps)), key=lambda code: steps[code])
+    return steps[largest], min(steps), largest
+
+
+def off_share(off_current, currents):
+    """All-off current in % of the smallest trim segment's on current I(1) - I(0)"""
+
+    currents = check_code_currents(currents)
+    segment = currents[1] - currents[0]
+    if segment <= 0:
+        raise BenchError(f"I(1) - I(0) = {segment:g} A is not positive, so the off share has no reference")
+    return 100 * off_current / segment
+
+
+def supply_volts():
+    """SIGNOFF_VDD in V, which drives the switch gates on"""
+
+    text = os.environ.get("SIGNOFF_VDD")
+    if not text:
+        raise BenchError("not run by signoff: SIGNOFF_VDD unset")
+    try:
+        vdd = float(text)
+    except ValueError as error:
+        raise BenchError(f"SIGNOFF_VDD = {text!r} is not a number") from error
+    if not math.isfinite(vdd) or vdd <= 0:
+        raise BenchError(f"SIGNOFF_VDD = {text!r} is not a supply voltage")
+    return vdd
+
+
+def code_deck(spec, header, netlist, gate, vdd, leakage=False):
+    """One op a code, each after altering the trim sources that change, then the all-off op where asked"""
+
+    levels = trim_levels(spec, 0, vdd)
+    lines = [f"* {spec.name} at {DRAIN_VOLTS} V drain, every trim code", f".include {header}", f".include {netlist}",
+             f"Xdut {' '.join(spec.ports)} {spec.name}", f"Vd d 0 {DRAIN_VOLTS}", f"Vg g 0 {gate:.6f}", "Vs s 0 0",
+             "Vb b 0 0", f"Ven en 0 {vdd:g}"]
+    lines += [f"V{port} {port} 0 {level:g}" for port, level in levels.items()]
+    lines.append(".control")
+    for code, name in enumerate(code_names()):
+        wanted = trim_levels(spec, code, vdd)
+        lines += [f"alter V{port} dc = {level:g}" for port, level in wanted.items() if levels[port] != level]
+        levels = wanted
+        lines += ["op", f"let {name} = -i(Vd)", f"print {name}"]
+    if leakage:
+        lines += [f"alter V{port} dc = 0" for port in ["en", *levels]]
+        lines += ["op", "let current_off = -i(Vd)", "print current_off"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def measure(spec, header, netlist, folder, vdd, leakage=False):
+    """Figures of the bench as a dict, currents in nA and steps in %"""
+
+    if not isinstance(spec, SwitchedSpec):
+        raise BenchError(f"{spec!r} is not a switched array")
+    trim_ports(spec)
+
+    # Resolve the inputs, since ngspice runs in folder
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+
+    # Find the gate bias on a mismatch-free unit
+    print(f"{NAME}: searching the gate for {DENSITY_TARGET_NA} nA per square", flush=True)
+    spice.run(search_deck(header, spec.unit), folder, "search")
+    sweep = spice.read_columns(Path(folder) / "sweep.txt", 2)
+    gate = gate_for_density(sweep, spec.unit.squares, DENSITY_TARGET_NA)
+
+    # Measure every code, and all switches off where asked
+    off = " and all off" if leakage else ""
+    print(f"{NAME}: gate {gate * 1000:.2f} mV, measuring {spec.name} at {CODES} codes{off}, vdd {vdd:g} V",
+          flush=True)
+    log = spice.run(code_deck(spec, header, netlist, gate, vdd, leakage), folder, "codes")
+    names = code_names()
+    values = spice.read_values(log, names + (["current_off"] if leakage else []))
+    currents = check_code_currents(values[name] for name in names)
+
+    # Figures
+    largest, smallest, largest_code = step_extremes(code_steps(currents))
+    figures = {"vg_mv": gate * 1000}
+    figures.update({f"{name}_na": current * 1e9 for name, current in zip(names, currents)})
+    figures.update({"code15_na": currents[15] * 1e9, "range_ratio": currents[-1] / currents[0],
+                    "step_max_pct": largest, "step_min_pct": smallest, "step_max_code": largest_code})
+    if leakage:
+        figures["off_na"] = values["current_off"] * 1e9
+        figures["off_share_pct"] = off_share(values["current_off"], currents)
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("cell", help="reference switched array cell")
+    parser.add_argument("--leakage", action="store_true",
+                        help="also the current with every switch off, the base's included")
+    options = parser.parse_args(argv)
+
+    try:
+        spec = reference_spec(options.cell, SwitchedSpec, "switched array")
+        trim_ports(spec)
+        header, netlist, folder = signoff_inputs()
+        vdd = supply_volts()
+        figures = measure(spec, header, netlist, folder, vdd, options.leakage)
+    except (BenchError, SpiceError, kit.KitError) as error:
+        print(f"{NAME}: error: {error}", file=sys.stderr)
+        return 1
+    print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
