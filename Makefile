@@ -23,6 +23,8 @@ check: primitives
 	$(PYTHON) -m jerlin.checks.guard_ring build/primitives/sense_array.gds
 	$(PYTHON) -m jerlin.checks.guard_ring build/primitives/pair_reference.gds
 	$(PYTHON) -m jerlin.checks.guard_ring build/primitives/pair_large.gds
+	$(PYTHON) -m jerlin.checks.guard_ring build/primitives/switched_thermometer.gds
+	$(PYTHON) -m jerlin.checks.guard_ring build/primitives/switched_binary.gds
 
 signoff: check
 	$(SIGNOFF) run signoff/primitives.toml 2>&1 | tee build/signoff_primitives.txt

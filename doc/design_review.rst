@@ -129,8 +129,8 @@ Findings while building
    * - B3 array area
      - The sensing array with its dummy ring and taps was 11,272 µm², over the plan's budget of 8,500 µm² for it, and leaves too little of the 20,000 µm² limit for the divider, loop, mirrors and decoder.
      - medium
-     - The new wiring brings it to 11,057 µm² (run at commit 7848a83). The rest waits for the thermometer array of smaller units, which replaces this binary one in the sensor.
-     - area and the switched_thermometer cells, open
+     - The new wiring brings it to 11,057 µm² (run at commit 7848a83). The switched arrays end their rows in short dummies of L = 0.5 µm and leave out end columns beside switches, so the thermometer array that the sensor uses is 7,836 µm² and the binary one 8,272 µm².
+     - switched_thermometer_area and switched_binary_area in signoff/primitives.toml
    * - B4 shorts at short L
      - At L = 0.13 µm the Metal2 gate pad overlapped the Metal2 source and drain columns, shorting g, s and the drains. At somewhat longer L, M2.b failed.
      - high
@@ -204,13 +204,28 @@ Findings while building
    * - B18 area of small grids
      - The dummy ring makes the small grids large. mirror_output is 2,209 µm² with 16 active units among 40, and pair_reference 1,674 µm². The plan gives 3,000 µm² to the loop, the mirrors, the cascode, the switches and the start-up together.
      - medium
-     - None yet. The end-dummy treatment that the switched-array step brings applies to every grid, since all three primitives share it.
+     - The grid now draws short end dummies where a primitive asks for them. The switched arrays use them. The pair and the mirror keep full end dummies until the sensor's floor plan sets their share of the area.
      - tsense:spec:area, open
    * - B19 one-column pairs
      - A pair with one unit a row, such as 2 units a device on 4 rows, puts all of a on even rows, and the centroids of a and b part by one row pitch.
      - low
      - Refused before any file is written, naming the common centroid.
      - pytest pattern and refusal cases
+   * - B20 leaky trim switches
+     - A thin-oxide series switch at a fifth of its segment's W/L leaks, with its gate at 0 V at ff and 85 °C, 13 to 19 % of a sense square's current per square (L of 5 to 16 µm), because the sense gate sits only 60 to 100 mV above it. The 31 off switches of the thermometer then carry about 1.8 times the smallest segment's current, against the 10 % of switch_leakage. Thin oxide at vdd also leaks gate current into d: in the switch_thin_oxide fault run each switch turned on took current from d at ff and 85 °C, and code 5 drew −1.3 nA.
+     - high
+     - The switches are thick-oxide sg13_hv_nmos, which leak about 5 pA per square at ff and 85 °C. The gate at vdd still turns them on with a drop of a few mV.
+     - switch_leakage and the switch_thin_oxide fault in signoff/primitives.toml
+   * - B21 current per square grows with width
+     - In weak inversion sg13_lv_nmos at L = 15 µm carries 22.5 nA per square at 1 µm wide and 28.8 nA at 3 µm (tt, 27 °C). Thermometer widths on a plain 3.0 % series gave steps from 2.30 to 3.20 %, a range of 2.30 and 122.5 nA at code 15 on the schematic at tt.
+     - high
+     - The widths follow the series in width times current per square, from a table that ``python3 -m jerlin.benches.width_density`` makes at tt and 27 °C. The table holds at tt only, so the steps drift at ss and ff, as the primitive guide shows.
+     - thermometer_codes rows in signoff/primitives.toml, and a pytest case that re-runs three points of the table
+   * - B22 long switches
+     - A switch of a fifth of the smallest segment's W/L, at the least width Magic draws clean at long L (0.25 µm), is 14.8 µm long. The two switch columns take about 40 % of the thermometer array.
+     - low
+     - None beyond the area work of B3. A larger first segment would shorten the switches but raise the sensing current.
+     - switched_thermometer_area
 
 Third review round
 ------------------
@@ -227,7 +242,7 @@ Third review round
    * - T1 thermometer range
      - MOS corners, rppd and 3σ of M1 mismatch together need a trim range of 2.9 to 3.7, against 2.5 for thermometer steps of 3.0 %.
      - high
-     - The project's mismatch rows now also run at ff with rppd wcs and ss with rppd bcs, the two extremes of the range. The thermometer array of 3.0 % steps and the reference study are not built yet.
+     - The project's mismatch rows now also run at ff with rppd wcs and ss with rppd bcs, the two extremes of the range. The thermometer array of 3.0 % steps is drawn with a range of 2.5 at tt (switched_thermometer_range). The reference study is not built yet.
      - ratio_error_mismatch_corners and tcc_mismatch_corners, open, and the switched_thermometer cells
    * - T2 doubled-LSB fault
      - Doubling the smallest segment only changes the step from code 0 to 1, which the tt samples near code 15 never reach.
@@ -237,7 +252,7 @@ Third review round
    * - T3 binary build area
      - The drawn binary array, a 2.2 MΩ divider and the rest come to over 20,000 µm² before top-level wiring.
      - low
-     - The plan's divider falls to about 1.1 MΩ. The binary sensing array as drawn is 11,057 µm² (run at commit 7848a83), given in the primitive guide.
+     - The plan's divider falls to about 1.1 MΩ. The switched binary array is 8,272 µm² and the thermometer array 7,836 µm², both within the 8,500 µm² budget.
      - area, open, and the divider cells
    * - T4 tap settling
      - About 0.46 MΩ of tap into about 14 pF of array gate settles to 1 % in about 36 µs, against the 10 µs stretch row.

@@ -8,7 +8,7 @@ from jerlin.layout.array import ArraySpec
 from jerlin.layout.grid import longest_length
 from jerlin.layout.mirror import MirrorSpec
 from jerlin.layout.pair import PairSpec
-from jerlin.layout.switched import SwitchedSpec, geometric_widths, split_width
+from jerlin.layout.switched import SwitchedSpec, base_widths, geometric_widths
 
 # Sensing array of the plan: base of 33 units and binary trim segments of 1 to 16 units
 SENSE_UNIT = DeviceSpec("sg13_lv_nmos", width=2.4, length=24.0)
@@ -41,15 +41,24 @@ SWITCHED_BINARY = SwitchedSpec(
     segments=(("base", 33), ("t0", 1), ("t1", 2), ("t2", 4), ("t3", 8), ("t4", 16)),
     rows=16, pattern="aaaas", switch_kind="sg13_hv_nmos", switch_length=12.5)
 
-# Thermometer switched array: base of 42.67 um in 13 devices and 31 segments of 3.0 % steps, L = 15 um,
-# about 0.1 uA at code 15 at 22.5 nA per square. The first segment's switch sets the switch length.
-THERMOMETER_FIRST = 1.28
-THERMOMETER_WIDTHS = geometric_widths(THERMOMETER_FIRST, 0.03, 31)
+# Current per square (nA) against width (um) of sg13_lv_nmos at L = 15 um, tt, 27 C, VDS = 0.25 V, at the gate
+# where a 1 um device carries 22.5 nA per square. Made by
+#   python3 -m jerlin.benches.width_density --length 15 --widths 1.0 1.2 1.4 1.6 1.8 2.0 2.2 2.4 2.6 2.8 3.0
+# In weak inversion a wide device carries more per square than a narrow one, 28.8 against 22.5 nA here,
+# so widths in a plain geometric series would give steps from 2.3 to 3.2 %.
+THERMOMETER_DENSITY = ((1.0, 22.4999), (1.2, 22.7521), (1.4, 23.1829), (1.6, 23.7239), (1.8, 24.3383),
+                       (2.0, 25.0043), (2.2, 25.7084), (2.4, 26.4414), (2.6, 27.1970), (2.8, 27.9708),
+                       (3.0, 28.7592))
+
+# Thermometer switched array: a base in 13 devices and 31 segments whose currents step by 3.0 % at tt, L = 15 um,
+# about 0.1 uA at code 15. The first segment's switch sets the switch length.
+THERMOMETER_FIRST = 1.27
+THERMOMETER_WIDTHS = geometric_widths(THERMOMETER_FIRST, 0.03, 31, THERMOMETER_DENSITY)
 SWITCHED_THERMOMETER = SwitchedSpec(
     "switched_thermometer", DeviceSpec("sg13_lv_nmos", width=1.0, length=15.0),
-    segments=(("base", split_width(THERMOMETER_FIRST / 0.03, 13)),
+    segments=(("base", base_widths(THERMOMETER_FIRST, 0.03, 13, THERMOMETER_DENSITY)),
               *((f"t{index + 1}", (width,)) for index, width in enumerate(THERMOMETER_WIDTHS))),
-    rows=22, pattern="saas", switch_kind="sg13_hv_nmos", switch_length=14.7, thermometer=True)
+    rows=22, pattern="saas", switch_kind="sg13_hv_nmos", switch_length=14.8, thermometer=True)
 
 
 def sweep():

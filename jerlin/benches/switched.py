@@ -11,7 +11,7 @@ from jerlin.benches import spice
 from jerlin.benches.bias import DENSITY_TARGET_NA, DRAIN_VOLTS, gate_for_density, search_deck
 from jerlin.benches.common import BenchError, print_figures, reference_spec, signoff_inputs
 from jerlin.benches.spice import SpiceError
-from jerlin.layout.switched import SwitchedSpec
+from jerlin.layout.switched import BASE, BASE_GATE, SwitchedSpec
 
 NAME = "switched"
 CODES = 32
@@ -24,7 +24,7 @@ def code_names():
 def trim_ports(spec):
     """Switch-gate ports of the trim segments in segment order, as many as 32 codes need"""
 
-    ports = spec.ports[4:-1]
+    ports = [name for name in spec.names if name != BASE]
     wanted = CODES - 1 if spec.thermometer else int(math.log2(CODES))
     if len(ports) != wanted:
         kind = "thermometer" if spec.thermometer else "binary"
@@ -73,13 +73,18 @@ def step_extremes(steps):
     return steps[largest], min(steps), largest
 
 
-def off_share(off_current, currents):
-    """All-off current in % of the smallest trim segment's on current I(1) - I(0)"""
+def off_share(off_current, first, second):
+    """All-off current in % of the smallest trim segment's on current I(1) - I(0).
 
-    currents = check_code_currents(currents)
-    segment = currents[1] - currents[0]
-    if segment <= 0:
-        raise BenchError(f"I(1) - I(0) = {segment:g} A is not positive, so the off share has no reference")
+    A switch that takes current away when on, as a thin-oxide gate leaks into d, makes the share negative,
+    which fails the row's lone maximum."""
+
+    for label, value in (("all-off current", off_current), ("I(0)", first), ("I(1)", second)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BenchError(f"{label} {value!r} A is not a finite number")
+    segment = second - first
+    if segment == 0:
+        raise BenchError("I(1) equals I(0), so the off share has no reference")
     return 100 * off_current / segment
 
 
@@ -99,21 +104,21 @@ def supply_volts():
 
 
 def code_deck(spec, header, netlist, gate, vdd, leakage=False):
-    """One op a code, each after altering the trim sources that change, then the all-off op where asked"""
+    """One op a code, each after altering the trim sources that change; for leakage codes 0 and 1, then all off"""
 
     levels = trim_levels(spec, 0, vdd)
     lines = [f"* {spec.name} at {DRAIN_VOLTS} V drain, every trim code", f".include {header}", f".include {netlist}",
              f"Xdut {' '.join(spec.ports)} {spec.name}", f"Vd d 0 {DRAIN_VOLTS}", f"Vg g 0 {gate:.6f}", "Vs s 0 0",
-             "Vb b 0 0", f"Ven en 0 {vdd:g}"]
+             "Vb b 0 0", f"V{BASE_GATE} {BASE_GATE} 0 {vdd:g}"]
     lines += [f"V{port} {port} 0 {level:g}" for port, level in levels.items()]
     lines.append(".control")
-    for code, name in enumerate(code_names()):
+    for code, name in enumerate(code_names()[:2] if leakage else code_names()):
         wanted = trim_levels(spec, code, vdd)
         lines += [f"alter V{port} dc = {level:g}" for port, level in wanted.items() if levels[port] != level]
         levels = wanted
         lines += ["op", f"let {name} = -i(Vd)", f"print {name}"]
     if leakage:
-        lines += [f"alter V{port} dc = 0" for port in ["en", *levels]]
+        lines += [f"alter V{port} dc = 0" for port in [BASE_GATE, *levels]]
         lines += ["op", "let current_off = -i(Vd)", "print current_off"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -135,13 +140,19 @@ def measure(spec, header, netlist, folder, vdd, leakage=False):
     sweep = spice.read_columns(Path(folder) / "sweep.txt", 2)
     gate = gate_for_density(sweep, spec.unit.squares, DENSITY_TARGET_NA)
 
-    # Measure every code, and all switches off where asked
-    off = " and all off" if leakage else ""
-    print(f"{NAME}: gate {gate * 1000:.2f} mV, measuring {spec.name} at {CODES} codes{off}, vdd {vdd:g} V",
-          flush=True)
-    log = spice.run(code_deck(spec, header, netlist, gate, vdd, leakage), folder, "codes")
+    # Measure codes 0 and 1 and all switches off for the leakage, else every code
     names = code_names()
-    values = spice.read_values(log, names + (["current_off"] if leakage else []))
+    if leakage:
+        print(f"{NAME}: gate {gate * 1000:.2f} mV, measuring {spec.name} at codes 0 and 1 and all off, "
+              f"vdd {vdd:g} V", flush=True)
+        log = spice.run(code_deck(spec, header, netlist, gate, vdd, leakage=True), folder, "leakage")
+        values = spice.read_values(log, names[:2] + ["current_off"])
+        first, second, off = values[names[0]], values[names[1]], values["current_off"]
+        return {"vg_mv": gate * 1000, "unit_on_na": (second - first) * 1e9, "off_pa": off * 1e12,
+                "off_share_pct": off_share(off, first, second)}
+    print(f"{NAME}: gate {gate * 1000:.2f} mV, measuring {spec.name} at {CODES} codes, vdd {vdd:g} V", flush=True)
+    log = spice.run(code_deck(spec, header, netlist, gate, vdd), folder, "codes")
+    values = spice.read_values(log, names)
     currents = check_code_currents(values[name] for name in names)
 
     # Figures
@@ -150,9 +161,6 @@ def measure(spec, header, netlist, folder, vdd, leakage=False):
     figures.update({f"{name}_na": current * 1e9 for name, current in zip(names, currents)})
     figures.update({"code15_na": currents[15] * 1e9, "range_ratio": currents[-1] / currents[0],
                     "step_max_pct": largest, "step_min_pct": smallest, "step_max_code": largest_code})
-    if leakage:
-        figures["off_na"] = values["current_off"] * 1e9
-        figures["off_share_pct"] = off_share(values["current_off"], currents)
     return figures
 
 
@@ -160,7 +168,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("cell", help="reference switched array cell")
     parser.add_argument("--leakage", action="store_true",
-                        help="also the current with every switch off, the base's included")
+                        help="only the current with every switch off, the base's included, against code 1 less code 0")
     options = parser.parse_args(argv)
 
     try:

@@ -240,15 +240,53 @@ class SwitchedSpec:
         return found
 
 
-def geometric_widths(first, step, count):
-    """Widths of count segments that each add step to the width before them, from first, on Magic's grid"""
+def strength(width, density):
+    """Width times current per square, interpolated in a (width, current per square) table"""
 
-    base = first / step
+    points = sorted(density)
+    if not points[0][0] <= width <= points[-1][0]:
+        raise LayoutError(f"width {width:g} um is outside the density table, {points[0][0]:g} to {points[-1][0]:g} um")
+    for (low, low_density), (high, high_density) in zip(points, points[1:]):
+        if low <= width <= high:
+            return width * (low_density + (width - low) / (high - low) * (high_density - low_density))
+    raise LayoutError(f"width {width:g} um is not covered by the density table")
+
+
+def width_for(target, density):
+    """Width on Magic's grid whose strength is nearest target, from a table whose strength rises with width"""
+
+    low, high = min(width for width, _ in density), max(width for width, _ in density)
+    if not strength(low, density) <= target <= strength(high, density):
+        raise LayoutError(f"strength {target:g} is outside the density table")
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if strength(middle, density) < target else (low, middle)
+    return round(round(low / devices.MAGIC_GRID) * devices.MAGIC_GRID, 3)
+
+
+def geometric_widths(first, step, count, density=None):
+    """Widths of count segments that each add step to the current before them, from a first segment of width
+    first, on Magic's grid. Without a density table the current goes with width; with one it goes with
+    width times the table's current per square, which rises with width in weak inversion."""
+
+    def grow(width):
+        return strength(width, density) if density else width
+
+    base = grow(first) / step
     widths = []
     for index in range(1, count + 1):
         exact = base * ((1 + step) ** index - (1 + step) ** (index - 1))
-        widths.append(round(round(exact / devices.MAGIC_GRID) * devices.MAGIC_GRID, 3))
+        widths.append(width_for(exact, density) if density else round(round(exact / devices.MAGIC_GRID)
+                                                                      * devices.MAGIC_GRID, 3))
     return tuple(widths)
+
+
+def base_widths(first, step, parts, density=None):
+    """Widths of the base's parts, which together carry 1 / step times the first segment's current"""
+
+    if not density:
+        return split_width(first / step, parts)
+    return (width_for(strength(first, density) / step / parts, density),) * parts
 
 
 def split_width(total, parts):

@@ -1,0 +1,77 @@
+"""Current per square against width at the sensing bias"""
+
+import argparse
+import sys
+from pathlib import Path
+
+from jerlin import kit
+from jerlin.benches import spice
+from jerlin.benches.bias import DENSITY_TARGET_NA, DRAIN_VOLTS, gate_for_density, search_deck
+from jerlin.benches.common import BenchError
+from jerlin.benches.spice import SpiceError
+from jerlin.devices import DeviceSpec
+
+REFERENCE_WIDTH = 1.0
+
+
+def header(folder, corner, temp, kit_name=kit.KIT):
+    """Model header of one MOS corner and temperature"""
+
+    models = kit.kit_root(kit_name) / "libs.tech" / "ngspice" / "models"
+    path = Path(folder) / f"header_{corner}_{temp}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"* {corner}, {temp} C\n.lib {models / 'cornerMOSlv.lib'} mos_{corner}\n.temp {temp}\n")
+    return path
+
+
+def width_deck(header_path, length, widths, gate):
+    lines = [f"* current per square at {gate:.6f} V", f".include {header_path}"]
+    for index, width in enumerate(widths):
+        lines += [f"X{index} d{index} g 0 0 sg13_lv_nmos w={width:g}u l={length:g}u ng=1 mm_ok=0",
+                  f"Vd{index} d{index} 0 {DRAIN_VOLTS}"]
+    lines += [f"Vg g 0 {gate:.6f}", ".control", "op"]
+    lines += [f"let current_{index} = -i(Vd{index})" for index in range(len(widths))]
+    lines += ["print " + " ".join(f"current_{index}" for index in range(len(widths))), ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def measure(length, widths, corner, temp, folder):
+    """Gate of the reference width at 22.5 nA per square, and the current per square of each width there"""
+
+    header_path = header(folder, corner, temp)
+    reference = DeviceSpec("sg13_lv_nmos", REFERENCE_WIDTH, length).check()
+    print(f"width_density: searching the gate of a {REFERENCE_WIDTH:g} um device at {corner}, {temp} C", flush=True)
+    spice.run(search_deck(header_path, reference), folder, "search")
+    rows = spice.read_columns(Path(folder) / "sweep.txt", 2)
+    gate = gate_for_density(rows, reference.squares, DENSITY_TARGET_NA)
+
+    print(f"width_density: gate {gate * 1000:.2f} mV, measuring {len(widths)} widths", flush=True)
+    log = spice.run(width_deck(header_path, length, widths, gate), folder, "widths")
+    values = spice.read_values(log, [f"current_{index}" for index in range(len(widths))])
+    return gate, [values[f"current_{index}"] * length / width * 1e9 for index, width in enumerate(widths)]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--length", type=float, required=True, help="L in um")
+    parser.add_argument("--widths", type=float, nargs="+", required=True, help="widths in um")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--temp", type=float, default=27)
+    parser.add_argument("--folder", default="build/width_density", type=Path)
+    options = parser.parse_args(argv)
+
+    try:
+        for width in options.widths:
+            DeviceSpec("sg13_lv_nmos", width, options.length).check()
+        gate, densities = measure(options.length, options.widths, options.corner, options.temp, options.folder)
+    except (BenchError, SpiceError, kit.KitError, ValueError) as error:
+        print(f"width_density: error: {error}", file=sys.stderr)
+        return 1
+    print(f"gate_mv = {gate * 1000:.4f}")
+    for width, density in zip(options.widths, densities):
+        print(f"density_w{width:g}_na = {density:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

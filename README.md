@@ -14,7 +14,7 @@ This project holds two things for IHP SG13G2.
 | `signoff` | the project's sign-off, which the project does not ship |
 | `python3` 3.11 or newer, with pip | the `jerlin` package with numpy, pytest and the `klayout` wheel from PyPI |
 
-The layout code uses the `klayout` module of the klayout wheel, which the set-up installs with pip. Every device so far comes from Magic's SG13G2 generators, and the SG13_dev PCells of KLayout are not used. Magic draws W and L on a 10 nm grid, so the array takes sizes on that grid only.
+The layout code uses the `klayout` module of the klayout wheel, which the set-up installs with pip. Every device so far comes from Magic's SG13G2 generators, `sg13_lv_nmos`, `sg13_lv_pmos` and, for the trim switches, the thick-oxide `sg13_hv_nmos`. The SG13_dev PCells of KLayout are not used. Magic draws W and L on a 10 nm grid, so the generators take sizes on that grid only.
 
 ## Two commands
 
@@ -30,7 +30,7 @@ Each command does its own set-up first (`scripts/setup.sh`). It installs missing
 | Target | What it does |
 |---|---|
 | `make primitives` | GDS and schematic netlist of each reference primitive and sweep cell in build/primitives/ |
-| `make check` | the guard-ring check on the sensing array and the two NMOS pairs |
+| `make check` | the guard-ring check on the sensing array, the two NMOS pairs and the two switched arrays |
 | `make signoff` | `signoff run` on signoff/primitives.toml and signoff/tsense.toml |
 | `make test` | pytest, then `make signoff` |
 
@@ -51,10 +51,10 @@ signoff/pending holds one row for each open item, as `NAME:CHECK:ITEM` and a pla
 | Path | Contents |
 |---|---|
 | jerlin/kit.py, jerlin/devices.py | kit facts and rules by their rule-table names, Magic devices |
-| jerlin/layout/ | drawing helpers, the unit grid, and one module for each primitive (array, pair, mirror) |
+| jerlin/layout/ | drawing helpers, the unit grid, and one module for each primitive (array, pair, mirror, switched) |
 | jerlin/schematic.py | schematic netlists, written apart from the layouts |
 | jerlin/checks/ | the guard-ring check |
-| jerlin/benches/ | ngspice runner and the command benches that signoff calls (bias, pair, mirror) |
+| jerlin/benches/ | ngspice runner, the command benches that signoff calls (bias, pair, mirror, switched), and the width-density run that sizes the thermometer |
 | signoff/ | sign-off configurations, the locked sensor specification, the project's primitive limits, pending list |
 | tests/ | pytest cases, case generators in tests/cases/, planted faults in tests/faults/ |
 | doc/ | the primitive guide and the design review table |
