@@ -219,8 +219,8 @@ Findings while building
    * - B21 current per square grows with width
      - In weak inversion sg13_lv_nmos at L = 15 µm carries 22.5 nA per square at 1 µm wide and 28.8 nA at 3 µm (tt, 27 °C). Thermometer widths on a plain 3.0 % series gave steps from 2.30 to 3.20 %, a range of 2.30 and 122.5 nA at code 15 on the schematic at tt.
      - high
-     - The widths follow the series in width times current per square, from a table that ``python3 -m jerlin.benches.width_density`` makes at tt and 27 °C. The table holds at tt only, so the steps drift at ss and ff, as the primitive guide shows.
-     - thermometer_codes rows in signoff/primitives.toml, and a pytest case that re-runs three points of the table
+     - The widths follow the series in width times current per square, from a table that ``python3 -m jerlin.benches.width_density`` makes at tt and 27 °C. The table holds at tt only. In the run at commit 2a7c349 the steps without mismatch were 2.99 to 3.01 % at tt, 2.73 to 3.06 % at ss and 2.95 to 3.31 % at ff, and the largest step over the 40 samples at tt was 3.29 %, so the 3.3 % bar holds on these seeds with little to spare.
+     - switched_thermometer_step and _step_corners (3.31 % at ff, open on signoff/pending), and a pytest case that re-runs three points of the table
    * - B22 long switches
      - A switch of a fifth of the smallest segment's W/L, at the least width Magic draws clean at long L (0.25 µm), is 14.8 µm long. The two switch columns take about 40 % of the thermometer array.
      - low

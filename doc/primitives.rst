@@ -1,7 +1,7 @@
 Primitive library
 =================
 
-The library has three primitives so far. The unit-device array, the common-centroid pair and the ratioed mirror all place identical MOS units on one grid with the same dummies, tap strips, wiring and guard rings, so a size that one of them draws clean the others draw clean too. The drawing helpers are in ``jerlin.layout.draw``, the shared grid in ``jerlin.layout.grid``, and each primitive has its own module in ``jerlin/layout/``.
+The library has four primitives so far. The unit-device array, the common-centroid pair, the ratioed mirror and the switched-width array all place MOS units on one grid with the same dummies, tap strips, wiring and guard rings, so a size that one of them draws clean the others draw clean too. The drawing helpers are in ``jerlin.layout.draw``, the shared grid in ``jerlin.layout.grid``, and each primitive has its own module in ``jerlin/layout/``.
 
 Unit-device array
 -----------------
@@ -72,8 +72,8 @@ Reference cells
 Cell                 Unit (W × L, fingers)  Grid     Segments (units)                           Area µm²
 ==================== ====================== ======== ========================================== =========
 ``sense_array``      nmos 2.4 × 24 µm, 1    16 × 4   base 33, t0 1, t1 2, t2 4, t3 8, t4 16     11,057
-``nmos_array_small`` nmos 1 × 5 µm, 2       2 × 2    ref 1, out 3                               661
-``pmos_array_small`` pmos 1 × 2 µm, 2       2 × 2    ref 2, out 2                               604
+``nmos_array_small`` nmos 1 × 5 µm, 2       2 × 2    ref 1, out 3                               651
+``pmos_array_small`` pmos 1 × 2 µm, 2       2 × 2    ref 2, out 2                               591
 ==================== ====================== ======== ========================================== =========
 
 The sense unit has W·L = 57.6 µm² and W/L = 0.1. At 22.5 nA per square the array carries 74 nA at code 0 and 144 nA at code 31. The base of 33 units keeps every trim step at or below 1/33 = 3.0 %.
@@ -86,23 +86,23 @@ The sweep cells put the generator at the edges of its range, one cell for each e
 ================================ ===================== ======== ============= =============
 Cell (``nmos_`` or ``pmos_``)    Unit (W × L µm, nf)   Grid     NMOS µm²      PMOS µm²
 ================================ ===================== ======== ============= =============
-``sweep_least``                  0.15 × 0.13, 1        2 × 2    167           323
+``sweep_least``                  0.15 × 0.13, 1        2 × 2    158           311
 ``sweep_fingers``                0.15 × 0.13, 4        2 × 3    290           498
-``sweep_single``                 0.24 × 0.29, 1        1 × 1    101           220
-``sweep_row``                    0.25 × 0.30, 1        1 × 4    184           363
-``sweep_column``                 1 × 1, 2              4 × 1    315           525
+``sweep_single``                 0.24 × 0.29, 1        1 × 1    94            210
+``sweep_row``                    0.25 × 0.30, 1        1 × 4    177           353
+``sweep_column``                 1 × 1, 2              4 × 1    302           509
 ``sweep_wide``                   5 × 0.5, 3            2 × 2    612           914
-``sweep_tall``                   20 × 0.5, 1           1 × 2    1,058         1,582
-``sweep_longest``                0.25 × longest, 1     1 × 1    1,047         1,586
-``sweep_longest_fingers``        0.25 × longest, 4     1 × 1    1,046         1,586
+``sweep_tall``                   20 × 0.5, 1           1 × 2    1,005         1,526
+``sweep_longest``                0.25 × longest, 1     1 × 1    1,040         1,577
+``sweep_longest_fingers``        0.25 × longest, 4     1 × 1    1,040         1,577
 ================================ ===================== ======== ============= =============
 
-The longest L is 38.22 µm (NMOS) and 37.6 µm (PMOS) at one finger, and 9.22 µm and 9.07 µm at four. The tests build sizes just inside and just past each limit of the size range and check that the refusal names its rule.
+The longest L is 38.22 µm (NMOS) and 37.6 µm (PMOS) at one finger, and 9.22 µm and 9.07 µm at four. The tests build sizes just inside and just past each limit of the size range and check that the refusal names its rule. The areas are from the run at commit 2a7c349. They fell by up to 0.8 µm of width against the run at commit 89fb9ae, since collectors whose rows don't overlap now share a lane.
 
 Results
 ~~~~~~~
 
-All figures in this section are from ``signoff run signoff/primitives.toml`` at commit 89fb9ae (``make signoff``). Every built cell, the 3 reference cells and the 18 sweep cells, passed DRC, LVS and extraction in that run, as they did at commit 7848a83 with the same figures. The 4 cells of the plan that are not drawn yet, the switched arrays and the divider, are on the pending list.
+All figures in this section are from ``signoff run signoff/primitives.toml`` at commit 2a7c349 (``make signoff``). Every built cell, 35 in all, passed DRC, LVS and extraction in that run. The 2 divider cells of the plan, not drawn yet, are on the pending list.
 
 The bias bench (``python3 -m jerlin.benches.bias``) runs as a signoff command bench on the extracted sensing array with wire resistance. It finds the gate voltage at which a mismatch-free unit carries 22.5 nA per square at VDS = 0.25 V, then measures every segment of the extracted array and of its schematic at that gate.
 
@@ -119,7 +119,7 @@ Row                                   Limit      Measured     Status
 ===================================== ========== ============ ==========================
 ``array_density``                     ±15 %      −0.004 %     met at tt, ss and ff
 ``array_unit_mismatch`` (40 seeds)    ≤ 0.02     0.0138       met at tt
-``switch_leakage``                    ≤ 10 %     not measured open, switches not drawn
+``switch_leakage``                    ≤ 10 %     0.27 %       met, see the switched arrays
 ===================================== ========== ============ ==========================
 
 The mismatch row agrees with a hand calculation. The kit gives σVT = 3.9 mV·µm / √57.6 µm² = 0.51 mV. With a weak-inversion slope of about 1.35 × 25.9 mV this is 1.5 % of current, and the width and mobility terms add less than 0.2 %. The 40 samples gave 1.38 %, within the ±11 % that 40 samples allow on a σ. A unit of 2 × 20 µm (40 µm²) gave 2.31 % in a run of the same configuration before commit e5afe50, which is why the unit grew.
@@ -194,13 +194,13 @@ Cell                         Unit (W × L µm, nf)      Pattern              Gri
 ``mirror_output``            pmos 4 × 5, 1            4 : 4, cascoded      4 × 4              2,209
 ``mirror_nmos``              nmos 1 × 20, 1           2 : 8, cascoded      4 × 5              3,320
 ``pair_sweep_nmos_least``    nmos 0.15 × 0.13, 1      2 + 2 units          2 × 2              195
-``pair_sweep_pmos_row``      pmos 1 × 1, 2            4 + 4 units          1 × 8              882
-``mirror_sweep_pmos_least``  pmos 0.15 × 0.13, 1      1 : 1, cascoded      2 × 2              403
+``pair_sweep_pmos_row``      pmos 1 × 1, 2            4 + 4 units          1 × 8              859
+``mirror_sweep_pmos_least``  pmos 0.15 × 0.13, 1      1 : 1, cascoded      2 × 2              375
 ``mirror_sweep_nmos_odd``    nmos 0.5 × 1, 2          3 : 6, cascoded      6 × 3              772
 ``mirror_sweep_pmos_wide``   pmos 5 × 0.5, 3          1 : 2                1 × 3              862
 ============================ ======================== ==================== ================== =========
 
-``pair_reference`` is the plan's M1, four narrow 0.3/19 µm units a side, about four times the gate area of one. ``mirror_output`` is the sensor's 1:1 output mirror, sized to stay in saturation with 0.45 V across it at 1 µA, 85 °C and vdd = 1.08 V. Every one of these cells passed DRC, LVS and extraction in the run at commit 89fb9ae. The dummy ring costs much of each area: ``mirror_output`` has 16 active units among 40.
+``pair_reference`` is the plan's M1, four narrow 0.3/19 µm units a side, about four times the gate area of one. ``mirror_output`` is the sensor's 1:1 output mirror, sized to stay in saturation with 0.45 V across it at 1 µA, 85 °C and vdd = 1.08 V. Every one of these cells passed DRC, LVS and extraction in the runs at commits 89fb9ae and 2a7c349. The dummy ring costs much of each area: ``mirror_output`` has 16 active units among 40.
 
 Benches and results
 -------------------
@@ -212,7 +212,7 @@ Two command benches measure the extracted cells for signoff.
 
 The limits are rows of signoff/primitives.limits.toml. The plan allows σ of Isense/Iref from mismatch of 1 % in all, and the file shares it as M1 0.7 %, divider 0.3 % and each output mirror 0.45 %. Through the tap the ratio moves by k/(n·UT) = 0.27/(1.35 × 25.85 mV) = 7.74 per volt of M1's gate voltage, so M1's share allows 0.90 mV, and the offset of two such devices √2 × 0.90 = 1.28 mV. A mirror error of 1 % is a third of a trim step. Each output mirror takes 0.25 % of the 0.75 % supply-change limit at the pins' extremes.
 
-All figures below are from ``signoff run signoff/primitives.toml`` at commit 89fb9ae, on the extracted cells.
+All figures below are from ``signoff run signoff/primitives.toml`` at commit 89fb9ae, on the extracted cells. The run at commit 2a7c349 gave the same figures.
 
 ============================== ================================ ============== ============ =============================
 Row                            Condition                        Limit          Worst        Status
@@ -240,6 +240,112 @@ mirror ratio                     n/m                                            
 output compliance                knee from single-device sweeps of the mirror and cascode devices         within 60 mV (0.882 V against 0.883 V)
 ================================ ======================================================================== ===================================
 
+Switched-width array
+--------------------
+
+The switched-width array is the sensing array with its 5-bit trim. Every segment of NMOS sense devices, the base included, drives the common drain ``d`` through its own series switch, and each switch has W/L at the ratio ``switch_ratio`` of its segment's, at most a fifth. Every segment then sees the same drop across its switch. The base's switch sits on ``en``, which you tie high or to the enable. The generator takes the segments either as whole units, as the binary array does, or as explicit widths on Magic's 10 nm grid, one sense device of the unit's L for each width, as the thermometer does.
+
+Design
+~~~~~~
+
+The cell is one grid of the library. ``pattern`` names its columns from left to right, ``a`` for sense devices and ``s`` for switches. Sense devices fill the ``a`` places from the centre out, the smallest segments first, as in the unit-device array. Each switch place then takes a part of the nearest segment in its row, so a thermometer segment and its switch share a row and the net between them is a short track of that row, with no collector. A switch wider than the widest sense device is split into equal parts in parallel.
+
+- The switches are thick-oxide ``sg13_hv_nmos``. A thin-oxide switch of a fifth of its segment's W/L leaks, with its gate at 0 V at ff and 85 °C, 13 to 19 % of a sense square's current per square, because the sense gate sits only 60 to 100 mV above it. The thick-oxide switch leaks about 5 pA per square there. The grid joins the thick oxide of each column of switches into one shape.
+- Sense devices need the same surroundings and switches do not. The rows end in short dummies of L = 0.5 µm with the width of the device beside them, in place of dummies as long as the sense device, and an end column beside a switch column is left out. The nearest diffusion edge, contact strip and gate edge then sit at the same distances from every sense device.
+- In weak inversion a wide sense device carries more current per square than a narrow one, 28.8 nA at 3 µm against 22.5 nA at 1 µm (L = 15 µm, tt, 27 °C). The thermometer's widths therefore follow the 3.0 % series in width times current per square, from a table that ``python3 -m jerlin.benches.width_density`` makes at tt. The table is in ``jerlin.cells`` with the command that made it.
+
+Parameters
+~~~~~~~~~~
+
+================= ============================================================ ==========================================
+Parameter         Meaning                                                      Checked
+================= ============================================================ ==========================================
+``unit``          sense kind (NMOS), finger width W of whole units, L, fingers the array's size range
+``segments``      (name, units) or (name, widths) pairs, one named ``base``    all of one kind, names unique, widths on the 5 nm and 10 nm grids, devices fill rows × sense columns
+``rows``          rows of the grid                                             whole number of 1 or more
+``pattern``       columns, ``a`` sense and ``s`` switch                        only ``a`` and ``s``, at least one of each
+``switch_kind``   ``sg13_hv_nmos`` or ``sg13_lv_nmos``                         an NMOS
+``switch_length`` L of every switch part in µm                                 the kind's least L (Gat.a3 for thick oxide)
+``switch_ratio``  switch W/L over segment W/L                                  above 0 and at most 0.2
+``thermometer``   segments after the base must grow in width                   each wider than the one before
+================= ============================================================ ==========================================
+
+A switch part narrower than the kind allows at its L is refused with the rule named, as are switch parts that outnumber the switch places. You get a ``LayoutError`` or ``DeviceError`` before any file is written.
+
+Ports
+~~~~~
+
+================ ====== ==================================================================
+Port             Layer  Description
+================ ====== ==================================================================
+``d``            Metal2 common drain, behind every switch
+``g``            Metal2 common gate of the sense devices
+``s``            Metal2 common source, also the dummies' terminals
+``en``           Metal2 gate of the base's switch
+``t0`` … ``t4``  Metal2 switch gates of the binary segments, ``t0`` the least
+``t1`` … ``t31`` Metal2 switch gates of the thermometer segments, code c turns on t1 to tc
+``b``            Metal1 p-tap guard ring
+================ ====== ==================================================================
+
+Reference cells
+~~~~~~~~~~~~~~~
+
+========================== =============================================== ====================== ======== =========
+Cell                       Sense devices                                   Switches               Pattern  Area µm²
+========================== =============================================== ====================== ======== =========
+``switched_thermometer``   base 13 × 2.70 µm, t1 to t31 1.27 to 2.60 µm,   hv, L = 14.8 µm        saas,    7,836
+                           L = 15 µm                                                              22 rows
+``switched_binary``        base 33, t0 to t4 1 to 16 units of 1.9 × 19 µm  hv, L = 12.5 µm        aaaas,   8,272
+                                                                                                  16 rows
+``switched_sweep_least``   base 2, t0 1, t1 1 unit of 0.5 × 1 µm           hv, L = 2.5 µm         saas     344
+``switched_sweep_thin``    base 2.0, t1 0.5, t2 0.6 µm at L = 2 µm          lv, L = 5 µm           sa       348
+``switched_sweep_fingers`` base 2 × 1.5, t1 1.0, t2 1.2 µm at L = 5 µm, 2   hv, L = 3.2 µm         saas     683
+========================== =============================================== ====================== ======== =========
+
+The thermometer carries about 0.1 µA at code 15 at 22.5 nA per square of a 1 µm device. Its first segment, 1.27 × 15 µm, has σ(I)/I of about 2.5 % by the kit's matching figure, which keeps a 3σ step near 0.23 % on the 3.0 % step. The switch length follows from the first segment: a fifth of its W/L at the least clean width of 0.25 µm. The binary unit keeps W/L = 0.1 of the sensing array's unit with W·L = 36 µm², for σ(I)/I below 2 %. Both reference cells fit the plan's 8,500 µm² for the sensing array, against 11,057 µm² for ``sense_array`` with full end dummies. All five cells passed DRC, LVS and extraction in the run at commit 2a7c349.
+
+Bench and results
+~~~~~~~~~~~~~~~~~
+
+``python3 -m jerlin.benches.switched CELL`` finds the gate at which a mismatch-free device of the unit's size carries 22.5 nA per square at VDS = 0.25 V, holds ``d`` at 0.25 V and drives the switch gates at vdd. It prints the current at all 32 codes (``current_00_na`` to ``current_31_na``), ``code15_na``, ``range_ratio`` (code 31 over code 0) and the largest and smallest step between adjacent codes. With ``--leakage`` it prints only the all-off figures: every switch off, the base's included, as a share of the first segment's on current, code 1 less code 0. The bench searches the gate at the run's own temperature, so at 85 °C the sense devices run at 22.5 nA per square and the share errs high.
+
+All figures are from ``signoff run signoff/primitives.toml`` at commit 2a7c349, on the extracted cells.
+
+========================================= ================================ ============ ============ =========================
+Row                                       Condition                        Limit        Worst        Status
+========================================= ================================ ============ ============ =========================
+``switched_thermometer_step``             tt, each of 40 samples           ≤ 3.3 %      3.29 %       met, see below
+``switched_thermometer_step_least``       tt, each of 40 samples           ≥ 0.01 %     2.78 %       met
+``switched_thermometer_step_corners``     tt, ss, ff, no mismatch          ≤ 3.3 %      3.31 % (ff)  missed, open
+``switched_thermometer_range``            tt, ss, ff                       ≥ 2.4        2.45 (ss)    met
+``switched_thermometer_current``          tt, ss, ff                       85 to 115 nA 112.7 (ss)   met
+``switched_binary_step``                  tt, each of 40 samples           ≤ 3.3 %      3.20 %       met
+``switched_binary_step_least``            tt, each of 40 samples           ≥ 0.01 %     1.44 %       met
+``switch_leakage``                        tt, ss, ff at 85 °C              ≤ 10 %       0.27 % (ff)  met
+``switched_thermometer_area``             layout                           ≤ 8,500 µm²  7,836 µm²    met
+``switched_binary_area``                  layout                           ≤ 8,500 µm²  8,272 µm²    met
+========================================= ================================ ============ ============ =========================
+
+============ ========== ============ ============ ============ ============ ============
+Thermometer  Gate (mV)  Code 0 (nA)  Code 15 (nA) Code 31 (nA) Least step   Largest step
+============ ========== ============ ============ ============ ============ ============
+tt, 27 °C    100.2      64.4         100.4        161.1        2.99 %       3.01 %
+ss, 27 °C    134.4      74.0         112.7        181.2        2.73 %       3.06 %
+ff, 27 °C    66.7       55.8         89.1         142.8        2.95 %       3.31 %
+============ ========== ============ ============ ============ ============ ============
+
+The thermometer meets its step row on its 40 samples with little to spare, 3.29 % against 3.3 %, and misses it without mismatch at ff. The widths are sized on the tt table, and at ff a narrow device carries more per square against a wide one than at tt, so the first step comes to 3.31 %. signoff/pending names the row with its figure. The binary array's largest step is the first, 1/33 = 3.03 %, and its smallest the last, 1/64 = 1.56 %. Its carry from code 15 to 16 stays below both. Its range is 1.94, short of the 2.4 that the plan's corner spread needs, which is why the sensor uses the thermometer.
+
+Each kind of figure is held against a hand calculation by a pytest case on the schematic netlists, ``tests/test_switched_bench.py``.
+
+========================= ============================================================================ ====================================
+Figure                    Hand calculation                                                             Agreement
+========================= ============================================================================ ====================================
+binary steps and range    unit counts: 1/33 = 3.030 % at code 0, 64/33 = 1.939                          3.030 % and 1.939 at tt
+thermometer steps         width times current per square from the table, t1 over the base's 13 devices within 0.15 % of a step at tt
+all-off current           switch squares times the off current per square of one sg13_hv_nmos          within a factor of 1.5 at ff and 85 °C
+========================= ============================================================================ ====================================
+
 Guard-ring check
 ----------------
 
@@ -247,7 +353,7 @@ You check the ring of any NMOS cell with::
 
     python3 -m jerlin.checks.guard_ring build/primitives/sense_array.gds
 
-``make check`` runs it on the sensing array and on both NMOS pairs, since the plan rings the reference device too.
+``make check`` runs it on the sensing array, on both NMOS pairs, since the plan rings the reference device too, and on both switched arrays.
 
 The ring is the AND of Activ, pSD and Metal1. It passes when that ring is one closed loop with every NMOS gate of the cell inside it and a contact on each side. It fails with one line for each fault: ring missing, ring open (with the gap's place and layers), gates outside, a side without contacts, or a file it can't read.
 
@@ -256,14 +362,16 @@ Planted faults
 
 Each fault is a patch in tests/faults/ that signoff applies to a copy of the project. Its first line says that it is a deliberate test bug.
 
-======================== ========================================================= =========================== ==========================
-Fault                    Patch                                                     Must fail                   Run at commit 89fb9ae
-======================== ========================================================= =========================== ==========================
-``finger_opened``        drops the Via2 of one unit's drain strip                  lvs of ``sense_array``      caught
-``poly_spacing_cut``     draws two gate poly pieces 0.15 µm apart in each grid     drc                         see below
-``guard_ring_missing``   leaves out the p-tap ring                                 the guard-ring check        caught
-``pair_gate_swapped``    wires one unit of a to the gate of b                      lvs of ``pair_reference``   caught
-``mirror_diode_swapped`` puts a cascoded mirror's gates on the output              lvs of ``mirror_nmos``      caught
-======================== ========================================================= =========================== ==========================
+======================== ========================================================= ================================= ==========================
+Fault                    Patch                                                     Must fail                         Run at commit 2a7c349
+======================== ========================================================= ================================= ==========================
+``finger_opened``        drops the Via2 of one unit's drain strip                  lvs of ``sense_array``            caught
+``poly_spacing_cut``     draws two gate poly pieces 0.15 µm apart in each grid     drc                               see below
+``guard_ring_missing``   leaves out the p-tap ring                                 the guard-ring check              caught
+``pair_gate_swapped``    wires one unit of a to the gate of b                      lvs of ``pair_reference``         caught
+``mirror_diode_swapped`` puts a cascoded mirror's gates on the output              lvs of ``mirror_nmos``            caught
+``trim_switch_swapped``  gives the switches of t1 and t31 each other's gate port   lvs of ``switched_thermometer``   caught
+``switch_thin_oxide``    draws the thermometer's switches in thin oxide            ``switch_leakage``                caught
+======================== ========================================================= ================================= ==========================
 
 The poly spacing fault makes Gat.b fail in every cell of the fault run, but signoff does not count it as caught. While the drc check holds the open rows of the unbuilt cells, signoff names a failing item CELL/RULE and a passing one CELL, so no item can go from pass to fail. The row stays on the pending list with a reason that starts with 'tool:'. ``tests/test_faults.py`` stands in. It applies the same patch to a copy of the package, builds ``nmos_array_small`` clean and planted, and finds no Gat.b space below 0.18 µm in the clean cell and one in the planted cell.
