@@ -2,9 +2,29 @@
 
 import pytest
 
+from jerlin import build, cells
+
 
 @pytest.fixture(scope="session")
 def device_cache(tmp_path_factory):
     """One Magic device cache for the whole session"""
 
     return tmp_path_factory.mktemp("devices")
+
+
+@pytest.fixture
+def refused_unbuilt(tmp_path, monkeypatch):
+    """Check that a spec is refused with error and words, and that building it writes no file"""
+
+    def check(spec, error, words):
+        with pytest.raises(error, match=words):
+            spec.check()
+
+        # Build it through the command line and find no file
+        monkeypatch.setattr(cells, "reference", lambda: {"bad": spec})
+        status = build.main(["bad", "--out", str(tmp_path / "out"), "--cache", str(tmp_path / "cache")])
+        assert status == 1
+        assert not (tmp_path / "out").exists() or not any((tmp_path / "out").iterdir())
+        assert not (tmp_path / "cache").exists() or not any((tmp_path / "cache").glob("*.gds"))
+
+    return check

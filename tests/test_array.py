@@ -7,7 +7,7 @@ import tomllib
 import klayout.db as db
 import pytest
 
-from jerlin import build, cells, kit
+from jerlin import cells, kit
 from jerlin.layout.array import ArraySpec, assign, draw_array
 from jerlin.layout.draw import Canvas, LayoutError, Rules, write_gds
 from jerlin.layout.grid import longest_length
@@ -51,16 +51,8 @@ BAD_ARRAYS = [
 
 
 @pytest.mark.parametrize("case, spec, error, words", BAD_ARRAYS, ids=[case[0] for case in BAD_ARRAYS])
-def test_bad_array_is_refused_and_nothing_written(tmp_path, monkeypatch, case, spec, error, words):
-    with pytest.raises(error, match=words):
-        spec.check()
-
-    # Build it through the command line and find no file
-    monkeypatch.setattr(cells, "reference", lambda: {"small": spec})
-    status = build.main(["small", "--out", str(tmp_path / "out"), "--cache", str(tmp_path / "cache")])
-    assert status == 1
-    assert not (tmp_path / "out").exists() or not any((tmp_path / "out").iterdir())
-    assert not (tmp_path / "cache").exists() or not any((tmp_path / "cache").glob("*.gds"))
+def test_bad_array_is_refused_and_nothing_written(refused_unbuilt, case, spec, error, words):
+    refused_unbuilt(spec, error, words)
 
 
 def test_wrong_kit_is_refused(tmp_path):

@@ -3,7 +3,7 @@
 import klayout.db as db
 import pytest
 
-from jerlin import build, cells, kit
+from jerlin import cells, kit
 from jerlin.devices import DeviceError, DeviceSpec
 from jerlin.layout.draw import LayoutError
 from jerlin.layout.grid import centroid
@@ -139,16 +139,8 @@ BAD_SPECS = [
 
 
 @pytest.mark.parametrize("case, spec, error, words", BAD_SPECS, ids=[case[0] for case in BAD_SPECS])
-def test_bad_spec_is_refused_and_nothing_written(tmp_path, monkeypatch, case, spec, error, words):
-    with pytest.raises(error, match=words):
-        spec.check()
-
-    # Build it through the command line and find no file
-    monkeypatch.setattr(cells, "reference", lambda: {"bad": spec})
-    status = build.main(["bad", "--out", str(tmp_path / "out"), "--cache", str(tmp_path / "cache")])
-    assert status == 1
-    assert not (tmp_path / "out").exists() or not any((tmp_path / "out").iterdir())
-    assert not (tmp_path / "cache").exists() or not any((tmp_path / "cache").glob("*.gds"))
+def test_bad_spec_is_refused_and_nothing_written(refused_unbuilt, case, spec, error, words):
+    refused_unbuilt(spec, error, words)
 
 
 def test_pair_netlist_has_each_unit_and_no_multiplier():

@@ -55,6 +55,14 @@ def search_deck(header, unit):
         ""])
 
 
+def search_gate(header, unit, folder):
+    """Gate at which a mismatch-free device of the unit's size carries DENSITY_TARGET_NA per square"""
+
+    spice.run(search_deck(header, unit), folder, "search")
+    sweep = spice.read_columns(Path(folder) / "sweep.txt", 2)
+    return gate_for_density(sweep, unit.squares, DENSITY_TARGET_NA)
+
+
 def array_deck(header, netlist, spec, gate):
     lines = [f"* {spec.name} at {DRAIN_VOLTS} V drain", f".include {header}", f".include {netlist}",
              f"Xdut {' '.join(spec.ports)} {spec.name}"]
@@ -88,9 +96,7 @@ def measure(spec, unit_segment, header, extracted, schematic, folder):
 
     # Find the gate bias on a mismatch-free unit
     print(f"array_bias: searching the gate for {DENSITY_TARGET_NA} nA per square", flush=True)
-    spice.run(search_deck(header, spec.unit), folder, "search")
-    sweep = spice.read_columns(Path(folder) / "sweep.txt", 2)
-    gate = gate_for_density(sweep, squares(spec, 1), DENSITY_TARGET_NA)
+    gate = search_gate(header, spec.unit, folder)
 
     # Measure the extracted and the schematic array at that bias
     print(f"array_bias: gate {gate * 1000:.2f} mV, measuring extracted and schematic arrays", flush=True)

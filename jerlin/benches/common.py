@@ -2,9 +2,11 @@
 
 import math
 import os
+import sys
 from pathlib import Path
 
-from jerlin import cells
+from jerlin import cells, kit
+from jerlin.benches.spice import SpiceError
 
 LARGEST_CURRENT = 10e-6
 SIGNOFF_INPUTS = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
@@ -50,6 +52,35 @@ def signoff_inputs(*extra):
         if not path.is_file():
             raise BenchError(f"missing input {path}")
     return header, netlist, folder
+
+
+def signoff_vdd(required=False):
+    """SIGNOFF_VDD in V; None when unset, unless required"""
+
+    text = os.environ.get("SIGNOFF_VDD")
+    if not text:
+        if required:
+            raise BenchError("not run by signoff: SIGNOFF_VDD unset")
+        return None
+    try:
+        vdd = float(text)
+    except ValueError as error:
+        raise BenchError(f"SIGNOFF_VDD = {text!r} is not a number") from error
+    if not math.isfinite(vdd) or vdd <= 0:
+        raise BenchError(f"SIGNOFF_VDD = {text!r} is not a supply voltage")
+    return vdd
+
+
+def finish(name, measure):
+    """Print the figures that measure() returns and give 0, or print its error on one line and give 1"""
+
+    try:
+        figures = measure()
+    except (BenchError, SpiceError, kit.KitError) as error:
+        print(f"{name}: error: {error}", file=sys.stderr)
+        return 1
+    print_figures(figures)
+    return 0
 
 
 def print_figures(figures):

@@ -2,14 +2,11 @@
 
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
-from jerlin import kit
 from jerlin.benches import spice
-from jerlin.benches.common import BenchError, check_current, print_figures, reference_spec, signoff_inputs
-from jerlin.benches.spice import SpiceError
+from jerlin.benches.common import BenchError, check_current, finish, reference_spec, signoff_inputs, signoff_vdd
 from jerlin.layout.mirror import MirrorSpec
 
 NAME = "mirror_ratio"
@@ -63,21 +60,6 @@ def mirror_spec(name):
     """The reference mirror of that name"""
 
     return reference_spec(name, MirrorSpec, "mirror")
-
-
-def signoff_vdd():
-    """SIGNOFF_VDD in V, or None when unset"""
-
-    text = os.environ.get("SIGNOFF_VDD")
-    if not text:
-        return None
-    try:
-        vdd = float(text)
-    except ValueError as error:
-        raise BenchError(f"SIGNOFF_VDD = {text!r} is not a number") from error
-    if not math.isfinite(vdd) or vdd <= 0:
-        raise BenchError(f"SIGNOFF_VDD = {text!r} is not a supply voltage")
-    return vdd
 
 
 def worst_error(errors):
@@ -188,7 +170,7 @@ def main(argv=None):
                         help=f"ratio change from {COMPLIANCE_FLOOR:g} V to vdd - {COMPLIANCE_HEADROOM:g} V output")
     options = parser.parse_args(argv)
 
-    try:
+    def measure_all():
         spec = mirror_spec(options.cell)
         check_currents(options.currents)
         vdd = signoff_vdd()
@@ -198,14 +180,10 @@ def main(argv=None):
         if headroom is not None and vdd is not None and vdd - headroom <= COMPLIANCE_FLOOR:
             raise BenchError(f"vdd - {headroom:g} V at vdd = {vdd:g} V is not above {COMPLIANCE_FLOOR:g} V")
         header, netlist, folder = signoff_inputs()
-        figures = measure(spec, header, netlist, folder, options.currents, options.output, headroom,
-                          options.cascode_offset)
-    except (BenchError, SpiceError, kit.KitError) as error:
-        print(f"{NAME}: error: {error}", file=sys.stderr)
-        return 1
-    print_figures(figures)
-    return 0
+        return measure(spec, header, netlist, folder, options.currents, options.output, headroom,
+                       options.cascode_offset)
 
+    return finish(NAME, measure_all)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -4,10 +4,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from jerlin import kit
 from jerlin.benches import spice
-from jerlin.benches.common import BenchError, check_current, print_figures, reference_spec, signoff_inputs
-from jerlin.benches.spice import SpiceError
+from jerlin.benches.common import BenchError, check_current, finish, reference_spec, signoff_inputs
 from jerlin.layout.pair import PairSpec
 
 NAME = "pair_offset"
@@ -64,17 +62,13 @@ def main(argv=None):
                         help=f"drain current of each device in A (default {DEFAULT_CURRENT:g})")
     options = parser.parse_args(argv)
 
-    try:
+    def measure_all():
         spec = pair_spec(options.cell)
         current = check_current(options.current)
         header, netlist, folder = signoff_inputs()
-        figures = measure(spec, header, netlist, folder, current)
-    except (BenchError, SpiceError, kit.KitError) as error:
-        print(f"{NAME}: error: {error}", file=sys.stderr)
-        return 1
-    print_figures(figures)
-    return 0
+        return measure(spec, header, netlist, folder, current)
 
+    return finish(NAME, measure_all)
 
 if __name__ == "__main__":
     sys.exit(main())

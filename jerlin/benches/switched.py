@@ -2,15 +2,12 @@
 
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
-from jerlin import kit
 from jerlin.benches import spice
-from jerlin.benches.bias import DENSITY_TARGET_NA, DRAIN_VOLTS, gate_for_density, search_deck
-from jerlin.benches.common import BenchError, print_figures, reference_spec, signoff_inputs
-from jerlin.benches.spice import SpiceError
+from jerlin.benches.bias import DENSITY_TARGET_NA, DRAIN_VOLTS, search_gate
+from jerlin.benches.common import BenchError, finish, reference_spec, signoff_inputs, signoff_vdd
 from jerlin.layout.switched import BASE, BASE_GATE, SwitchedSpec
 
 NAME = "switched"
@@ -88,21 +85,6 @@ def off_share(off_current, first, second):
     return 100 * off_current / segment
 
 
-def supply_volts():
-    """SIGNOFF_VDD in V, which drives the switch gates on"""
-
-    text = os.environ.get("SIGNOFF_VDD")
-    if not text:
-        raise BenchError("not run by signoff: SIGNOFF_VDD unset")
-    try:
-        vdd = float(text)
-    except ValueError as error:
-        raise BenchError(f"SIGNOFF_VDD = {text!r} is not a number") from error
-    if not math.isfinite(vdd) or vdd <= 0:
-        raise BenchError(f"SIGNOFF_VDD = {text!r} is not a supply voltage")
-    return vdd
-
-
 def code_deck(spec, header, netlist, gate, vdd, leakage=False):
     """One op a code, each after altering the trim sources that change; for leakage codes 0 and 1, then all off"""
 
@@ -136,9 +118,7 @@ def measure(spec, header, netlist, folder, vdd, leakage=False):
 
     # Find the gate bias on a mismatch-free unit
     print(f"{NAME}: searching the gate for {DENSITY_TARGET_NA} nA per square", flush=True)
-    spice.run(search_deck(header, spec.unit), folder, "search")
-    sweep = spice.read_columns(Path(folder) / "sweep.txt", 2)
-    gate = gate_for_density(sweep, spec.unit.squares, DENSITY_TARGET_NA)
+    gate = search_gate(header, spec.unit, folder)
 
     # Measure codes 0 and 1 and all switches off for the leakage, else every code
     names = code_names()
@@ -171,18 +151,13 @@ def main(argv=None):
                         help="only the current with every switch off, the base's included, against code 1 less code 0")
     options = parser.parse_args(argv)
 
-    try:
+    def measure_all():
         spec = reference_spec(options.cell, SwitchedSpec, "switched array")
         trim_ports(spec)
         header, netlist, folder = signoff_inputs()
-        vdd = supply_volts()
-        figures = measure(spec, header, netlist, folder, vdd, options.leakage)
-    except (BenchError, SpiceError, kit.KitError) as error:
-        print(f"{NAME}: error: {error}", file=sys.stderr)
-        return 1
-    print_figures(figures)
-    return 0
+        return measure(spec, header, netlist, folder, signoff_vdd(required=True), options.leakage)
 
+    return finish(NAME, measure_all)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from jerlin import kit
 from jerlin.benches import spice
-from jerlin.benches.bias import DENSITY_TARGET_NA, DRAIN_VOLTS, gate_for_density, search_deck
+from jerlin.benches.bias import DRAIN_VOLTS, search_gate
 from jerlin.benches.common import BenchError
 from jerlin.benches.spice import SpiceError
 from jerlin.devices import DeviceSpec
@@ -41,9 +41,7 @@ def measure(length, widths, corner, temp, folder):
     header_path = header(folder, corner, temp)
     reference = DeviceSpec("sg13_lv_nmos", REFERENCE_WIDTH, length).check()
     print(f"width_density: searching the gate of a {REFERENCE_WIDTH:g} um device at {corner}, {temp} C", flush=True)
-    spice.run(search_deck(header_path, reference), folder, "search")
-    rows = spice.read_columns(Path(folder) / "sweep.txt", 2)
-    gate = gate_for_density(rows, reference.squares, DENSITY_TARGET_NA)
+    gate = search_gate(header_path, reference, folder)
 
     print(f"width_density: gate {gate * 1000:.2f} mV, measuring {len(widths)} widths", flush=True)
     log = spice.run(width_deck(header_path, length, widths, gate), folder, "widths")

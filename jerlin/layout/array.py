@@ -1,12 +1,12 @@
 """Unit-device array with dummies and guard ring"""
 
-import re
 from dataclasses import dataclass, field
 
 from jerlin import kit
 from jerlin.devices import DeviceSpec
 from jerlin.layout.draw import LayoutError
-from jerlin.layout.grid import Grid, Place, check_count, check_name, check_reach, check_unit, draw_grid, dummy_count
+from jerlin.layout.grid import (Grid, Place, check_count, check_name, check_reach, check_segment_name, check_unit, draw_grid,
+                                dummy_count)
 
 RESERVED_NETS = ("g", "s", "b", "sub")
 
@@ -35,8 +35,7 @@ class ArraySpec:
             if not isinstance(segment, (tuple, list)) or len(segment) != 2:
                 raise LayoutError(f"segment {segment!r} is not a (name, units) pair")
             name, units = segment
-            if not re.fullmatch(r"[a-z][a-z0-9_]*", str(name)) or name in RESERVED_NETS:
-                raise LayoutError(f"segment name {name!r} must be lower-case and not one of {RESERVED_NETS}")
+            check_segment_name(name, RESERVED_NETS)
             if not isinstance(units, int) or isinstance(units, bool) or units < 1:
                 raise LayoutError(f"segment {name} needs a whole number of units, not {units!r}")
             names.append(name)

@@ -86,6 +86,13 @@ def dummy_count(rows, columns):
     return 2 * (columns + 2) + 2 * rows
 
 
+def check_segment_name(name, reserved):
+    """Refuse a segment name that is no lower-case net name or that a port of the primitive takes"""
+
+    if not re.fullmatch(NET_PATTERN, str(name)) or name in reserved:
+        raise LayoutError(f"segment name {name!r} must be lower-case and not one of {reserved}")
+
+
 def check_count(label, value, least=1):
     if not isinstance(value, int) or isinstance(value, bool) or value < least:
         raise LayoutError(f"{label} must be a whole number of {least} or more, not {value!r}")

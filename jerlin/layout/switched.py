@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from jerlin import devices, kit
 from jerlin.devices import DeviceError, DeviceSpec
 from jerlin.layout.draw import LayoutError
-from jerlin.layout.grid import Grid, Place, check_count, check_name, check_reach, check_unit, draw_grid
+from jerlin.layout.grid import Grid, Place, check_count, check_name, check_reach, check_segment_name, check_unit, draw_grid
 
 # The plan allows each switch at most a fifth of its segment's W/L
 LARGEST_SWITCH_RATIO = 0.2
@@ -78,8 +78,7 @@ class SwitchedSpec:
             if not isinstance(segment, (tuple, list)) or len(segment) != 2:
                 raise LayoutError(f"segment {segment!r} is not a (name, units) or (name, widths) pair")
             name, value = segment
-            if not re.fullmatch(r"[a-z][a-z0-9_]*", str(name)) or name in RESERVED_NETS:
-                raise LayoutError(f"segment name {name!r} must be lower-case and not one of {RESERVED_NETS}")
+            check_segment_name(name, RESERVED_NETS)
             names.append(name)
             if isinstance(value, int) and not isinstance(value, bool):
                 if value < 1:
