@@ -24,9 +24,10 @@ PMOS_SMALL = ArraySpec(
     name="pmos_array_small", unit=DeviceSpec("sg13_lv_pmos", width=1.0, length=2.0, fingers=2),
     rows=2, columns=2, segments=(("ref", 2), ("out", 2)))
 
-# Reference device M1 of the loop: four narrow 0.3/19 um units a side, and twice that
+# Reference device M1 of the loop in narrow 0.3/19 um units: six a side, the least count that meets the
+# offset row on 200 fresh seeds (four a side met it on seeds 1 to 40 only), and eight a side
 REFERENCE_UNIT = DeviceSpec("sg13_lv_nmos", width=0.3, length=19.0)
-PAIR_REFERENCE = PairSpec("pair_reference", REFERENCE_UNIT, units=4, rows=2)
+PAIR_REFERENCE = PairSpec("pair_reference", REFERENCE_UNIT, units=6, rows=2)
 PAIR_LARGE = PairSpec("pair_large", REFERENCE_UNIT, units=8, rows=4)
 
 # Cascoded PMOS output mirror, 1:1, and a cascoded NMOS 1:4 mirror
@@ -61,6 +62,10 @@ SWITCHED_THERMOMETER = SwitchedSpec(
     rows=22, pattern="saas", switch_kind="sg13_hv_nmos", switch_length=14.8, thermometer=True)
 
 
+# Least W of a thick-oxide unit inside its model's valid range, above the Activ rule that Magic draws to
+THICK_LEAST_WIDTH = 0.3
+
+
 def sweep():
     """Arrays at the edges of the generator's range, for DRC and LVS in isolation"""
 
@@ -85,6 +90,15 @@ def sweep():
             longest = longest_length(DeviceSpec(kind, devices.NARROW_WIDTH, 1.0, fingers))
             unit = DeviceSpec(kind, devices.NARROW_WIDTH, longest, fingers)
             cells.append(ArraySpec(f"{short}_sweep_longest{suffix}", unit, 1, 1, (("a", 1),)))
+
+    # Thick-oxide NMOS units, for switches and start-up devices
+    thick = DeviceSpec("sg13_hv_nmos", THICK_LEAST_WIDTH, kit.rule("Gat_a3"))
+    cells += [
+        ArraySpec("hvnmos_sweep_least", thick, 2, 2, (("a", 1), ("e", 3))),
+        ArraySpec("hvnmos_sweep_fingers", DeviceSpec("sg13_hv_nmos", THICK_LEAST_WIDTH, thick.length, 4), 2, 3,
+                  (("a", 2), ("e", 4))),
+        ArraySpec("hvnmos_sweep_wide", DeviceSpec("sg13_hv_nmos", 5.0, 1.0, 2), 1, 2, (("a", 1), ("e", 1))),
+    ]
     return cells
 
 
@@ -95,8 +109,12 @@ def pattern_sweep():
     length = kit.rule(devices.LENGTH_RULE)
     least_nmos = DeviceSpec("sg13_lv_nmos", width, length)
     least_pmos = DeviceSpec("sg13_lv_pmos", width, length)
+    least_thick = DeviceSpec("sg13_hv_nmos", THICK_LEAST_WIDTH, kit.rule("Gat_a3"))
     return [
         PairSpec("pair_sweep_nmos_least", least_nmos, units=2, rows=2),
+        PairSpec("pair_sweep_hvnmos_least", least_thick, units=2, rows=2),
+        MirrorSpec("mirror_sweep_hvnmos", DeviceSpec("sg13_hv_nmos", 1.0, 1.0), input_units=1, output_units=2,
+                   rows=1, cascode=True),
         PairSpec("pair_sweep_pmos_row", DeviceSpec("sg13_lv_pmos", 1.0, 1.0, 2), units=4, rows=1),
         MirrorSpec("mirror_sweep_pmos_least", least_pmos, input_units=1, output_units=1, rows=1, cascode=True),
         MirrorSpec("mirror_sweep_nmos_odd", DeviceSpec("sg13_lv_nmos", 0.5, 1.0, 2), input_units=3,

@@ -12,7 +12,7 @@ from jerlin.layout.array import ArraySpec, assign, draw_array
 from jerlin.layout.draw import Canvas, LayoutError, Rules, write_gds
 from jerlin.layout.grid import longest_length
 from jerlin.devices import DeviceError, DeviceSpec, draw
-from jerlin.schematic import array_netlist, write_netlist
+from jerlin.schematic import array_netlist, netlist, write_netlist
 
 NMOS = DeviceSpec("sg13_lv_nmos", 1.0, 5.0)
 SMALL = ArraySpec("small", NMOS, 2, 3, (("low", 2), ("high", 4)))
@@ -47,6 +47,7 @@ BAD_ARRAYS = [
     ("W off Magic grid", _with(unit=DeviceSpec("sg13_lv_nmos", 0.155, 5.0)), DeviceError, "Magic's generator"),
     ("L off Magic grid", _with(unit=DeviceSpec("sg13_lv_nmos", 1.0, 0.135)), DeviceError, "Magic's generator"),
     ("narrow and long", _with(unit=DeviceSpec("sg13_lv_nmos", 0.24, 0.3)), DeviceError, "M1.b"),
+    ("thick oxide below its least L", _with(unit=DeviceSpec("sg13_hv_nmos", 0.3, 0.44)), DeviceError, "Gat.a3"),
 ]
 
 
@@ -207,3 +208,14 @@ def test_every_reference_cell_is_signed_off():
     with open("signoff/primitives.toml", "rb") as stream:
         listed = tomllib.load(stream)["library"]["cells"]
     assert set(cells.reference()) <= set(listed)
+
+
+def test_thick_oxide_units_are_drawn_in_array_pair_and_mirror():
+    thick = [spec for spec in cells.reference().values() if spec.unit.kind == "sg13_hv_nmos"]
+    kinds = {type(spec).__name__ for spec in thick}
+    print(f"thick-oxide sweep cells: {', '.join(spec.name for spec in thick)}")
+    assert kinds == {"ArraySpec", "PairSpec", "MirrorSpec"}
+    for spec in thick:
+        spec.check()
+        lines = [line for line in netlist(spec).splitlines() if line.startswith("X")]
+        assert lines and all(" sg13_hv_nmos " in line for line in lines)

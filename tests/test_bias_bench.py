@@ -5,6 +5,7 @@ import math
 import pytest
 
 from jerlin import cells, kit
+from jerlin.devices import DeviceSpec
 from jerlin.benches import bias as bias_bench
 from jerlin.benches import spice
 from jerlin.benches.bias import BenchError, gate_for_density
@@ -32,6 +33,32 @@ def test_gate_takes_the_first_crossing():
     rows = [(0.0, 1e-9), (0.1, 3e-9), (0.2, 1e-9), (0.3, 3e-9)]
     assert gate_for_density(rows, 1.0, 2.0) < 0.1
     assert gate_for_density(list(reversed(rows)), 1.0, 2.0) == pytest.approx(0.2 - 0.1 * math.log(2) / math.log(3))
+
+
+def test_gate_below_zero_is_found():
+    # Hand: the crossing of the exponential sweep moved 0.1 V down lies 0.1 V lower
+    rows = [(gate - 0.3, current) for gate, current in _sweep(stop=0.9)]
+    expected = SLOPE_VOLTS * math.log(22.5e-9 * 0.1 / LEAK_AMPS) - 0.3
+    assert expected < 0
+    assert gate_for_density(rows, 0.1, 22.5) == pytest.approx(expected, abs=1e-5)
+
+
+def test_search_reaches_below_zero_volts(tmp_path):
+    # At ff and 85 C a low density needs a negative gate; a second run at that gate gives the density back
+    models = kit.kit_root() / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+    header = tmp_path / "header.spice"
+    header.write_text(f"* ff, 85 C, no mismatch\n.lib {models} mos_ff\n.temp 85\n")
+    unit = DeviceSpec("sg13_lv_nmos", 1.0, 15.0)
+    print("searching the gate for 5 nA per square at ff and 85 C")
+    gate = bias_bench.search_gate(header, unit, tmp_path / "search", target_na=5.0)
+    print(f"gate {gate * 1000:.2f} mV")
+    assert bias_bench.SWEEP_VOLTS[0] < gate < 0
+    deck = "\n".join(["* one device at the found gate", f".include {header}",
+                      f"Xm d g 0 0 sg13_lv_nmos w=1u l=15u ng=1", f"Vd d 0 {bias_bench.DRAIN_VOLTS}",
+                      f"Vg g 0 {gate:.6f}", ".control", "op", "let density = -i(Vd) * 15 * 1e9",
+                      "print density", ".endc", ".end", ""])
+    log = spice.run(deck, tmp_path / "check", "check")
+    assert spice.read_values(log, ["density"])["density"] == pytest.approx(5.0, rel=0.01)
 
 
 def test_gate_outside_the_sweep_fails():

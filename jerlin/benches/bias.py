@@ -12,7 +12,9 @@ from jerlin.benches.spice import SpiceError
 
 DENSITY_TARGET_NA = 22.5
 DRAIN_VOLTS = 0.25
-SWEEP_VOLTS = (0.0, 0.8, 0.002)
+
+# The sweep starts below 0 V: at ff and 85 C the gate for 22.5 nA per square falls to a few mV
+SWEEP_VOLTS = (-0.3, 0.8, 0.002)
 
 
 def squares(spec, units):
@@ -55,12 +57,12 @@ def search_deck(header, unit):
         ""])
 
 
-def search_gate(header, unit, folder):
-    """Gate at which a mismatch-free device of the unit's size carries DENSITY_TARGET_NA per square"""
+def search_gate(header, unit, folder, target_na=DENSITY_TARGET_NA):
+    """Gate at which a mismatch-free device of the unit's size carries target_na per square"""
 
     spice.run(search_deck(header, unit), folder, "search")
     sweep = spice.read_columns(Path(folder) / "sweep.txt", 2)
-    return gate_for_density(sweep, unit.squares, DENSITY_TARGET_NA)
+    return gate_for_density(sweep, unit.squares, target_na)
 
 
 def array_deck(header, netlist, spec, gate):

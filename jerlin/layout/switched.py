@@ -44,8 +44,8 @@ class SwitchedSpec:
         check_name(self.name)
         check_unit(self.unit)
         check_count("rows", self.rows)
-        if self.unit.well:
-            raise LayoutError(f"{self.unit.kind}: the switched array takes NMOS sense devices only")
+        if self.unit.well or self.unit.thick:
+            raise LayoutError(f"{self.unit.kind}: the switched array takes thin-oxide sg13_lv_nmos sense devices only")
         if devices.KINDS.get(self.switch_kind, {}).get("well", "") is not None:
             raise LayoutError(f"switch kind {self.switch_kind!r} must be an NMOS of "
                               f"{', '.join(kind for kind, facts in devices.KINDS.items() if facts['well'] is None)}")
@@ -93,6 +93,12 @@ class SwitchedSpec:
                 if not kit.on_grid(width) or not kit.on_grid(width, devices.MAGIC_GRID):
                     raise LayoutError(f"segment {name}: width {width} um is off the {kit.GRID} um grid or the "
                                       f"{devices.MAGIC_GRID} um grid on which Magic's generator draws")
+
+                # Name the sense width before any switch is sized from it
+                try:
+                    DeviceSpec(self.unit.kind, width, self.unit.length, self.unit.fingers).check()
+                except DeviceError as error:
+                    raise LayoutError(f"segment {name}: sense width {width:g} um is refused: {error}") from error
             modes.add("widths")
         if len(modes) != 1:
             raise LayoutError("segments must all be whole units or all be widths, not a mix")

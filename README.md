@@ -2,7 +2,7 @@
 
 This project holds two things for IHP SG13G2.
 
-- A Python library of 1.2 V layout primitives, `jerlin`. It has three primitives so far. The unit-device array draws rows by columns of identical MOS units with a ring of dummies, tap strips and a p-tap guard ring. The common-centroid pair and the ratioed mirror, with an optional cascode, are drawn on the same grid. Each draws every size it accepts clean in DRC and LVS, and refuses the others by the rule they would break. A sweep of cells at the edges of that range is signed off with the reference cells.
+- A Python library of 1.2 V layout primitives, `jerlin`. It has four primitives so far. The unit-device array draws rows by columns of identical MOS units with a ring of dummies, tap strips and a p-tap guard ring. The common-centroid pair, the ratioed mirror with an optional cascode, and the switched-width array of sense devices behind trim switches are drawn on the same grid. Each draws every size it accepts clean in DRC and LVS, and refuses the others by the rule they would break. A sweep of cells at the edges of that range is signed off with the reference cells. The primitives not drawn yet, such as the rppd divider and the trim decoder, are listed in doc/primitives.rst and on signoff/pending.
 - tsense, a subthreshold-MOS temperature sensor built and trimmed with that library. An sg13_lv_nmos array in weak inversion is biased from a ZTC reference, so that Isense/Iref rises about 3 %/K, and a 5-bit width trim set at 27 °C fixes the ratio. The sensor is not drawn yet. signoff/pending says what is still open.
 
 ## What you need
@@ -14,7 +14,7 @@ This project holds two things for IHP SG13G2.
 | `signoff` | the project's sign-off, which the project does not ship |
 | `python3` 3.11 or newer, with pip | the `jerlin` package with numpy, pytest and the `klayout` wheel from PyPI |
 
-The layout code uses the `klayout` module of the klayout wheel, which the set-up installs with pip. Every device so far comes from Magic's SG13G2 generators, `sg13_lv_nmos`, `sg13_lv_pmos` and, for the trim switches, the thick-oxide `sg13_hv_nmos`. The SG13_dev PCells of KLayout are not used. Magic draws W and L on a 10 nm grid, so the generators take sizes on that grid only.
+The layout code uses the `klayout` module of the klayout wheel, which the set-up installs with pip. Every device so far comes from Magic's SG13G2 generators, `sg13_lv_nmos`, `sg13_lv_pmos` and the thick-oxide `sg13_hv_nmos` for the trim switches and other thick-oxide units. The SG13_dev PCells of KLayout are not used. Magic draws W and L on a 10 nm grid, so the generators take sizes on that grid only.
 
 ## Two commands
 
@@ -44,7 +44,7 @@ Each command does its own set-up first (`scripts/setup.sh`). It installs missing
 | SIGNOFF OPEN | every failure is on the pending list. Nothing is signed off. |
 | SIGNOFF FAIL or ERROR | a check failed that is not on the list, or the configuration can't be read |
 
-signoff/pending holds one row for each open item, as `NAME:CHECK:ITEM` and a plain reason. For example `tsense:spec:tcc` means the row tcc of the tsense configuration is not met yet. Rows that start with another name (`characterisation:*`, `calibration:*`, `handover:*`, `option:*`) are steps of the plan not started yet. No release is cut while the list holds a row.
+signoff/pending holds one row for each open item, as `NAME:CHECK:ITEM` and a plain reason. For example `tsense:spec:tcc` means the row tcc of the tsense configuration is not met yet. Rows under `library:` name primitive cells, rows and faults of the plan that are not built yet, such as `library:decoder`. They stay out of signoff/primitives.toml until they are built, because a cell that fails on purpose would hide a planted fault in its check. Rows under `review:` are misses that a fresh Monte Carlo draw or a run at a crossing found, each with its figure and the run that found it. Rows that start with another name (`characterisation:*`, `calibration:*`, `handover:*`, `option:*`) are steps of the plan not started yet. No release is cut while the list holds a row.
 
 ## Where things are
 
