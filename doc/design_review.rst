@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table keeps every finding on the sensor plan with its failing case, its severity, the fix or the reason for none, and the row, fault or run that covers it. Findings on parts not built yet point to their row on signoff/pending. The plan's review is "Design review of the sensor plan", with its second and third rounds. The second review is the list of cases from a second reading of the plan and the specification. No loop or sensor simulation has been run for the second review's cases yet, since the reference loop and the sensor are not built.
+This table keeps every finding on the sensor plan with its failing case, its severity, the fix or the reason for none, and the row, fault or run that covers it. Findings on parts not built yet point to their row on signoff/pending. The plan's review is "Design review of the sensor plan", with its second, third and fourth rounds. The second review is the list of cases from a second reading of the plan and the specification. No loop or sensor simulation has been run for the second review's cases yet, since the reference loop and the sensor are not built.
 
 Review of the plan
 ------------------
@@ -179,13 +179,13 @@ Findings while building
    * - B13 poly spacing fault
      - While the drc check holds the open rows of the unbuilt cells, signoff names a failing item CELL/RULE and a passing one CELL, so the planted Gat.b fault is never counted as caught.
      - low
-     - None in the project. The unbuilt cells stay in the configuration, because signoff accepts a pending row only over an item that fails. The fault's row stays on the pending list as a tool item, and an own test stands in.
-     - tests/test_faults.py, primitives:faults:poly_spacing_cut open
+     - The cause lay in the project, not in signoff. The unbuilt cells were kept in the configuration so that they would fail on purpose. They now stand on signoff/pending under ``library:`` keys, and the configuration lists only built cells (R1).
+     - the poly_spacing_cut fault, caught in the run at commit 7d3209e
    * - B14 reference pair margin
      - pair_reference, the plan's M1 of four 0.3/19 µm units a side, gives an offset σ of 1.10 mV on the 40 fixed seeds against 1.28 mV. The hand value is 1.53 mV, and a scratch run of 240 seeds on the schematic gave 1.40 mV. The row passes on its seeds only. The 4 nm width term of the narrow units is as large as the VT term.
      - medium
-     - None yet. pair_large, eight units a side, gives 0.94 mV (0.98 mV by hand). The reference study sizes M1 and should take it at least that large.
-     - pair_offset and pair_large_offset at commit 89fb9ae
+     - pair_reference now has six units a side, the least count that meets the row on 200 fresh seeds (R2). pair_large, eight units a side, gives 0.94 mV. The reference study sizes M1 and records the size it takes.
+     - pair_offset and pair_large_offset
    * - B15 mirrors outside the mismatch budget
      - The plan's 1 % budget for σ of the ratio comes from a concept with ideal mirrors. The cascoded output mirror at 4 × 5 µm units, 80 µm² a side, adds 0.99 % at 0.1 µA, where its units work in weak inversion. Each sensor has two such mirrors.
      - high
@@ -258,4 +258,184 @@ Third review round
      - About 0.46 MΩ of tap into about 14 pF of array gate settles to 1 % in about 36 µs, against the 10 µs stretch row.
      - low
      - Not built yet. The start-up design counts the gate capacitance and may precharge the tap, but puts no buffer in the tap path.
+     - the settle stretch row of the startup bench, not measured
+
+Review at commit 5e4a4dc
+------------------------
+
+A review of the library at main 5e4a4dc drew 200 fresh seeds (5201 to 5400) with the project's own bench commands on the extracted netlists, which reproduced the project's figures at seeds 1 to 40 exactly, and ran the thermometer at two crossings. It also probed the generators. Misses that the project cannot mend here stand on signoff/pending under ``review:`` keys with their figures, and stay there until a fresh draw or the crossing meets them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 30 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1 a fault hidden by failing items
+     - The poly_spacing_cut fault was never counted as caught. A failing DRC item is named CELL/RULE, so while any drc item fails on purpose, as the unbuilt divider cells did, no item can go from pass to fail. With the divider cells and their rows taken out, signoff caught all 7 faults.
+     - medium
+     - The project keeps this rule: no item that fails on purpose is kept in a check that a fault is aimed at. Primitive cells, rows and faults of the plan not built yet stand on signoff/pending under ``library:`` keys, and each configuration lists only what is built. doc/primitives.rst names every unbuilt cell, and a test finds its pending row.
+     - poly_spacing_cut caught, 7 of 7 faults in the run at commit 7d3209e; tests/test_pending.py
+   * - R2 pair offset on fresh seeds
+     - pair_reference at four units a side gave 1.53 mV over 200 fresh seeds against 1.28 mV, and each of the five disjoint 40-seed sets failed, though the row passed on seeds 1 to 40 at 1.10 mV. ``signoff sim signoff/primitives.toml pair_offset --samples 200 --seed 5201`` gave 1.37 mV on another draw.
+     - medium
+     - pair_reference grown to six units a side of 0.3/19 µm. ``signoff sim ... pair_offset --samples 200`` gave 1.05 mV with ``--seed 7`` and 1.14 mV with ``--seed 11``, and the 40 fixed seeds give 1.08 mV. The reference study re-sizes M1 and records the size it takes.
+     - pair_offset
+   * - R3 output mirror on fresh seeds
+     - mirror_output gave 0.97 % over the 200 fresh seeds against 0.45 %.
+     - high
+     - None here. It is B15, already open. The reference study sizes the output mirrors for the range budget and for this row.
+     - primitives:spec:mirror_output_mismatch and review:mirror_output_mismatch, open
+   * - R4 thermometer step at a crossing
+     - switched_thermometer at ff, 85 °C, 1.08 V makes a 3.382 % step from code 0 to 1, against 3.3 %. The step rows run at 27 °C and 1.2 V only.
+     - medium
+     - None in this cell, which stays as it is. The sensing cell of the trim study sizes its widths so that the steps hold at every corner. ``signoff sim signoff/primitives.toml thermometer_codes --corner ff --at temp=85 --at vdd=1.08`` at commit 7d3209e gives 3.3824 %.
+     - review:switched_thermometer_step_crossing and library:sensing_cell, open
+   * - R5 thermometer current at a crossing
+     - switched_thermometer at ss, 0 °C, 1.08 V carries 115.8 nA at code 15, against 85 to 115 nA. The current row runs at 27 °C only.
+     - low
+     - None in this cell. The same run with ``--corner ss --at temp=0`` gives 115.83 nA.
+     - review:switched_thermometer_current_crossing and library:sensing_cell, open
+   * - R6 gate search floor
+     - At ff, 85 °C, 1.08 V the gate search of the thermometer bench ended at 2.65 mV, just above its floor of 0 V. A slightly faster or hotter point would have stopped the bench with no crossing.
+     - medium
+     - The sweep now starts at −0.3 V. At ff and 85 °C it finds −55 mV for 5 nA per square, and a second run at that gate gives 5 nA per square back.
+     - test_search_reaches_below_zero_volts and test_gate_below_zero_is_found
+   * - R7 thick-oxide units undocumented
+     - The library accepted sg13_hv_nmos as the unit of the array, the pair, the mirror and the switched array's sense devices, and drew them clean, while the guide named only thin-oxide units there.
+     - low
+     - The array, the pair and the mirror take thick-oxide units, for switches and start-up devices, and the guide says so. Sweep cells of each are signed off. The switched array refuses thick-oxide sense devices, since the sensor senses in thin oxide.
+     - drc and lvs of hvnmos_sweep_least, hvnmos_sweep_fingers, hvnmos_sweep_wide, pair_sweep_hvnmos_least and mirror_sweep_hvnmos; the pytest refusal case
+   * - R8 refusal names the switch
+     - A switched array given a sense width of 0 or −1 µm was refused with a message about its switch ("switch of segment t1 ... would be −1.000 um wide").
+     - low
+     - Each sense width is checked as a device before any switch is sized, and the refusal names the segment and its sense width.
+     - pytest refusal cases at 0, −1 and 0.14 µm
+
+Fourth review round
+-------------------
+
+The plan's review "Design review of the sensor plan", section "Fourth round: a concept with the library's cells", simulated the whole sensor with the library's cells and then reviewed the changed and the joined plan. None of its cases has been simulated in this project yet. Each row names the study, row or pending item that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 30 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - F1 spread beyond the range
+     - The spread at code 15 over 5 MOS × 3 rppd corners was 2.49 against 2.25, and ss with rppd wcs needed code 31.2. A lower tap (k = 0.222) widened it to 3.08.
+     - high
+     - The tap stays near 0.27. The reference loop study sweeps M1's geometry. A new sensing cell may take steps up to 3.3 % if its worst step stays at or below 3.9 %.
+     - the reference loop study (part one), ratio_error and ratio_error_mismatch_corners, open
+   * - F2 mismatch beyond its share
+     - σ of the ratio at tt was 0.98 % on seeds 1 to 40 and 1.46 % on seeds 41 to 120. A fresh draw of the reference pair gave 1.53 mV against 1.28 mV.
+     - high
+     - The loop study splits σ by group and measures the chosen point over 200 fresh seeds. The pair is mended (R2). Misses that fresh draws find stand on the pending list.
+     - pair_offset, review:mirror_output_mismatch, and the loop study (part one)
+   * - F3 switches carry the supply
+     - With the thick-oxide switch gates at vdd the ratio moved +1.58 % at tt and +2.48 % at ss, 85 °C, over 1.08 to 1.32 V, against 0.75 %.
+     - high
+     - The trim study tries a gate level that does not follow vdd, thin-oxide steering pairs and wide switches, and chooses on the supply bench with both pin voltages.
+     - supply_change and supply_change_compliance, open, and library:sensing_cell
+   * - F4 supply current at the hot corners
+     - At ss and sf, 85 °C, 1.32 V, rppd bcs the supply drew 4.84 to 4.95 µA at code 31, against the 4 µA budget.
+     - medium
+     - A narrower array, so that Isense is near 0.1 µA at code 15.
+     - supply_current, open, and library:sensing_cell
+   * - F5 cascodes short of headroom
+     - The M4 cascode at ss, 0 °C had 0.236 V above the loop's drain node. At ff, 85 °C the iref mirror's input cascode and the sense mirror fell out of saturation at codes 15 and 31.
+     - medium
+     - The loop study's headroom table at ss 0 °C, ss 85 °C and ff 85 °C, 1.08 V.
+     - the reference loop study (part two), supply_change, open
+   * - F6 no start-up
+     - One run of 873 settled at zero current with only a .nodeset.
+     - medium
+     - A start-up injector released by en, tested from a cold start at every corner.
+     - tsense:spec:start, open
+   * - F7 budget held on the sign-off seeds only
+     - The groups' σ add to 1.55 %, and seeds 41 to 120 gave 1.46 %. At 1.5 % the range needed is 2.47, above the 3.0 % cell's 2.42 at its weakest corner.
+     - high
+     - The budget is measured over 200 fresh seeds for the chosen point, with the output mirrors and M1 cut until it holds.
+     - the loop study's 200-seed run (part one)
+   * - F8 uncascoded M4
+     - Without a cascode on M4 the ratio moved +1.56 % over 1.08 to 1.32 V at ss, 0 °C.
+     - high
+     - M4 gets a wide-swing cascode.
+     - supply_change, open, and the loop study (part two)
+   * - F9 switch-size cap
+     - A thick-oxide switch at a fifth of its segment's W/L moved the segment +1.59 % at tt, 85 °C; at twice the W/L 0.17 to 0.20 %. The generator refuses ratios above 0.2.
+     - medium
+     - The cap is to bind thin-oxide switches only, with thick-oxide ratios up to about 2 and the all-off leakage row kept. The generator still caps every switch.
+     - the trim study and library:sensing_cell, open
+   * - F10 a 3.3 % step at ff
+     - The present cell's ff steps run 10 % over nominal, and mismatch adds 0.28 %. At 3.3 % nominal that is 3.93 % against 3.9 %.
+     - medium
+     - A new cell without the tt-table excess, made narrower by a longer L with each segment's W·L kept, or a nominal step near 3.1 %.
+     - library:sensing_cell, and review:switched_thermometer_step_crossing for the present cell
+   * - F11 wrong resistor extreme
+     - The concept found ss with rppd wcs needing code 31.2, while the project's rows ran the low end at ss with rppd bcs.
+     - medium
+     - ratio_error_mismatch_corners and tcc_mismatch_corners now run at all four resistor extremes of ss and ff.
+     - ratio_error_mismatch_corners and tcc_mismatch_corners in signoff/tsense.toml, open
+   * - F12 narrow M1 takes the headroom
+     - Narrow M1 units cut the spread to 1.64 to 1.72, but left only 0.154 to 0.199 V above the loop's drain node at ss, 0 °C, 1.08 V, against about 0.26 V that M4's cascode needs.
+     - high
+     - The loop study resolves spread and headroom together and shows both the spread and the supply change at ss, 0 °C.
+     - the loop study (part two), supply_change, open
+   * - F13 switches fail the supply row
+     - Every switch way but the smallest steering pair moved the ratio more than 0.75 %, and that pair passed by 0.01 points, since d itself rises 6.2 mV at ss, 85 °C.
+     - high
+     - Steering pairs of the least thin-oxide size with a dump node held by a copy of the cascode, and a regulated cascode on d.
+     - the trim study, supply_change and supply_change_compliance, open
+   * - F14 supply current at code 31
+     - Every switch way drew 5.4 to 5.6 µA at ss, 85 °C, 1.32 V, code 31, above the 5 µA limit.
+     - high
+     - The narrower array of F4, with the supply row at codes 0 and 31 at every corner.
+     - supply_current, open, and the trim study
+   * - F15 loop area
+     - Nine PMOS mirror devices of four 16/5 µm units take 11,037 µm² in one array, against 3,000 µm² for the loop, mirrors, cascode and start-up.
+     - high
+     - The σ budget follows from the range, so the output mirrors may trade matching for area. The loop study reports the area of its devices drawn with the library.
+     - area, open, and the loop study (part two)
+   * - F16 two thin places
+     - The joined concept reached a ratio error of 1.97 % at ff from a 3.93 % step at code 0, and left the isense mirror 9 mV short of saturation at ff, 85 °C, 1.08 V, code 31.
+     - medium
+     - The trim study sizes the segments so that their steps hold at every corner. The loop study gives the isense mirror its headroom.
+     - ratio_error, open, library:sensing_cell, and the loop study (part two)
+   * - F17 loop oscillates
+     - Kicked with 20 nA for 200 ns at tt, the loop swung VGS1 between 0.13 and 0.75 V without end. A 10/10 µm gate capacitor on its drain node settled it.
+     - high
+     - A compensation capacitor, and a transient kick or the loop gain's phase margin at every corner.
+     - the loop study (part two), and tsense:spec:start, open
+   * - F18 start-up, settling and en low
+     - 88 of 90 points started. The ratio settled in up to 23.8 µs from en, and with en low the block drew 829 nA at ff, 85 °C, 1.32 V, 801 nA of it through M2.
+     - medium
+     - A switch that cuts M2 with en, a release that waits for vdd, and a startup bench of the en step and the supply ramp in which a simulator abort counts as a failure.
+     - tsense:spec:start, open
+   * - F19 the kit's corners make the narrow M1's gain
+     - The kit scales the narrow-width threshold term with its corners but draws it independently in its statistics. With the term typical at ss and ff the spread is 2.46, and opposed 3.61.
+     - high
+     - The loop study adds cross corners with the term typical and opposed. The trim range is budgeted on the typical one, and the opposed one is reported.
+     - the loop study's cross-corner table (part one)
+   * - F20 smaller PMOS units cost headroom
+     - The plan's figures come to 25,047 µm² with 16/5 µm PMOS units. Shrinking them by width raised VSG from 0.241 to 0.312 V at 0.9 µA, ff, 85 °C.
+     - medium
+     - Shrink by length at the same W/L, keep the cascodes small and outside the matched array.
+     - area, open, and the loop study's area and headroom figures (part two)
+   * - F21 devices outside the models' range
+     - The kit's MOS models are valid for L up to 10 µm and W up to 10 µm a finger. The library's reference cells use L of 15 to 24 µm, and M1 redrawn as six 0.15/9.5 µm units in series moved VGS1 by +14 to +22 mV.
+     - medium
+     - The generators refuse units outside the range and gain series stacks. The reference cells are redrawn in range.
+     - library:stacks, open
+   * - F22 settling lever
+     - The tap's τ of about 0.55 µs settles in about 2.5 µs, while the isense mirror alone took 5.0 µs to settle within 1 %, and the whole block 23.8 µs.
+     - low
+     - Hold the output mirrors' gates at a replica bias while en is low, or precharge them, after breaking the settling down node by node.
      - the settle stretch row of the startup bench, not measured

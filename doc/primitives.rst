@@ -11,7 +11,7 @@ The unit-device array is the first primitive of the library and the sensing arra
 Design
 ~~~~~~
 
-Each unit comes from Magic's SG13G2 generator (``sg13_lv_nmos`` or ``sg13_lv_pmos``), drawn once for each size and cached in build/devices/. The array places the units on a regular grid and wires them with klayout.db. All coordinates are whole database units of 1 nm, and every box lies on the kit's 5 nm grid. Every rule value comes from the rule table of the kit's KLayout PCell library by its name, such as ``M1_b`` or ``V1_c1``.
+Each unit comes from Magic's SG13G2 generator (``sg13_lv_nmos``, ``sg13_lv_pmos`` or the thick-oxide ``sg13_hv_nmos``), drawn once for each size and cached in build/devices/. The array places the units on a regular grid and wires them with klayout.db. All coordinates are whole database units of 1 nm, and every box lies on the kit's 5 nm grid. Every rule value comes from the rule table of the kit's KLayout PCell library by its name, such as ``M1_b`` or ``V1_c1``.
 
 - Dummies on every edge have gate, drain and source tied to the array's source net, so they stay off.
 - The smallest segments sit nearest the centre of the grid, and larger segments fill rings round them. Each segment's centroid therefore lies near the array's centre.
@@ -41,6 +41,7 @@ Limit                               Value                                      R
 =================================== ========================================== ==================================================
 least finger width W                0.15 µm                                    Act.a
 least length L                      0.13 µm                                    Gat.a
+least length L of thick oxide       0.45 µm                                    Gat.a3
 grid of W and L                     0.01 µm                                    Magic rounds W and L to 10 nm, and LVS would find the rounded size
 W below 0.25 µm                     L at most 0.29 µm                          M1.b inside Magic's own device
 PMOS unit Activ                     nf·L + 0.74 + (nf − 1)·0.44 ≤ 38.34 µm     LU.a, 20 µm to the n-taps on each side
@@ -96,6 +97,16 @@ Cell (``nmos_`` or ``pmos_``)    Unit (W × L µm, nf)   Grid     NMOS µm²    
 ``sweep_longest``                0.25 × longest, 1     1 × 1    1,040         1,577
 ``sweep_longest_fingers``        0.25 × longest, 4     1 × 1    1,040         1,577
 ================================ ===================== ======== ============= =============
+
+Three cells put thick-oxide NMOS units at the edges of their range. The array, the pair and the mirror take them, for switches and start-up devices. The thick-oxide units are 0.3 µm wide, the least W of the kit's thick-oxide model.
+
+================================ ===================== ======== =============
+Cell                             Unit (W × L µm, nf)   Grid     Area µm²
+================================ ===================== ======== =============
+``hvnmos_sweep_least``           0.3 × 0.45, 1         2 × 2    194
+``hvnmos_sweep_fingers``         0.3 × 0.45, 4         2 × 3    380
+``hvnmos_sweep_wide``            5 × 1, 2              1 × 2    539
+================================ ===================== ======== =============
 
 The longest L is 38.22 µm (NMOS) and 37.6 µm (PMOS) at one finger, and 9.22 µm and 9.07 µm at four. The tests build sizes just inside and just past each limit of the size range and check that the refusal names its rule. The areas are from the run at commit 2a7c349. They fell by up to 0.8 µm of width against the run at commit 89fb9ae, since collectors whose rows don't overlap now share a lane.
 
@@ -189,18 +200,20 @@ Reference cells and sweep
 ============================ ======================== ==================== ================== =========
 Cell                         Unit (W × L µm, nf)      Pattern              Grid               Area µm²
 ============================ ======================== ==================== ================== =========
-``pair_reference``           nmos 0.3 × 19, 1         4 + 4 units          2 × 4              1,674
+``pair_reference``           nmos 0.3 × 19, 1         6 + 6 units          2 × 6              2,205
 ``pair_large``               nmos 0.3 × 19, 1         8 + 8 units          4 × 4              2,382
 ``mirror_output``            pmos 4 × 5, 1            4 : 4, cascoded      4 × 4              2,209
 ``mirror_nmos``              nmos 1 × 20, 1           2 : 8, cascoded      4 × 5              3,320
 ``pair_sweep_nmos_least``    nmos 0.15 × 0.13, 1      2 + 2 units          2 × 2              195
+``pair_sweep_hvnmos_least``  hvnmos 0.3 × 0.45, 1     2 + 2 units          2 × 2              235
 ``pair_sweep_pmos_row``      pmos 1 × 1, 2            4 + 4 units          1 × 8              859
 ``mirror_sweep_pmos_least``  pmos 0.15 × 0.13, 1      1 : 1, cascoded      2 × 2              375
+``mirror_sweep_hvnmos``      hvnmos 1 × 1, 1          1 : 2, cascoded      2 × 3              343
 ``mirror_sweep_nmos_odd``    nmos 0.5 × 1, 2          3 : 6, cascoded      6 × 3              772
 ``mirror_sweep_pmos_wide``   pmos 5 × 0.5, 3          1 : 2                1 × 3              862
 ============================ ======================== ==================== ================== =========
 
-``pair_reference`` is the plan's M1, four narrow 0.3/19 µm units a side, about four times the gate area of one. ``mirror_output`` is the sensor's 1:1 output mirror, sized to stay in saturation with 0.45 V across it at 1 µA, 85 °C and vdd = 1.08 V. Every one of these cells passed DRC, LVS and extraction in the runs at commits 89fb9ae and 2a7c349. The dummy ring costs much of each area: ``mirror_output`` has 16 active units among 40.
+``pair_reference`` is the plan's M1 in narrow 0.3/19 µm units, six a side. Four a side met its offset row on seeds 1 to 40 only (review finding R2), and six is the least count that meets it on 200 fresh seeds. The reference loop study sizes M1 again. ``mirror_output`` is the sensor's 1:1 output mirror, sized to stay in saturation with 0.45 V across it at 1 µA, 85 °C and vdd = 1.08 V. Every one of these cells passed DRC, LVS and extraction in the runs at commits 89fb9ae and 2a7c349. The dummy ring costs much of each area: ``mirror_output`` has 16 active units among 40.
 
 Benches and results
 -------------------
@@ -212,12 +225,12 @@ Two command benches measure the extracted cells for signoff.
 
 The limits are rows of signoff/primitives.limits.toml. The plan allows σ of Isense/Iref from mismatch of 1 % in all, and the file shares it as M1 0.7 %, divider 0.3 % and each output mirror 0.45 %. Through the tap the ratio moves by k/(n·UT) = 0.27/(1.35 × 25.85 mV) = 7.74 per volt of M1's gate voltage, so M1's share allows 0.90 mV, and the offset of two such devices √2 × 0.90 = 1.28 mV. A mirror error of 1 % is a third of a trim step. Each output mirror takes 0.25 % of the 0.75 % supply-change limit at the pins' extremes.
 
-All figures below are from ``signoff run signoff/primitives.toml`` at commit 89fb9ae, on the extracted cells. The run at commit 2a7c349 gave the same figures.
+All figures below are from ``signoff run signoff/primitives.toml`` at commit 89fb9ae, on the extracted cells. The runs at commits 2a7c349 and 7d3209e gave the same figures, but for ``pair_offset``, which is from the run at commit 7d3209e with six units a side.
 
 ============================== ================================ ============== ============ =============================
 Row                            Condition                        Limit          Worst        Status
 ============================== ================================ ============== ============ =============================
-``pair_offset``                tt, σ of 40 samples              ≤ 1.28 mV      1.10 mV      met, see below
+``pair_offset``                tt, σ of 40 samples              ≤ 1.28 mV      1.08 mV      met, see below
 ``pair_large_offset``          tt, σ of 40 samples              ≤ 1.28 mV      0.94 mV      met
 ``mirror_output_ratio``        tt, ss, ff at 0, 27 and 85 °C    ±1 %           0.20 %       met, worst at ff and 85 °C
 ``mirror_output_compliance``   tt, ss, ff at 85 °C, 1.08 V      ±0.25 %        −0.008 %     met
@@ -228,7 +241,7 @@ Row                            Condition                        Limit          W
 
 The output mirror holds its ratio within 0.01 % from 0.4 V to vdd − 0.45 V. In the pytest compliance case on its schematic at tt, 85 °C, 1.08 V and 1 µA, the cascode's source sits at 0.87 V and the ratio falls by 1 % only with the output at 0.88 V, well above vdd − 0.45 V = 0.63 V. Its mismatch is another matter. A unit of 4 × 5 µm works in weak inversion at 0.1 µA, and 80 µm² a side gives 0.99 %, over twice its share. The NMOS 1:4 mirror misses at 85 °C because its input VGS, 0.18 V at ff, can't hold both the mirror device and its cascode in saturation. Its input cascode runs at 43 mV, and the mirror devices see 0.13 V and 0.18 V. signoff/pending names both with their figures.
 
-The pair row passes on its 40 fixed seeds, but not by a wide margin. The hand value for pair_reference is 1.53 mV, √2 times the kit's 3.9 mV·µm over √(W·L) for VT together with the current-factor and 4 nm width terms at the simulated gm/Id of 9.5 per volt. The width term of the 0.3 µm units is as large as the VT term. A scratch run of 240 seeds on the schematic gave 1.40 mV, over the limit, so the reference device of the plan meets its share only on these seeds. pair_large, with twice the area, gives 0.94 mV, and 0.98 mV by hand.
+With four units a side the pair row passed on its 40 fixed seeds only. The hand value was 1.53 mV, √2 times the kit's 3.9 mV·µm over √(W·L) for VT together with the current-factor and 4 nm width terms at the simulated gm/Id of 9.5 per volt. The width term of the 0.3 µm units is as large as the VT term. A review drew 200 fresh seeds and found 1.53 mV. With six units a side the hand value is 1.25 mV, and two fresh draws of 200 seeds, ``signoff sim signoff/primitives.toml pair_offset --samples 200`` with ``--seed 7`` and ``--seed 11`` at commit 7d3209e, gave 1.05 mV and 1.14 mV. pair_large, eight units a side, gives 0.94 mV, and 1.08 mV by hand.
 
 Each kind of figure is held against a hand calculation or a second simulation by a pytest case on the schematic netlists.
 
@@ -243,7 +256,7 @@ output compliance                knee from single-device sweeps of the mirror an
 Switched-width array
 --------------------
 
-The switched-width array is the sensing array with its 5-bit trim. Every segment of NMOS sense devices, the base included, drives the common drain ``d`` through its own series switch, and each switch has W/L at the ratio ``switch_ratio`` of its segment's, at most a fifth. Every segment then sees the same drop across its switch. The base's switch sits on ``en``, which you tie high or to the enable. The generator takes the segments either as whole units, as the binary array does, or as explicit widths on Magic's 10 nm grid, one sense device of the unit's L for each width, as the thermometer does.
+The switched-width array is the sensing array with its 5-bit trim. Every segment of thin-oxide NMOS sense devices, the base included, drives the common drain ``d`` through its own series switch, and each switch has W/L at the ratio ``switch_ratio`` of its segment's, at most a fifth. Every segment then sees the same drop across its switch. The base's switch sits on ``en``, which you tie high or to the enable. The generator takes the segments either as whole units, as the binary array does, or as explicit widths on Magic's 10 nm grid, one sense device of the unit's L for each width, as the thermometer does.
 
 Design
 ~~~~~~
@@ -260,7 +273,7 @@ Parameters
 ================= ============================================================ ==========================================
 Parameter         Meaning                                                      Checked
 ================= ============================================================ ==========================================
-``unit``          sense kind (NMOS), finger width W of whole units, L, fingers the array's size range
+``unit``          sense kind, finger width W of whole units, L, fingers         ``sg13_lv_nmos`` only, the array's size range
 ``segments``      (name, units) or (name, widths) pairs, one named ``base``    all of one kind, names unique, widths on the 5 nm and 10 nm grids, devices fill rows × sense columns
 ``rows``          rows of the grid                                             whole number of 1 or more
 ``pattern``       columns, ``a`` sense and ``s`` switch                        only ``a`` and ``s``, at least one of each
@@ -270,7 +283,7 @@ Parameter         Meaning                                                      C
 ``thermometer``   segments after the base must grow in width                   each wider than the one before
 ================= ============================================================ ==========================================
 
-A switch part narrower than the kind allows at its L is refused with the rule named, as are switch parts that outnumber the switch places. You get a ``LayoutError`` or ``DeviceError`` before any file is written.
+A sense width that the kit can't draw is refused with its segment and width named, before any switch is sized from it. A switch part narrower than the kind allows at its L is refused with the rule named, as are switch parts that outnumber the switch places. Thick-oxide sense devices are refused, since the sensor senses in thin oxide. You get a ``LayoutError`` or ``DeviceError`` before any file is written.
 
 Ports
 ~~~~~
@@ -366,7 +379,7 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 Fault                    Patch                                                     Must fail                         Run at commit 2a7c349
 ======================== ========================================================= ================================= ==========================
 ``finger_opened``        drops the Via2 of one unit's drain strip                  lvs of ``sense_array``            caught
-``poly_spacing_cut``     draws two gate poly pieces 0.15 µm apart in each grid     drc                               see below
+``poly_spacing_cut``     draws two gate poly pieces 0.15 µm apart in each grid     drc                               caught at 7d3209e
 ``guard_ring_missing``   leaves out the p-tap ring                                 the guard-ring check              caught
 ``pair_gate_swapped``    wires one unit of a to the gate of b                      lvs of ``pair_reference``         caught
 ``mirror_diode_swapped`` puts a cascoded mirror's gates on the output              lvs of ``mirror_nmos``            caught
@@ -374,4 +387,22 @@ Fault                    Patch                                                  
 ``switch_thin_oxide``    draws the thermometer's switches in thin oxide            ``switch_leakage``                caught
 ======================== ========================================================= ================================= ==========================
 
-The poly spacing fault makes Gat.b fail in every cell of the fault run, but signoff does not count it as caught. While the drc check holds the open rows of the unbuilt cells, signoff names a failing item CELL/RULE and a passing one CELL, so no item can go from pass to fail. The row stays on the pending list with a reason that starts with 'tool:'. ``tests/test_faults.py`` stands in. It applies the same patch to a copy of the package, builds ``nmos_array_small`` clean and planted, and finds no Gat.b space below 0.18 µm in the clean cell and one in the planted cell.
+The poly spacing fault was not counted as caught while the configuration held the unbuilt divider cells, which failed drc on purpose. A failing DRC item is named CELL/RULE, so no item could go from pass to fail. The configuration now lists only built cells, and the run at commit 7d3209e caught all 7 faults.
+
+Cells not drawn yet
+-------------------
+
+These cells of the plan are not drawn yet. Each has its own row on signoff/pending under a ``library:`` key, and none is listed in signoff/primitives.toml until it is built, because a cell that fails on purpose would hide a planted fault in its check.
+
+=========================== ================================================================================ ====================================
+Cell                        What it is                                                                       Pending row
+=========================== ================================================================================ ====================================
+``divider_reference``       rppd divider of the plan, about 1.1 MΩ with one tap near 0.27                     ``library:divider_reference``
+``divider_small``           a small rppd divider for the sweep                                                ``library:divider_small``
+``stacks``                  series stacks of in-range units, 2, 3 and 4 units of both kinds                   ``library:stacks``
+``sensing_cell``            sensing array of the trim study, about 0.1 µA at code 15, steps held at corners   ``library:sensing_cell``
+``decoder``                 5-to-31 thermometer decoder of the project's own gates                            ``library:decoder``
+``decoder_sweep``           2, 3 and 4 bit decoders                                                           ``library:decoder_sweep``
+=========================== ================================================================================ ====================================
+
+The decoder's two planted faults wait for it under ``library:faults:decoder_input_swapped`` and ``library:faults:decoder_layout_swapped``.

@@ -205,9 +205,10 @@ def test_contacts_are_the_kit_size_on_the_grid(device_cache):
 
 
 def test_every_reference_cell_is_signed_off():
+    # Only built cells are listed: a cell that fails on purpose would hide a planted fault
     with open("signoff/primitives.toml", "rb") as stream:
         listed = tomllib.load(stream)["library"]["cells"]
-    assert set(cells.reference()) <= set(listed)
+    assert sorted(listed) == sorted(cells.reference())
 
 
 def test_thick_oxide_units_are_drawn_in_array_pair_and_mirror():

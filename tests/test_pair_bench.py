@@ -174,9 +174,11 @@ def test_mismatch_parameters_of_the_kit():
     assert matching.length_sigma(unit, 4) == pytest.approx(2e-9 / 19e-6 / 2)
     assert matching.parameter("sg13_lv_pmos", "delvto") == pytest.approx(0.0022)
 
-    # Twice the units, half the variance
+    # Variance falls with the unit count
     large = matching.offset_sigma_mv(cells.PAIR_LARGE, 10.0)
-    assert large == pytest.approx(matching.offset_sigma_mv(cells.PAIR_REFERENCE, 10.0) / math.sqrt(2))
+    scale = math.sqrt(cells.PAIR_REFERENCE.units / cells.PAIR_LARGE.units)
+    assert cells.PAIR_LARGE.units != cells.PAIR_REFERENCE.units
+    assert large == pytest.approx(matching.offset_sigma_mv(cells.PAIR_REFERENCE, 10.0) * scale)
 
 
 def test_mismatch_parameters_that_cannot_be_read(tmp_path, monkeypatch):
