@@ -3,8 +3,9 @@
 import functools
 
 from jerlin import devices, kit
-from jerlin.devices import DeviceSpec
+from jerlin.devices import DeviceSpec, ResistorSpec
 from jerlin.layout.array import ArraySpec
+from jerlin.layout.divider import DividerSpec
 from jerlin.layout.grid import longest_length
 from jerlin.layout.mirror import MirrorSpec
 from jerlin.layout.pair import PairSpec
@@ -64,6 +65,26 @@ SWITCHED_THERMOMETER = SwitchedSpec(
 
 # Least W of a thick-oxide unit inside its model's valid range, above the Activ rule that Magic draws to
 THICK_LEAST_WIDTH = 0.3
+
+
+# rppd divider of the plan: 44 bars of 0.8 x 77.1 um, about 1.1 MOhm, with its tap after 12 bars (k = 0.2727).
+# The tap's mismatch goes with the bars' total area and width. The plan's 0.5 um width gives 0.10 % of k by
+# hand against the divider's share of 0.08 %, 0.7 um gives 0.068 %, which 40 samples may read 18 % high,
+# and 0.8 um gives 0.058 %.
+DIVIDER_REFERENCE = DividerSpec("divider_reference", ResistorSpec(0.8, 77.1), units=44, taps=(("tap", 12),))
+DIVIDER_SMALL = DividerSpec("divider_small", ResistorSpec(0.5, 2.0), units=6, taps=(("low", 2), ("high", 4)))
+
+
+def divider_sweep():
+    """Dividers at the edges of the generator's range: least bar, a wide bar with two taps and a wide space, a long
+    bar with none"""
+
+    least = ResistorSpec(kit.rule("Rppd_a"), kit.rule("Rppd_e"))
+    return [
+        DividerSpec("divider_sweep_least", least, units=2, taps=(("tap", 1),)),
+        DividerSpec("divider_sweep_wide", ResistorSpec(5.0, 2.0), units=3, taps=(("low", 1), ("high", 2)), space=1.0),
+        DividerSpec("divider_sweep_long", ResistorSpec(0.5, 100.0), units=2),
+    ]
 
 
 def sweep():
@@ -145,5 +166,6 @@ def reference():
     """Every reference cell by name; the sweep reads the kit's rule table"""
 
     specs = (SENSE_ARRAY, NMOS_SMALL, PMOS_SMALL, *sweep(), PAIR_REFERENCE, PAIR_LARGE, MIRROR_OUTPUT, MIRROR_NMOS,
-             *pattern_sweep(), SWITCHED_BINARY, SWITCHED_THERMOMETER, *switched_sweep())
+             *pattern_sweep(), SWITCHED_BINARY, SWITCHED_THERMOMETER, *switched_sweep(), DIVIDER_REFERENCE,
+             DIVIDER_SMALL, *divider_sweep())
     return {spec.name: spec for spec in specs}

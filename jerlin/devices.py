@@ -61,19 +61,7 @@ class DeviceSpec:
             raise DeviceError(f"unknown device {self.kind!r}: known are {', '.join(KINDS)}")
         length_rule = KINDS[self.kind]["length_rule"]
         for name, value, rule in (("W", self.width, WIDTH_RULE), ("L", self.length, length_rule)):
-            if not isinstance(value, (int, float)) or isinstance(value, bool):
-                raise DeviceError(f"{name} must be a number in um, not {value!r}")
-            if not math.isfinite(value):
-                raise DeviceError(f"{name} = {value} um is not a finite number")
-            least = kit.rule(rule)
-            if value < least - 1e-9:
-                raise DeviceError(f"{name} = {value} um is below the kit minimum of {least:g} um for "
-                                  f"{self.kind} ({rule.replace('_', '.')})")
-            if not kit.on_grid(value):
-                raise DeviceError(f"{name} = {value} um is off the {kit.GRID} um grid")
-            if not kit.on_grid(value, MAGIC_GRID):
-                raise DeviceError(f"{name} = {value} um is off the {MAGIC_GRID} um grid on which "
-                                  f"Magic's generator draws, so the layout would not match the schematic")
+            check_size(name, value, kit.rule(rule), rule, self.kind)
         if self.width < NARROW_WIDTH - 1e-9 and self.length > NARROW_LONGEST + 1e-9:
             raise DeviceError(f"M1.b: Magic's {self.kind} at W = {self.width} um and L = {self.length} um puts its "
                               f"gate contact too near the source and drain strips; below W = {NARROW_WIDTH} um "
@@ -99,12 +87,64 @@ class DeviceSpec:
     def squares(self):
         return self.width * self.fingers / self.length
 
+    def generator(self):
+        """Magic generator call with its parameters"""
+
+        return f"sg13g2::{self.kind} w {self.width} l {self.length} nf {self.fingers} {GENERATOR_OPTIONS}"
+
+
+def check_size(label, value, least, rule, kind):
+    """Refuse a size in um that is no finite number, lies below least, or is off the 5 nm or Magic's grid"""
+
+    if not isinstance(value, (int, float)) or isinstance(value, bool):
+        raise DeviceError(f"{label} must be a number in um, not {value!r}")
+    if not math.isfinite(value):
+        raise DeviceError(f"{label} = {value} um is not a finite number")
+    if value < least - 1e-9:
+        raise DeviceError(f"{label} = {value} um is below the kit minimum of {least:g} um for "
+                          f"{kind} ({rule.replace('_', '.')})")
+    if not kit.on_grid(value):
+        raise DeviceError(f"{label} = {value} um is off the {kit.GRID} um grid")
+    if not kit.on_grid(value, MAGIC_GRID):
+        raise DeviceError(f"{label} = {value} um is off the {MAGIC_GRID} um grid on which "
+                          f"Magic's generator draws, so the layout would not match the schematic")
+
+
+# Straight rppd bar: no guard ring, contacts and no contact bars at the heads (CntB.h1), Metal1 only
+RESISTOR_OPTIONS = "m 1 nx 1 dummy 0 guard 0 bar 0 snake 0 full_metal 1 vias 0 doports 0"
+RESISTOR_KIND = "rppd"
+
+
+@dataclass(frozen=True)
+class ResistorSpec:
+    """One straight rppd bar: width and body length in um"""
+
+    width: float
+    length: float
+
+    def check(self):
+        """Raise DeviceError for a bar that can't be drawn, naming the rule"""
+
+        check_size("W", self.width, kit.rule("Rppd_a"), "Rppd_a", RESISTOR_KIND)
+        check_size("L", self.length, kit.rule("Rppd_e"), "Rppd_e", RESISTOR_KIND)
+        return self
+
+    @property
+    def name(self):
+        return f"{RESISTOR_KIND}_w{_length_text(self.width)}_l{_length_text(self.length)}"
+
+    @property
+    def squares(self):
+        return self.length / self.width
+
+    def generator(self):
+        return f"sg13g2::{RESISTOR_KIND} w {self.width} l {self.length} {RESISTOR_OPTIONS}"
+
 
 def _magic_script(spec, gds_path):
     return "\n".join([
         f"random seed {MAGIC_SEED}",
-        f"set cell [magic::gencell_makecell sg13g2::{spec.kind} w {spec.width} l {spec.length} "
-        f"nf {spec.fingers} {GENERATOR_OPTIONS}]",
+        f"set cell [magic::gencell_makecell {spec.generator()}]",
         "load $cell",
         f"gds write {gds_path}",
         "quit -noprompt",
@@ -162,6 +202,13 @@ def _layer(layout, name):
 def load(layout, spec, cache_dir, kit_name=kit.KIT, cell_name=None):
     """Copy a device into layout as cell cell_name (default spec.name), and find its terminals"""
 
+    cell = copy_cell(layout, spec, cache_dir, kit_name, cell_name)
+    return cell, terminals(layout, cell)
+
+
+def copy_cell(layout, spec, cache_dir, kit_name=kit.KIT, cell_name=None):
+    """Copy a device drawn by Magic into layout as cell cell_name (default spec.name), without its labels"""
+
     cell_name = cell_name or spec.name
     cell = layout.cell(cell_name)
     if cell is None:
@@ -178,7 +225,7 @@ def load(layout, spec, cache_dir, kit_name=kit.KIT, cell_name=None):
 
         cell = layout.create_cell(cell_name)
         cell.copy_tree(top)
-    return cell, terminals(layout, cell)
+    return cell
 
 
 def terminals(layout, cell):

@@ -21,11 +21,14 @@ LAYERS = {
     "Metal2.pin": (10, 2),
     "Metal2.text": (10, 25),
     "pSD": (14, 0),
+    "SalBlock": (28, 0),
     "Via1": (19, 0),
     "Via2": (29, 0),
     "Metal3": (30, 0),
     "NWell": (31, 0),
     "ThickGateOx": (44, 0),
+    "EXTBlock": (111, 0),
+    "PolyRes": (128, 0),
 }
 
 RULE_TABLE = Path("libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json")

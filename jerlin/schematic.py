@@ -3,6 +3,7 @@
 from pathlib import Path
 
 from jerlin.layout.array import ArraySpec
+from jerlin.layout.divider import SUBSTRATE, DividerSpec
 from jerlin.layout.draw import LayoutError
 from jerlin.layout.mirror import MirrorSpec
 from jerlin.layout.pair import PairSpec
@@ -86,11 +87,31 @@ def switched_netlist(spec):
     return "\n".join(lines) + "\n"
 
 
+def resistor_line(name, plus, minus, body, unit):
+    """One kit rppd instance"""
+
+    return f"X{name} {plus} {minus} {body} rppd w={_um(unit.width)} l={_um(unit.length)}"
+
+
+def divider_netlist(spec):
+    """rppd divider: one instance a bar from the bottom up, then the two dummies tied to the substrate"""
+
+    spec.check()
+    lines = [f"* {spec.name}: rppd divider of {spec.units} bars of {spec.unit.name} with 2 dummies",
+             f".subckt {spec.name} {' '.join(spec.ports)}"]
+    for count in range(1, spec.units + 1):
+        lines.append(resistor_line(f"R{count}", spec.node(count), spec.node(count - 1), SUBSTRATE, spec.unit))
+    for index in range(2):
+        lines.append(resistor_line(f"D{index + 1}", SUBSTRATE, SUBSTRATE, SUBSTRATE, spec.unit))
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
 def netlist(spec):
     """Netlist of any primitive spec"""
 
     writers = {ArraySpec: array_netlist, PairSpec: pair_netlist, MirrorSpec: mirror_netlist,
-               SwitchedSpec: switched_netlist}
+               SwitchedSpec: switched_netlist, DividerSpec: divider_netlist}
     writer = writers.get(type(spec))
     if writer is None:
         raise LayoutError(f"no schematic for {spec!r}")
