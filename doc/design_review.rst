@@ -226,6 +226,16 @@ Findings while building
      - low
      - None beyond the area work of B3. A larger first segment would shorten the switches but raise the sensing current.
      - switched_thermometer_area
+   * - B23 divider width
+     - The plan's divider of 0.5 µm rppd bars, about 1,070 µm² of bar for 1.1 MΩ, gives σ of the tap ratio of 0.10 % of k by the kit's matching figures, against the divider's share of 0.08 %. At 0.7 µm the hand value is 0.068 %, and one 40-sample run read 0.080 %, since the draw changes with the order of the extracted devices.
+     - medium
+     - Bars of 0.8 µm by 77.1 µm, 44 of them with the tap after 12, give 0.058 % by hand and 0.056 % over 40 samples. The cell is 4,004 µm² against the plan's 2,500 µm². The reference study may split the budget again and let the divider shrink.
+     - divider_tap_mismatch, and two 200-seed draws at commit 6c4d9f9 (0.059 % and 0.056 %)
+   * - B24 rppd without EXTBlock
+     - Magic's rppd generator writes no EXTBlock (111/0), while the kit's KLayout decks find an rppd body only where PolyRes and EXTBlock overlap, and Rppd.d wants EXTBlock 0.18 µm round the poly.
+     - medium
+     - The divider draws one EXTBlock box over the row of bars with klayout.db, on the pSD box that Magic draws round each bar, which keeps that margin.
+     - drc and lvs of the five divider cells
 
 Third review round
 ------------------
@@ -252,7 +262,7 @@ Third review round
    * - T3 binary build area
      - The drawn binary array, a 2.2 MΩ divider and the rest come to over 20,000 µm² before top-level wiring.
      - low
-     - The plan's divider falls to about 1.1 MΩ. The switched binary array is 8,272 µm² and the thermometer array 7,836 µm², both within the 8,500 µm² budget.
+     - The plan's divider falls to about 1.1 MΩ, drawn as divider_reference at 4,004 µm² (B23). The switched binary array is 8,272 µm² and the thermometer array 7,836 µm², both within the 8,500 µm² budget.
      - area, open, and the divider cells
    * - T4 tap settling
      - About 0.46 MΩ of tap into about 14 pF of array gate settles to 1 % in about 36 µs, against the 10 µs stretch row.

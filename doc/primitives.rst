@@ -1,7 +1,7 @@
 Primitive library
 =================
 
-The library has four primitives so far. The unit-device array, the common-centroid pair, the ratioed mirror and the switched-width array all place MOS units on one grid with the same dummies, tap strips, wiring and guard rings, so a size that one of them draws clean the others draw clean too. The drawing helpers are in ``jerlin.layout.draw``, the shared grid in ``jerlin.layout.grid``, and each primitive has its own module in ``jerlin/layout/``.
+The library has five primitives so far. The unit-device array, the common-centroid pair, the ratioed mirror and the switched-width array all place MOS units on one grid with the same dummies, tap strips, wiring and guard rings, so a size that one of them draws clean the others draw clean too. The rppd divider draws a string of resistor bars with taps. The drawing helpers are in ``jerlin.layout.draw``, the shared grid in ``jerlin.layout.grid``, and each primitive has its own module in ``jerlin/layout/``.
 
 Unit-device array
 -----------------
@@ -359,6 +359,98 @@ thermometer steps         width times current per square from the table, t1 over
 all-off current           switch squares times the off current per square of one sg13_hv_nmos          within a factor of 1.5 at ff and 85 °C
 ========================= ============================================================================ ====================================
 
+rppd divider
+------------
+
+The divider sets the loop's reference current, Iref = VGS1/R, and the sense gate at the tap, k·VGS1. It is a string of identical straight rppd bars in series from ``bottom`` to ``top``, with a tap after any count of bars. A dummy bar stands at each end of the row, and a p-tap ring closes round the whole cell.
+
+Design
+~~~~~~
+
+Each bar comes from Magic's SG13G2 generator ``rppd``, with no guard ring, single contacts at the heads (``bar 0``, for CntB.h1) and Metal1 only, cached in build/devices/. The bars stand side by side at the least poly space Gat.b unless you give another. Bar j joins bar j + 1 at the top for odd j and at the bottom for even j, so the string folds back and forth and every joint is a short Metal1 strap between two heads.
+
+- Magic writes no EXTBlock (111/0). The kit's KLayout decks find an rppd body only where PolyRes and EXTBlock overlap, and Rppd.d wants EXTBlock 0.18 µm round the poly. The generator draws it with klayout.db as one box over the row, on the same box as the pSD that Magic draws round each bar, which already keeps Rppd.d and EXTB.a. One pSD and one SalBlock box also cover the spaces between bars, so that every bar sits in the same implant and block. Magic's extraction finds each bar as an ``rppd`` device, and LVS compares the merged series lengths between the ports.
+- Every head reaches 0.5 µm beyond its contacts in Metal1, whether it carries a port or not, so that every bar sees the same metal. The dummies' heads tie to the ring, and LVS drops them as shorted devices on both sides.
+- The ring keeps 1 µm from the EXTBlock, more than the 0.31 µm of EXTB.c to the ring's pSD.
+
+=========== ============================================================ ==========================================
+Parameter   Meaning                                                      Checked
+=========== ============================================================ ==========================================
+``unit``    bar width W and body length L in µm                          W at least 0.5 µm (Rppd.a), L at least 0.5 µm (Rppd.e), both on the 5 nm and 10 nm grids
+``units``   bars in series                                               whole number of 2 or more
+``taps``    (name, count) pairs, count bars from the bottom              names lower-case and unique, 0 < count < units, counts rising
+``space``   poly space between bars in µm, by default Gat.b              at least Gat.b (0.18 µm)
+=========== ============================================================ ==========================================
+
+A tap outside the string, taps out of order, a bar below the rppd minimum and a size off the grid are refused before any file is written, with a ``LayoutError`` or ``DeviceError`` that names the rule.
+
+============= ========= =======================================================
+Port          Layer     Description
+============= ========= =======================================================
+``top``       Metal2    the string's top end
+tap names     Metal2    one port for each tap, such as ``tap``
+``bottom``    Metal2    the string's bottom end
+``b``         Metal1    the p-tap ring and the bars' substrate terminal
+============= ========= =======================================================
+
+Reference cells and sweep
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+======================== ================== ======= ======================== ========= ==============
+Cell                     Bar (W × L µm)     Bars    Taps (bars from bottom)  Space µm  Area µm²
+======================== ================== ======= ======================== ========= ==============
+``divider_reference``    0.8 × 77.1         44      tap 12                   0.18      4,004
+``divider_small``        0.5 × 2            6       low 2, high 4            0.18      65
+``divider_sweep_least``  0.5 × 0.5          2       tap 1                    0.18      36
+``divider_sweep_wide``   5 × 2              3       low 1, high 2            1.0       234
+``divider_sweep_long``   0.5 × 100          2       none                     0.18      666
+======================== ================== ======= ======================== ========= ==============
+
+``divider_reference`` is the plan's divider, about 1.1 MΩ with its tap at k = 12/44 = 0.2727. Its width is set by the tap's mismatch, which falls with the bars' total area and width. The plan's 0.5 µm bars would take about 1,860 µm² but give σ of 0.10 % of k by hand, against the divider's share of 0.08 %. The 0.8 µm bars give 0.058 % and take 4,004 µm², against the plan's 2,500 µm² (review finding B23). All five cells passed DRC, LVS and extraction in the run at commit 6c4d9f9.
+
+Bench and results
+~~~~~~~~~~~~~~~~~
+
+``python3 -m jerlin.benches.divider CELL`` holds ``top`` at 0.45 V, the loop's VGS1, and ``bottom`` and ``b`` at 0 V. It prints the resistance ``resistance_kohm``, each tap's ratio and its error against its count in per cent, the worst of those errors ``tap_error_pct``, and ``tc_ppm_per_k``, (R(85 °C) − R(0 °C)) / (R(27 °C) × 85 K), from operating points at 0 and 85 °C in the same run.
+
+The rows are in signoff/primitives.limits.toml and run at tt, ss and ff and at rppd bcs and wcs with typical MOS. The divider's share of the 1 % budget for σ of the ratio is 0.3 %. The tap reaches the sense gate, so the ratio moves by VGS1·k/(n·UT) = 3.5 times the relative error of k, and the total R moves Iref one for one. Giving R 0.1 % leaves the tap √(0.3² − 0.1²)/3.5 = 0.08 % of k. All figures below are from ``signoff run signoff/primitives.toml`` at commit 6c4d9f9, on the extracted cells.
+
+================================== ==================================== ==================== ============== ======
+Row                                Condition                            Limit                Worst          Status
+================================== ==================================== ==================== ============== ======
+``divider_resistance``             five corners                         950 to 1,250 kΩ      981.5 (bcs)    met
+``divider_tap_ratio``              five corners, no mismatch            ±0.1 %               −0.0001 %      met
+``divider_small_tap_ratio``        five corners, no mismatch            ±0.1 %               0 %            met
+``divider_tap_mismatch``           tt, σ of 40 samples                  ≤ 0.08 %             0.056 %        met
+``divider_resistance_mismatch``    tt, σ/mean of 40 samples             ≤ 0.001              0.00040        met
+``divider_tc``                     five corners, 0 to 85 °C             ±500 ppm/K           178.8 (wcs)    met
+================================== ==================================== ==================== ============== ======
+
+======================= ============ ============ ============
+Corner                  R (kΩ)       k            TC (ppm/K)
+======================= ============ ============ ============
+rppd typical            1,090.1      0.2727       178.4
+rppd bcs                981.5        0.2727       178.0
+rppd wcs                1,198.7      0.2727       178.8
+======================= ============ ============ ============
+
+Two fresh draws of 200 seeds, ``signoff sim signoff/primitives.toml divider_reference --samples 200`` with ``--seed 3`` and ``--seed 5`` at commit 6c4d9f9, gave σ of the tap ratio of 0.059 % and 0.056 %, and σ/mean of R of 0.00036 and 0.00040.
+
+Each kind of figure is held against a hand calculation from the kit's rppd model by a pytest case on the schematic netlist, ``tests/test_divider.py``. The hand figures are in ``jerlin.benches.resistor``, which reads the model's parameters from the kit.
+
+====================== ================================================================================ ==============================
+Figure                 Hand calculation                                                                 Agreement
+====================== ================================================================================ ==============================
+R                      sheet resistance × L / (W + 0.012 µm), the model's two width offsets, plus two   within 0.1 % at typical and wcs
+                       contacts of 35 Ω·µm / W, for each bar
+tap ratio              bar counts, 12/44                                                                within 10 ppm
+TC of R                tc1 and tc2 on the body and tc1rc on the contacts, about 27 °C                   within 1 ppm/K
+σ of the tap ratio     the kit's local σ of rsh (1.5 % µm) and of W and L (0.01 µm^1.5) for a bar,      0.063 % against 0.058 %
+                       times √((N − n)/(n N))                                                           over 40 samples, within 30 %
+====================== ================================================================================ ==============================
+
+Planted fault ``divider_tap_moved`` labels every tap one bar higher in the layout than in the schematic. It must fail ``divider_tap_ratio``, which it did in the run at commit 6c4d9f9 with an error of 8.33 % (13/12). LVS finds it too, since it compares the merged lengths of the series bars between ports.
+
 Guard-ring check
 ----------------
 
@@ -384,6 +476,7 @@ Fault                    Patch                                                  
 ``pair_gate_swapped``    wires one unit of a to the gate of b                      lvs of ``pair_reference``         caught
 ``mirror_diode_swapped`` puts a cascoded mirror's gates on the output              lvs of ``mirror_nmos``            caught
 ``trim_switch_swapped``  gives the switches of t1 and t31 each other's gate port   lvs of ``switched_thermometer``   caught
+``divider_tap_moved``    labels every divider tap one bar higher in the layout     ``divider_tap_ratio``             caught at 6c4d9f9
 ``switch_thin_oxide``    draws the thermometer's switches in thin oxide            ``switch_leakage``                caught
 ======================== ========================================================= ================================= ==========================
 
@@ -397,8 +490,6 @@ These cells of the plan are not drawn yet. Each has its own row on signoff/pendi
 =========================== ================================================================================ ====================================
 Cell                        What it is                                                                       Pending row
 =========================== ================================================================================ ====================================
-``divider_reference``       rppd divider of the plan, about 1.1 MΩ with one tap near 0.27                     ``library:divider_reference``
-``divider_small``           a small rppd divider for the sweep                                                ``library:divider_small``
 ``stacks``                  series stacks of in-range units, 2, 3 and 4 units of both kinds                   ``library:stacks``
 ``sensing_cell``            sensing array of the trim study, about 0.1 µA at code 15, steps held at corners   ``library:sensing_cell``
 ``decoder``                 5-to-31 thermometer decoder of the project's own gates                            ``library:decoder``

@@ -212,7 +212,7 @@ def test_every_reference_cell_is_signed_off():
 
 
 def test_thick_oxide_units_are_drawn_in_array_pair_and_mirror():
-    thick = [spec for spec in cells.reference().values() if spec.unit.kind == "sg13_hv_nmos"]
+    thick = [spec for spec in cells.reference().values() if getattr(spec.unit, "kind", None) == "sg13_hv_nmos"]
     kinds = {type(spec).__name__ for spec in thick}
     print(f"thick-oxide sweep cells: {', '.join(spec.name for spec in thick)}")
     assert kinds == {"ArraySpec", "PairSpec", "MirrorSpec"}

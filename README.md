@@ -2,7 +2,7 @@
 
 This project holds two things for IHP SG13G2.
 
-- A Python library of 1.2 V layout primitives, `jerlin`. It has four primitives so far. The unit-device array draws rows by columns of identical MOS units with a ring of dummies, tap strips and a p-tap guard ring. The common-centroid pair, the ratioed mirror with an optional cascode, and the switched-width array of sense devices behind trim switches are drawn on the same grid. Each draws every size it accepts clean in DRC and LVS, and refuses the others by the rule they would break. A sweep of cells at the edges of that range is signed off with the reference cells. The primitives not drawn yet, such as the rppd divider and the trim decoder, are listed in doc/primitives.rst and on signoff/pending.
+- A Python library of 1.2 V layout primitives, `jerlin`. It has five primitives so far. The unit-device array draws rows by columns of identical MOS units with a ring of dummies, tap strips and a p-tap guard ring. The common-centroid pair, the ratioed mirror with an optional cascode, and the switched-width array of sense devices behind trim switches are drawn on the same grid. The rppd divider draws a string of identical resistor bars with taps and a dummy bar at each end. Each draws every size it accepts clean in DRC and LVS, and refuses the others by the rule they would break. A sweep of cells at the edges of that range is signed off with the reference cells. The primitives not drawn yet, such as the trim decoder, are listed in doc/primitives.rst and on signoff/pending.
 - tsense, a subthreshold-MOS temperature sensor built and trimmed with that library. An sg13_lv_nmos array in weak inversion is biased from a ZTC reference, so that Isense/Iref rises about 3 %/K, and a 5-bit width trim set at 27 °C fixes the ratio. The sensor is not drawn yet. signoff/pending says what is still open.
 
 ## What you need
@@ -14,7 +14,7 @@ This project holds two things for IHP SG13G2.
 | `signoff` | the project's sign-off, which the project does not ship |
 | `python3` 3.11 or newer, with pip | the `jerlin` package with numpy, pytest and the `klayout` wheel from PyPI |
 
-The layout code uses the `klayout` module of the klayout wheel, which the set-up installs with pip. Every device so far comes from Magic's SG13G2 generators, `sg13_lv_nmos`, `sg13_lv_pmos` and the thick-oxide `sg13_hv_nmos` for the trim switches and other thick-oxide units. The SG13_dev PCells of KLayout are not used. Magic draws W and L on a 10 nm grid, so the generators take sizes on that grid only.
+The layout code uses the `klayout` module of the klayout wheel, which the set-up installs with pip. Every device so far comes from Magic's SG13G2 generators, `sg13_lv_nmos`, `sg13_lv_pmos` and the thick-oxide `sg13_hv_nmos` for the trim switches and other thick-oxide units, and `rppd` for the divider's bars. Magic writes no EXTBlock layer for an rppd bar, while the kit's KLayout decks find an rppd body only where PolyRes and EXTBlock overlap, so the divider generator draws it with klayout.db over the row of bars. The SG13_dev PCells of KLayout are not used. Magic draws W and L on a 10 nm grid, so the generators take sizes on that grid only.
 
 ## Two commands
 
@@ -51,10 +51,10 @@ signoff/pending holds one row for each open item, as `NAME:CHECK:ITEM` and a pla
 | Path | Contents |
 |---|---|
 | jerlin/kit.py, jerlin/devices.py | kit facts and rules by their rule-table names, Magic devices |
-| jerlin/layout/ | drawing helpers, the unit grid, and one module for each primitive (array, pair, mirror, switched) |
+| jerlin/layout/ | drawing helpers, the unit grid, and one module for each primitive (array, pair, mirror, switched, divider) |
 | jerlin/schematic.py | schematic netlists, written apart from the layouts |
 | jerlin/checks/ | the guard-ring check |
-| jerlin/benches/ | ngspice runner, the command benches that signoff calls (bias, pair, mirror, switched), and the width-density run that sizes the thermometer |
+| jerlin/benches/ | ngspice runner, the command benches that signoff calls (bias, pair, mirror, switched, divider), hand figures of the kit's MOS and rppd mismatch, and the width-density run that sizes the thermometer |
 | signoff/ | sign-off configurations, the locked sensor specification, the project's primitive limits, pending list |
 | tests/ | pytest cases, case generators in tests/cases/, planted faults in tests/faults/ |
 | doc/ | the primitive guide and the design review table |
