@@ -11,8 +11,9 @@ from jerlin.layout.mirror import MirrorSpec
 from jerlin.layout.pair import PairSpec
 from jerlin.layout.switched import SwitchedSpec, base_widths, geometric_widths
 
-# Sensing array of the plan: base of 33 units and binary trim segments of 1 to 16 units
-SENSE_UNIT = DeviceSpec("sg13_lv_nmos", width=2.4, length=24.0)
+# Sensing array of the plan: base of 33 units and binary trim segments of 1 to 16 units. Each unit is the plan's
+# 2.4/24 um drawn as three 2.4/8 um devices in series, inside the model's valid range.
+SENSE_UNIT = DeviceSpec("sg13_lv_nmos", width=2.4, length=8.0, stack=3)
 SENSE_ARRAY = ArraySpec(
     name="sense_array", unit=SENSE_UNIT, rows=16, columns=4,
     segments=(("base", 33), ("t0", 1), ("t1", 2), ("t2", 4), ("t3", 8), ("t4", 16)))
@@ -25,42 +26,46 @@ PMOS_SMALL = ArraySpec(
     name="pmos_array_small", unit=DeviceSpec("sg13_lv_pmos", width=1.0, length=2.0, fingers=2),
     rows=2, columns=2, segments=(("ref", 2), ("out", 2)))
 
-# Reference device M1 of the loop in narrow 0.3/19 um units: six a side, the least count that meets the
-# offset row on 200 fresh seeds (four a side met it on seeds 1 to 40 only), and eight a side
-REFERENCE_UNIT = DeviceSpec("sg13_lv_nmos", width=0.3, length=19.0)
+# Reference device M1 of the loop in narrow 0.3/19 um units, each two 0.3/9.5 um devices in series: six a side,
+# the least count that met the offset row on 200 fresh seeds (four a side met it on seeds 1 to 40 only), and
+# eight a side
+REFERENCE_UNIT = DeviceSpec("sg13_lv_nmos", width=0.3, length=9.5, stack=2)
 PAIR_REFERENCE = PairSpec("pair_reference", REFERENCE_UNIT, units=6, rows=2)
 PAIR_LARGE = PairSpec("pair_large", REFERENCE_UNIT, units=8, rows=4)
 
-# Cascoded PMOS output mirror, 1:1, and a cascoded NMOS 1:4 mirror
+# Cascoded PMOS output mirror, 1:1, and a cascoded NMOS 1:4 mirror of 1/20 um units, two 1/10 um in series
 MIRROR_OUTPUT = MirrorSpec("mirror_output", DeviceSpec("sg13_lv_pmos", width=4.0, length=5.0),
                            input_units=4, output_units=4, rows=2, cascode=True)
-MIRROR_NMOS = MirrorSpec("mirror_nmos", DeviceSpec("sg13_lv_nmos", width=1.0, length=20.0),
+MIRROR_NMOS = MirrorSpec("mirror_nmos", DeviceSpec("sg13_lv_nmos", width=1.0, length=10.0, stack=2),
                          input_units=2, output_units=8, rows=2, cascode=True)
 
-# Binary switched array: 33 base units and 1 to 16 units of 1.9 x 19 um, one thick-oxide switch column
+# Binary switched array: 33 base units and 1 to 16 units of 1.9/19 um, each two 1.9/9.5 um in series, one
+# thick-oxide switch column. The switches are two 7.5 um devices in series, the shortest at which t0's switch
+# reaches the thick-oxide model's least W of 0.3 um.
 SWITCHED_BINARY = SwitchedSpec(
-    "switched_binary", DeviceSpec("sg13_lv_nmos", width=1.9, length=19.0),
+    "switched_binary", DeviceSpec("sg13_lv_nmos", width=1.9, length=9.5, stack=2),
     segments=(("base", 33), ("t0", 1), ("t1", 2), ("t2", 4), ("t3", 8), ("t4", 16)),
-    rows=16, pattern="aaaas", switch_kind="sg13_hv_nmos", switch_length=12.5)
+    rows=16, pattern="aaaas", switch_kind="sg13_hv_nmos", switch_length=7.5, switch_stack=2)
 
-# Current per square (nA) against width (um) of sg13_lv_nmos at L = 15 um, tt, 27 C, VDS = 0.25 V, at the gate
-# where a 1 um device carries 22.5 nA per square. Made by
-#   python3 -m jerlin.benches.width_density --length 15 --widths 1.0 1.2 1.4 1.6 1.8 2.0 2.2 2.4 2.6 2.8 3.0
+# Current per square (nA) against width (um) of sg13_lv_nmos as two 7.5 um devices in series, tt, 27 C,
+# VDS = 0.25 V, at the gate where a 1 um stack carries 22.5 nA per square. Made by
+#   python3 -m jerlin.benches.width_density --length 7.5 --stack 2 --widths 1.0 1.2 1.4 1.6 1.8 2.0 2.2 2.4 2.6 2.8 3.0
 # In weak inversion a wide device carries more per square than a narrow one, 28.8 against 22.5 nA here,
 # so widths in a plain geometric series would give steps from 2.3 to 3.2 %.
-THERMOMETER_DENSITY = ((1.0, 22.4999), (1.2, 22.7521), (1.4, 23.1829), (1.6, 23.7239), (1.8, 24.3383),
-                       (2.0, 25.0043), (2.2, 25.7084), (2.4, 26.4414), (2.6, 27.1970), (2.8, 27.9708),
-                       (3.0, 28.7592))
+THERMOMETER_DENSITY = ((1.0, 22.5003), (1.2, 22.7385), (1.4, 23.1616), (1.6, 23.6987), (1.8, 24.3118),
+                       (2.0, 24.9783), (2.2, 25.6843), (2.4, 26.4203), (2.6, 27.1798), (2.8, 27.9582),
+                       (3.0, 28.7519))
 
-# Thermometer switched array: a base in 13 devices and 31 segments whose currents step by 3.0 % at tt, L = 15 um,
-# about 0.1 uA at code 15. The first segment's switch sets the switch length.
+# Thermometer switched array: a base in 13 devices and 31 segments whose currents step by 3.0 % at tt, each sense
+# device two of L = 7.5 um in series for the plan's 15 um, about 0.1 uA at code 15. The first segment's switch
+# sets the switch length: two 8.9 um devices in series bring it to the thick-oxide model's least W of 0.3 um.
 THERMOMETER_FIRST = 1.27
 THERMOMETER_WIDTHS = geometric_widths(THERMOMETER_FIRST, 0.03, 31, THERMOMETER_DENSITY)
 SWITCHED_THERMOMETER = SwitchedSpec(
-    "switched_thermometer", DeviceSpec("sg13_lv_nmos", width=1.0, length=15.0),
+    "switched_thermometer", DeviceSpec("sg13_lv_nmos", width=1.0, length=7.5, stack=2),
     segments=(("base", base_widths(THERMOMETER_FIRST, 0.03, 13, THERMOMETER_DENSITY)),
               *((f"t{index + 1}", (width,)) for index, width in enumerate(THERMOMETER_WIDTHS))),
-    rows=22, pattern="saas", switch_kind="sg13_hv_nmos", switch_length=14.8, thermometer=True)
+    rows=22, pattern="saas", switch_kind="sg13_hv_nmos", switch_length=8.9, switch_stack=2, thermometer=True)
 
 
 # Least W of a thick-oxide unit inside its model's valid range, above the Activ rule that Magic draws to
@@ -95,6 +100,7 @@ def sweep():
     narrow = round(devices.NARROW_WIDTH - devices.MAGIC_GRID, 3)
     cells = []
     for kind, short in (("sg13_lv_nmos", "nmos"), ("sg13_lv_pmos", "pmos")):
+        (_, longest), (_, widest) = devices.valid_range(kind)
         cells += [
             ArraySpec(f"{short}_sweep_least", DeviceSpec(kind, width, length), 2, 2, (("a", 1), ("e", 3))),
             ArraySpec(f"{short}_sweep_fingers", DeviceSpec(kind, width, length, 4), 2, 3, (("a", 2), ("e", 4))),
@@ -103,14 +109,23 @@ def sweep():
                       + devices.MAGIC_GRID, 3)), 1, 4, (("a", 1), ("e", 3))),
             ArraySpec(f"{short}_sweep_column", DeviceSpec(kind, 1.0, 1.0, 2), 4, 1, (("a", 1), ("e", 1), ("f", 2))),
             ArraySpec(f"{short}_sweep_wide", DeviceSpec(kind, 5.0, 0.5, 3), 2, 2, (("a", 4),)),
-            ArraySpec(f"{short}_sweep_tall", DeviceSpec(kind, 20.0, 0.5), 1, 2, (("a", 1), ("e", 1))),
+            ArraySpec(f"{short}_sweep_tall", DeviceSpec(kind, widest, 0.5), 1, 2, (("a", 1), ("e", 1))),
         ]
 
-        # Longest units that the latch-up rule allows, at one and four fingers
+        # Longest units of the model's range or the latch-up rule, at one and four fingers
         for fingers, suffix in ((1, ""), (4, "_fingers")):
-            longest = longest_length(DeviceSpec(kind, devices.NARROW_WIDTH, 1.0, fingers))
-            unit = DeviceSpec(kind, devices.NARROW_WIDTH, longest, fingers)
+            reach = longest_length(DeviceSpec(kind, devices.NARROW_WIDTH, 1.0, fingers))
+            unit = DeviceSpec(kind, devices.NARROW_WIDTH, min(reach, longest), fingers)
             cells.append(ArraySpec(f"{short}_sweep_longest{suffix}", unit, 1, 1, (("a", 1),)))
+
+        # Series stacks of 2, 3 and 4 devices: least size, long and wide, and the longest 4 that latch-up allows
+        reach = longest_length(DeviceSpec(kind, devices.NARROW_WIDTH, 1.0, stack=4))
+        cells += [
+            ArraySpec(f"{short}_sweep_stack2", DeviceSpec(kind, width, length, stack=2), 2, 2, (("a", 1), ("e", 3))),
+            ArraySpec(f"{short}_sweep_stack3", DeviceSpec(kind, 1.0, longest, stack=3), 1, 2, (("a", 1), ("e", 1))),
+            ArraySpec(f"{short}_sweep_stack4", DeviceSpec(kind, devices.NARROW_WIDTH, min(reach, longest), stack=4),
+                      1, 1, (("a", 1),)),
+        ]
 
     # Thick-oxide NMOS units, for switches and start-up devices
     thick = DeviceSpec("sg13_hv_nmos", THICK_LEAST_WIDTH, kit.rule("Gat_a3"))
@@ -151,13 +166,13 @@ def switched_sweep():
     return [
         SwitchedSpec("switched_sweep_least", DeviceSpec("sg13_lv_nmos", 0.5, 1.0),
                      segments=(("base", 2), ("t0", 1), ("t1", 1)), rows=2, pattern="saas",
-                     switch_kind="sg13_hv_nmos", switch_length=2.5),
+                     switch_kind="sg13_hv_nmos", switch_length=3.0),
         SwitchedSpec("switched_sweep_thin", DeviceSpec("sg13_lv_nmos", 1.0, 2.0),
                      segments=(("base", (2.0,)), ("t1", (0.5,)), ("t2", (0.6,))), rows=3, pattern="sa",
                      switch_kind="sg13_lv_nmos", switch_length=5.0, thermometer=True),
         SwitchedSpec("switched_sweep_fingers", DeviceSpec("sg13_lv_nmos", 1.0, 5.0, 2),
                      segments=(("base", (1.5, 1.5)), ("t1", (1.0,)), ("t2", (1.2,))), rows=2, pattern="saas",
-                     switch_kind="sg13_hv_nmos", switch_length=3.2, thermometer=True),
+                     switch_kind="sg13_hv_nmos", switch_length=3.8, thermometer=True),
     ]
 
 

@@ -1,7 +1,9 @@
 """Device layer: SG13G2 MOS devices from Magic's generators"""
 
+import functools
 import math
 import os
+import re
 import subprocess
 import tempfile
 from dataclasses import dataclass
@@ -13,10 +15,15 @@ from jerlin import kit
 
 # The thick-oxide NMOS serves as a low-leakage switch; its least L is the rule for thick-oxide gates
 KINDS = {
-    "sg13_lv_nmos": {"short": "nmos", "well": None, "length_rule": "Gat_a", "thick": False},
-    "sg13_lv_pmos": {"short": "pmos", "well": "NWell", "length_rule": "Gat_a", "thick": False},
-    "sg13_hv_nmos": {"short": "hvnmos", "well": None, "length_rule": "Gat_a3", "thick": True},
+    "sg13_lv_nmos": {"short": "nmos", "well": None, "length_rule": "Gat_a", "thick": False,
+                     "models": "cornerMOSlv.lib", "polarity": "nmos"},
+    "sg13_lv_pmos": {"short": "pmos", "well": "NWell", "length_rule": "Gat_a", "thick": False,
+                     "models": "cornerMOSlv.lib", "polarity": "pmos"},
+    "sg13_hv_nmos": {"short": "hvnmos", "well": None, "length_rule": "Gat_a3", "thick": True,
+                     "models": "cornerMOShv.lib", "polarity": "nmos"},
 }
+MODEL_FOLDER = Path("libs.tech/ngspice/models")
+RANGE_PATTERN = re.compile(r"\b([LW])\s*=\s*\(\s*([0-9.]+)\s*-\s*([0-9.]+)\s*\)\s*um\s*(nmos|pmos)?", re.IGNORECASE)
 
 # Least W and L by rule name: Activ width and GatPoly width of thin-oxide gates
 WIDTH_RULE = "Act_a"
@@ -41,24 +48,77 @@ class DeviceError(ValueError):
     """A device that the kit or this library can't draw"""
 
 
+def read_valid_range(path, polarity):
+    """(L range, W range) in um that a model library's header states for one polarity"""
+
+    path = Path(path)
+    if not path.is_file():
+        raise DeviceError(f"model library {path} is missing")
+    found = {}
+    header = False
+    for line in path.read_text().splitlines():
+        if not line.startswith("*"):
+            if header:
+                break
+            continue
+        if "valid range for model" in line.lower():
+            header = True
+        if not header:
+            continue
+        for name, low, high, which in RANGE_PATTERN.findall(line):
+            if which and which.lower() != polarity:
+                continue
+            try:
+                found[name.upper()] = (float(low), float(high))
+            except ValueError as error:
+                raise DeviceError(f"{path}: can't read the valid range {line.strip()!r}") from error
+    if set(found) != {"L", "W"}:
+        raise DeviceError(f"{path} states no valid range of L and W for {polarity}")
+    return found["L"], found["W"]
+
+
+@functools.cache
+def valid_range(kind, kit_name=kit.KIT):
+    """(L range, W range) in um of one finger of a device kind, from the kit's model header"""
+
+    facts = KINDS[kind]
+    return read_valid_range(kit.kit_root(kit_name) / MODEL_FOLDER / facts["models"], facts["polarity"])
+
+
 def _length_text(value):
     return f"{value:.3f}".rstrip("0").rstrip(".").replace(".", "p")
 
 
 @dataclass(frozen=True)
 class DeviceSpec:
-    """One MOS unit: kind, finger width and length in um, finger count"""
+    """One MOS unit: kind, finger width and length in um, finger count, and devices in series.
+
+    A unit of stack N is N devices of one finger in series on a common gate, its drain at the first."""
 
     kind: str
     width: float
     length: float
     fingers: int = 1
+    stack: int = 1
 
     def check(self):
-        """Raise DeviceError for a device that can't be drawn, naming the rule"""
+        """Raise DeviceError for a device that can't be drawn or lies outside its model's range, naming the rule"""
 
         if self.kind not in KINDS:
             raise DeviceError(f"unknown device {self.kind!r}: known are {', '.join(KINDS)}")
+        for name, value in (("W", self.width), ("L", self.length)):
+            if not isinstance(value, (int, float)) or isinstance(value, bool):
+                raise DeviceError(f"{name} must be a number in um, not {value!r}")
+            if not math.isfinite(value):
+                raise DeviceError(f"{name} = {value} um is not a finite number")
+
+        # Keep every finger inside the model's valid range, which the kit's model header states
+        lengths, widths = valid_range(self.kind)
+        for name, value, (low, high) in (("W", self.width, widths), ("L", self.length, lengths)):
+            if not low - 1e-9 <= value <= high + 1e-9:
+                hint = "; draw a longer device as a series stack" if name == "L" and value > high else ""
+                raise DeviceError(f"{name} = {value} um is outside the valid range of the kit's {self.kind} model, "
+                                  f"{name} from {low:g} to {high:g} um a finger{hint}")
         length_rule = KINDS[self.kind]["length_rule"]
         for name, value, rule in (("W", self.width, WIDTH_RULE), ("L", self.length, length_rule)):
             check_size(name, value, kit.rule(rule), rule, self.kind)
@@ -66,14 +126,24 @@ class DeviceSpec:
             raise DeviceError(f"M1.b: Magic's {self.kind} at W = {self.width} um and L = {self.length} um puts its "
                               f"gate contact too near the source and drain strips; below W = {NARROW_WIDTH} um "
                               f"the longest L that works is {NARROW_LONGEST} um")
-        if not isinstance(self.fingers, int) or isinstance(self.fingers, bool) or self.fingers < 1:
-            raise DeviceError(f"fingers must be a whole number of 1 or more, not {self.fingers!r}")
+        for name, value in (("fingers", self.fingers), ("stack", self.stack)):
+            if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+                raise DeviceError(f"{name} must be a whole number of 1 or more, not {value!r}")
+        if self.stack > 1 and self.fingers > 1:
+            raise DeviceError(f"a stack of {self.stack} devices takes one finger a device, not {self.fingers}")
         return self
 
     @property
     def name(self):
         short = KINDS[self.kind]["short"]
-        return f"{short}_w{_length_text(self.width)}_l{_length_text(self.length)}_f{self.fingers}"
+        stack = f"_s{self.stack}" if self.stack > 1 else ""
+        return f"{short}_w{_length_text(self.width)}_l{_length_text(self.length)}_f{self.fingers}{stack}"
+
+    @property
+    def gates(self):
+        """Gate stripes that Magic draws across the unit's Activ"""
+
+        return self.fingers * self.stack
 
     @property
     def well(self):
@@ -85,12 +155,12 @@ class DeviceSpec:
 
     @property
     def squares(self):
-        return self.width * self.fingers / self.length
+        return self.width * self.fingers / (self.length * self.stack)
 
     def generator(self):
-        """Magic generator call with its parameters"""
+        """Magic generator call; a stack is drawn as one device of a finger a series device"""
 
-        return f"sg13g2::{self.kind} w {self.width} l {self.length} nf {self.fingers} {GENERATOR_OPTIONS}"
+        return f"sg13g2::{self.kind} w {self.width} l {self.length} nf {self.gates} {GENERATOR_OPTIONS}"
 
 
 def check_size(label, value, least, rule, kind):
@@ -184,7 +254,8 @@ def draw(spec, cache_dir, kit_name=kit.KIT):
 
 @dataclass
 class Terminals:
-    """Metal of one device in its own cell: strips and their Metal2 from left to right, gate strips"""
+    """Metal of one device in its own cell: drain, source and inner strips, the Metal2 over every strip from left
+    to right, gate strips"""
 
     drains: list
     sources: list
@@ -192,6 +263,7 @@ class Terminals:
     metal2: list
     activ: db.Box
     bbox: db.Box
+    inner: list
 
 
 def _layer(layout, name):
@@ -203,7 +275,7 @@ def load(layout, spec, cache_dir, kit_name=kit.KIT, cell_name=None):
     """Copy a device into layout as cell cell_name (default spec.name), and find its terminals"""
 
     cell = copy_cell(layout, spec, cache_dir, kit_name, cell_name)
-    return cell, terminals(layout, cell)
+    return cell, terminals(layout, cell, spec.stack)
 
 
 def copy_cell(layout, spec, cache_dir, kit_name=kit.KIT, cell_name=None):
@@ -228,8 +300,10 @@ def copy_cell(layout, spec, cache_dir, kit_name=kit.KIT, cell_name=None):
     return cell
 
 
-def terminals(layout, cell):
-    """Metal1 strips over Activ alternate drain and source from the left; strips above are gates"""
+def terminals(layout, cell, stack=1):
+    """Metal1 strips over Activ alternate drain and source from the left; strips above are gates.
+
+    In a stack the first strip is the drain, the last the source, and those between are inner nodes."""
 
     activ = db.Region(cell.begin_shapes_rec(_layer(layout, "Activ"))).merged()
     metal = db.Region(cell.begin_shapes_rec(_layer(layout, "Metal1"))).merged()
@@ -251,5 +325,10 @@ def terminals(layout, cell):
         if len(over) != 1:
             raise DeviceError(f"{cell.name}: {len(over)} Metal2 shapes over the strip at {strip}, expected one")
         covers.append(over[0])
+    if stack > 1:
+        if len(strips) != stack + 1:
+            raise DeviceError(f"{cell.name}: {len(strips)} strips for a stack of {stack}, expected {stack + 1}")
+        return Terminals(drains=strips[:1], sources=strips[-1:], gates=gates, metal2=covers, activ=active_box,
+                         bbox=cell.bbox(), inner=strips[1:-1])
     return Terminals(drains=strips[0::2], sources=strips[1::2], gates=gates, metal2=covers,
-                     activ=active_box, bbox=cell.bbox())
+                     activ=active_box, bbox=cell.bbox(), inner=[])

@@ -14,11 +14,16 @@ def _um(value):
     return f"{value:g}u"
 
 
-def device_line(name, drain, gate, source, body, unit):
-    """One kit MOS instance, total width over all fingers"""
+def device_line(name, drain, gate, source, body, unit, extra=""):
+    """Kit MOS instances of one unit, total width over all fingers; a stack as one instance a device in series,
+    from the drain through inner nets named after the unit"""
 
-    return (f"X{name} {drain} {gate} {source} {body} {unit.kind} "
-            f"w={_um(round(unit.width * unit.fingers, 6))} l={_um(unit.length)} ng={unit.fingers}")
+    nets = [drain, *(f"x_{name.lower()}_{index}" for index in range(1, unit.stack)), source]
+    tail = f" {extra}" if extra else ""
+    suffixes = [""] if unit.stack == 1 else [f"S{index + 1}" for index in range(unit.stack)]
+    return "\n".join(f"X{name}{suffix} {upper} {gate} {lower} {body} {unit.kind} "
+                     f"w={_um(round(unit.width * unit.fingers, 6))} l={_um(unit.length)} ng={unit.fingers}{tail}"
+                     for suffix, upper, lower in zip(suffixes, nets, nets[1:]))
 
 
 def _subcircuit(spec, title, devices):

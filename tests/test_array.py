@@ -7,7 +7,7 @@ import tomllib
 import klayout.db as db
 import pytest
 
-from jerlin import cells, kit
+from jerlin import cells, devices, kit
 from jerlin.layout.array import ArraySpec, assign, draw_array
 from jerlin.layout.draw import Canvas, LayoutError, Rules, write_gds
 from jerlin.layout.grid import longest_length
@@ -26,8 +26,8 @@ def _with(**changes):
 
 
 BAD_ARRAYS = [
-    ("W below minimum", _with(unit=DeviceSpec("sg13_lv_nmos", 0.145, 5.0)), DeviceError, "below the kit minimum"),
-    ("L below minimum", _with(unit=DeviceSpec("sg13_lv_nmos", 1.0, 0.125)), DeviceError, "below the kit minimum"),
+    ("W below minimum", _with(unit=DeviceSpec("sg13_lv_nmos", 0.145, 5.0)), DeviceError, "W from 0.15 to 10 um"),
+    ("L below minimum", _with(unit=DeviceSpec("sg13_lv_nmos", 1.0, 0.125)), DeviceError, "L from 0.13 to 10 um"),
     ("W off grid", _with(unit=DeviceSpec("sg13_lv_nmos", 1.002, 5.0)), DeviceError, "off the 0.005 um grid"),
     ("L off grid", _with(unit=DeviceSpec("sg13_lv_nmos", 1.0, 5.0025)), DeviceError, "off the 0.005 um grid"),
     ("unknown device", _with(unit=DeviceSpec("nokit_nmos", 1.0, 5.0)), DeviceError, "unknown device"),
@@ -47,7 +47,14 @@ BAD_ARRAYS = [
     ("W off Magic grid", _with(unit=DeviceSpec("sg13_lv_nmos", 0.155, 5.0)), DeviceError, "Magic's generator"),
     ("L off Magic grid", _with(unit=DeviceSpec("sg13_lv_nmos", 1.0, 0.135)), DeviceError, "Magic's generator"),
     ("narrow and long", _with(unit=DeviceSpec("sg13_lv_nmos", 0.24, 0.3)), DeviceError, "M1.b"),
-    ("thick oxide below its least L", _with(unit=DeviceSpec("sg13_hv_nmos", 0.3, 0.44)), DeviceError, "Gat.a3"),
+    ("thick oxide below its least L", _with(unit=DeviceSpec("sg13_hv_nmos", 0.3, 0.44)), DeviceError,
+     "valid range of the kit's sg13_hv_nmos model, L from 0.45 to 10 um"),
+    ("L past the range", _with(unit=DeviceSpec("sg13_lv_nmos", 1.0, 10.01)), DeviceError,
+     "L from 0.13 to 10 um a finger; draw a longer device as a series stack"),
+    ("stack of none", _with(unit=DeviceSpec("sg13_lv_nmos", 1.0, 5.0, stack=0)), DeviceError, "stack must be"),
+    ("stack not whole", _with(unit=DeviceSpec("sg13_lv_nmos", 1.0, 5.0, stack=1.5)), DeviceError, "stack must be"),
+    ("stack of fingers", _with(unit=DeviceSpec("sg13_lv_nmos", 1.0, 5.0, fingers=2, stack=2)), DeviceError,
+     "one finger a device"),
 ]
 
 
@@ -120,20 +127,30 @@ def test_array_has_every_unit_and_labelled_ports(tmp_path, device_cache):
 # Sizes just inside and just past each limit of the generator
 LIMIT_CASES = [
     ("least W", DeviceSpec("sg13_lv_nmos", 0.15, 0.13), None),
-    ("W below least", DeviceSpec("sg13_lv_nmos", 0.145, 0.13), "Act.a"),
+    ("W below least", DeviceSpec("sg13_lv_nmos", 0.145, 0.13), "W from 0.15 to 10 um"),
     ("least L", DeviceSpec("sg13_lv_nmos", 1.0, 0.13), None),
-    ("L below least", DeviceSpec("sg13_lv_nmos", 1.0, 0.125), "Gat.a"),
+    ("L below least", DeviceSpec("sg13_lv_nmos", 1.0, 0.125), "L from 0.13 to 10 um"),
+    ("longest L in range", DeviceSpec("sg13_lv_nmos", 0.25, 10.0), None),
+    ("L just past the range", DeviceSpec("sg13_lv_nmos", 0.25, 10.01), "L from 0.13 to 10 um"),
+    ("PMOS L just past the range", DeviceSpec("sg13_lv_pmos", 0.25, 10.01), "L from 0.13 to 10 um"),
+    ("widest W in range", DeviceSpec("sg13_lv_nmos", 10.0, 0.5), None),
+    ("W just past the range", DeviceSpec("sg13_lv_nmos", 10.01, 0.5), "W from 0.15 to 10 um"),
+    ("least thick L", DeviceSpec("sg13_hv_nmos", 0.3, 0.45), None),
+    ("thick L just below the range", DeviceSpec("sg13_hv_nmos", 0.3, 0.44), "L from 0.45 to 10 um"),
+    ("thick W just below the range", DeviceSpec("sg13_hv_nmos", 0.29, 0.45), "W from 0.3 to 10 um"),
+    ("thick L just past the range", DeviceSpec("sg13_hv_nmos", 0.3, 10.01), "L from 0.45 to 10 um"),
     ("W on Magic grid", DeviceSpec("sg13_lv_nmos", 0.16, 0.14), None),
     ("W off Magic grid", DeviceSpec("sg13_lv_nmos", 0.165, 0.14), "Magic's generator"),
     ("L off Magic grid", DeviceSpec("sg13_lv_nmos", 0.16, 0.145), "Magic's generator"),
     ("narrow at longest L", DeviceSpec("sg13_lv_nmos", 0.24, 0.29), None),
     ("narrow past longest L", DeviceSpec("sg13_lv_pmos", 0.24, 0.3), "M1.b"),
     ("least wide W past longest L", DeviceSpec("sg13_lv_nmos", 0.25, 0.3), None),
-    ("longest PMOS", DeviceSpec("sg13_lv_pmos", 0.25, 37.6), None),
-    ("PMOS past longest", DeviceSpec("sg13_lv_pmos", 0.25, 37.61), "LU.a"),
-    ("NMOS past longest PMOS", DeviceSpec("sg13_lv_nmos", 0.25, 37.61), None),
-    ("longest NMOS", DeviceSpec("sg13_lv_nmos", 0.25, 38.22), None),
-    ("NMOS past longest", DeviceSpec("sg13_lv_nmos", 0.25, 38.23), "LU.b"),
+    ("stack of three at the longest L", DeviceSpec("sg13_lv_nmos", 0.25, 10.0, stack=3), None),
+    ("PMOS stack at longest", DeviceSpec("sg13_lv_pmos", 0.25, 9.07, stack=4), None),
+    ("PMOS stack past longest", DeviceSpec("sg13_lv_pmos", 0.25, 9.08, stack=4), "LU.a"),
+    ("NMOS stack past longest PMOS stack", DeviceSpec("sg13_lv_nmos", 0.25, 9.08, stack=4), None),
+    ("NMOS stack at longest", DeviceSpec("sg13_lv_nmos", 0.25, 9.22, stack=4), None),
+    ("NMOS stack past longest", DeviceSpec("sg13_lv_nmos", 0.25, 9.23, stack=4), "LU.b"),
     ("PMOS fingers at longest", DeviceSpec("sg13_lv_pmos", 0.25, 9.07, 4), None),
     ("PMOS fingers past longest", DeviceSpec("sg13_lv_pmos", 0.25, 9.08, 4), "LU.a"),
     ("NMOS fingers at longest", DeviceSpec("sg13_lv_nmos", 0.25, 9.22, 4), None),
@@ -158,13 +175,14 @@ def test_longest_units_follow_the_latch_up_rules():
     # Hand, NMOS: 2 x (LU.b - (1.4 - 0.36) / 2) - 0.74 = 38.96 - 0.74 = 38.22 um
     assert longest_length(DeviceSpec("sg13_lv_nmos", 0.25, 1.0)) == pytest.approx(38.22)
 
-    # Hand, four fingers: (38.96 - 0.74 - 3 x 0.44) / 4 = 9.225, down to 9.22 on Magic's grid
+    # Hand, four fingers or four in series: (38.96 - 0.74 - 3 x 0.44) / 4 = 9.225, down to 9.22 on Magic's grid
     assert longest_length(DeviceSpec("sg13_lv_nmos", 0.25, 1.0, 4)) == pytest.approx(9.22)
+    assert longest_length(DeviceSpec("sg13_lv_nmos", 0.25, 1.0, stack=4)) == pytest.approx(9.22)
 
 
 def test_refusal_names_the_longest_length():
-    with pytest.raises(LayoutError, match="at most L = 37.60 um"):
-        ArraySpec("edge", DeviceSpec("sg13_lv_pmos", 0.25, 40.0), 1, 1, (("a", 1),)).check()
+    with pytest.raises(LayoutError, match="4 gate.* at most L = 9.07 um"):
+        ArraySpec("edge", DeviceSpec("sg13_lv_pmos", 0.25, 10.0, stack=4), 1, 1, (("a", 1),)).check()
 
 
 def test_refused_netlist_leaves_no_folder(tmp_path):
@@ -220,3 +238,47 @@ def test_thick_oxide_units_are_drawn_in_array_pair_and_mirror():
         spec.check()
         lines = [line for line in netlist(spec).splitlines() if line.startswith("X")]
         assert lines and all(" sg13_hv_nmos " in line for line in lines)
+
+
+def test_stack_of_one_is_the_plain_unit():
+    plain = DeviceSpec("sg13_lv_nmos", 1.0, 5.0)
+    single = DeviceSpec("sg13_lv_nmos", 1.0, 5.0, stack=1)
+    assert single == plain and single.name == plain.name
+    assert array_netlist(_with(unit=single)) == array_netlist(_with(unit=plain))
+
+
+def test_stack_has_the_same_series_devices_in_schematic_and_layout(device_cache):
+    unit = DeviceSpec("sg13_lv_nmos", 1.0, 2.0, stack=3)
+    spec = ArraySpec("stacked", unit, 1, 2, (("a", 1), ("e", 1)))
+    places = (spec.rows + 2) * (spec.columns + 2)
+
+    # Count the schematic's instances and follow one unit's chain from drain to source
+    lines = [line.split() for line in array_netlist(spec).splitlines() if line.startswith("X")]
+    assert len(lines) == 3 * places
+    chain = [line for line in lines if line[0].startswith("XM1S")]
+    assert [line[1] for line in chain] == ["d_a", "x_m1_1", "x_m1_2"]
+    assert [line[3] for line in chain] == ["x_m1_1", "x_m1_2", "s"]
+
+    # Count the gates that cross Activ in the layout
+    print("drawing a stack of three in a 1 x 2 array")
+    layout = draw_array(spec, device_cache)
+    top = layout.cell("stacked")
+    poly = db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS["GatPoly"])))
+    activ = db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS["Activ"])))
+    gates = (poly & activ).merged()
+    assert gates.count() == 3 * places
+
+
+def test_every_built_device_lies_inside_its_model_range():
+    for spec in cells.reference().values():
+        for unit in {getattr(spec, "unit")} | set(_units(spec)):
+            if not isinstance(unit, DeviceSpec):
+                continue
+            (low_length, high_length), (low_width, high_width) = devices.valid_range(unit.kind)
+            assert low_length <= unit.length <= high_length, (spec.name, unit)
+            assert low_width <= unit.width <= high_width, (spec.name, unit)
+
+
+def _units(spec):
+    grid = getattr(spec, "grid", None)
+    return grid().units() if grid else []

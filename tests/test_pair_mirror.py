@@ -123,8 +123,10 @@ BAD_SPECS = [
     ("rows do not divide", PairSpec("pair", NMOS, 4, 3), LayoutError, "do not fill 3 rows"),
     ("pair of unknown kind", PairSpec("pair", DeviceSpec("nokit_nmos", 0.5, 1.0), 2, 2), DeviceError,
      "unknown device"),
-    ("pair too long for the taps", PairSpec("pair", DeviceSpec("sg13_lv_nmos", 0.3, 38.3), 2, 2), LayoutError,
-     "LU.b"),
+    ("pair too long for the taps", PairSpec("pair", DeviceSpec("sg13_lv_nmos", 0.3, 9.23, stack=4), 2, 2),
+     LayoutError, "LU.b"),
+    ("pair outside the range", PairSpec("pair", DeviceSpec("sg13_lv_nmos", 0.3, 10.01), 2, 2), DeviceError,
+     "L from 0.13 to 10 um"),
     ("pair narrow and long", PairSpec("pair", DeviceSpec("sg13_lv_pmos", 0.2, 1.0), 2, 2), DeviceError, "M1.b"),
     ("pair of a bad name", PairSpec("pair one", NMOS, 2, 2), LayoutError, "plain identifier"),
     ("mirror without input", MirrorSpec("mirror", NMOS, 0, 4, 1), LayoutError, "input units"),
@@ -133,8 +135,10 @@ BAD_SPECS = [
     ("mirror cascode not a flag", MirrorSpec("mirror", NMOS, 1, 1, 1, cascode="yes"), LayoutError, "True or False"),
     ("mirror of unknown kind", MirrorSpec("mirror", DeviceSpec("sg13_lv_npn", 0.5, 1.0), 1, 1, 1), DeviceError,
      "unknown device"),
-    ("mirror too long for the taps", MirrorSpec("mirror", DeviceSpec("sg13_lv_pmos", 0.3, 37.7), 1, 1, 1),
+    ("mirror too long for the taps", MirrorSpec("mirror", DeviceSpec("sg13_lv_pmos", 0.3, 9.08, stack=4), 1, 1, 1),
      LayoutError, "LU.a"),
+    ("mirror outside the range", MirrorSpec("mirror", DeviceSpec("sg13_lv_pmos", 10.01, 1.0), 1, 1, 1),
+     DeviceError, "W from 0.15 to 10 um"),
 ]
 
 

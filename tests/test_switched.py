@@ -18,9 +18,9 @@ from jerlin.schematic import switched_netlist
 
 NMOS = DeviceSpec("sg13_lv_nmos", 1.0, 5.0)
 SMALL = SwitchedSpec("small", NMOS, segments=(("base", 3), ("t0", 1), ("t1", 2)), rows=3, pattern="aas",
-                     switch_kind="sg13_hv_nmos", switch_length=6.5)
+                     switch_kind="sg13_hv_nmos", switch_length=7.5)
 THERMOMETER = SwitchedSpec("ladder", NMOS, segments=(("base", (2.0,)), ("t1", (1.0,)), ("t2", (1.2,))), rows=3,
-                           pattern="sa", switch_kind="sg13_hv_nmos", switch_length=6.5, thermometer=True)
+                           pattern="sa", switch_kind="sg13_hv_nmos", switch_length=7.5, thermometer=True)
 
 
 def _with(spec, **changes):
@@ -40,19 +40,21 @@ BAD_SPECS = [
     ("switch ratio zero", _with(SMALL, switch_ratio=0.0), LayoutError, "at most a fifth"),
     ("switch ratio not a number", _with(SMALL, switch_ratio=math.nan), LayoutError, "not a number"),
     ("switch too narrow", _with(SMALL, switch_length=6.0), LayoutError, "switch of segment t0"),
-    ("thick switch too short", _with(SMALL, switch_length=0.4), DeviceError, "Gat.a3"),
+    ("thick switch too short", _with(SMALL, switch_length=0.4), DeviceError, "L from 0.45 to 10 um"),
+    ("thick switch too long", _with(SMALL, switch_length=10.01), DeviceError, "L from 0.45 to 10 um"),
+    ("switch stack of none", _with(SMALL, switch_stack=0), DeviceError, "stack must be"),
     ("PMOS switch", _with(SMALL, switch_kind="sg13_lv_pmos"), LayoutError, "must be an NMOS"),
     ("unknown switch", _with(SMALL, switch_kind="nokit_nmos"), LayoutError, "must be an NMOS"),
     ("PMOS sense", _with(SMALL, unit=DeviceSpec("sg13_lv_pmos", 1.0, 5.0)), LayoutError, "sg13_lv_nmos sense devices"),
     ("thick-oxide sense", _with(SMALL, unit=DeviceSpec("sg13_hv_nmos", 1.0, 5.0)), LayoutError,
      "thin-oxide sg13_lv_nmos sense devices only"),
     ("sense width zero", _with(THERMOMETER, segments=(("base", (2.0,)), ("t1", (0,)), ("t2", (1.2,)))),
-     LayoutError, r"segment t1: sense width 0 um is refused: W = 0 um is below the kit minimum"),
+     LayoutError, r"segment t1: sense width 0 um is refused: W = 0 um is outside the valid range"),
     ("sense width negative", _with(THERMOMETER, segments=(("base", (2.0,)), ("t1", (-1.0,)), ("t2", (1.2,)))),
      LayoutError, r"segment t1: sense width -1 um is refused"),
     ("sense width just below the least", _with(THERMOMETER, segments=(("base", (2.0,)), ("t1", (0.14,)),
                                                                          ("t2", (1.2,)))),
-     LayoutError, r"segment t1: sense width 0.14 um is refused: .*Act.a"),
+     LayoutError, r"segment t1: sense width 0.14 um is refused: .*W from 0.15 to 10 um"),
     ("segments short", _with(SMALL, segments=(("base", 2), ("t0", 1), ("t1", 2))), LayoutError, "holds 3 x 2"),
     ("no base", _with(SMALL, segments=(("low", 3), ("t0", 1), ("t1", 2))), LayoutError, "no segment named base"),
     ("units and widths mixed", _with(SMALL, segments=(("base", 3), ("t0", (1.0,)), ("t1", 2))), LayoutError,
@@ -124,7 +126,7 @@ def test_netlist_has_every_device_and_no_multiplier():
     assert text.count(" m_base g s b sg13_lv_nmos") == 3
     assert text.count(" m_t1 g s b sg13_lv_nmos") == 2
     assert text.count(" d en m_base b sg13_hv_nmos") == 1
-    assert text.count(" d t0 m_t0 b sg13_hv_nmos w=0.26u l=6.5u") == 1
+    assert text.count(" d t0 m_t0 b sg13_hv_nmos w=0.3u l=7.5u") == 1
     assert " m=" not in text
 
     # Count the grid's devices against the netlist's
@@ -182,7 +184,8 @@ def test_density_table_matches_its_generator(tmp_path):
     # Re-run three points of the table that sizes the thermometer
     widths = (1.0, 2.0, 3.0)
     print("width_density: three points of the thermometer's table", flush=True)
-    _, densities = width_density.measure(15.0, widths, "tt", 27, tmp_path)
+    unit = cells.SWITCHED_THERMOMETER.unit
+    _, densities = width_density.measure(unit.length, widths, "tt", 27, tmp_path, unit.stack)
     table = dict(cells.THERMOMETER_DENSITY)
     for width, density in zip(widths, densities):
         assert density == pytest.approx(table[width], rel=0.002), width

@@ -9,7 +9,8 @@ from jerlin.benches import spice, switched
 from jerlin.benches.switched import BenchError
 from jerlin.benches.spice import SpiceError
 from jerlin.layout.switched import strength
-from jerlin.schematic import write_netlist
+from jerlin.devices import DeviceSpec
+from jerlin.schematic import device_line, write_netlist
 
 VDD = 1.2
 HOT = 85
@@ -219,17 +220,17 @@ def test_thermometer_leakage_matches_switches(tmp_path, monkeypatch, capsys, net
     spec = cells.SWITCHED_THERMOMETER
     header = _header(tmp_path, "ff", HOT)
 
-    # Measure one switch device off, 1 um wide at the switch length
+    # Measure one switch off, 1 um wide, a stack of the switch's devices
     print(f"switched: one {spec.switch_kind} off at ff, {HOT} C", flush=True)
-    lines = ["* one switch off", f".include {header}",
-             f"Xoff d 0 0 0 {spec.switch_kind} w=1u l={spec.switch_length:g}u ng=1",
+    single = DeviceSpec(spec.switch_kind, 1.0, spec.switch_length, stack=spec.switch_stack)
+    lines = ["* one switch off", f".include {header}", device_line("off", "d", "0", "0", "0", single),
              f"Vd d 0 {switched.DRAIN_VOLTS}", ".control", "op", "let current_off = -i(Vd)", "print current_off",
              ".endc", ".end", ""]
     device = spice.read_values(spice.run("\n".join(lines), tmp_path / "device", "device"), ["current_off"])
-    per_square = device["current_off"] * spec.switch_length
+    per_square = device["current_off"] / single.squares
 
     # Sum W/L over every switch part, the base's included
-    squares = sum(part.width / part.length for _, part in spec.switch_parts())
+    squares = sum(part.squares for _, part in spec.switch_parts())
     hand = squares * per_square * 1e9
 
     # This compares against the switch's own subthreshold current. The sense devices below hold each

@@ -9,6 +9,7 @@ from jerlin import cells
 from jerlin.benches import spice
 from jerlin.benches.common import BenchError, signoff_inputs
 from jerlin.benches.spice import SpiceError
+from jerlin.schematic import device_line
 
 DENSITY_TARGET_NA = 22.5
 DRAIN_VOLTS = 0.25
@@ -18,7 +19,7 @@ SWEEP_VOLTS = (-0.3, 0.8, 0.002)
 
 
 def squares(spec, units):
-    return units * spec.unit.width * spec.unit.fingers / spec.unit.length
+    return units * spec.unit.squares
 
 
 def gate_for_density(rows, unit_squares, target_na):
@@ -45,7 +46,7 @@ def search_deck(header, unit):
     return "\n".join([
         "* unit bias search, mismatch off",
         f".include {header}",
-        f"Xref d g 0 0 {unit.kind} w={unit.width * unit.fingers:g}u l={unit.length:g}u ng={unit.fingers} mm_ok=0",
+        device_line("ref", "d", "g", "0", "0", unit, extra="mm_ok=0"),
         f"Vd d 0 {DRAIN_VOLTS}",
         "Vg g 0 0",
         ".control",

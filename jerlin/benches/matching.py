@@ -55,11 +55,11 @@ def parameter(kind, term, kit_name=kit.KIT):
 
 
 def _instance(unit, units):
-    """Width and length in m of one kit instance, and the unit count"""
+    """Width and length in m of one unit, a stack's devices in series counted as one long device"""
 
     if not isinstance(units, int) or isinstance(units, bool) or units < 1:
         raise MatchingError(f"units must be a whole number of 1 or more, not {units!r}")
-    return unit.width * unit.fingers * 1e-6, unit.length * 1e-6
+    return unit.width * unit.fingers * 1e-6, unit.length * unit.stack * 1e-6
 
 
 def vt_sigma_mv(unit, units, kit_name=kit.KIT):

@@ -42,17 +42,17 @@ def longest_activ(unit, kit_name=kit.KIT):
 
 
 def longest_length(unit, kit_name=kit.KIT):
-    """Longest L on Magic's grid for the unit's kind and fingers"""
+    """Longest L on Magic's grid for the unit's kind and gates, fingers or series devices"""
 
-    room = longest_activ(unit, kit_name) - ACTIV_ENDS - (unit.fingers - 1) * ACTIV_BETWEEN
-    steps = math.floor(room / unit.fingers / devices.MAGIC_GRID + 1e-6)
+    room = longest_activ(unit, kit_name) - ACTIV_ENDS - (unit.gates - 1) * ACTIV_BETWEEN
+    steps = math.floor(room / unit.gates / devices.MAGIC_GRID + 1e-6)
     return round(steps * devices.MAGIC_GRID, 3)
 
 
 def predicted_activ(unit):
     """Activ width of a Magic unit in um, at or above what Magic draws"""
 
-    return unit.fingers * unit.length + ACTIV_ENDS + (unit.fingers - 1) * ACTIV_BETWEEN
+    return unit.gates * unit.length + ACTIV_ENDS + (unit.gates - 1) * ACTIV_BETWEEN
 
 
 def check_name(name):
@@ -76,7 +76,7 @@ def check_reach(unit, kit_name=kit.KIT):
         tie = "an n-tap" if unit.well else "a p-tap"
         raise LayoutError(
             f"{unit.name}: {rule.replace('_', '.')} allows Activ at most {kit.rule(rule, kit_name):g} um "
-            f"from {tie}, so a unit of {unit.fingers} finger(s) may be at most "
+            f"from {tie}, so a unit of {unit.gates} gate(s) may be at most "
             f"L = {longest_length(unit, kit_name):.2f} um long here")
 
 
@@ -185,10 +185,10 @@ class UnitPlan:
         self.bbox = terminals.bbox
         self.thick = thick
         self.gates = terminals.gates
-        drains = {(box.left, box.bottom) for box in terminals.drains}
-        strips = sorted(terminals.drains + terminals.sources, key=lambda box: box.left)
-        self.strips = [Strip("d" if (box.left, box.bottom) in drains else "s", box, cover)
-                       for box, cover in zip(strips, terminals.metal2)]
+        roles = {(box.left, box.bottom): role for role, boxes in (("d", terminals.drains), ("s", terminals.sources),
+                                                                  ("x", terminals.inner)) for box in boxes}
+        strips = sorted(terminals.drains + terminals.sources + terminals.inner, key=lambda box: box.left)
+        self.strips = [Strip(roles[(box.left, box.bottom)], box, cover) for box, cover in zip(strips, terminals.metal2)]
 
         # Lengthen short strips down to the Metal1 area rule
         self.metal1 = []
@@ -277,11 +277,15 @@ class RowPlan:
         return self._wire(plan.gate_x, plan.via1_y + lift - self.rules.reach, self.gate_level(index) + self.rules.reach)
 
     def stub(self, plan, lift, strip, index):
-        """Metal2 from a strip's own Metal2 down to its track, long enough for the area rule"""
+        """Metal2 from a strip's own Metal2 down to its track, long enough for the area rule.
+
+        With no index, as for the inner strips of a stack, it reaches no track."""
 
         length = self.rules.length_for_area(self.rules.wire, self.rules.metal_area)
         top = strip.metal2.top + lift
-        bottom = min(self.track(index) - self.rules.reach, top - length, strip.metal2.bottom + lift)
+        bottom = min(top - length, strip.metal2.bottom + lift)
+        if index is not None:
+            bottom = min(bottom, self.track(index) - self.rules.reach)
         return self._wire(strip.via_x, bottom, top)
 
     def pitch_to(self, above):
@@ -299,7 +303,7 @@ class RowPlan:
 
 @dataclass
 class Strip:
-    """One source or drain strip of a unit, in the unit's own frame"""
+    """One drain (d), source (s) or inner (x) strip of a unit, in the unit's own frame"""
 
     role: str
     metal1: db.Box
@@ -458,6 +462,9 @@ def draw_grid(grid, cache_dir, kit_name=kit.KIT):
             for box in plan.metal1:
                 canvas.put("Metal1", box, x, y)
             for strip in plan.strips:
+                if strip.role == "x":
+                    canvas.put("Metal2", row.stub(plan, lift, strip, None), x, y_row)
+                    continue
                 net = place.drain if strip.role == "d" else place.source
                 index = nets[net]
                 canvas.put("Metal2", row.stub(plan, lift, strip, index), x, y_row)

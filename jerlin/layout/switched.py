@@ -26,7 +26,9 @@ class SwitchedSpec:
 
     segments: (name, count) pairs of whole sense units, or (name, widths) pairs with one sense device of the
     unit's L for each width in um. The segment named base has its switch on en, every other on a port of
-    its own name. pattern: the grid's columns from left to right, "a" for sense and "s" for switch columns."""
+    its own name. pattern: the grid's columns from left to right, "a" for sense and "s" for switch columns.
+    A sense device is a stack of the unit's stack; each switch part is a stack of switch_stack devices of
+    switch_length."""
 
     name: str
     unit: DeviceSpec
@@ -37,6 +39,7 @@ class SwitchedSpec:
     switch_length: float
     switch_ratio: float = LARGEST_SWITCH_RATIO
     thermometer: bool = False
+    switch_stack: int = 1
 
     def check(self, kit_name=kit.KIT):
         """Raise LayoutError or DeviceError for an array that can't be drawn"""
@@ -96,7 +99,7 @@ class SwitchedSpec:
 
                 # Name the sense width before any switch is sized from it
                 try:
-                    DeviceSpec(self.unit.kind, width, self.unit.length, self.unit.fingers).check()
+                    self.sense_device(width).check()
                 except DeviceError as error:
                     raise LayoutError(f"segment {name}: sense width {width:g} um is refused: {error}") from error
             modes.add("widths")
@@ -120,7 +123,7 @@ class SwitchedSpec:
         if not 0 < ratio <= LARGEST_SWITCH_RATIO:
             raise LayoutError(f"switch ratio {ratio:g}: each switch may have at most a fifth of its segment's W/L, "
                               f"so the ratio must be above 0 and at most {LARGEST_SWITCH_RATIO:g}")
-        DeviceSpec(self.switch_kind, 1.0, self.switch_length).check()
+        DeviceSpec(self.switch_kind, 1.0, self.switch_length, stack=self.switch_stack).check()
 
     @property
     def names(self):
@@ -140,8 +143,13 @@ class SwitchedSpec:
     def sense_devices(self):
         """(segment, device) for each sense device, segments in the given order"""
 
-        return [(name, DeviceSpec(self.unit.kind, width, self.unit.length, self.unit.fingers))
-                for name in self.names for width in self.widths(name)]
+        return [(name, self.sense_device(width)) for name in self.names for width in self.widths(name)]
+
+    def sense_device(self, width):
+        return DeviceSpec(self.unit.kind, width, self.unit.length, self.unit.fingers, self.unit.stack)
+
+    def segment_squares(self, name):
+        return self.segment_width(name) / (self.unit.length * self.unit.stack)
 
     def switch_parts(self):
         """(segment, device) for each switch part: W/L at the ratio, split no wider than the widest sense device"""
@@ -149,10 +157,10 @@ class SwitchedSpec:
         widest = max(device.width for _, device in self.sense_devices())
         parts = []
         for name in self.names:
-            total = self.switch_ratio * self.segment_width(name) / self.unit.length * self.switch_length
+            total = self.switch_ratio * self.segment_squares(name) * self.switch_length * self.switch_stack
             count = max(1, math.ceil(total / widest - 1e-9))
             width = math.floor(total / count / devices.MAGIC_GRID + 1e-6) * devices.MAGIC_GRID
-            device = DeviceSpec(self.switch_kind, round(width, 3), self.switch_length)
+            device = DeviceSpec(self.switch_kind, round(width, 3), self.switch_length, stack=self.switch_stack)
             try:
                 device.check()
             except DeviceError as error:
