@@ -23,8 +23,8 @@ Review of the plan
    * - H2 trim quantisation
      - A base of 25 units gives a 4 % step at code 0 and no margin on ±2 %.
      - high
-     - The sensing array has a base of 33 units, so no step exceeds 3.0 %. The unit is 2.4 × 24 µm, sized for σ(I)/I ≤ 2 %.
-     - array_unit_mismatch (1.38 % over 40 seeds) in signoff/primitives.toml, ratio_error_mismatch open
+     - The sensing array has a base of 33 units, so no step exceeds 3.0 %. The unit is 2.4 × 24 µm, drawn as three 2.4/8 µm devices in series, sized for σ(I)/I ≤ 2 %.
+     - array_unit_mismatch (1.48 % over 40 seeds at commit 5610f1f) in signoff/primitives.toml, ratio_error_mismatch open
    * - H3 minimum M1
      - A minimum M1 moves the TCC by 0.32 to 0.43 %/K at 3σ through the tap.
      - high
@@ -236,6 +236,16 @@ Findings while building
      - medium
      - The divider draws one EXTBlock box over the row of bars with klayout.db, on the pSD box that Magic draws round each bar, which keeps that margin.
      - drc and lvs of the five divider cells
+   * - B25 stacks match worse
+     - Redrawn in range as stacks, the NMOS 1:4 mirror's σ rose from 1.18 to 1.62 %, the sensing unit's from 1.38 to 1.48 % and the reference pair's offset from 1.08 to 1.21 mV, each over 40 samples (runs at commits 7d3209e and 5610f1f). The likely cause, not simulated apart, is that the device at the source sets most of a stack's current, so a stack matches more like its bottom device than like one long device of the same area.
+     - medium
+     - None in the library, since a device outside the range can't be trusted either. The pair still meets its row on 200 fresh seeds (0.99 and 1.15 mV). The reference study sizes M1 and the mirrors on stacked units.
+     - pair_offset, array_unit_mismatch, mirror_nmos_mismatch (open)
+   * - B26 switches at the model's least width
+     - The thick-oxide model's range starts at W = 0.3 µm, where the library drew thermometer switches of 0.25 µm. A fifth of the first segment's W/L at 0.3 µm needs L of 17.7 µm, two 8.9 µm devices, against 14.8 µm before. The thermometer grew from 7,836 to 8,564 µm² and the binary array from 8,272 to 8,558 µm², against 8,500 µm².
+     - low
+     - None in these cells, which keep their purpose. The trim study's sensing cell may size thick-oxide switches past a fifth of their segment's W/L (F9), which shortens them.
+     - switched_thermometer_area and switched_binary_area, open on signoff/pending
 
 Third review round
 ------------------
@@ -442,8 +452,8 @@ The plan's review "Design review of the sensor plan", section "Fourth round: a c
    * - F21 devices outside the models' range
      - The kit's MOS models are valid for L up to 10 µm and W up to 10 µm a finger. The library's reference cells use L of 15 to 24 µm, and M1 redrawn as six 0.15/9.5 µm units in series moved VGS1 by +14 to +22 mV.
      - medium
-     - The generators refuse units outside the range and gain series stacks. The reference cells are redrawn in range.
-     - library:stacks, open
+     - Every generator refuses a finger outside the range that the kit's model headers state, naming it, and takes series stacks. The reference cells are redrawn in range as stacks of the same W/L and gate area. On the sensing array's unit the gate for 22.5 nA per square moved from 87.9 to 108.0 mV at tt.
+     - the refusal tests in tests/test_array.py, the stack sweep cells, and every row in the run at commit 5610f1f
    * - F22 settling lever
      - The tap's τ of about 0.55 µs settles in about 2.5 µs, while the isense mirror alone took 5.0 µs to settle within 1 %, and the whole block 23.8 µs.
      - low

@@ -25,7 +25,7 @@ Parameters
 =============== ============================================================ ==========================================
 Parameter       Meaning                                                      Checked
 =============== ============================================================ ==========================================
-``unit``        device kind, finger width W, length L, fingers               see the size range below
+``unit``        device kind, finger width W, length L, fingers, stack        see the size range below
 ``rows``        active rows                                                  whole number of 1 or more
 ``columns``     active columns                                               whole number of 1 or more
 ``segments``    (name, units) pairs in drain-net order                       names unique and lower-case, units add up to rows × columns
@@ -36,20 +36,25 @@ Size range
 
 The array draws every unit size it accepts clean in DRC and LVS. It refuses any other size before any file is written, with a ``DeviceError`` or ``LayoutError`` that names the reason or the rule.
 
+Every finger stays inside the valid range that the kit's model headers state, which the library reads from cornerMOSlv.lib and cornerMOShv.lib. You draw a longer device as a series stack: a unit of ``stack`` N is N devices of one finger and length L in series on one gate, its drain at the first. Magic draws it as one device of N fingers whose inner strips join nothing else, and the schematic writes one instance a device, joined through inner nets. The gate count below is the fingers, or the stack.
+
 =================================== ========================================== ==================================================
 Limit                               Value                                      Reason
 =================================== ========================================== ==================================================
+W and L of thin oxide               0.15 to 10 µm and 0.13 to 10 µm a finger   the kit's sg13_lv model range
+W and L of thick oxide              0.30 to 10 µm and 0.45 to 10 µm a finger   the kit's sg13_hv model range
 least finger width W                0.15 µm                                    Act.a
 least length L                      0.13 µm                                    Gat.a
 least length L of thick oxide       0.45 µm                                    Gat.a3
 grid of W and L                     0.01 µm                                    Magic rounds W and L to 10 nm, and LVS would find the rounded size
 W below 0.25 µm                     L at most 0.29 µm                          M1.b inside Magic's own device
-PMOS unit Activ                     nf·L + 0.74 + (nf − 1)·0.44 ≤ 38.34 µm     LU.a, 20 µm to the n-taps on each side
-NMOS unit Activ                     nf·L + 0.74 + (nf − 1)·0.44 ≤ 38.96 µm     LU.b, 20 µm to the p-taps on each side
+stack                               whole number of 1 or more, one finger      a stack of one is the plain unit
+PMOS unit Activ                     n·L + 0.74 + (n − 1)·0.44 ≤ 38.34 µm       LU.a, 20 µm to the n-taps on each side, n gates
+NMOS unit Activ                     n·L + 0.74 + (n − 1)·0.44 ≤ 38.96 µm       LU.b, 20 µm to the p-taps on each side, n gates
 W and L                             finite numbers                             a NaN or infinite value is refused
 =================================== ========================================== ==================================================
 
-The longest unit is 37.6 µm for PMOS and 38.22 µm for NMOS at one finger, and 9.07 µm and 9.22 µm at four fingers. The kit's deck flags LU.b only for a device with no p-tap within 20 µm at all. The array holds every part of the Activ within 20 µm of a tap, as the rule's text asks.
+The model's range caps one finger at 10 µm, below the latch-up reach of 37.6 µm (PMOS) and 38.22 µm (NMOS). The latch-up rule still binds four gates, fingers or a stack, at 9.07 µm and 9.22 µm. The kit's deck flags LU.b only for a device with no p-tap within 20 µm at all. The array holds every part of the Activ within 20 µm of a tap, as the rule's text asks.
 
 Ports
 ~~~~~
@@ -67,17 +72,17 @@ Port       Layer     Description
 Reference cells
 ~~~~~~~~~~~~~~~
 
-``make primitives`` writes each reference cell's GDS and schematic netlist into build/primitives/. The schematic comes from ``jerlin.schematic``, which reads the same parameters and none of the layout.
+``make primitives`` writes each reference cell's GDS and schematic netlist into build/primitives/. The schematic comes from ``jerlin.schematic``, which reads the same parameters and none of the layout. In the unit column, "3 s" is a stack of three in series and a bare number the fingers.
 
 ==================== ====================== ======== ========================================== =========
 Cell                 Unit (W × L, fingers)  Grid     Segments (units)                           Area µm²
 ==================== ====================== ======== ========================================== =========
-``sense_array``      nmos 2.4 × 24 µm, 1    16 × 4   base 33, t0 1, t1 2, t2 4, t3 8, t4 16     11,057
+``sense_array``      nmos 2.4 × 8 µm, 3 s   16 × 4   base 33, t0 1, t1 2, t2 4, t3 8, t4 16     11,362
 ``nmos_array_small`` nmos 1 × 5 µm, 2       2 × 2    ref 1, out 3                               651
 ``pmos_array_small`` pmos 1 × 2 µm, 2       2 × 2    ref 2, out 2                               591
 ==================== ====================== ======== ========================================== =========
 
-The sense unit has W·L = 57.6 µm² and W/L = 0.1. At 22.5 nA per square the array carries 74 nA at code 0 and 144 nA at code 31. The base of 33 units keeps every trim step at or below 1/33 = 3.0 %.
+The sense unit is the plan's 2.4/24 µm drawn in range as three 2.4/8 µm devices in series, with W·L = 57.6 µm² and W/L = 0.1. At 22.5 nA per square the array carries 74 nA at code 0 and 144 nA at code 31. The base of 33 units keeps every trim step at or below 1/33 = 3.0 %.
 
 Size sweep
 ~~~~~~~~~~
@@ -93,9 +98,12 @@ Cell (``nmos_`` or ``pmos_``)    Unit (W × L µm, nf)   Grid     NMOS µm²    
 ``sweep_row``                    0.25 × 0.30, 1        1 × 4    177           353
 ``sweep_column``                 1 × 1, 2              4 × 1    302           509
 ``sweep_wide``                   5 × 0.5, 3            2 × 2    612           914
-``sweep_tall``                   20 × 0.5, 1           1 × 2    1,005         1,526
-``sweep_longest``                0.25 × longest, 1     1 × 1    1,040         1,577
+``sweep_tall``                   10 × 0.5, 1           1 × 2    551           878
+``sweep_longest``                0.25 × 10, 1          1 × 1    336           565
 ``sweep_longest_fingers``        0.25 × longest, 4     1 × 1    1,040         1,577
+``sweep_stack2``                 0.15 × 0.13, 2 s      2 × 2    184           346
+``sweep_stack3``                 1 × 10, 3 s           1 × 2    1,315         1,946
+``sweep_stack4``                 0.25 × longest, 4 s   1 × 1    1,040         1,577
 ================================ ===================== ======== ============= =============
 
 Three cells put thick-oxide NMOS units at the edges of their range. The array, the pair and the mirror take them, for switches and start-up devices. The thick-oxide units are 0.3 µm wide, the least W of the kit's thick-oxide model.
@@ -108,32 +116,34 @@ Cell                             Unit (W × L µm, nf)   Grid     Area µm²
 ``hvnmos_sweep_wide``            5 × 1, 2              1 × 2    539
 ================================ ===================== ======== =============
 
-The longest L is 38.22 µm (NMOS) and 37.6 µm (PMOS) at one finger, and 9.22 µm and 9.07 µm at four. The tests build sizes just inside and just past each limit of the size range and check that the refusal names its rule. The areas are from the run at commit 2a7c349. They fell by up to 0.8 µm of width against the run at commit 89fb9ae, since collectors whose rows don't overlap now share a lane.
+"longest" is 9.22 µm (NMOS) and 9.07 µm (PMOS), where the latch-up rule binds four gates. The tests build sizes just inside and just past each limit of the size range, L of 10.01 µm, W of 10.01 µm and thick oxide at L = 0.44 µm among them, and check that the refusal names its rule or the model's range. A test draws a stack of three and finds three gates across Activ for each of its places, as many as its schematic has devices in series. The areas are from the run at commit 5610f1f.
 
 Results
 ~~~~~~~
 
-All figures in this section are from ``signoff run signoff/primitives.toml`` at commit 2a7c349 (``make signoff``). Every built cell, 35 in all, passed DRC, LVS and extraction in that run. The 2 divider cells of the plan, not drawn yet, are on the pending list.
+All figures in this section are from ``signoff run signoff/primitives.toml`` at commit 5610f1f (``make signoff``), with every device inside its model's range. Every built cell, 51 in all, passed DRC, LVS and extraction in that run.
 
 The bias bench (``python3 -m jerlin.benches.bias``) runs as a signoff command bench on the extracted sensing array with wire resistance. It finds the gate voltage at which a mismatch-free unit carries 22.5 nA per square at VDS = 0.25 V, then measures every segment of the extracted array and of its schematic at that gate.
 
 ========== ============ ========================= ===========================
 Corner     Gate (mV)    Current per square (nA)   Extracted against schematic
 ========== ============ ========================= ===========================
-tt, 27 °C  87.9         22.50                     −0.004 %
-ss, 27 °C  115.2        22.50                     −0.004 %
-ff, 27 °C  61.0         22.50                     −0.004 %
+tt, 27 °C  108.0        22.50                     −0.004 %
+ss, 27 °C  141.9        22.50                     −0.004 %
+ff, 27 °C  75.5         22.50                     −0.004 %
 ========== ============ ========================= ===========================
 
 ===================================== ========== ============ ==========================
 Row                                   Limit      Measured     Status
 ===================================== ========== ============ ==========================
 ``array_density``                     ±15 %      −0.004 %     met at tt, ss and ff
-``array_unit_mismatch`` (40 seeds)    ≤ 0.02     0.0138       met at tt
+``array_unit_mismatch`` (40 seeds)    ≤ 0.02     0.0148       met at tt
 ``switch_leakage``                    ≤ 10 %     0.27 %       met, see the switched arrays
 ===================================== ========== ============ ==========================
 
-The mismatch row agrees with a hand calculation. The kit gives σVT = 3.9 mV·µm / √57.6 µm² = 0.51 mV. With a weak-inversion slope of about 1.35 × 25.9 mV this is 1.5 % of current, and the width and mobility terms add less than 0.2 %. The 40 samples gave 1.38 %, within the ±11 % that 40 samples allow on a σ. A unit of 2 × 20 µm (40 µm²) gave 2.31 % in a run of the same configuration before commit e5afe50, which is why the unit grew.
+The mismatch row agrees with a hand calculation. The kit gives σVT = 3.9 mV·µm / √57.6 µm² = 0.51 mV. With a weak-inversion slope of about 1.35 × 25.9 mV this is 1.5 % of current, and the width and mobility terms add less than 0.2 %. The 40 samples gave 1.48 %, against 1.38 % for the single 2.4/24 µm device before the redraw (run at commit 2a7c349). A stack of three 8 µm devices matches a little worse than one 24 µm device of the same area (review finding B25). A unit of 2 × 20 µm (40 µm²) gave 2.31 % in a run of the same configuration before commit e5afe50, which is why the unit grew.
+
+Before the redraw the unit was one 2.4/24 µm device, outside the model's range, and the gate for 22.5 nA per square was 87.9 mV at tt, 115.2 mV at ss and 61.0 mV at ff (run at commit 2a7c349). The stack of three needs 20.1 mV more at tt. Figures taken on devices outside the range can't be trusted, which is why the library refuses them (review finding F21).
 
 The small arrays and the sweep cells have no bench. signoff checks their DRC, LVS and extraction only.
 
@@ -195,15 +205,15 @@ Port      Layer     Description
 Reference cells and sweep
 -------------------------
 
-``make primitives`` builds these with the array's cells. The pattern sweep puts both generators at the edges of their patterns and of the unit's size range.
+``make primitives`` builds these with the array's cells. The pattern sweep puts both generators at the edges of their patterns and of the unit's size range. "2 s" is a stack of two in series.
 
 ============================ ======================== ==================== ================== =========
 Cell                         Unit (W × L µm, nf)      Pattern              Grid               Area µm²
 ============================ ======================== ==================== ================== =========
-``pair_reference``           nmos 0.3 × 19, 1         6 + 6 units          2 × 6              2,205
-``pair_large``               nmos 0.3 × 19, 1         8 + 8 units          4 × 4              2,382
+``pair_reference``           nmos 0.3 × 9.5, 2 s      6 + 6 units          2 × 6              2,243
+``pair_large``               nmos 0.3 × 9.5, 2 s      8 + 8 units          4 × 4              2,423
 ``mirror_output``            pmos 4 × 5, 1            4 : 4, cascoded      4 × 4              2,209
-``mirror_nmos``              nmos 1 × 20, 1           2 : 8, cascoded      4 × 5              3,320
+``mirror_nmos``              nmos 1 × 10, 2 s         2 : 8, cascoded      4 × 5              3,375
 ``pair_sweep_nmos_least``    nmos 0.15 × 0.13, 1      2 + 2 units          2 × 2              195
 ``pair_sweep_hvnmos_least``  hvnmos 0.3 × 0.45, 1     2 + 2 units          2 × 2              235
 ``pair_sweep_pmos_row``      pmos 1 × 1, 2            4 + 4 units          1 × 8              859
@@ -213,7 +223,7 @@ Cell                         Unit (W × L µm, nf)      Pattern              Gri
 ``mirror_sweep_pmos_wide``   pmos 5 × 0.5, 3          1 : 2                1 × 3              862
 ============================ ======================== ==================== ================== =========
 
-``pair_reference`` is the plan's M1 in narrow 0.3/19 µm units, six a side. Four a side met its offset row on seeds 1 to 40 only (review finding R2), and six is the least count that meets it on 200 fresh seeds. The reference loop study sizes M1 again. ``mirror_output`` is the sensor's 1:1 output mirror, sized to stay in saturation with 0.45 V across it at 1 µA, 85 °C and vdd = 1.08 V. Every one of these cells passed DRC, LVS and extraction in the runs at commits 89fb9ae and 2a7c349. The dummy ring costs much of each area: ``mirror_output`` has 16 active units among 40.
+``pair_reference`` is the plan's M1 in narrow 0.3/19 µm units, each two 0.3/9.5 µm devices in series, six a side. Four a side met its offset row on seeds 1 to 40 only (review finding R2), and six is the least count that met it on 200 fresh seeds. The reference loop study sizes M1 again. ``mirror_nmos`` keeps its 1/20 µm units as two 1/10 µm devices in series. ``mirror_output`` is the sensor's 1:1 output mirror, sized to stay in saturation with 0.45 V across it at 1 µA, 85 °C and vdd = 1.08 V. Every one of these cells passed DRC, LVS and extraction in the run at commit 5610f1f. The dummy ring costs much of each area: ``mirror_output`` has 16 active units among 40.
 
 Benches and results
 -------------------
@@ -225,30 +235,30 @@ Two command benches measure the extracted cells for signoff.
 
 The limits are rows of signoff/primitives.limits.toml. The plan allows σ of Isense/Iref from mismatch of 1 % in all, and the file shares it as M1 0.7 %, divider 0.3 % and each output mirror 0.45 %. Through the tap the ratio moves by k/(n·UT) = 0.27/(1.35 × 25.85 mV) = 7.74 per volt of M1's gate voltage, so M1's share allows 0.90 mV, and the offset of two such devices √2 × 0.90 = 1.28 mV. A mirror error of 1 % is a third of a trim step. Each output mirror takes 0.25 % of the 0.75 % supply-change limit at the pins' extremes.
 
-All figures below are from ``signoff run signoff/primitives.toml`` at commit 89fb9ae, on the extracted cells. The runs at commits 2a7c349 and 7d3209e gave the same figures, but for ``pair_offset``, which is from the run at commit 7d3209e with six units a side.
+All figures below are from ``signoff run signoff/primitives.toml`` at commit 5610f1f, on the extracted cells, with every device inside its model's range. The figures before the redraw, with single devices of 19 and 20 µm, are in brackets, from the run at commit 7d3209e.
 
 ============================== ================================ ============== ============ =============================
 Row                            Condition                        Limit          Worst        Status
 ============================== ================================ ============== ============ =============================
-``pair_offset``                tt, σ of 40 samples              ≤ 1.28 mV      1.08 mV      met, see below
-``pair_large_offset``          tt, σ of 40 samples              ≤ 1.28 mV      0.94 mV      met
+``pair_offset``                tt, σ of 40 samples              ≤ 1.28 mV      1.21 (1.08)  met, see below
+``pair_large_offset``          tt, σ of 40 samples              ≤ 1.28 mV      0.82 (0.94)  met
 ``mirror_output_ratio``        tt, ss, ff at 0, 27 and 85 °C    ±1 %           0.20 %       met, worst at ff and 85 °C
 ``mirror_output_compliance``   tt, ss, ff at 85 °C, 1.08 V      ±0.25 %        −0.008 %     met
 ``mirror_output_mismatch``     tt, σ of 40 samples              ≤ 0.45 %       0.99 %       missed, open
-``mirror_nmos_ratio``          tt, ss, ff at 0, 27 and 85 °C    ±1 %           2.86 %       missed at 85 °C, open
-``mirror_nmos_mismatch``       tt, σ of 40 samples              ≤ 0.45 %       1.18 %       missed, open
+``mirror_nmos_ratio``          tt, ss, ff at 0, 27 and 85 °C    ±1 %           2.54 (2.86)  missed at 85 °C, open
+``mirror_nmos_mismatch``       tt, σ of 40 samples              ≤ 0.45 %       1.62 (1.18)  missed, open
 ============================== ================================ ============== ============ =============================
 
 The output mirror holds its ratio within 0.01 % from 0.4 V to vdd − 0.45 V. In the pytest compliance case on its schematic at tt, 85 °C, 1.08 V and 1 µA, the cascode's source sits at 0.87 V and the ratio falls by 1 % only with the output at 0.88 V, well above vdd − 0.45 V = 0.63 V. Its mismatch is another matter. A unit of 4 × 5 µm works in weak inversion at 0.1 µA, and 80 µm² a side gives 0.99 %, over twice its share. The NMOS 1:4 mirror misses at 85 °C because its input VGS, 0.18 V at ff, can't hold both the mirror device and its cascode in saturation. Its input cascode runs at 43 mV, and the mirror devices see 0.13 V and 0.18 V. signoff/pending names both with their figures.
 
-With four units a side the pair row passed on its 40 fixed seeds only. The hand value was 1.53 mV, √2 times the kit's 3.9 mV·µm over √(W·L) for VT together with the current-factor and 4 nm width terms at the simulated gm/Id of 9.5 per volt. The width term of the 0.3 µm units is as large as the VT term. A review drew 200 fresh seeds and found 1.53 mV. With six units a side the hand value is 1.25 mV, and two fresh draws of 200 seeds, ``signoff sim signoff/primitives.toml pair_offset --samples 200`` with ``--seed 7`` and ``--seed 11`` at commit 7d3209e, gave 1.05 mV and 1.14 mV. pair_large, eight units a side, gives 0.94 mV, and 1.08 mV by hand.
+With four units a side the pair row passed on its 40 fixed seeds only. The hand value was 1.53 mV, √2 times the kit's 3.9 mV·µm over √(W·L) for VT together with the current-factor and 4 nm width terms at the simulated gm/Id of 9.5 per volt. The width term of the 0.3 µm units is as large as the VT term. A review drew 200 fresh seeds and found 1.53 mV. With six units a side the hand value is 1.25 mV, and two fresh draws of 200 seeds, ``signoff sim signoff/primitives.toml pair_offset --samples 200`` with ``--seed 7`` and ``--seed 11``, gave 1.05 mV and 1.14 mV at commit 7d3209e and 0.99 mV and 1.15 mV with the stacked units at commit 5610f1f. pair_large, eight units a side, gives 0.82 mV, and 1.08 mV by hand. The stacked NMOS mirror matches worse than the single long device, 1.62 % against 1.18 % (review finding B25).
 
 Each kind of figure is held against a hand calculation or a second simulation by a pytest case on the schematic netlists.
 
 ================================ ======================================================================== ===================================
 Figure                           Hand calculation or second simulation                                    Agreement
 ================================ ======================================================================== ===================================
-pair offset σ                    √2 × the kit's VT, current-factor and width terms at the simulated gm/Id  within 35 % (1.21 mV against 1.53 mV over 40 seeds)
+pair offset σ                    √2 × the kit's VT, current-factor and width terms at the simulated gm/Id  within 35 % (1.06 mV against 1.17 mV over 40 seeds)
 mirror ratio                     n/m                                                                      mirror_nmos within 2 % of 4, mirror_output within 1 % of 1
 output compliance                knee from single-device sweeps of the mirror and cascode devices         within 60 mV (0.882 V against 0.883 V)
 ================================ ======================================================================== ===================================
@@ -265,7 +275,7 @@ The cell is one grid of the library. ``pattern`` names its columns from left to 
 
 - The switches are thick-oxide ``sg13_hv_nmos``. A thin-oxide switch of a fifth of its segment's W/L leaks, with its gate at 0 V at ff and 85 °C, 13 to 19 % of a sense square's current per square, because the sense gate sits only 60 to 100 mV above it. The thick-oxide switch leaks about 5 pA per square there. The grid joins the thick oxide of each column of switches into one shape.
 - Sense devices need the same surroundings and switches do not. The rows end in short dummies of L = 0.5 µm with the width of the device beside them, in place of dummies as long as the sense device, and an end column beside a switch column is left out. The nearest diffusion edge, contact strip and gate edge then sit at the same distances from every sense device.
-- In weak inversion a wide sense device carries more current per square than a narrow one, 28.8 nA at 3 µm against 22.5 nA at 1 µm (L = 15 µm, tt, 27 °C). The thermometer's widths therefore follow the 3.0 % series in width times current per square, from a table that ``python3 -m jerlin.benches.width_density`` makes at tt. The table is in ``jerlin.cells`` with the command that made it.
+- In weak inversion a wide sense device carries more current per square than a narrow one, 28.8 nA at 3 µm against 22.5 nA at 1 µm (two 7.5 µm devices in series, tt, 27 °C). The thermometer's widths therefore follow the 3.0 % series in width times current per square, from a table that ``python3 -m jerlin.benches.width_density`` makes at tt. The table is in ``jerlin.cells`` with the command that made it.
 
 Parameters
 ~~~~~~~~~~
@@ -273,17 +283,18 @@ Parameters
 ================= ============================================================ ==========================================
 Parameter         Meaning                                                      Checked
 ================= ============================================================ ==========================================
-``unit``          sense kind, finger width W of whole units, L, fingers         ``sg13_lv_nmos`` only, the array's size range
+``unit``          sense kind, finger width W of whole units, L, fingers, stack  ``sg13_lv_nmos`` only, the array's size range
 ``segments``      (name, units) or (name, widths) pairs, one named ``base``    all of one kind, names unique, widths on the 5 nm and 10 nm grids, devices fill rows × sense columns
 ``rows``          rows of the grid                                             whole number of 1 or more
 ``pattern``       columns, ``a`` sense and ``s`` switch                        only ``a`` and ``s``, at least one of each
 ``switch_kind``   ``sg13_hv_nmos`` or ``sg13_lv_nmos``                         an NMOS
-``switch_length`` L of every switch part in µm                                 the kind's least L (Gat.a3 for thick oxide)
+``switch_length`` L of each device of a switch part in µm                      the kind's model range
+``switch_stack``  devices in series in each switch part                        whole number of 1 or more
 ``switch_ratio``  switch W/L over segment W/L                                  above 0 and at most 0.2
 ``thermometer``   segments after the base must grow in width                   each wider than the one before
 ================= ============================================================ ==========================================
 
-A sense width that the kit can't draw is refused with its segment and width named, before any switch is sized from it. A switch part narrower than the kind allows at its L is refused with the rule named, as are switch parts that outnumber the switch places. Thick-oxide sense devices are refused, since the sensor senses in thin oxide. You get a ``LayoutError`` or ``DeviceError`` before any file is written.
+A sense width that the kit can't draw is refused with its segment and width named, before any switch is sized from it. A switch part narrower than the kind's model range allows is refused with the range named, as are switch parts that outnumber the switch places. Thick-oxide sense devices are refused, since the sensor senses in thin oxide. You get a ``LayoutError`` or ``DeviceError`` before any file is written.
 
 Ports
 ~~~~~
@@ -306,48 +317,48 @@ Reference cells
 ========================== =============================================== ====================== ======== =========
 Cell                       Sense devices                                   Switches               Pattern  Area µm²
 ========================== =============================================== ====================== ======== =========
-``switched_thermometer``   base 13 × 2.70 µm, t1 to t31 1.27 to 2.60 µm,   hv, L = 14.8 µm        saas,    7,836
-                           L = 15 µm                                                              22 rows
-``switched_binary``        base 33, t0 to t4 1 to 16 units of 1.9 × 19 µm  hv, L = 12.5 µm        aaaas,   8,272
-                                                                                                  16 rows
-``switched_sweep_least``   base 2, t0 1, t1 1 unit of 0.5 × 1 µm           hv, L = 2.5 µm         saas     344
+``switched_thermometer``   base 13 × 2.70 µm, t1 to t31 1.27 to 2.60 µm,   hv, 2 × 8.9 µm in      saas,    8,564
+                           each 2 × 7.5 µm in series                       series                 22 rows
+``switched_binary``        base 33, t0 to t4 1 to 16 units of 1.9 µm,      hv, 2 × 7.5 µm in      aaaas,   8,558
+                           each 2 × 9.5 µm in series                       series                 16 rows
+``switched_sweep_least``   base 2, t0 1, t1 1 unit of 0.5 × 1 µm           hv, L = 3 µm           saas     344
 ``switched_sweep_thin``    base 2.0, t1 0.5, t2 0.6 µm at L = 2 µm          lv, L = 5 µm           sa       348
-``switched_sweep_fingers`` base 2 × 1.5, t1 1.0, t2 1.2 µm at L = 5 µm, 2   hv, L = 3.2 µm         saas     683
+``switched_sweep_fingers`` base 2 × 1.5, t1 1.0, t2 1.2 µm at L = 5 µm, 2   hv, L = 3.8 µm         saas     689
 ========================== =============================================== ====================== ======== =========
 
-The thermometer carries about 0.1 µA at code 15 at 22.5 nA per square of a 1 µm device. Its first segment, 1.27 × 15 µm, has σ(I)/I of about 2.5 % by the kit's matching figure, which keeps a 3σ step near 0.23 % on the 3.0 % step. The switch length follows from the first segment: a fifth of its W/L at the least clean width of 0.25 µm. The binary unit keeps W/L = 0.1 of the sensing array's unit with W·L = 36 µm², for σ(I)/I below 2 %. Both reference cells fit the plan's 8,500 µm² for the sensing array, against 11,057 µm² for ``sense_array`` with full end dummies. All five cells passed DRC, LVS and extraction in the run at commit 2a7c349.
+The thermometer carries about 0.1 µA at code 15 at 22.5 nA per square of a 1 µm device. Its first segment, 1.27 × 15 µm, has σ(I)/I of about 2.5 % by the kit's matching figure, which keeps a 3σ step near 0.23 % on the 3.0 % step. Every sense device and switch is drawn inside its model's range as two devices in series. The switch length follows from the first segment: a fifth of its W/L at the thick-oxide model's least width of 0.3 µm needs 17.7 µm, drawn as two 8.9 µm devices. Before the redraw the switches were single 14.8 µm devices at 0.25 µm, outside the range, and the cell was 7,836 µm². The binary unit keeps W/L = 0.1 of the sensing array's unit with W·L = 36 µm², for σ(I)/I below 2 %. Both reference cells now miss the plan's 8,500 µm² by under 70 µm², which signoff/pending names (review finding B26). All five cells passed DRC, LVS and extraction in the run at commit 5610f1f.
 
 Bench and results
 ~~~~~~~~~~~~~~~~~
 
 ``python3 -m jerlin.benches.switched CELL`` finds the gate at which a mismatch-free device of the unit's size carries 22.5 nA per square at VDS = 0.25 V, holds ``d`` at 0.25 V and drives the switch gates at vdd. It prints the current at all 32 codes (``current_00_na`` to ``current_31_na``), ``code15_na``, ``range_ratio`` (code 31 over code 0) and the largest and smallest step between adjacent codes. With ``--leakage`` it prints only the all-off figures: every switch off, the base's included, as a share of the first segment's on current, code 1 less code 0. The bench searches the gate at the run's own temperature, so at 85 °C the sense devices run at 22.5 nA per square and the share errs high.
 
-All figures are from ``signoff run signoff/primitives.toml`` at commit 2a7c349, on the extracted cells.
+All figures are from ``signoff run signoff/primitives.toml`` at commit 5610f1f, on the extracted cells with every device inside its model's range.
 
 ========================================= ================================ ============ ============ =========================
 Row                                       Condition                        Limit        Worst        Status
 ========================================= ================================ ============ ============ =========================
-``switched_thermometer_step``             tt, each of 40 samples           ≤ 3.3 %      3.29 %       met, see below
-``switched_thermometer_step_least``       tt, each of 40 samples           ≥ 0.01 %     2.78 %       met
-``switched_thermometer_step_corners``     tt, ss, ff, no mismatch          ≤ 3.3 %      3.31 % (ff)  missed, open
-``switched_thermometer_range``            tt, ss, ff                       ≥ 2.4        2.45 (ss)    met
-``switched_thermometer_current``          tt, ss, ff                       85 to 115 nA 112.7 (ss)   met
-``switched_binary_step``                  tt, each of 40 samples           ≤ 3.3 %      3.20 %       met
-``switched_binary_step_least``            tt, each of 40 samples           ≥ 0.01 %     1.44 %       met
-``switch_leakage``                        tt, ss, ff at 85 °C              ≤ 10 %       0.27 % (ff)  met
-``switched_thermometer_area``             layout                           ≤ 8,500 µm²  7,836 µm²    met
-``switched_binary_area``                  layout                           ≤ 8,500 µm²  8,272 µm²    met
+``switched_thermometer_step``             tt, each of 40 samples           ≤ 3.3 %      3.22 %       met, see below
+``switched_thermometer_step_least``       tt, each of 40 samples           ≥ 0.01 %     2.75 %       met
+``switched_thermometer_step_corners``     five corners, no mismatch        ≤ 3.3 %      3.31 % (ff)  missed, open
+``switched_thermometer_range``            five corners                     ≥ 2.4        2.45 (ss)    met
+``switched_thermometer_current``          five corners                     85 to 115 nA 112.8 (ss)   met
+``switched_binary_step``                  tt, each of 40 samples           ≤ 3.3 %      3.18 %       met
+``switched_binary_step_least``            tt, each of 40 samples           ≥ 0.01 %     1.46 %       met
+``switch_leakage``                        five corners at 85 °C            ≤ 10 %       0.28 % (ff)  met
+``switched_thermometer_area``             layout                           ≤ 8,500 µm²  8,564 µm²    missed, open
+``switched_binary_area``                  layout                           ≤ 8,500 µm²  8,558 µm²    missed, open
 ========================================= ================================ ============ ============ =========================
 
 ============ ========== ============ ============ ============ ============ ============
 Thermometer  Gate (mV)  Code 0 (nA)  Code 15 (nA) Code 31 (nA) Least step   Largest step
 ============ ========== ============ ============ ============ ============ ============
-tt, 27 °C    100.2      64.4         100.4        161.1        2.99 %       3.01 %
-ss, 27 °C    134.4      74.0         112.7        181.2        2.73 %       3.06 %
-ff, 27 °C    66.7       55.8         89.1         142.8        2.95 %       3.31 %
+tt, 27 °C    113.7      64.4         100.4        161.2        2.99 %       3.01 %
+ss, 27 °C    152.2      74.1         112.8        181.4        2.73 %       3.06 %
+ff, 27 °C    76.6       55.8         89.1         142.8        2.95 %       3.31 %
 ============ ========== ============ ============ ============ ============ ============
 
-The thermometer meets its step row on its 40 samples with little to spare, 3.29 % against 3.3 %, and misses it without mismatch at ff. The widths are sized on the tt table, and at ff a narrow device carries more per square against a wide one than at tt, so the first step comes to 3.31 %. signoff/pending names the row with its figure. The binary array's largest step is the first, 1/33 = 3.03 %, and its smallest the last, 1/64 = 1.56 %. Its carry from code 15 to 16 stays below both. Its range is 1.94, short of the 2.4 that the plan's corner spread needs, which is why the sensor uses the thermometer.
+The thermometer meets its step row on its 40 samples, 3.22 % against 3.3 % (3.29 % before the redraw), and misses it without mismatch at ff. The widths are sized on the tt table, and at ff a narrow device carries more per square against a wide one than at tt, so the first step comes to 3.31 %. signoff/pending names the row with its figure. The binary array's largest step is the first, 1/33 = 3.03 %, and its smallest the last, 1/64 = 1.56 %. Its carry from code 15 to 16 stays below both. Its range is 1.94, short of the 2.4 that the plan's corner spread needs, which is why the sensor uses the thermometer.
 
 Each kind of figure is held against a hand calculation by a pytest case on the schematic netlists, ``tests/test_switched_bench.py``.
 
@@ -356,7 +367,7 @@ Figure                    Hand calculation                                      
 ========================= ============================================================================ ====================================
 binary steps and range    unit counts: 1/33 = 3.030 % at code 0, 64/33 = 1.939                          3.030 % and 1.939 at tt
 thermometer steps         width times current per square from the table, t1 over the base's 13 devices within 0.15 % of a step at tt
-all-off current           switch squares times the off current per square of one sg13_hv_nmos          within a factor of 1.5 at ff and 85 °C
+all-off current           switch squares times the off current per square of one switch stack          within a factor of 1.5 at ff and 85 °C
 ========================= ============================================================================ ====================================
 
 rppd divider
@@ -490,7 +501,6 @@ These cells of the plan are not drawn yet. Each has its own row on signoff/pendi
 =========================== ================================================================================ ====================================
 Cell                        What it is                                                                       Pending row
 =========================== ================================================================================ ====================================
-``stacks``                  series stacks of in-range units, 2, 3 and 4 units of both kinds                   ``library:stacks``
 ``sensing_cell``            sensing array of the trim study, about 0.1 µA at code 15, steps held at corners   ``library:sensing_cell``
 ``decoder``                 5-to-31 thermometer decoder of the project's own gates                            ``library:decoder``
 ``decoder_sweep``           2, 3 and 4 bit decoders                                                           ``library:decoder_sweep``

@@ -14,7 +14,7 @@ This project holds two things for IHP SG13G2.
 | `signoff` | the project's sign-off, which the project does not ship |
 | `python3` 3.11 or newer, with pip | the `jerlin` package with numpy, pytest and the `klayout` wheel from PyPI |
 
-The layout code uses the `klayout` module of the klayout wheel, which the set-up installs with pip. Every device so far comes from Magic's SG13G2 generators, `sg13_lv_nmos`, `sg13_lv_pmos` and the thick-oxide `sg13_hv_nmos` for the trim switches and other thick-oxide units, and `rppd` for the divider's bars. Magic writes no EXTBlock layer for an rppd bar, while the kit's KLayout decks find an rppd body only where PolyRes and EXTBlock overlap, so the divider generator draws it with klayout.db over the row of bars. The SG13_dev PCells of KLayout are not used. Magic draws W and L on a 10 nm grid, so the generators take sizes on that grid only.
+The layout code uses the `klayout` module of the klayout wheel, which the set-up installs with pip. Every device so far comes from Magic's SG13G2 generators, `sg13_lv_nmos`, `sg13_lv_pmos` and the thick-oxide `sg13_hv_nmos` for the trim switches and other thick-oxide units, and `rppd` for the divider's bars. Magic writes no EXTBlock layer for an rppd bar, while the kit's KLayout decks find an rppd body only where PolyRes and EXTBlock overlap, so the divider generator draws it with klayout.db over the row of bars. The SG13_dev PCells of KLayout are not used. Magic draws W and L on a 10 nm grid, so the generators take sizes on that grid only. Every finger stays inside the valid range that the kit's model headers state (L up to 10 µm and W up to 10 µm), and a longer device is drawn as a series stack of in-range devices.
 
 ## Two commands
 
