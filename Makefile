@@ -5,7 +5,10 @@ SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all setup primitives check signoff test clean
+# Parallel ngspice runs of the device study, one for each core when empty
+WORKERS ?=
+
+.PHONY: all setup characterise primitives check signoff test clean
 
 all: signoff
 
@@ -15,6 +18,9 @@ build/setup.done: pyproject.toml scripts/setup.sh
 	mkdir -p build
 	sh scripts/setup.sh
 	touch $@
+
+characterise: setup
+	$(PYTHON) -m jerlin.characterise --out build/characterise --publish characterisation $(if $(WORKERS),--workers $(WORKERS))
 
 primitives: setup
 	$(PYTHON) -m jerlin.build

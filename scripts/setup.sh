@@ -33,5 +33,5 @@ fi
 
 # Install the package and its Python dependencies
 echo "setup: installing Python packages"
-python3 -m pip install --quiet --disable-pip-version-check -e ".[test]"
+python3 -m pip install --quiet --disable-pip-version-check -e ".[test,plot]"
 echo "setup: done"

@@ -1,0 +1,1 @@
+"""Device characterisation of sg13_lv_nmos and sg13_lv_pmos"""
