@@ -10,8 +10,8 @@ from jerlin import kit
 from jerlin.benches.spice import SpiceError
 from jerlin.characterise import analysis, report, tables
 from jerlin.characterise import __main__ as study_command
-from jerlin.characterise.study import (COLLAPSE_TOLERANCE, NOISE_LIMIT, REDUCED, REFERENCE_TEMP, Study, StudyError,
-                                       check_size)
+from jerlin.characterise.study import (COLLAPSE_TOLERANCE, DENSITIES, NOISE_LIMIT, REDUCED, REFERENCE_TEMP, Study,
+                                       StudyError, check_size)
 from jerlin.characterise.sweep import Sweep, SweepResult, gates, read_sweep, run_all
 
 CASES = Path(__file__).resolve().parent / "cases" / "characterise"
@@ -266,10 +266,12 @@ def reduced(tmp_path_factory):
 
 def test_reduced_study_writes_its_files(reduced):
     names = sorted(path.name for path in reduced.written)
-    assert names == ["fits.csv", "tables.rst", "tcc_density.png", "tcc_temperature.png", "ztc.csv", "ztc.png"]
+    assert names == ["collapse.csv", "fits.csv", "mismatch.csv", "tables.rst", "tcc.csv", "tcc_density.png",
+                     "tcc_temperature.png", "ztc.csv", "ztc.png"]
     for path in reduced.written:
         assert path.stat().st_size > 0
     assert len(report.read_fits(reduced.written[0])) == 2 * 4
+    assert len((reduced.written[0].parent / "tcc.csv").read_text().splitlines()) == 2 + 2 * 4 * len(DENSITIES)
 
 
 def test_tcc_both_ways_agree_at_one_point(reduced):

@@ -14,7 +14,8 @@ from jerlin.characterise import report, tables
 from jerlin.characterise.study import COLLAPSE_TOLERANCE, FULL, REDUCED, REFERENCE_TEMP, StudyError
 from jerlin.characterise.sweep import MonteCarlo, Sweep, run_all
 
-PUBLISHED = ("fits.csv", "ztc.csv", "tcc_density.png", "tcc_temperature.png", "ztc.png")
+PUBLISHED = ("fits.csv", "tcc.csv", "collapse.csv", "ztc.csv", "mismatch.csv", "tcc_density.png",
+             "tcc_temperature.png", "ztc.png")
 
 
 def sweeps(study):
@@ -68,7 +69,10 @@ def characterise(study, out, workers, stamp, kit_name=kit.KIT):
 
     # Write the files
     written = [report.write_fits(out / "fits.csv", fitted, study.temperatures, stamp),
+               report.write_tcc(out / "tcc.csv", tcc_rows, stamp),
+               report.write_collapse(out / "collapse.csv", collapse_rows, stamp),
                report.write_ztc(out / "ztc.csv", ztc_rows, stamp),
+               report.write_mismatch(out / "mismatch.csv", mismatch_rows, stamp),
                report.write_tables(out / "tables.rst", study, fitted, tcc_rows, collapse_rows, ztc_rows,
                                    mismatch_rows, stamp)]
     written += [report.plot_tcc_density(out / "tcc_density.png", found, fitted, study, stamp),

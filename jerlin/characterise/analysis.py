@@ -197,24 +197,26 @@ def zero_crossing(gates, tcc, start):
 
 
 def square_law(gates, current):
-    """VT and k of equation 5 from the tangent of sqrt(I) at its steepest point"""
+    """VT and k of equation 5 from the tangent of sqrt(I) at its steepest point, and the gate of that point"""
 
     gates, root = np.asarray(gates, dtype=float), np.sqrt(np.asarray(current, dtype=float))
     slope = np.gradient(root, gates)
     index = int(np.argmax(slope))
     if index in (0, gates.size - 1):
         raise StudyError("sqrt(I) is steepest at an end of the sweep, so the square law can't be fitted")
-    return float(gates[index] - root[index] / slope[index]), float(2 * slope[index] ** 2)
+    return float(gates[index] - root[index] / slope[index]), float(2 * slope[index] ** 2), float(gates[index])
 
 
 @dataclass(frozen=True)
 class Ztc:
-    """ZTC gate in V by equation 7 with its inputs, VT in V, dVT/dT in V/K and (1/mu) dmu/dT in 1/K"""
+    """ZTC gate in V by equation 7 with its inputs, VT in V, dVT/dT in V/K and (1/mu) dmu/dT in 1/K, and the
+    gate in V where the square law was taken"""
 
     gate: float
     threshold: float
     threshold_slope: float
     mobility_slope: float
+    tangent: float
 
 
 def ztc_equation_7(gates, low, centre, high, step=STEP_KELVIN):
@@ -222,15 +224,15 @@ def ztc_equation_7(gates, low, centre, high, step=STEP_KELVIN):
 
     For a PMOS the gate, VT and current are magnitudes, as the paper takes them."""
 
-    threshold, _ = square_law(gates, centre)
-    threshold_low, factor_low = square_law(gates, low)
-    threshold_high, factor_high = square_law(gates, high)
+    threshold, _, tangent = square_law(gates, centre)
+    threshold_low, factor_low, _ = square_law(gates, low)
+    threshold_high, factor_high, _ = square_law(gates, high)
     threshold_slope = (threshold_high - threshold_low) / (2 * step)
     mobility_slope = (math.log(factor_high) - math.log(factor_low)) / (2 * step)
     if mobility_slope >= 0:
         raise StudyError(f"the mobility rises with temperature ({100 * mobility_slope:.3f} %/K), so equation 7 "
                          f"has no ZTC")
-    return Ztc(threshold + 2 * threshold_slope / mobility_slope, threshold, threshold_slope, mobility_slope)
+    return Ztc(threshold + 2 * threshold_slope / mobility_slope, threshold, threshold_slope, mobility_slope, tangent)
 
 
 def sigma(values):

@@ -13,7 +13,14 @@ from jerlin.characterise.study import (CORNERS, DECADES, DENSITIES, REFERENCE_TE
 FIT_COLUMNS = ("kind", "corner", "length_um", "drain_v", "a", "b", "i0_na_per_square", "low_na_per_square",
                "high_na_per_square", "low_c", "high_c", "points", "rms_pct_per_k", "worst_pct_per_k")
 ZTC_COLUMNS = ("kind", "corner", "length_um", "drain_v", "simulated_v", "equation_7_v", "difference_mv",
-               "threshold_v", "threshold_slope_mv_per_k", "mobility_slope_pct_per_k")
+               "threshold_v", "threshold_slope_mv_per_k", "mobility_slope_pct_per_k", "square_law_gate_v")
+TCC_COLUMNS = ("kind", "corner", "length_um", "drain_v", "density_na_per_square", "simulated_pct_per_k",
+               "equation_11_pct_per_k", "inside_fit_range")
+COLLAPSE_COLUMNS = ("kind", "group", "drain_v", "low_na_per_square", "high_na_per_square", "spread_pct_per_k",
+                    "density_na_per_square", "highest", "lowest", "within_tolerance")
+MISMATCH_COLUMNS = ("kind", "width_um", "length_um", "samples", "seed", "gate_mv", "density_na_per_square",
+                    "gm_over_id_per_v", "sigma_vt_mc_mv", "sigma_vt_kit_mv", "sigma_current_mc_pct",
+                    "sigma_current_kit_pct")
 
 # The document's tables and plots show each kind at the drain nearest the array's 0.25 V and at the
 # longest L inside the models' range. The ZTC table takes the lower of the two saturated drains.
@@ -36,18 +43,57 @@ def commit():
     return f"{head} with uncommitted changes" if changed else head
 
 
-def write_fits(path, fitted, temperatures, stamp):
+def write_csv(path, title, columns, rows, stamp):
+    """A table with its title and the run that made it on the first line"""
+
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as stream:
-        stream.write(f"# Equation 11 fits, made by {stamp}\n")
+        stream.write(f"# {title}, made by {stamp}\n")
         writer = csv.writer(stream)
-        writer.writerow(FIT_COLUMNS)
-        for (kind, corner, length, drain), fit in sorted(fitted.items(), key=lambda item: _order(item[0])):
-            writer.writerow([kind, corner, f"{length:g}", f"{drain:g}", f"{fit.a:.6g}", f"{fit.b:.6g}",
-                             f"{fit.i0:.6g}", f"{fit.low:.4g}", f"{fit.high:.4g}", min(temperatures),
-                             max(temperatures), fit.points, f"{fit.rms:.4f}", f"{fit.worst:.4f}"])
+        writer.writerow(columns)
+        writer.writerows(rows)
     return path
+
+
+def write_fits(path, fitted, temperatures, stamp):
+    rows = [[kind, corner, f"{length:g}", f"{drain:g}", f"{fit.a:.6g}", f"{fit.b:.6g}", f"{fit.i0:.6g}",
+             f"{fit.low:.4g}", f"{fit.high:.4g}", min(temperatures), max(temperatures), fit.points,
+             f"{fit.rms:.4f}", f"{fit.worst:.4f}"]
+            for (kind, corner, length, drain), fit in sorted(fitted.items(), key=lambda item: _order(item[0]))]
+    return write_csv(path, "Equation 11 fits", FIT_COLUMNS, rows, stamp)
+
+
+def write_tcc(path, tcc_rows, stamp):
+    rows = [[row.kind, row.corner, f"{row.length:g}", f"{row.drain:g}", f"{row.density:g}", f"{row.simulated:.4f}",
+             f"{row.equation:.4f}", "yes" if row.inside else "no"]
+            for row in sorted(tcc_rows, key=lambda row: (_order((row.kind, row.corner, row.length, row.drain)),
+                                                         row.density))]
+    return write_csv(path, f"TCC at {REFERENCE_TEMP} C, simulated and by equation 11", TCC_COLUMNS, rows, stamp)
+
+
+def write_collapse(path, collapse_rows, stamp):
+    rows = [[row.kind, row.corner, f"{row.drain:g}", f"{row.spread.low:g}", f"{row.spread.high:g}",
+             f"{row.spread.spread:.4f}", f"{row.spread.density:.4g}", _label(row.spread.highest),
+             _label(row.spread.lowest), "yes" if row.held else "no"] for row in collapse_rows]
+    return write_csv(path, f"Largest spread of TCC across L at {REFERENCE_TEMP} C in each decade", COLLAPSE_COLUMNS,
+                     rows, stamp)
+
+
+def _label(curve):
+    """A curve of the collapse, by its length or its corner and length"""
+
+    if isinstance(curve, tuple):
+        corner, length = curve
+        return f"{corner} L = {length:g} um"
+    return f"L = {curve:g} um"
+
+
+def write_mismatch(path, mismatch_rows, stamp):
+    rows = [[row.kind, f"{row.width:g}", f"{row.length:g}", row.samples, row.seed, f"{1000 * row.gate:.2f}",
+             f"{row.density:.3f}", f"{row.gm_over_id:.3f}", f"{row.vt_simulated:.4f}", f"{row.vt_kit:.4f}",
+             f"{row.current_simulated:.4f}", f"{row.current_kit:.4f}"] for row in mismatch_rows]
+    return write_csv(path, "Monte Carlo mismatch at the sensing density", MISMATCH_COLUMNS, rows, stamp)
 
 
 def read_fits(path):
@@ -84,18 +130,14 @@ def read_fits(path):
 
 
 def write_ztc(path, rows, stamp):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "w", newline="") as stream:
-        stream.write(f"# ZTC gate bias at {REFERENCE_TEMP} C, made by {stamp}\n")
-        writer = csv.writer(stream)
-        writer.writerow(ZTC_COLUMNS)
-        for row in sorted(rows, key=lambda row: _order((row.kind, row.corner, row.length, row.drain))):
-            equation = row.equation
-            writer.writerow([row.kind, row.corner, f"{row.length:g}", f"{row.drain:g}", f"{row.simulated:.5f}",
-                             f"{equation.gate:.5f}", f"{row.difference_mv:.2f}", f"{equation.threshold:.5f}",
-                             f"{1000 * equation.threshold_slope:.4f}", f"{100 * equation.mobility_slope:.4f}"])
-    return path
+    table = []
+    for row in sorted(rows, key=lambda row: _order((row.kind, row.corner, row.length, row.drain))):
+        equation = row.equation
+        table.append([row.kind, row.corner, f"{row.length:g}", f"{row.drain:g}", f"{row.simulated:.5f}",
+                      f"{equation.gate:.5f}", f"{row.difference_mv:.2f}", f"{equation.threshold:.5f}",
+                      f"{1000 * equation.threshold_slope:.4f}", f"{100 * equation.mobility_slope:.4f}",
+                      f"{equation.tangent:.3f}"])
+    return write_csv(path, f"ZTC gate bias at {REFERENCE_TEMP} C", ZTC_COLUMNS, table, stamp)
 
 
 def _order(key):

@@ -232,6 +232,7 @@ def ztc_rows(found):
 class MismatchRow:
     """Monte Carlo against the kit's matching figures: sigma of VT in mV and of I in %"""
 
+    kind: str
     width: float
     length: float
     samples: int
@@ -254,7 +255,7 @@ def mismatch_rows(monte_carlo_results):
                                   matching.length_sigma(unit, 1)])
         current_kit = 100 * float(np.hypot(result.gm_over_id * vt_kit / 1000, factor))
         rows.append(MismatchRow(
-            width=run.width, length=run.length, samples=run.samples, seed=run.seed, gate=result.gate,
+            kind=unit.kind, width=run.width, length=run.length, samples=run.samples, seed=run.seed, gate=result.gate,
             density=result.nominal * run.length / run.width * 1e9, gm_over_id=result.gm_over_id,
             vt_simulated=1000 * analysis.sigma(result.thresholds), vt_kit=vt_kit,
             current_simulated=100 * analysis.sigma(result.currents) / float(np.mean(result.currents)),
