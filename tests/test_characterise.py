@@ -64,6 +64,21 @@ def test_synthetic_fit_recovers_a_b_and_i0():
     assert fit.low == analysis.FIT_FLOOR < fit.high
 
 
+def test_weak_inversion_ends_where_the_slope_falls_below_its_share():
+    # Hand: ln J rises 1/0.03 per V up to 0.5 V and half as fast above, so the central slope at 0.5 V is
+    # 0.75 of the peak, and 0.9 of the peak lies 0.6 of a step below 0.5 V: ln J = 0.5/0.03 - 0.6 x 0.01/0.03
+    grid = np.linspace(0.0, 1.0, 101)
+    density = np.exp(np.where(grid <= 0.5, grid / 0.03, 0.5 / 0.03 + (grid - 0.5) / 0.06))
+    low, high = analysis.subthreshold_range(grid, density)
+    assert low == analysis.FIT_FLOOR
+    assert math.log(high) == pytest.approx(0.5 / 0.03 - 0.6 * 0.01 / 0.03, rel=1e-9)
+
+    # A slope that falls to just above the share never leaves weak inversion
+    density = np.exp(np.where(grid <= 0.5, grid / 0.03, 0.5 / 0.03 + (grid - 0.5) / 0.03 * 0.91))
+    with pytest.raises(StudyError, match="never falls off"):
+        analysis.subthreshold_range(grid, density)
+
+
 def test_fit_needs_more_than_one_density():
     with pytest.raises(StudyError, match="more than one density"):
         analysis.fit_equation_11([0, 27, 85], [10, 10, 10], [0.03, 0.03, 0.03], I0)
@@ -216,7 +231,7 @@ def test_sizes_outside_the_models_range_are_refused():
             check_size("sg13_lv_nmos", width, length)
     with pytest.raises(StudyError, match="outside the models' valid range"):
         Study("long", lengths=(5.0, 15.0)).check()
-    with pytest.raises(StudyError, match="must hold 27 C"):
+    with pytest.raises(StudyError, match="must hold 27 C, 85 C"):
         Study("cold", temperatures=(0, 25)).check()
 
 
@@ -271,13 +286,13 @@ def test_reduced_study_writes_its_files(reduced):
     for path in reduced.written:
         assert path.stat().st_size > 0
     assert len(report.read_fits(reduced.written[0])) == 2 * 4
-    assert len((reduced.written[0].parent / "tcc.csv").read_text().splitlines()) == 2 + 2 * 4 * len(DENSITIES)
+    assert len((reduced.written[0].parent / "tcc.csv").read_text().splitlines()) == 2 + 2 * 4 * 3 * len(DENSITIES)
 
 
 def test_tcc_both_ways_agree_at_one_point(reduced):
     # A sign error gives -3.6 %/K and a factor of 2 gives 1.8 or 7.2 %/K, far outside 0.25 %/K
-    row, = [row for row in reduced.tcc_rows if (row.kind, row.length, row.drain, row.density) ==
-            ("sg13_lv_nmos", 10.0, 0.3, 10.0)]
+    row, = [row for row in reduced.tcc_rows if (row.kind, row.length, row.drain, row.temperature, row.density) ==
+            ("sg13_lv_nmos", 10.0, 0.3, REFERENCE_TEMP, 10.0)]
     print(f"TCC at 10 nA per square: {row.simulated:.3f} %/K simulated, {row.equation:.3f} %/K by equation 11")
     assert 2.5 < row.simulated < 5.0
     assert row.equation == pytest.approx(row.simulated, abs=0.25)

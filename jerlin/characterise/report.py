@@ -14,8 +14,8 @@ FIT_COLUMNS = ("kind", "corner", "length_um", "drain_v", "a", "b", "i0_na_per_sq
                "high_na_per_square", "low_c", "high_c", "points", "rms_pct_per_k", "worst_pct_per_k")
 ZTC_COLUMNS = ("kind", "corner", "length_um", "drain_v", "simulated_v", "equation_7_v", "difference_mv",
                "threshold_v", "threshold_slope_mv_per_k", "mobility_slope_pct_per_k", "square_law_gate_v")
-TCC_COLUMNS = ("kind", "corner", "length_um", "drain_v", "density_na_per_square", "simulated_pct_per_k",
-               "equation_11_pct_per_k", "inside_fit_range")
+TCC_COLUMNS = ("kind", "corner", "length_um", "drain_v", "temperature_c", "density_na_per_square",
+               "simulated_pct_per_k", "equation_11_pct_per_k", "inside_fit_range")
 COLLAPSE_COLUMNS = ("kind", "group", "drain_v", "low_na_per_square", "high_na_per_square", "spread_pct_per_k",
                     "density_na_per_square", "highest", "lowest", "within_tolerance")
 MISMATCH_COLUMNS = ("kind", "width_um", "length_um", "samples", "seed", "gate_mv", "density_na_per_square",
@@ -65,11 +65,11 @@ def write_fits(path, fitted, temperatures, stamp):
 
 
 def write_tcc(path, tcc_rows, stamp):
-    rows = [[row.kind, row.corner, f"{row.length:g}", f"{row.drain:g}", f"{row.density:g}", f"{row.simulated:.4f}",
-             f"{row.equation:.4f}", "yes" if row.inside else "no"]
+    rows = [[row.kind, row.corner, f"{row.length:g}", f"{row.drain:g}", row.temperature, f"{row.density:g}",
+             f"{row.simulated:.4f}", f"{row.equation:.4f}", "yes" if row.inside else "no"]
             for row in sorted(tcc_rows, key=lambda row: (_order((row.kind, row.corner, row.length, row.drain)),
-                                                         row.density))]
-    return write_csv(path, f"TCC at {REFERENCE_TEMP} C, simulated and by equation 11", TCC_COLUMNS, rows, stamp)
+                                                         row.temperature, row.density))]
+    return write_csv(path, "TCC at fixed density, simulated and by equation 11", TCC_COLUMNS, rows, stamp)
 
 
 def write_collapse(path, collapse_rows, stamp):
@@ -159,8 +159,8 @@ def _list_table(title, header, rows, widths=None):
 def tcc_table(rows, kind, corners, length=DOCUMENT_LENGTH, drain=DOCUMENT_DRAIN):
     """TCC against density at the reference temperature, simulated and by equation 11"""
 
-    found = {(row.corner, row.density): row for row in rows
-             if row.kind == kind and row.length == length and row.drain == drain}
+    found = {(row.corner, row.density): row for row in rows if row.kind == kind and row.length == length
+             and row.drain == drain and row.temperature == REFERENCE_TEMP}
     body = []
     for corner in corners:
         cells = []

@@ -21,6 +21,9 @@ REFERENCE_TEMP = 27
 # where the loop study may move it
 DENSITIES = (1.0, 3.0, 10.0, 22.5, 30.0, 65.0, 100.0)
 DECADES = ((1.0, 10.0), (10.0, 100.0), (100.0, 1000.0))
+
+# Temperatures of the TCC table in C; the document shows the reference temperature
+TABLE_TEMPERATURES = (0, 27, 85)
 POINTS_PER_DECADE = 10
 
 # The concept simulation of the plan found TCC against I.L/W to collapse across L within about 0.1 %/K
@@ -88,8 +91,10 @@ class Study:
                 check_size(kind, WIDTH, length)
         for width, length in self.mismatch_units:
             check_size(MISMATCH_KIND, width, length)
-        if REFERENCE_TEMP not in self.temperatures:
-            raise StudyError(f"the study must hold {REFERENCE_TEMP} C, where its tables are taken")
+        missing = sorted(set(TABLE_TEMPERATURES) - set(self.temperatures))
+        if missing:
+            raise StudyError(f"the study must hold {', '.join(f'{temperature} C' for temperature in missing)}, "
+                             f"where its tables are taken")
         if len(set(self.temperatures)) < 2:
             raise StudyError("equation 11 needs at least two temperatures")
         if not set(ZTC_DRAINS) <= set(self.drains):

@@ -7,7 +7,8 @@ import numpy as np
 from jerlin.benches import matching
 from jerlin.characterise import analysis
 from jerlin.characterise.study import (COLLAPSE_LEAST_LENGTH, COLLAPSE_TOLERANCE, DECADES, DENSITIES, NOISE_LIMIT,
-                                       POINTS_PER_DECADE, REFERENCE_TEMP, SHORT_NAMES, WIDTH, ZTC_DRAINS, StudyError)
+                                       POINTS_PER_DECADE, REFERENCE_TEMP, SHORT_NAMES, TABLE_TEMPERATURES, WIDTH,
+                                       ZTC_DRAINS, StudyError)
 from jerlin.characterise.sweep import gates
 
 
@@ -106,12 +107,14 @@ def devices(sweep_results):
 
 @dataclass(frozen=True)
 class TccRow:
-    """TCC in %/K at one density, simulated and by equation 11, and whether the fit's range holds the density"""
+    """TCC in %/K at one density and temperature, simulated and by equation 11, and whether the fit's range
+    holds the density"""
 
     kind: str
     corner: str
     length: float
     drain: float
+    temperature: int
     density: float
     simulated: float
     equation: float
@@ -138,19 +141,21 @@ def fits(found):
     return {key: device.fit() for key, device in found.items()}
 
 
-def tcc_rows(found, fitted, densities=DENSITIES, temperature=REFERENCE_TEMP):
-    """TCC in %/K both ways at each density"""
+def tcc_rows(found, fitted, densities=DENSITIES, temperatures=TABLE_TEMPERATURES):
+    """TCC in %/K both ways at each density and temperature"""
 
     rows = []
     for key, device in found.items():
         fit = fitted[key]
-        for density in densities:
-            try:
-                simulated = 100 * device.tcc_at(temperature, density)
-            except StudyError as error:
-                raise StudyError(f"{device.label} at {density:g} nA per square: {error}") from error
-            rows.append(TccRow(*key, density, simulated, float(100 * fit.tcc(temperature, density)),
-                               fit.low <= density <= fit.high))
+        for temperature in temperatures:
+            for density in densities:
+                try:
+                    simulated = 100 * device.tcc_at(temperature, density)
+                except StudyError as error:
+                    raise StudyError(f"{device.label} at {density:g} nA per square, {temperature} C: "
+                                     f"{error}") from error
+                rows.append(TccRow(*key, temperature, density, simulated,
+                                   float(100 * fit.tcc(temperature, density)), fit.low <= density <= fit.high))
     return rows
 
 
