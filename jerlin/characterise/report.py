@@ -170,7 +170,7 @@ def tcc_table(rows, kind, corners, length=DOCUMENT_LENGTH, drain=DOCUMENT_DRAIN)
                 raise StudyError(f"no TCC of {kind} {corner} at {density:g} nA per square")
             cells.append(f"{row.simulated:.2f} / {row.equation:.2f}{'' if row.inside else ' *'}")
         body.append([corner] + cells)
-    title = (f"TCC in %/K of {kind}, L = {length:g} um, VDS = {drain:g} V, {REFERENCE_TEMP} C, "
+    title = (f"TCC in %/K of {kind}, L = {length:g} µm, VDS = {drain:g} V, {REFERENCE_TEMP} °C, "
              f"simulated / equation 11")
     return _list_table(title, ["Corner"] + [f"{density:g} nA/sq" for density in DENSITIES], body)
 
@@ -183,7 +183,7 @@ def fit_table(fitted, kinds, length=DOCUMENT_LENGTH, drain=DOCUMENT_DRAIN):
             if fit is not None:
                 body.append([SHORT_NAMES[kind], corner, f"{fit.a:.3f}", f"{fit.b:.3f}", f"{fit.i0:.4g}",
                              f"{fit.low:.3g} to {fit.high:.3g}", f"{fit.rms:.3f}", f"{fit.worst:.3f}"])
-    title = f"Equation 11 at L = {length:g} um, VDS = {drain:g} V"
+    title = f"Equation 11 at L = {length:g} µm, VDS = {drain:g} V"
     header = ["Kind", "Corner", "A", "B", "I0 (nA/sq)", "Range (nA/sq)", "RMS residual (%/K)",
               "Worst residual (%/K)"]
     return _list_table(title, header, body)
@@ -203,8 +203,8 @@ def collapse_table(rows, kind):
             worst = max(found, key=lambda row: row.spread.spread)
             cells.append(f"{worst.spread.spread:.3f} at {worst.spread.density:.3g} nA/sq, {worst.drain:g} V")
         if cells:
-            body.append([corner] + cells)
-    title = f"Largest TCC spread in %/K across L of {kind} at {REFERENCE_TEMP} C, worst of the four drains"
+            body.append([corner.replace(" um", " µm")] + cells)
+    title = f"Largest TCC spread in %/K across L of {kind} at {REFERENCE_TEMP} °C, worst of the four drains"
     return _list_table(title, ["Corner"] + [f"{low:g} to {high:g} nA/sq" for low, high in DECADES], body)
 
 
@@ -215,7 +215,7 @@ def ztc_table(rows, kind, drain=DOCUMENT_ZTC_DRAIN):
             body.append([f"{row.length:g}", row.corner, f"{row.simulated:.3f}", f"{row.equation.gate:.3f}",
                          f"{row.difference_mv:+.1f}", f"{row.equation.threshold:.3f}",
                          f"{1000 * row.equation.threshold_slope:.3f}", f"{100 * row.equation.mobility_slope:.3f}"])
-    title = f"ZTC gate of {kind} at {REFERENCE_TEMP} C, VDS = {drain:g} V"
+    title = f"ZTC gate of {kind} at {REFERENCE_TEMP} °C, VDS = {drain:g} V"
     header = ["L (um)", "Corner", "Simulated (V)", "Equation 7 (V)", "Difference (mV)", "VT (V)", "dVT/dT (mV/K)",
               "Mobility (%/K)"]
     return _list_table(title, header, body)
@@ -225,10 +225,10 @@ def mismatch_table(rows):
     body = [[f"{row.width:g}/{row.length:g}", f"{row.width * row.length:.3g}", f"{row.gate * 1000:.1f}",
              f"{row.gm_over_id:.1f}", f"{row.vt_simulated:.2f}", f"{row.vt_kit:.2f}",
              f"{row.current_simulated:.2f}", f"{row.current_kit:.2f}"] for row in rows]
-    header = ["W/L (um)", "W.L (um2)", "Gate (mV)", "gm/Id (1/V)", "sigma VT MC (mV)", "sigma VT kit (mV)",
-              "sigma I/I MC (%)", "sigma I/I kit (%)"]
-    title = f"Mismatch of sg13_lv_nmos at {rows[0].density:.1f} nA per square, tt, {rows[0].samples} samples, " \
-            f"seed {rows[0].seed}" if rows else "Mismatch"
+    header = ["W/L (µm)", "W·L (µm²)", "Gate (mV)", "gm/Id (1/V)", "σ VT MC (mV)", "σ VT kit (mV)",
+              "σ I/I MC (%)", "σ I/I kit (%)"]
+    title = (f"Mismatch of sg13_lv_nmos at {rows[0].density:.1f} nA per square, tt, {rows[0].samples} samples, "
+             f"seed {rows[0].seed}" if rows else "Mismatch")
     return _list_table(title, header, body)
 
 
@@ -287,19 +287,19 @@ def plot_tcc_density(path, found, fitted, study, stamp, drain=DOCUMENT_DRAIN):
                 simulated = [100 * device.tcc_at(REFERENCE_TEMP, density) for density in grid]
                 fit = fitted[(kind, corner, length, drain)]
                 inside = (grid >= fit.low) & (grid <= fit.high)
-                axis.semilogx(grid, simulated, "o", color=colour, markersize=3, label=f"L = {length:g} um")
+                axis.semilogx(grid, simulated, "o", color=colour, markersize=3, label=f"L = {length:g} µm")
                 axis.semilogx(grid, 100 * fit.tcc(REFERENCE_TEMP, grid), "--", color=colour, linewidth=0.6)
                 axis.semilogx(grid[inside], 100 * fit.tcc(REFERENCE_TEMP, grid[inside]), "-", color=colour,
                               linewidth=1.0)
             axis.set_title(f"{SHORT_NAMES[kind]} {corner}", fontsize=9)
             axis.grid(True, which="both", linewidth=0.3)
             if row == len(study.kinds) - 1:
-                axis.set_xlabel("I.L/W (nA per square)")
+                axis.set_xlabel("I·L/W (nA per square)")
             if column == 0:
                 axis.set_ylabel("TCC (%/K)")
     axes[0][0].legend(fontsize=6)
-    figure.suptitle(f"TCC against density at {REFERENCE_TEMP} C, VDS = {drain:g} V, W = 10 um: points by the "
-                    f"central difference over +-{STEP_KELVIN} K, lines by equation 11 (dashed outside the fit's range)",
+    figure.suptitle(f"TCC against density at {REFERENCE_TEMP} °C, |VDS| = {drain:g} V, W = 10 µm: points by the "
+                    f"central difference over ±{STEP_KELVIN} K, lines by equation 11 (dashed outside the fit's range)",
                     fontsize=10)
     _footer(figure, stamp)
     figure.tight_layout(rect=(0, 0.02, 1, 0.96))
@@ -323,8 +323,8 @@ def plot_tcc_temperature(path, found, fitted, study, stamp, length=DOCUMENT_LENG
             simulated = [100 * device.tcc_at(temperature, density) for temperature in temperatures]
             axis.plot(temperatures, simulated, "o", color=colour, markersize=3.5, label=f"{density:g} nA/sq")
             axis.plot(temperatures, 100 * fit.tcc(temperatures, density), "-", color=colour, linewidth=0.8)
-        axis.set_title(f"{kind} tt, L = {length:g} um, VDS = {drain:g} V", fontsize=9)
-        axis.set_xlabel("Temperature (C)")
+        axis.set_title(f"{kind} tt, L = {length:g} µm, |VDS| = {drain:g} V", fontsize=9)
+        axis.set_xlabel("Temperature (°C)")
         axis.set_ylabel("TCC (%/K)")
         axis.grid(True, linewidth=0.3)
         axis.legend(fontsize=7)
@@ -355,12 +355,12 @@ def plot_ztc(path, found, ztc_rows, study, stamp, length=DOCUMENT_LENGTH, drain=
         axis.axhline(0, color="0.5", linewidth=0.5)
         axis.set_ylim(-0.6, 1.5)
         axis.set_xlim(min(crossings) - 0.2, max(crossings) + 0.2)
-        axis.set_title(f"{kind}, L = {length:g} um, |VDS| = {drain:g} V, {REFERENCE_TEMP} C", fontsize=9)
+        axis.set_title(f"{kind}, L = {length:g} µm, |VDS| = {drain:g} V, {REFERENCE_TEMP} °C", fontsize=9)
         axis.set_xlabel("|VGS| (V)")
         axis.set_ylabel("TCC at fixed gate (%/K)")
         axis.grid(True, linewidth=0.3)
         axis.legend(fontsize=7)
-    figure.suptitle("ZTC: circles where the simulated TCC crosses zero, crosses by equation 7", fontsize=10)
+    figure.suptitle("ZTC: circles where the simulated TCC crosses zero, x where equation 7 puts it", fontsize=10)
     _footer(figure, stamp)
     figure.tight_layout(rect=(0, 0.03, 1, 0.95))
     figure.savefig(path, dpi=110)
