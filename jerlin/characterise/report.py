@@ -168,7 +168,7 @@ def tcc_table(rows, kind, corners, length=DOCUMENT_LENGTH, drain=DOCUMENT_DRAIN)
             row = found.get((corner, density))
             if row is None:
                 raise StudyError(f"no TCC of {kind} {corner} at {density:g} nA per square")
-            cells.append(f"{row.simulated:.2f} / {row.equation:.2f}{'' if row.inside else ' *'}")
+            cells.append(f"{row.simulated:.2f} / {row.equation:.2f}{'' if row.inside else ' †'}")
         body.append([corner] + cells)
     title = (f"TCC in %/K of {kind}, L = {length:g} µm, VDS = {drain:g} V, {REFERENCE_TEMP} °C, "
              f"simulated / equation 11")
