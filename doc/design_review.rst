@@ -439,3 +439,84 @@ The plan's review "Design review of the sensor plan", section "Fourth round: a c
      - low
      - Hold the output mirrors' gates at a replica bias while en is low, or precharge them, after breaking the settling down node by node.
      - the settle stretch row of the startup bench, not measured
+
+Device characterisation
+-----------------------
+
+The device study (doc/characterisation.rst) ran once in full with ``python3 -m jerlin.characterise --out build/characterise --publish characterisation --workers 4`` at commit c8dcc41. Its table of TCC against density at tt, ss and ff below is the basis of the TCC findings, H4, M4 and the second review's case 2 among them. The figures are the TCC of one device at a fixed gate, sg13_lv_nmos at W = 10 µm and L = 10 µm, VDS = 0.3 V, 27 °C, simulated by the central difference over ±1 K and by the fitted equation 11. A sensor below ZTC loses the tap's drift on top of them. characterisation/tcc.csv holds every length, drain and corner at 0, 27 and 85 °C.
+
+.. list-table:: Device TCC in %/K of sg13_lv_nmos, L = 10 µm, VDS = 0.3 V, 27 °C, simulated / equation 11
+   :header-rows: 1
+
+   * - Corner
+     - 1 nA/sq
+     - 3 nA/sq
+     - 10 nA/sq
+     - 22.5 nA/sq
+     - 30 nA/sq
+     - 65 nA/sq
+     - 100 nA/sq
+   * - tt
+     - 4.41 / 4.55
+     - 4.04 / 4.12
+     - 3.62 / 3.64
+     - 3.30 / 3.32
+     - 3.18 / 3.21
+     - 2.81 / 2.90
+     - 2.57 / 2.73
+   * - ss
+     - 4.42 / 4.55
+     - 4.05 / 4.12
+     - 3.62 / 3.64
+     - 3.30 / 3.32
+     - 3.17 / 3.21
+     - 2.80 / 2.90
+     - 2.56 / 2.73
+   * - ff
+     - 4.41 / 4.55
+     - 4.04 / 4.12
+     - 3.62 / 3.64
+     - 3.30 / 3.32
+     - 3.18 / 3.21
+     - 2.82 / 2.91
+     - 2.58 / 2.74
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 30 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - C1 device TCC below ZTC
+     - At 22.5 nA per square the device gives 3.30 %/K at tt, ss and ff. Less the 0.4 to 0.56 %/K that H4 puts on the tap's drift below ZTC, the sensor lands at 2.74 to 2.90 %/K, against the target of 2.8 %/K at tt.
+     - high
+     - None in the device. The loop study chooses the scheme and density on this table. With M1 at ZTC the tap does not drift, and 65 nA per square gives 2.80 to 2.82 %/K. At a fixed density the corners move the device TCC by at most 0.02 %/K, so the sensor's corner spread of TCC comes from the density and the tap at each corner.
+     - tcc and tcc_mismatch, open
+   * - C2 equation 11 over temperature
+     - Equation 11 with constant coefficients fitted on the device misses its simulated TCC by 0.12 to 0.14 %/K RMS for NMOS and 0.18 to 0.22 %/K for PMOS over 0 to 85 °C. At 85 °C and 22.5 nA per square it gives 2.78 %/K against 3.01 %/K simulated, because its 1/T falls faster than the device's TCC.
+     - medium
+     - None in the device fit, which serves density planning at one temperature. The hand-over model and the temperature conversion are fitted on the sensor's ratio, as M4 and the second review's case 2 ask.
+     - temperature_error, open, and handover:*
+   * - C3 collapse across L
+     - TCC against I·L/W of NMOS spreads up to 0.21 %/K across L of 0.5 to 10 µm, against the 0.1 %/K of the plan's concept, in 29 of 60 rows of a corner, drain and decade, with L = 0.5 µm lowest. At 1.2 V and 1 nA per square the spread across corners is 0.21 %/K, and an operating point apart from the study found a 10 µm long device at ff sending 50 pA of its 1.0 nA to the gate there. PMOS holds 0.1 %/K in every row.
+     - low
+     - None needed. The sense and reference units are 5 µm or longer, and from L = 1 µm the spread across all corners is at most 0.099 %/K at \|VDS\| up to 0.6 V.
+     - characterisation/collapse.csv
+   * - C4 ZTC of narrow units
+     - The study sweeps W = 10 µm, whose ZTC at 0.6 V runs from 0.364 V (ff) to 0.424 V (ss) at L = 10 µm. The plan's M1 units are 0.15 to 0.3 µm wide, where the threshold depends on width (F19), so their ZTC is not known from it.
+     - medium
+     - Not done yet. A sweep of the narrow units is the next step of the study.
+     - characterisation:* on signoff/pending
+   * - C5 VT mismatch of narrow units
+     - Over 500 samples σ VT of 0.15/9.5 µm units is 3.57 mV against the kit's 3.27 mV (+9 %, near three standard errors), and of 0.15/5 µm units +6 %. M1 sized on 3.9 mV·µm alone, as in H3, gets more VT spread than planned.
+     - low
+     - M1 is sized on the Monte Carlo figure, which draws W and L as well, and not on the kit's VT figure alone.
+     - tcc_spread, open, and characterisation/mismatch.csv
+   * - C6 sense unit in range
+     - A 2.4/10 µm sense unit, the sense width at the longest valid L, gives σ I/I of 2.55 % at 22.5 nA per square, against the 2 % of H2.
+     - medium
+     - The redrawn sense unit keeps W·L near 39 µm² or more, for example as a series stack of in-range units.
+     - library:stacks and ratio_error_mismatch, open

@@ -12,7 +12,7 @@ This project holds two things for IHP SG13G2.
 | The ihp-sg13g2 kit under `PDK_ROOT` | models, Magic's device generators, DRC deck |
 | `magic`, `netgen`, `ngspice` | device generation, extraction and LVS, simulation |
 | `signoff` | the project's sign-off, which the project does not ship |
-| `python3` 3.11 or newer, with pip | the `jerlin` package with numpy, pytest and the `klayout` wheel from PyPI |
+| `python3` 3.11 or newer, with pip | the `jerlin` package with numpy, pytest, matplotlib for the device study's plots, and the `klayout` wheel from PyPI |
 
 The layout code uses the `klayout` module of the klayout wheel, which the set-up installs with pip. Every device so far comes from Magic's SG13G2 generators, `sg13_lv_nmos`, `sg13_lv_pmos` and the thick-oxide `sg13_hv_nmos` for the trim switches and other thick-oxide units. The SG13_dev PCells of KLayout are not used. Magic draws W and L on a 10 nm grid, so the generators take sizes on that grid only.
 
@@ -29,6 +29,7 @@ Each command does its own set-up first (`scripts/setup.sh`). It installs missing
 
 | Target | What it does |
 |---|---|
+| `make characterise` | the device study of sg13_lv_nmos and sg13_lv_pmos into build/characterise/, with its fits, tables and plots copied to characterisation/ (`WORKERS=N` sets the parallel ngspice runs) |
 | `make primitives` | GDS and schematic netlist of each reference primitive and sweep cell in build/primitives/ |
 | `make check` | the guard-ring check on the sensing array, the two NMOS pairs and the two switched arrays |
 | `make signoff` | `signoff run` on signoff/primitives.toml and signoff/tsense.toml |
@@ -44,7 +45,7 @@ Each command does its own set-up first (`scripts/setup.sh`). It installs missing
 | SIGNOFF OPEN | every failure is on the pending list. Nothing is signed off. |
 | SIGNOFF FAIL or ERROR | a check failed that is not on the list, or the configuration can't be read |
 
-signoff/pending holds one row for each open item, as `NAME:CHECK:ITEM` and a plain reason. For example `tsense:spec:tcc` means the row tcc of the tsense configuration is not met yet. Rows under `library:` name primitive cells, rows and faults of the plan that are not built yet, such as `library:decoder`. They stay out of signoff/primitives.toml until they are built, because a cell that fails on purpose would hide a planted fault in its check. Rows under `review:` are misses that a fresh Monte Carlo draw or a run at a crossing found, each with its figure and the run that found it. Rows that start with another name (`characterisation:*`, `calibration:*`, `handover:*`, `option:*`) are steps of the plan not started yet. No release is cut while the list holds a row.
+signoff/pending holds one row for each open item, as `NAME:CHECK:ITEM` and a plain reason. For example `tsense:spec:tcc` means the row tcc of the tsense configuration is not met yet. Rows under `library:` name primitive cells, rows and faults of the plan that are not built yet, such as `library:decoder`. They stay out of signoff/primitives.toml until they are built, because a cell that fails on purpose would hide a planted fault in its check. Rows under `review:` are misses that a fresh Monte Carlo draw or a run at a crossing found, each with its figure and the run that found it. Rows that start with another name (`characterisation:*`, `calibration:*`, `handover:*`, `option:*`) are steps of the plan not started or not finished yet. No release is cut while the list holds a row.
 
 ## Where things are
 
@@ -55,8 +56,10 @@ signoff/pending holds one row for each open item, as `NAME:CHECK:ITEM` and a pla
 | jerlin/schematic.py | schematic netlists, written apart from the layouts |
 | jerlin/checks/ | the guard-ring check |
 | jerlin/benches/ | ngspice runner, the command benches that signoff calls (bias, pair, mirror, switched), and the width-density run that sizes the thermometer |
+| jerlin/characterise/ | the device study: sweeps on a pool of ngspice workers, equation 11 fits, collapse, ZTC and mismatch |
+| characterisation/ | the device study's fits, tables and plots, as the last full run made them |
 | signoff/ | sign-off configurations, the locked sensor specification, the project's primitive limits, pending list |
 | tests/ | pytest cases, case generators in tests/cases/, planted faults in tests/faults/ |
-| doc/ | the primitive guide and the design review table |
+| doc/ | the primitive guide, the device study guide and the design review table |
 
-doc/primitives.rst describes each primitive with its ports and results. doc/design_review.rst keeps the review findings with their fixes and the runs that cover them.
+doc/primitives.rst describes each primitive with its ports and results. doc/characterisation.rst is the guide to the device study and its results. doc/design_review.rst keeps the review findings with their fixes and the runs that cover them.
