@@ -10,8 +10,8 @@ import numpy as np
 from jerlin import kit
 from jerlin.benches import bias, spice
 from jerlin.benches.spice import SpiceError
-from jerlin.characterise.study import (GATE_SWEEP, MISMATCH_KIND, MISMATCH_SEED, SENSING_DENSITY, SENSING_DRAIN,
-                                       SHORT_NAMES, STEP_KELVIN, WIDTH, StudyError, length_text)
+from jerlin.characterise.study import (GATE_SWEEP, MISMATCH_KIND, MISMATCH_SEED, REFERENCE_TEMP, SENSING_DENSITY,
+                                       SENSING_DRAIN, SHORT_NAMES, STEP_KELVIN, WIDTH, StudyError, length_text)
 from jerlin.devices import DeviceSpec
 
 # The sweep's gate column must match the planned gates to this, in V
@@ -105,6 +105,7 @@ class SweepResult:
 def read_sweep(path, planned_gates, temperatures, vectors):
     """Values of a nested wrdata sweep as [temperature, vector, gate]; raise SpiceError on anything unread"""
 
+    # Read the rows, then check their count, their values and their gate column
     path = Path(path)
     rows = spice.read_columns(path, 2 * vectors)
     expected = temperatures * len(planned_gates)
@@ -154,7 +155,7 @@ class MonteCarlo:
     length: float
     samples: int
     seed: int = MISMATCH_SEED
-    temperature: int = 27
+    temperature: int = REFERENCE_TEMP
 
     @property
     def name(self):
@@ -238,6 +239,7 @@ def run_all(tasks, folder, workers, kit_name=kit.KIT):
         finally:
             folders.put(place)
 
+    # Collect results as runs finish, and cancel the rest on the first failure
     results = [None] * len(tasks)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {pool.submit(work, task): index for index, task in enumerate(tasks)}

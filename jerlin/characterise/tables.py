@@ -67,6 +67,8 @@ class Device:
         try:
             low, high = analysis.subthreshold_range(self.gates, self.density(REFERENCE_TEMP))
             i0 = analysis.threshold_density(self.gates, self.density(REFERENCE_TEMP), self.threshold())
+
+            # Gather every point of the range at every temperature
             celsius, density, tcc = [], [], []
             for temperature in self.temperatures:
                 inside = (self.density(temperature) >= low) & (self.density(temperature) <= high)
@@ -82,7 +84,8 @@ class Device:
         """ZTC gate at the reference temperature from the simulated crossing and from equation 7"""
 
         try:
-            low, high = analysis.subthreshold_range(self.gates, self.density(REFERENCE_TEMP))
+            # Search for the crossing above weak inversion
+            _, high = analysis.subthreshold_range(self.gates, self.density(REFERENCE_TEMP))
             start = analysis.gate_at_density(self.gates, self.density(REFERENCE_TEMP), high)
             simulated = analysis.zero_crossing(self.gates, self.tcc(REFERENCE_TEMP), start)
             equation = analysis.ztc_equation_7(self.gates, *self.currents(REFERENCE_TEMP))
