@@ -5,10 +5,10 @@ SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-# Parallel ngspice runs of the device study, one for each core when empty
+# Parallel ngspice runs of the device and reference studies, one for each core when empty
 WORKERS ?=
 
-.PHONY: all setup characterise primitives check signoff test clean
+.PHONY: all setup characterise reference-study primitives check signoff test clean
 
 all: signoff
 
@@ -21,6 +21,11 @@ build/setup.done: pyproject.toml scripts/setup.sh
 
 characterise: setup
 	$(PYTHON) -m jerlin.characterise --out build/characterise --publish characterisation $(if $(WORKERS),--workers $(WORKERS))
+
+reference-study: setup
+	$(PYTHON) -m jerlin.study.reference --out build/reference_study $(if $(WORKERS),--workers $(WORKERS))
+	$(PYTHON) -m jerlin.study.reference --out build/reference_study --point narrow $(if $(WORKERS),--workers $(WORKERS))
+	$(PYTHON) -m jerlin.study.report --results build/reference_study --publish study/reference
 
 primitives: setup
 	$(PYTHON) -m jerlin.build

@@ -1,0 +1,1 @@
+"""Studies of the sensor built from the library's cells"""

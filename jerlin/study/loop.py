@@ -1,0 +1,294 @@
+"""Reference loop deck: M1 strings, follower, rppd divider, PMOS mirrors, sense array and output mirrors"""
+
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from jerlin import cells, kit
+from jerlin.benches import spice
+from jerlin.benches.spice import SpiceError
+from jerlin.devices import DeviceSpec
+from jerlin.layout.divider import DividerSpec
+from jerlin.layout.mirror import MirrorSpec
+from jerlin.layout.switched import BASE, SwitchedSpec
+from jerlin.schematic import device_line, netlist
+
+CODES = 32
+VDD = 1.2
+PIN_VOLTS = 0.5
+DRAIN_VOLTS = 0.25
+SWITCH_GATE_VOLTS = 1.2
+TEMPERATURE = 27.0
+STEP_KELVIN = 1.0
+
+# Cascode gates below the mirror's input, as the mirror bench biases them; part two replaces these
+# ideal biases with devices
+PMOS_CASCODE_OFFSET = 0.25
+
+# A run whose reference current falls below this share of VGS1/R has settled at the zero-current state
+LEAST_START_SHARE = 0.5
+
+GROUPS = ("m1", "divider", "array", "loop", "mirrors")
+MODELS = Path("libs.tech/ngspice/models")
+
+# The narrow-width threshold term of sg13_lv_nmos at each corner, as the kit's corner library sets it
+NARROW_PARAMETER = "sg13g2_lv_nmos_dphibw"
+
+
+class LoopError(RuntimeError):
+    """A loop deck that failed, started at zero current, or printed what the study can't read"""
+
+
+@dataclass(frozen=True)
+class Scheme:
+    """One reference scheme: M1 as parallel strings of series devices, the divider and its tap, the other parts"""
+
+    name: str
+    m1: DeviceSpec
+    strings: int
+    divider: DividerSpec = cells.DIVIDER_REFERENCE
+    tap: str = "tap"
+    follower: DeviceSpec = DeviceSpec("sg13_lv_nmos", 10.0, 1.0, fingers=6)
+    mirror: MirrorSpec = cells.MIRROR_OUTPUT
+    array: SwitchedSpec = cells.SWITCHED_THERMOMETER
+    cascode: DeviceSpec = DeviceSpec("sg13_lv_nmos", 10.0, 5.0)
+
+    def check(self):
+        if not isinstance(self.strings, int) or isinstance(self.strings, bool) or self.strings < 1:
+            raise LoopError(f"{self.name}: strings must be a whole number of 1 or more, not {self.strings!r}")
+        for part in (self.m1, self.follower, self.cascode):
+            part.check()
+        for spec in (self.divider, self.mirror, self.array):
+            spec.check()
+        if self.tap not in dict(self.divider.taps):
+            raise LoopError(f"{self.name}: the divider {self.divider.name} has no tap {self.tap!r}")
+        if not self.mirror.cascode or not self.mirror.unit.well or self.mirror.input_units != self.mirror.output_units:
+            raise LoopError(f"{self.name}: the output mirror must be a cascoded PMOS 1:1 mirror")
+        return self
+
+    @property
+    def k(self):
+        return self.divider.ratios[self.tap]
+
+    @property
+    def m1_squares(self):
+        return self.strings * self.m1.squares
+
+    def sense_squares(self, code):
+        """Squares of the sense devices on at a code of the thermometer"""
+
+        names = [BASE] + [name for name in self.array.names if name != BASE][:code]
+        return sum(self.array.segment_squares(name) for name in names)
+
+
+@dataclass(frozen=True)
+class Corner:
+    """A process and rppd corner, optionally with the narrow-width term of NMOS set apart"""
+
+    name: str
+    process: str
+    res: str = "typ"
+    narrow: str = None
+
+    def header(self, kit_name=kit.KIT, mismatch=False, seed=None):
+        """Model header lines: MOS, thick-oxide MOS and rppd corners, the narrow-width term, the seed"""
+
+        models = kit.kit_root(kit_name) / MODELS
+        suffix = "_mismatch" if mismatch else ""
+        lines = [f".lib {models / 'cornerMOSlv.lib'} mos_{self.process}{suffix}",
+                 f".lib {models / 'cornerMOShv.lib'} mos_{self.process}{suffix}",
+                 f".lib {models / 'cornerRES.lib'} res_{self.res}{suffix}"]
+        if self.narrow is not None:
+            lines.append(f".param {NARROW_PARAMETER} = {narrow_value(self.narrow, kit_name):g}")
+        if seed is not None:
+            lines.append(f".option seed={seed}")
+        return lines
+
+
+def narrow_value(process, kit_name=kit.KIT):
+    """The narrow-width term that the kit's corner library gives one process corner"""
+
+    path = kit.kit_root(kit_name) / MODELS / "cornerMOSlv.lib"
+    if not path.is_file():
+        raise LoopError(f"corner library {path} is missing")
+    section = None
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:1] == [".LIB"] and len(words) > 1:
+            section = words[1]
+        found = re.match(rf"\s*\.param\s+{NARROW_PARAMETER}\s*=\s*(\S+)", line)
+        if found and section == f"mos_{process}":
+            try:
+                return float(found.group(1))
+            except ValueError as error:
+                raise LoopError(f"{path}: {NARROW_PARAMETER} = {found.group(1)!r} is not a number") from error
+    raise LoopError(f"{path} gives no {NARROW_PARAMETER} for mos_{process}")
+
+
+CROSSINGS = tuple(Corner(f"{process}_r{res}" if res != "typ" else process, process, res)
+                  for process in ("tt", "ss", "ff", "sf", "fs") for res in ("typ", "bcs", "wcs"))
+
+# At ss and ff the term typical, or at the other extreme's value
+CROSS_CORNERS = (Corner("ss_wtyp", "ss", narrow="tt"), Corner("ss_wopp", "ss", narrow="ff"),
+                 Corner("ff_wtyp", "ff", narrow="tt"), Corner("ff_wopp", "ff", narrow="ss"))
+
+
+def with_mismatch(text, on):
+    """A netlist whose kit instances have their mismatch off, unless on"""
+
+    if on:
+        return text
+    return "\n".join(f"{line} mm_ok=0" if line.startswith("X") else line for line in text.splitlines()) + "\n"
+
+
+def code_levels(scheme, code):
+    """Switch gate of each trim port at a code: the first code segments on"""
+
+    if not isinstance(code, int) or isinstance(code, bool) or not 0 <= code < CODES:
+        raise LoopError(f"code {code!r} is outside 0 to {CODES - 1}")
+    ports = [name for name in scheme.array.names if name != BASE]
+    return {port: SWITCH_GATE_VOLTS if index < code else 0.0 for index, port in enumerate(ports)}
+
+
+def loop_deck(scheme, corner, temps=(TEMPERATURE,), codes=tuple(range(CODES)), mismatch=(), seed=None,
+              kit_name=kit.KIT, hold=None):
+    """Deck of the whole loop: one op a code at the first temperature, then code hold (by default the first
+    code) at each other temperature.
+
+    mismatch names the groups whose devices keep their mismatch; with any, the corner's mismatch models load."""
+
+    on = set(mismatch)
+    unknown = on - set(GROUPS)
+    if unknown:
+        raise LoopError(f"unknown mismatch groups {sorted(unknown)}: known are {', '.join(GROUPS)}")
+    lines = [f"* reference loop {scheme.name} at {corner.name}", *corner.header(kit_name, bool(on), seed)]
+
+    # Cells from their schematics, each group's mismatch on or off
+    lines.append(with_mismatch(netlist(scheme.divider), "divider" in on))
+    lines.append(with_mismatch(netlist(scheme.array), "array" in on))
+    lines.append(with_mismatch(netlist(scheme.mirror), "mirrors" in on))
+
+    def devices(text, group):
+        return with_mismatch(text, group in on).rstrip("\n")
+
+    # M1 strings from the loop's drain node to ground, gates on VGS1
+    for index in range(scheme.strings):
+        lines.append(devices(device_line(f"m1_{index + 1}", "nd", "vgs1", "0", "0", scheme.m1), "m1"))
+
+    # Follower M2 into the iref mirror's diode, the divider on its source
+    lines.append(devices(device_line("m2", "pg", "nd", "vgs1", "0", scheme.follower), "loop"))
+    taps = [name if name == scheme.tap else f"unused_{name}" for name, _ in scheme.divider.taps]
+    lines.append(f"Xdiv vgs1 {' '.join(taps)} 0 0 {scheme.divider.name}")
+
+    # iref mirror: its input is M3, the loop's PMOS diode; M4 and its cascode copy it into M1
+    unit = scheme.mirror.unit
+    lines.append(f"Xiref pg iref casp vdd vdd 0 {scheme.mirror.name}")
+    for index in range(scheme.mirror.input_units):
+        lines.append(devices(device_line(f"m4_{index + 1}", f"m4m", "pg", "vdd", "vdd", unit), "loop"))
+        lines.append(devices(device_line(f"m4c_{index + 1}", "nd", "casp", "m4m", "vdd", unit), "loop"))
+    lines.append(f"Bcasp casp 0 V = v(pg) - {PMOS_CASCODE_OFFSET}")
+
+    # Sense array on the tap, its drain held at DRAIN_VOLTS by a regulated NMOS cascode, then the isense mirror
+    ports = [name for name in scheme.array.names if name != BASE]
+    levels = code_levels(scheme, codes[0])
+    lines.append(f"Xsense d {scheme.tap} 0 en {' '.join(ports)} 0 {scheme.array.name}")
+    lines.append(devices(device_line("mcn", "sin", "casn", "d", "0", scheme.cascode), "loop"))
+    lines.append(f"Ecasn casn 0 vref d 1000")
+    lines.append(f"Vref vref 0 {DRAIN_VOLTS}")
+    lines.append(f"Xisense sin isense casps vdd vdd 0 {scheme.mirror.name}")
+    lines.append(f"Bcasps casps 0 V = v(sin) - {PMOS_CASCODE_OFFSET}")
+    lines += [f"Vdd vdd 0 {VDD}", f"Visense isense 0 {PIN_VOLTS}", f"Viref iref 0 {PIN_VOLTS}",
+              f"Ven en 0 {SWITCH_GATE_VOLTS}"]
+    lines += [f"V{port} {port} 0 {level:g}" for port, level in levels.items()]
+    lines.append(f".nodeset v(vgs1)=0.45 v(nd)=0.75 v(pg)=0.7 v({scheme.tap})={0.45 * scheme.k:.4f}")
+    lines.append(f".temp {temps[0]:g}")
+
+    # Step the codes at the first temperature, then the first code at the others
+    lines.append(".control")
+    current = levels
+    for code in codes:
+        wanted = code_levels(scheme, code)
+        lines += [f"alter V{port} dc = {level:g}" for port, level in wanted.items() if current[port] != level]
+        current = wanted
+        lines += ["op", *point_lines(f"c{code:02d}")]
+    held = code_levels(scheme, codes[0] if hold is None else hold)
+    lines += [f"alter V{port} dc = {level:g}" for port, level in held.items() if current[port] != level]
+    for index, temp in enumerate(temps[1:], 1):
+        lines += [f"option temp={temp:g}", "op", *point_lines(f"t{index}")]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def point_lines(tag):
+    """Lines that print one operating point's figures, each name ending in the tag"""
+
+    return [f"let isense_{tag} = i(Visense)", f"let iref_{tag} = i(Viref)", f"let vgs1_{tag} = v(vgs1)",
+            f"let vd_{tag} = v(d)", f"let ratio_{tag} = isense_{tag} / iref_{tag}",
+            f"print isense_{tag} iref_{tag} vgs1_{tag} vd_{tag} ratio_{tag}"]
+
+
+FIGURES = ("isense", "iref", "vgs1", "vd", "ratio")
+
+
+@dataclass
+class LoopRun:
+    """Figures of one loop deck: each operating point's currents in A, voltages in V and ratio"""
+
+    scheme: str
+    corner: str
+    codes: dict = field(default_factory=dict)
+    temps: dict = field(default_factory=dict)
+
+
+def parse(log, scheme, corner, codes, temps, deck):
+    """Figures of one run; a missing or garbled value, or a zero-current start, names the deck"""
+
+    names = [f"{figure}_c{code:02d}" for code in codes for figure in FIGURES]
+    names += [f"{figure}_t{index}" for index in range(1, len(temps)) for figure in FIGURES]
+    try:
+        values = spice.read_values(log, names)
+    except SpiceError as error:
+        raise LoopError(f"{deck}: {error}") from error
+    run = LoopRun(scheme.name, corner.name)
+    for code in codes:
+        run.codes[code] = {figure: values[f"{figure}_c{code:02d}"] for figure in FIGURES}
+    for index, temp in enumerate(temps[1:], 1):
+        run.temps[temp] = {figure: values[f"{figure}_t{index}"] for figure in FIGURES}
+    resistance = scheme.divider.units * reference_bar(scheme)
+    for point in [*run.codes.values(), *run.temps.values()]:
+        if point["iref"] <= 0 or point["isense"] <= 0:
+            raise LoopError(f"{deck}: a pin current is not positive ({point['iref']:g} A, {point['isense']:g} A)")
+        if point["iref"] < LEAST_START_SHARE * point["vgs1"] / resistance:
+            raise LoopError(f"{deck}: the loop settled at {point['iref']:g} A, below half of VGS1/R; "
+                            f"the .nodeset did not start it")
+    return run
+
+
+def reference_bar(scheme):
+    """A bar's resistance at typical rppd, for the start check only"""
+
+    from jerlin.benches.resistor import bar_resistance
+    return bar_resistance(scheme.divider.unit)
+
+
+def run_loop(scheme, corner, folder, temps=(TEMPERATURE,), codes=tuple(range(CODES)), mismatch=(), seed=None,
+             kit_name=kit.KIT, hold=None):
+    """Run one loop deck in folder and return its LoopRun"""
+
+    name = f"{scheme.name}_{corner.name}" + (f"_seed{seed}" if seed is not None else "")
+    deck = loop_deck(scheme, corner, temps, codes, mismatch, seed, kit_name, hold)
+    try:
+        log = spice.run(deck, folder, name, kit_name)
+    except SpiceError as error:
+        raise LoopError(f"{name}: {error}") from error
+    return parse(log, scheme, corner, codes, temps, Path(folder) / f"{name}.sp")
+
+
+def tcc_pct_per_k(low, middle, high, step=STEP_KELVIN):
+    """Central difference of ln(ratio) over +-step K, in %/K"""
+
+    for label, value in (("low", low), ("middle", middle), ("high", high)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise LoopError(f"ratio {label} = {value!r} is not a positive number")
+    return 100 * (math.log(high) - math.log(low)) / (2 * step)
