@@ -4,6 +4,7 @@ import functools
 import json
 import math
 import os
+import re
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
@@ -87,3 +88,26 @@ def on_grid(value, step=GRID):
 
     steps = value / step
     return abs(steps - round(steps)) < 1e-6
+
+
+def corner_parameter(path, section, name):
+    """A .param of one .LIB section of a model corner library, as a number"""
+
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"corner library {path} is missing")
+    current = None
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:1] == [".LIB"] and len(words) > 1:
+            current = words[1]
+        found = re.match(rf"\s*\.param\s+{re.escape(name)}\s*=\s*(\S+)", line)
+        if found and current == section:
+            try:
+                value = float(found.group(1))
+            except ValueError as error:
+                raise KitError(f"{path}: {name} of {section} = {found.group(1)!r} is not a number") from error
+            if not math.isfinite(value):
+                raise KitError(f"{path}: {name} of {section} = {found.group(1)!r} is not a finite number")
+            return value
+    raise KitError(f"{path} gives no {name} for {section}")

@@ -50,18 +50,10 @@ def read_model(path, subcircuit="rppd"):
 def read_sheet(path, corner, kind="rppd"):
     """Sheet resistance in ohm per square of one corner of the kit's resistor corner library"""
 
-    path = Path(path)
-    if not path.is_file():
-        raise ResistorError(f"corner library {path} is missing")
-    section = None
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if words[:1] == [".LIB"] and len(words) > 1:
-            section = words[1]
-        found = re.match(rf"\s*\.param\s+rsh_{kind}\s*=\s*(\S+)", line)
-        if found and section == f"res_{corner}":
-            return _number(path, f"rsh_{kind} of res_{corner}", found.group(1))
-    raise ResistorError(f"{path} gives no rsh_{kind} for res_{corner}")
+    try:
+        return kit.corner_parameter(path, f"res_{corner}", f"rsh_{kind}")
+    except kit.KitError as error:
+        raise ResistorError(str(error)) from error
 
 
 @functools.cache

@@ -1,12 +1,11 @@
 """Reference loop deck: M1 strings, follower, rppd divider, PMOS mirrors, sense array and output mirrors"""
 
 import math
-import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from jerlin import cells, kit
-from jerlin.benches import spice
+from jerlin.benches import resistor, spice
 from jerlin.benches.spice import SpiceError
 from jerlin.devices import DeviceSpec
 from jerlin.layout.divider import DividerSpec
@@ -110,20 +109,10 @@ def narrow_value(process, kit_name=kit.KIT):
     """The narrow-width term that the kit's corner library gives one process corner"""
 
     path = kit.kit_root(kit_name) / MODELS / "cornerMOSlv.lib"
-    if not path.is_file():
-        raise LoopError(f"corner library {path} is missing")
-    section = None
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if words[:1] == [".LIB"] and len(words) > 1:
-            section = words[1]
-        found = re.match(rf"\s*\.param\s+{NARROW_PARAMETER}\s*=\s*(\S+)", line)
-        if found and section == f"mos_{process}":
-            try:
-                return float(found.group(1))
-            except ValueError as error:
-                raise LoopError(f"{path}: {NARROW_PARAMETER} = {found.group(1)!r} is not a number") from error
-    raise LoopError(f"{path} gives no {NARROW_PARAMETER} for mos_{process}")
+    try:
+        return kit.corner_parameter(path, f"mos_{process}", NARROW_PARAMETER)
+    except kit.KitError as error:
+        raise LoopError(str(error)) from error
 
 
 CROSSINGS = tuple(Corner(f"{process}_r{res}" if res != "typ" else process, process, res)
@@ -268,8 +257,7 @@ def parse(log, scheme, corner, codes, temps, deck):
 def reference_bar(scheme):
     """A bar's resistance at typical rppd, for the start check only"""
 
-    from jerlin.benches.resistor import bar_resistance
-    return bar_resistance(scheme.divider.unit)
+    return resistor.bar_resistance(scheme.divider.unit)
 
 
 def run_loop(scheme, corner, folder, temps=(TEMPERATURE,), codes=tuple(range(CODES)), mismatch=(), seed=None,

@@ -10,6 +10,7 @@ from pathlib import Path
 from jerlin import cells
 from jerlin.devices import DeviceSpec
 from jerlin.benches import mirror as mirror_bench
+from jerlin.characterise.report import commit
 from jerlin.layout.divider import DividerSpec
 from jerlin.layout.mirror import MirrorSpec
 from jerlin.schematic import write_netlist
@@ -173,7 +174,7 @@ def study_scheme(scheme, corners, seeds, workers, root, groups=(None, *GROUPS)):
     found = corner_figures(scheme, runs)
     mismatch = mismatch_figures(run_tasks(mismatch_tasks(scheme, seeds, root, groups), workers,
                                           f"{scheme.name} mismatch")) if seeds else {}
-    return {"scheme": describe(scheme), "corners": found, "mismatch": mismatch}
+    return {"scheme": describe(scheme), "corners": found, "mismatch": mismatch, "commit": commit()}
 
 
 def _mirror_task(arguments):
@@ -250,7 +251,7 @@ def study_point(scheme, corners_found, seeds, workers, root):
                                        f"{scheme.name} fresh draw"))
     mirrors = mirror_sizing(scheme, SIGN_OFF_SEEDS, workers, root)
     return {"scheme": describe(scheme), "summary": summary, "temperature": curves, "fresh": fresh["all"],
-            "fresh_seeds": [seeds[0], seeds[-1]], "mirrors": mirrors}
+            "fresh_seeds": [seeds[0], seeds[-1]], "mirrors": mirrors, "commit": commit()}
 
 
 def main(argv=None):
