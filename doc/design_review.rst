@@ -18,8 +18,8 @@ Review of the plan
    * - H1 trim range
      - With M1 at ZTC the untrimmed ratio spreads 3.7 to 5.3 to 1 over corners, against a trim range near 2 to 1.
      - high
-     - The reference study maps spread against TCC for several schemes and keeps three recorded attempts.
-     - ratio_error and ratio_error_mismatch, open on signoff/pending
+     - The reference loop study mapped spread against TCC for six schemes (L1). None brings the spread inside the trim range at the TCC targets, so the six schemes are the recorded attempts.
+     - the reference loop study, part one, at commit ef255b4; ratio_error and ratio_error_mismatch, open on signoff/pending
    * - H2 trim quantisation
      - A base of 25 units gives a 4 % step at code 0 and no margin on ±2 %.
      - high
@@ -28,13 +28,13 @@ Review of the plan
    * - H3 minimum M1
      - A minimum M1 moves the TCC by 0.32 to 0.43 %/K at 3σ through the tap.
      - high
-     - M1 gets W·L ≥ 0.5 µm². The reference loop is not drawn yet.
-     - tcc_spread, open
+     - M1 gets W·L ≥ 0.5 µm². The chosen M1 of the loop study, five strings of four 0.25/9.5 µm devices, gives a TCC 3σ of 0.025 %/K over 200 fresh seeds, with M1's share of σ of the ratio at 0.73 %.
+     - tcc_spread, open; the reference loop study, part one
    * - H4 TCC margin below ZTC
      - VGS1 falling 0.6 mV/K costs 0.4 to 0.56 %/K of TCC.
      - high
-     - Targets of 2.8 %/K at tt and 2.6 %/K at every corner, density 20 to 25 nA per square. The array is biased at 22.5 nA per square.
-     - tcc and tcc_mismatch, open
+     - Targets of 2.8 %/K at tt and 2.6 %/K at every corner, density 20 to 25 nA per square. The array is biased at 22.5 nA per square. In the loop study M1 below ZTC (scheme ``below``) gave 2.74 %/K at tt and 2.44 %/K at its worst corner, so the study keeps M1 at ZTC.
+     - tcc and tcc_mismatch, open; the reference loop study, part one
    * - M1 short sense devices
      - L = 1 µm changes the ratio by 0.87 to 0.95 % over supply.
      - medium
@@ -81,8 +81,8 @@ Second review
    * - 1 binary trim
      - Equal binary steps give 4 % at code 0 and 1.8 % at code 31, wasting range. Corner spread with a few mV of M1 offset runs past code 0 or 31.
      - high
-     - Not built yet. The rule for the sensor is that the trim range covers the untrimmed spread over corners, rppd and mismatch with every chosen step at or below 3.3 %. Cumulative segments of equal ratio are the first candidate. The array generator already draws any segment list.
-     - ratio_error and ratio_error_mismatch_corners, open
+     - The sensor uses the thermometer array of 3.0 % steps. The loop study finds its range of 2.34 with a code to spare too small for the spread, which needs codes from −1.8 to 33.1 at the kit's corners for the chosen point.
+     - ratio_error and ratio_error_mismatch_corners, open; the reference loop study, part one
    * - 2 temperature conversion
      - Converting a 58 K rise with the fixed-gate TCC of equation 11 reads 77 °C at 85 °C, and no row sees it.
      - high
@@ -353,7 +353,7 @@ The plan's review "Design review of the sensor plan", section "Fourth round: a c
      - The spread at code 15 over 5 MOS × 3 rppd corners was 2.49 against 2.25, and ss with rppd wcs needed code 31.2. A lower tap (k = 0.222) widened it to 3.08.
      - high
      - The tap stays near 0.27. The reference loop study sweeps M1's geometry. A new sensing cell may take steps up to 3.3 % if its worst step stays at or below 3.9 %.
-     - the reference loop study (part one), ratio_error and ratio_error_mismatch_corners, open
+     - the reference loop study, part one (L1): spread 2.24 to 4.10 over six schemes, not mended; ratio_error and ratio_error_mismatch_corners, open
    * - F2 mismatch beyond its share
      - σ of the ratio at tt was 0.98 % on seeds 1 to 40 and 1.46 % on seeds 41 to 120. A fresh draw of the reference pair gave 1.53 mV against 1.28 mV.
      - high
@@ -383,7 +383,7 @@ The plan's review "Design review of the sensor plan", section "Fourth round: a c
      - The groups' σ add to 1.55 %, and seeds 41 to 120 gave 1.46 %. At 1.5 % the range needed is 2.47, above the 3.0 % cell's 2.42 at its weakest corner.
      - high
      - The budget is measured over 200 fresh seeds for the chosen point, with the output mirrors and M1 cut until it holds.
-     - the loop study's 200-seed run (part one)
+     - the loop study's 200-seed run (L2): 1.54 % for the chosen point, not mended
    * - F8 uncascoded M4
      - Without a cascode on M4 the ratio moved +1.56 % over 1.08 to 1.32 V at ss, 0 °C.
      - high
@@ -443,7 +443,7 @@ The plan's review "Design review of the sensor plan", section "Fourth round: a c
      - The kit scales the narrow-width threshold term with its corners but draws it independently in its statistics. With the term typical at ss and ff the spread is 2.46, and opposed 3.61.
      - high
      - The loop study adds cross corners with the term typical and opposed. The trim range is budgeted on the typical one, and the opposed one is reported.
-     - the loop study's cross-corner table (part one)
+     - the loop study's cross-corner table (L3): 3.73 typical and 4.78 opposed for the chosen point
    * - F20 smaller PMOS units cost headroom
      - The plan's figures come to 25,047 µm² with 16/5 µm PMOS units. Shrinking them by width raised VSG from 0.241 to 0.312 V at 0.9 µA, ff, 85 °C.
      - medium
@@ -540,3 +540,33 @@ The device study (doc/characterisation.rst) ran once in full with ``python3 -m j
      - medium
      - The redrawn sense unit keeps W·L near 39 µm² or more, for example as a series stack of in-range units.
      - library:stacks and ratio_error_mismatch, open
+
+Reference loop study
+--------------------
+
+The reference loop study, part one ("Reference loop study" guide), simulated the whole loop with the library's cells at the kit's 15 crossings, the narrow-width cross corners and 40 seeds for six schemes, with ``make reference-study`` at commit ef255b4. Its rows answer H1, H3, H4, the second review's case 1, F1, F7 and F19.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 30 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L1 spread beyond the range
+     - At code 15 the ratio spreads 2.90 (``narrow``), 3.10 (``plan``), 4.10 (``wide``), 3.51 (``below``), 2.24 (``least``) and 2.36 (``narrow_tap14``) over the kit's crossings. With mismatch at the typical cross corner the range needed is 3.6 to 4.1, against 2.34. The two schemes nearest the budget lose TCC, 2.57 and 2.47 %/K at their worst corners.
+     - high
+     - None found. Six schemes are the recorded attempts. The chosen point is ``narrow``, the least spread that keeps the TCC targets. A trim with more range, or a loop in which the tap follows the sense threshold more closely, is what is left.
+     - ratio_error, ratio_error_mismatch and ratio_error_mismatch_corners, open with these figures
+   * - L2 σ over fresh seeds
+     - σ of the ratio at tt is 1.68 % on seeds 1 to 40 and 1.54 % on 200 fresh seeds for ``narrow``, over the plan's 1 %. The output mirrors give 1.06 %.
+     - high
+     - The output mirror of 9/11.2 µm units (two 9/5.6 µm devices in series) meets its own row at 0.41 % over 40 seeds, where the present cell gives 1.05 %. It is not yet the library's ``mirror_output``, whose row stays open.
+     - mirror_output_mismatch, open; the study's mirror sizing table
+   * - L3 cross corners
+     - With the narrow-width term typical at ss and ff the chosen point's spread is 3.73, and opposed 4.78. Over all schemes the typical cross corner gives 3.29 to 3.78, so M1's width buys little once the term is typical, as F19 found.
+     - high
+     - None. The budget is held on the typical cross corner and is missed (L1).
+     - the study's scheme table
