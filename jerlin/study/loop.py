@@ -29,6 +29,11 @@ PMOS_CASCODE_OFFSET = 0.25
 LEAST_START_SHARE = 0.5
 
 GROUPS = ("m1", "divider", "array", "loop", "mirrors")
+
+# Cascode biases: ideal sources (part one); a PMOS diode fed by a replica M1 string for every PMOS cascode
+# (devices); or an NMOS source follower from each mirror's input, so each cascode gate follows its own
+# mirror (followers)
+BIASES = ("ideal", "devices", "followers")
 MODELS = Path("libs.tech/ngspice/models")
 
 # The narrow-width threshold term of sg13_lv_nmos at each corner, as the kit's corner library sets it
@@ -52,12 +57,22 @@ class Scheme:
     mirror: MirrorSpec = cells.MIRROR_OUTPUT
     array: SwitchedSpec = cells.SWITCHED_THERMOMETER
     cascode: DeviceSpec = DeviceSpec("sg13_lv_nmos", 10.0, 5.0)
+    bias: str = "ideal"
+    bias_diode: DeviceSpec = DeviceSpec("sg13_lv_pmos", 1.0, 7.7, stack=3)
+    gain: DeviceSpec = DeviceSpec("sg13_lv_nmos", 0.3, 10.0, stack=2)
+    gain_load: DeviceSpec = DeviceSpec("sg13_lv_pmos", 0.75, 5.0)
+    compensation: DeviceSpec = None
+    shifter: DeviceSpec = DeviceSpec("sg13_lv_nmos", 2.0, 2.0)
 
     def check(self):
         if not isinstance(self.strings, int) or isinstance(self.strings, bool) or self.strings < 1:
             raise LoopError(f"{self.name}: strings must be a whole number of 1 or more, not {self.strings!r}")
-        for part in (self.m1, self.follower, self.cascode):
+        if self.bias not in BIASES:
+            raise LoopError(f"{self.name}: bias {self.bias!r} is none of {', '.join(BIASES)}")
+        for part in (self.m1, self.follower, self.cascode, self.bias_diode, self.gain, self.gain_load, self.shifter):
             part.check()
+        if self.compensation is not None:
+            self.compensation.check()
         for spec in (self.divider, self.mirror, self.array):
             spec.check()
         if self.tap not in dict(self.divider.taps):
@@ -140,12 +155,8 @@ def code_levels(scheme, code):
     return {port: SWITCH_GATE_VOLTS if index < code else 0.0 for index, port in enumerate(ports)}
 
 
-def loop_deck(scheme, corner, temps=(TEMPERATURE,), codes=tuple(range(CODES)), mismatch=(), seed=None,
-              kit_name=kit.KIT, hold=None):
-    """Deck of the whole loop: one op a code at the first temperature, then code hold (by default the first
-    code) at each other temperature.
-
-    mismatch names the groups whose devices keep their mismatch; with any, the corner's mismatch models load."""
+def circuit_lines(scheme, corner, mismatch=(), seed=None, vdd=VDD, code=0, kit_name=kit.KIT):
+    """The loop's circuit at a corner, vdd and code, with the named groups' mismatch on"""
 
     on = set(mismatch)
     unknown = on - set(GROUPS)
@@ -174,28 +185,54 @@ def loop_deck(scheme, corner, temps=(TEMPERATURE,), codes=tuple(range(CODES)), m
     unit = scheme.mirror.unit
     lines.append(f"Xiref pg iref casp vdd vdd 0 {scheme.mirror.name}")
     for index in range(scheme.mirror.input_units):
-        lines.append(devices(device_line(f"m4_{index + 1}", f"m4m", "pg", "vdd", "vdd", unit), "loop"))
+        lines.append(devices(device_line(f"m4_{index + 1}", "m4m", "pg", "vdd", "vdd", unit), "loop"))
         lines.append(devices(device_line(f"m4c_{index + 1}", "nd", "casp", "m4m", "vdd", unit), "loop"))
-    lines.append(f"Bcasp casp 0 V = v(pg) - {PMOS_CASCODE_OFFSET}")
 
-    # Sense array on the tap, its drain held at DRAIN_VOLTS by a regulated NMOS cascode, then the isense mirror
+    # Sense array on the tap, its drain held near DRAIN_VOLTS by an NMOS cascode, then the isense mirror
     ports = [name for name in scheme.array.names if name != BASE]
-    levels = code_levels(scheme, codes[0])
     lines.append(f"Xsense d {scheme.tap} 0 en {' '.join(ports)} 0 {scheme.array.name}")
     lines.append(devices(device_line("mcn", "sin", "casn", "d", "0", scheme.cascode), "loop"))
-    lines.append(f"Ecasn casn 0 vref d 1000")
-    lines.append(f"Vref vref 0 {DRAIN_VOLTS}")
-    lines.append(f"Xisense sin isense casps vdd vdd 0 {scheme.mirror.name}")
-    lines.append(f"Bcasps casps 0 V = v(sin) - {PMOS_CASCODE_OFFSET}")
-    lines += [f"Vdd vdd 0 {VDD}", f"Visense isense 0 {PIN_VOLTS}", f"Viref iref 0 {PIN_VOLTS}",
+    if scheme.bias == "ideal":
+        lines += [f"Bcasp casp 0 V = v(pg) - {PMOS_CASCODE_OFFSET}", "Ecasn casn 0 vref d 1000",
+                  f"Vref vref 0 {DRAIN_VOLTS}", f"Xisense sin isense casps vdd vdd 0 {scheme.mirror.name}",
+                  f"Bcasps casps 0 V = v(sin) - {PMOS_CASCODE_OFFSET}"]
+    elif scheme.bias == "devices":
+        # PMOS cascode gates from a diode fed by a replica M1 string
+        lines.append(devices(device_line("mr", "casp", "vgs1", "0", "0", scheme.m1), "loop"))
+        lines.append(devices(device_line("mbp", "casp", "casp", "vdd", "vdd", scheme.bias_diode), "loop"))
+        lines.append(f"Xisense sin isense casp vdd vdd 0 {scheme.mirror.name}")
+    else:
+        # Each mirror's cascode gate an NMOS follower's VGS below its input, the follower fed by a replica M1 string
+        for index, (node, gate) in enumerate((("casp", "pg"), ("casps", "sin")), 1):
+            lines.append(devices(device_line(f"mr{index}", node, "vgs1", "0", "0", scheme.m1), "loop"))
+            lines.append(devices(device_line(f"mf{index}", "vdd", gate, node, "0", scheme.shifter), "loop"))
+        lines.append(f"Xisense sin isense casps vdd vdd 0 {scheme.mirror.name}")
+    if scheme.bias != "ideal":
+        # A gain stage on d regulates the NMOS cascode, loaded by a PMOS copy of M3
+        lines.append(devices(device_line("mg", "casn", "d", "0", "0", scheme.gain), "loop"))
+        lines.append(devices(device_line("mgl", "casn", "pg", "vdd", "vdd", scheme.gain_load), "loop"))
+    if scheme.compensation is not None:
+        lines.append(devices(device_line("mcc", "0", "nd", "0", "0", scheme.compensation), "loop"))
+    lines += [f"Vdd vdd 0 {vdd:g}", f"Visense isense 0 {PIN_VOLTS}", f"Viref iref 0 {PIN_VOLTS}",
               f"Ven en 0 {SWITCH_GATE_VOLTS}"]
-    lines += [f"V{port} {port} 0 {level:g}" for port, level in levels.items()]
-    lines.append(f".nodeset v(vgs1)=0.45 v(nd)=0.75 v(pg)=0.7 v({scheme.tap})={0.45 * scheme.k:.4f}")
+    lines += [f"V{port} {port} 0 {level:g}" for port, level in code_levels(scheme, code).items()]
+    lines.append(f".nodeset v(vgs1)=0.45 v(nd)=0.75 v(pg)={vdd - 0.5:g} v({scheme.tap})={0.45 * scheme.k:.4f}")
+    return lines
+
+
+def loop_deck(scheme, corner, temps=(TEMPERATURE,), codes=tuple(range(CODES)), mismatch=(), seed=None,
+              kit_name=kit.KIT, hold=None):
+    """Deck of the whole loop: one op a code at the first temperature, then code hold (by default the first
+    code) at each other temperature.
+
+    mismatch names the groups whose devices keep their mismatch; with any, the corner's mismatch models load."""
+
+    lines = circuit_lines(scheme, corner, mismatch, seed, VDD, codes[0], kit_name)
     lines.append(f".temp {temps[0]:g}")
 
-    # Step the codes at the first temperature, then the first code at the others
+    # Step the codes at the first temperature, then the held code at the others
     lines.append(".control")
-    current = levels
+    current = code_levels(scheme, codes[0])
     for code in codes:
         wanted = code_levels(scheme, code)
         lines += [f"alter V{port} dc = {level:g}" for port, level in wanted.items() if current[port] != level]
