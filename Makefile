@@ -25,6 +25,7 @@ characterise: setup
 reference-study: setup
 	$(PYTHON) -m jerlin.study.reference --out build/reference_study $(if $(WORKERS),--workers $(WORKERS))
 	$(PYTHON) -m jerlin.study.reference --out build/reference_study --point narrow $(if $(WORKERS),--workers $(WORKERS))
+	$(PYTHON) -m jerlin.study.fit --out build/reference_study $(if $(WORKERS),--workers $(WORKERS))
 	$(PYTHON) -m jerlin.study.report --results build/reference_study --publish study/reference
 
 primitives: setup
