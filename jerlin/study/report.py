@@ -23,6 +23,9 @@ FIT_DRAIN = 0.3
 
 COMMAND = "python3 -m jerlin.study.report"
 
+# Part two's attempt that the data file carries: the least short margin and the fewest short points
+FINAL_ATTEMPT = "first"
+
 
 def equation_11(fits, corner, density_na):
     """TCC in %/K of the sense devices at their density by the characterisation's fit of the corner's process"""
@@ -155,6 +158,22 @@ def area_table(name, attempt):
     return _table(f"Attempt {name}: devices drawn with the library", ["Array", "Area (µm²)"], rows, [14, 8])
 
 
+def final_loop(fitted):
+    """Sizes of part two's chosen attempt, with its least margin and the points where devices fall short"""
+
+    from jerlin.study import fit
+    if FINAL_ATTEMPT not in fitted:
+        raise LoopError(f"part two has no attempt {FINAL_ATTEMPT}")
+    scheme = fit.ATTEMPTS[FINAL_ATTEMPT]
+    summary = fitted[FINAL_ATTEMPT]["summary"]
+    return {"attempt": FINAL_ATTEMPT, "m1": scheme.m1.name, "strings": scheme.strings, "bias": scheme.bias,
+            "bias_diode": scheme.bias_diode.name, "gain": scheme.gain.name, "gain_load": scheme.gain_load.name,
+            "follower": scheme.follower.name, "cascode": scheme.cascode.name, "mirror": scheme.mirror.unit.name,
+            "compensation": scheme.compensation.name if scheme.compensation else None,
+            "least_margin_mv": round(summary["least_margin_mv"], 1), "short_points": len(summary["short"]),
+            "area_um2": round(sum(fitted[FINAL_ATTEMPT]["area_um2"].values()))}
+
+
 def load_pyplot():
     try:
         import matplotlib
@@ -271,6 +290,7 @@ def main(argv=None):
         plot_temperature(options.publish / "ratio_temperature.png", point, stamp)
         name = point["scheme"]["name"]
         data = chosen_point(point, results[name], summaries[name])
+        data["loop"] = final_loop(fitted)
         data["generator"] = stamp
         (options.publish / "point.json").write_text(json.dumps(data, indent=1) + "\n")
     except (OSError, ValueError, KeyError, LoopError, figures.FigureError, StudyError) as error:
