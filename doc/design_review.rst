@@ -368,12 +368,12 @@ The plan's review "Design review of the sensor plan", section "Fourth round: a c
      - At ss and sf, 85 °C, 1.32 V, rppd bcs the supply drew 4.84 to 4.95 µA at code 31, against the 4 µA budget.
      - medium
      - A narrower array, so that Isense is near 0.1 µA at code 15.
-     - supply_current, open, and library:sensing_cell
+     - supply_current, open, and library:sensing_cell; the loop study, part two, draws 4.12 µA at ff, code 31 (P5)
    * - F5 cascodes short of headroom
      - The M4 cascode at ss, 0 °C had 0.236 V above the loop's drain node. At ff, 85 °C the iref mirror's input cascode and the sense mirror fell out of saturation at codes 15 and 31.
      - medium
-     - The loop study's headroom table at ss 0 °C, ss 85 °C and ff 85 °C, 1.08 V.
-     - the reference loop study (part two), supply_change, open
+     - The loop study's headroom table at ss 0 °C, ss 85 °C and ff 85 °C, 1.08 V. Three attempts left devices short, at best the isense mirror by 68 mV at ff, 85 °C, code 31 (P1).
+     - the reference loop study, part two, at commit 6d3fdb3; supply_change, open
    * - F6 no start-up
      - One run of 873 settled at zero current with only a .nodeset.
      - medium
@@ -387,8 +387,8 @@ The plan's review "Design review of the sensor plan", section "Fourth round: a c
    * - F8 uncascoded M4
      - Without a cascode on M4 the ratio moved +1.56 % over 1.08 to 1.32 V at ss, 0 °C.
      - high
-     - M4 gets a wide-swing cascode.
-     - supply_change, open, and the loop study (part two)
+     - M4 gets a wide-swing cascode. With the cascode biased from a diode the ratio moves at most +0.10 % over 1.08 to 1.32 V (P2).
+     - supply_change, open, and the loop study, part two
    * - F9 switch-size cap
      - A thick-oxide switch at a fifth of its segment's W/L moved the segment +1.59 % at tt, 85 °C; at twice the W/L 0.17 to 0.20 %. The generator refuses ratios above 0.2.
      - medium
@@ -407,8 +407,8 @@ The plan's review "Design review of the sensor plan", section "Fourth round: a c
    * - F12 narrow M1 takes the headroom
      - Narrow M1 units cut the spread to 1.64 to 1.72, but left only 0.154 to 0.199 V above the loop's drain node at ss, 0 °C, 1.08 V, against about 0.26 V that M4's cascode needs.
      - high
-     - The loop study resolves spread and headroom together and shows both the spread and the supply change at ss, 0 °C.
-     - the loop study (part two), supply_change, open
+     - The loop study resolves spread and headroom together and shows both the spread and the supply change at ss, 0 °C. The narrow M1 of part one's point leaves M2 24 mV and M4's cascode 9 mV short at ss, 0 °C, 1.08 V (P1).
+     - the loop study, part two, supply_change, open
    * - F13 switches fail the supply row
      - Every switch way but the smallest steering pair moved the ratio more than 0.75 %, and that pair passed by 0.01 points, since d itself rises 6.2 mV at ss, 85 °C.
      - high
@@ -418,22 +418,22 @@ The plan's review "Design review of the sensor plan", section "Fourth round: a c
      - Every switch way drew 5.4 to 5.6 µA at ss, 85 °C, 1.32 V, code 31, above the 5 µA limit.
      - high
      - The narrower array of F4, with the supply row at codes 0 and 31 at every corner.
-     - supply_current, open, and the trim study
+     - supply_current, open, and the trim study; the loop study, part two (P5)
    * - F15 loop area
      - Nine PMOS mirror devices of four 16/5 µm units take 11,037 µm² in one array, against 3,000 µm² for the loop, mirrors, cascode and start-up.
      - high
      - The σ budget follows from the range, so the output mirrors may trade matching for area. The loop study reports the area of its devices drawn with the library.
-     - area, open, and the loop study (part two)
+     - area, open, and the loop study, part two: 13,857 µm² in separately ringed arrays (P4)
    * - F16 two thin places
      - The joined concept reached a ratio error of 1.97 % at ff from a 3.93 % step at code 0, and left the isense mirror 9 mV short of saturation at ff, 85 °C, 1.08 V, code 31.
      - medium
      - The trim study sizes the segments so that their steps hold at every corner. The loop study gives the isense mirror its headroom.
-     - ratio_error, open, library:sensing_cell, and the loop study (part two)
+     - ratio_error, open, library:sensing_cell, and the loop study, part two: the isense mirror is still 68 mV short at ff, 85 °C, code 31 (P1)
    * - F17 loop oscillates
      - Kicked with 20 nA for 200 ns at tt, the loop swung VGS1 between 0.13 and 0.75 V without end. A 10/10 µm gate capacitor on its drain node settled it.
      - high
      - A compensation capacitor, and a transient kick or the loop gain's phase margin at every corner.
-     - the loop study (part two), and tsense:spec:start, open
+     - the loop study, part two: with the 10/10 µm capacitor the loop settles at all 15 crossings within 4.7 µs, and without it rings (P3); tsense:spec:start, open
    * - F18 start-up, settling and en low
      - 88 of 90 points started. The ratio settled in up to 23.8 µs from en, and with en low the block drew 829 nA at ff, 85 °C, 1.32 V, 801 nA of it through M2.
      - medium
@@ -448,7 +448,7 @@ The plan's review "Design review of the sensor plan", section "Fourth round: a c
      - The plan's figures come to 25,047 µm² with 16/5 µm PMOS units. Shrinking them by width raised VSG from 0.241 to 0.312 V at 0.9 µA, ff, 85 °C.
      - medium
      - Shrink by length at the same W/L, keep the cascodes small and outside the matched array.
-     - area, open, and the loop study's area and headroom figures (part two)
+     - area, open, and the loop study, part two: 8/5 µm mirror units raised the area to 17,518 µm² and did not close the headroom (P1, P4)
    * - F21 devices outside the models' range
      - The kit's MOS models are valid for L up to 10 µm and W up to 10 µm a finger. The library's reference cells use L of 15 to 24 µm, and M1 redrawn as six 0.15/9.5 µm units in series moved VGS1 by +14 to +22 mV.
      - medium
@@ -570,3 +570,43 @@ The reference loop study, part one ("Reference loop study" guide), simulated the
      - high
      - None. The budget is held on the typical cross corner and is missed (L1).
      - the study's scheme table
+
+Reference loop study, part two
+------------------------------
+
+Part two of the reference loop study ("Reference loop study" guide, section "Part two: the loop in its headroom") ran three attempts on the chosen point with ``python3 -m jerlin.study.fit -j 7`` at commit 6d3fdb3. Its rows answer F4, F5, F8, F12, F14, F15, F16, F17 and F20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 30 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - P1 headroom at 1.08 V
+     - In every attempt some devices fall out of saturation at 1.08 V. At best the isense mirror is 68 mV short at ff, 85 °C, rppd wcs, code 31, the iref mirror's input cascode 28 mV at ff, 85 °C, and M2 24 mV and M4's cascode 9 mV at ss, rppd bcs, 0 °C. 25 of 306 device points are short.
+     - high
+     - None found in three attempts: a diode bias, a follower bias from each mirror's input with a longer gain stage, and twice the mirror W/L with a wider M2. The narrow M1's VGS1 of up to 0.58 V leaves too little above the drain node, as F12 expected. The sensor step carries the case.
+     - supply_change and supply_change_compliance, open; the three attempts
+   * - P2 supply change
+     - The ratio must move at most 0.75 % from 1.08 to 1.32 V.
+     - none
+     - Met in every attempt, at most +0.10 % in the first, with the switch gates held at 1.2 V and the regulated cascode on d.
+     - supply_change, open until the sensor is built
+   * - P3 stability
+     - Without its compensation capacitor the loop rings after the kick at tt, as F17 found.
+     - high
+     - The 10/10 µm gate capacitor on the drain node settles every crossing within 4.7 µs.
+     - the study's kick at 15 crossings
+   * - P4 area of the loop
+     - The loop's devices, drawn with the library as separately ringed arrays, take 13,857 µm² in the first attempt, against 3,000 µm² that the plan gives the loop, mirrors, cascode and start-up. The output mirror that meets its own row (L2) would add more.
+     - high
+     - None yet. The plan's layout puts the PMOS devices in one array and the NMOS loop devices in another, which drops most of the rings. The sensor layout is not drawn yet.
+     - tsense:spec:area, open
+   * - P5 supply current
+     - At 85 °C, 1.32 V, rppd bcs the loop draws 4.12 µA at ff, code 31, and 3.99 µA at sf, against the plan's 4 µA budget and the specification's 5 µA.
+     - medium
+     - None in the loop. The trim study's narrower sensing cell lowers Isense (F4, F14).
+     - supply_current, open; library:sensing_cell

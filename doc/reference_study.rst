@@ -1,7 +1,7 @@
 Reference loop study
 ====================
 
-This study picks the reference scheme on which the sensor is built. It simulates the whole reference loop and sense path at transistor level with the library's cells, over the kit's corners, the narrow-width cross corners and mismatch, and holds each scheme against the plan's trim budget. Part one, here, covers the spread of the ratio, the trim codes, the TCC and the mismatch. Part two fits the chosen loop into the sensor's headroom at 1.08 V and shows it stable.
+This study picks the reference scheme on which the sensor is built. It simulates the whole reference loop and sense path at transistor level with the library's cells, over the kit's corners, the narrow-width cross corners and mismatch, and holds each scheme against the plan's trim budget. Part one covers the spread of the ratio, the trim codes, the TCC and the mismatch. Part two puts devices in place of the ideal biases and holds the chosen loop against the sensor's headroom at 1.08 V, the supply row, a kick, the supply current and the area.
 
 The loop
 --------
@@ -68,6 +68,7 @@ You run the schemes, then the chosen point, then the report::
 
     python3 -m jerlin.study.reference -j 6
     python3 -m jerlin.study.reference --point narrow -j 6
+    python3 -m jerlin.study.fit -j 6
     python3 -m jerlin.study.report
 
 The first writes build/reference_study/results.json, the second adds point.json with the chosen point's fresh draw, its output mirror sizing and its ratio from 0 to 85 °C, and the third writes the tables, plots and data file in study/reference/. Each worker runs its decks in a folder of its own under build/reference_study/runs/, each ngspice run has one thread, and progress prints every ten runs. The first deck that fails, prints a value the parser can't read or starts at zero current stops the study with its name. ``--reduced`` runs tt and ss with no mismatch. The pytest case ``test_reduced_run_matches_the_hand_reference_current`` runs the plan's scheme at tt and ss and holds Iref against VGS1/R with R from the divider's bars by hand, within 2 %.
@@ -126,3 +127,54 @@ What was not run
 ~~~~~~~~~~~~~~~~
 
 The decks use the three ideal elements named above, and part two replaces them. Start-up uses a .nodeset, and no run settled at zero current. The σ of the ratio with the larger mirror is a root-sum-square estimate. The 200 fresh seeds ran for ``narrow`` only. Equation 11 uses the device study's fit at L = 10 µm and VDS = 0.3 V, while the sense devices are two 7.5 µm devices in series at 0.25 V, and it leaves out the tap's drift and Iref's coefficient.
+
+Part two: the loop in its headroom
+----------------------------------
+
+Part two takes the chosen point and replaces the three ideal elements of part one with devices. Each attempt keeps M1, the divider, the sensing array and the output mirrors of the chosen point, and adds a 10/10 µm NMOS gate capacitor on the loop's drain node (finding F17 of "Design review of the sensor plan"). M1's strings are drawn at four 0.25/9.2 µm devices, because four 9.5 µm devices don't fit between the tap strips of the library's array (LU.b allows 9.22 µm at four gates).
+
+============================ ===================================================================================
+Part                         Drawn as
+============================ ===================================================================================
+PMOS cascode gates (first)   a PMOS diode of three 1/7.7 µm devices in series, fed by a replica M1 string, for M4's cascode and both mirrors
+PMOS cascode gates (second)  for each mirror, an NMOS follower of 1/4 µm from the mirror's input, fed by a replica M1 string, so each cascode gate follows its own mirror
+regulated NMOS cascode       a gain stage on d (0.3/20 µm in the first, 0.25/36.8 µm after) loaded by a 0.75/5 µm PMOS copy of M3, driving the 10/5 µm cascode's gate
+output mirrors (third)       units of 8/5 µm, twice the W/L, for less VSG, and M2 of 100/1 µm
+============================ ===================================================================================
+
+``python3 -m jerlin.study.fit`` runs each attempt at these points, and draws its devices with the library for the area.
+
+========================== ====================================================================================
+Figure                     Points
+========================== ====================================================================================
+headroom                   every device that must saturate, its VDS less PSP's vdss, at 1.08 V at ss 0 °C, ss 85 °C and ff 85 °C, codes 0 and 31, each rppd corner
+supply change              ratio at code 15 from 1.08 to 1.32 V at 0, 27 and 85 °C at tt, ss and ff
+stability                  20 nA for 200 ns into the loop's drain node at tt, 27 °C, 1.2 V, every one of the 15 crossings; settling to 1 % of the kick's peak on VGS1, and ringing where the last tenth of 40 µs still swings more than that
+supply current             ss, sf and ff at 85 °C, 1.32 V, rppd bcs, codes 0, 15 and 31
+area                       the 20 PMOS mirror units (M3, M4, iref out, isense in and out) in one array, their 20 cascodes in another, each other device in an array of its own, each with the library's dummies and rings
+========================== ====================================================================================
+
+The tables below are from ``python3 -m jerlin.study.fit -j 7`` at commit 6d3fdb3, and the report names its run in their first line.
+
+.. include:: ../study/reference/part_two.rst
+
+What part two finds
+~~~~~~~~~~~~~~~~~~~
+
+The loop is stable and holds the supply row, but no attempt keeps every device saturated at 1.08 V, so the three attempts stand as the record with their best figures.
+
+================================== ======================== =============================================================
+Case                               Limit or budget          Best of the three attempts, ``first`` unless named
+================================== ======================== =============================================================
+least headroom margin              ≥ 0 V for every device   −68 mV, the isense mirror at ff, 85 °C, rppd wcs, code 31, where Isense peaks; 25 of 18 × 17 points short
+M2 and M4's cascode at ss, 0 °C    ≥ 0 V                    −24 mV (M2) and −9 mV (M4's cascode) at rppd bcs, 1.08 V
+iref mirror's input cascode        ≥ 0 V                    −28 mV at ff, 85 °C; the follower bias of the second and third attempts does not cure it
+ratio change, 1.08 to 1.32 V       ≤ 0.75 %                 +0.10 % at ff, 85 °C, and at most +0.24 % in the other attempts
+stability                          no ringing               settles at all 15 crossings within 4.7 µs, peak 2.4 mV on VGS1
+supply current, 85 °C, 1.32 V      ≤ 5 µA (budget 4 µA)     4.12 µA at ff, code 31, and 3.99 µA at sf
+area of the loop's devices         3,000 µm² in the plan    13,857 µm², mostly the dummy rings of small arrays
+================================== ======================== =============================================================
+
+The shortfalls share a cause. At 1.08 V the loop stacks VGS1 of the narrow M1 (up to 0.58 V at ss, rppd bcs, 0 °C), M2's VGS and M3's VSG under the supply, and the cascoded mirror inputs need their VSG to cover both the mirror device's and the cascode's saturation, which weak inversion doesn't give at ff, 85 °C. A wider M1 would lower VGS1 and widen the spread of part one, as finding F12 expects. What is left to try is a loop in which M4 does not stack under the drain node, an uncascoded long M4, or mirrors whose input cascode takes a bias of its own, and it belongs to the sensor step. The area needs the loop's devices in one or two shared arrays, as the plan lays out, rather than the separately ringed arrays counted here.
+
+The data file study/reference/point.json carries the first attempt's sizes under ``loop``, with its least margin and its short points, for the sensor step.
