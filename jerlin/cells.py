@@ -68,6 +68,28 @@ SWITCHED_THERMOMETER = SwitchedSpec(
     rows=22, pattern="saas", switch_kind="sg13_hv_nmos", switch_length=8.9, switch_stack=2, thermometer=True)
 
 
+# Current per square (nA) against width (um) of sg13_lv_nmos as three 6.25 um devices in series, tt, 27 C,
+# VDS = 0.25 V, at the gate where a 1 um stack carries the loop's 40.7 nA per square. Made by
+#   python3 -m jerlin.benches.width_density --length 6.25 --stack 3 --density 40.7 --corner tt
+#       --widths 0.8 1.0 1.2 1.4 1.6 1.8 2.0 2.2 2.4 2.6 2.8
+SENSING_DENSITY = ((0.8, 40.9100), (1.0, 40.7009), (1.2, 41.1015), (1.4, 41.8395), (1.6, 42.7848), (1.8, 43.8676), (2.0, 45.0466),
+                   (2.2, 46.2961), (2.4, 47.5988), (2.6, 48.9427), (2.8, 50.3195))
+
+# Sensing cell of the trim study: the thermometer scaled to W x 0.8 and L / 0.75 (three 6.7 um devices in series),
+# about 0.1 uA at code 15 at the loop's density, steps of 3.1 %. Each segment steers between d and dump
+# through a pair of the least thin-oxide switches, so no switch sits in series with the supply's change.
+# The base's switch on en is a thick-oxide device, which does not leak when en is low.
+SENSING_FIRST = 1.0
+SENSING_STEP = 0.031
+SENSING_CELL = SwitchedSpec(
+    "sensing_cell", DeviceSpec("sg13_lv_nmos", width=1.0, length=6.7, stack=3),
+    segments=(("base", base_widths(SENSING_FIRST, SENSING_STEP, 13, SENSING_DENSITY)),
+              *((f"t{index + 1}", (width,)) for index, width in
+                enumerate(geometric_widths(SENSING_FIRST, SENSING_STEP, 31, SENSING_DENSITY)))),
+    rows=22, pattern="sasas", switch_kind="sg13_lv_nmos", switch_length=0.13, switch_width=0.15, thermometer=True,
+    steering=True, base_switch=DeviceSpec("sg13_hv_nmos", 0.3, 0.45))
+
+
 # Least W of a thick-oxide unit inside its model's valid range, above the Activ rule that Magic draws to
 THICK_LEAST_WIDTH = 0.3
 
@@ -181,6 +203,6 @@ def reference():
     """Every reference cell by name; the sweep reads the kit's rule table"""
 
     specs = (SENSE_ARRAY, NMOS_SMALL, PMOS_SMALL, *sweep(), PAIR_REFERENCE, PAIR_LARGE, MIRROR_OUTPUT, MIRROR_NMOS,
-             *pattern_sweep(), SWITCHED_BINARY, SWITCHED_THERMOMETER, *switched_sweep(), DIVIDER_REFERENCE,
+             *pattern_sweep(), SWITCHED_BINARY, SWITCHED_THERMOMETER, SENSING_CELL, *switched_sweep(), DIVIDER_REFERENCE,
              DIVIDER_SMALL, *divider_sweep())
     return {spec.name: spec for spec in specs}

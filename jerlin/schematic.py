@@ -7,7 +7,7 @@ from jerlin.layout.divider import SUBSTRATE, DividerSpec
 from jerlin.layout.draw import LayoutError
 from jerlin.layout.mirror import MirrorSpec
 from jerlin.layout.pair import PairSpec
-from jerlin.layout.switched import SwitchedSpec
+from jerlin.layout.switched import DUMP, SwitchedSpec
 
 
 def _um(value):
@@ -86,6 +86,8 @@ def switched_netlist(spec):
         lines.append(device_line(f"M{index + 1}", f"m_{name}", "g", "s", "b", device))
     for index, (name, device) in enumerate(spec.switch_parts()):
         lines.append(device_line(f"MS{index + 1}", "d", spec.gate(name), f"m_{name}", "b", device))
+    for index, (name, device) in enumerate(spec.dump_parts()):
+        lines.append(device_line(f"MD{index + 1}", DUMP, spec.complement(name), f"m_{name}", "b", device))
     for index, device in enumerate(spec.dummies()):
         lines.append(device_line(f"D{index + 1}", "s", "s", "s", "b", device))
     lines.append(".ends")

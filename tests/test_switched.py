@@ -36,8 +36,17 @@ BAD_SPECS = [
      LayoutError, "must increase"),
     ("series falling", _with(THERMOMETER, segments=(("base", (2.0,)), ("t1", (1.3,)), ("t2", (1.2,)))),
      LayoutError, "must increase"),
-    ("switch just past a fifth", _with(SMALL, switch_ratio=0.201), LayoutError, "at most a fifth"),
-    ("switch ratio zero", _with(SMALL, switch_ratio=0.0), LayoutError, "at most a fifth"),
+    ("thin switch just past a fifth", _with(SMALL, switch_kind="sg13_lv_nmos", switch_ratio=0.201), LayoutError,
+     "thin-oxide switch may have at most 0.2"),
+    ("thick switch just past twice", _with(SMALL, switch_ratio=2.01), LayoutError,
+     "thick-oxide switch may have at most 2"),
+    ("switch ratio zero", _with(SMALL, switch_ratio=0.0), LayoutError, "above 0"),
+    ("thin series switch of fixed width", _with(SMALL, switch_kind="sg13_lv_nmos", switch_width=0.3), LayoutError,
+     "sized by its ratio"),
+    ("steering without a fixed width", _with(THERMOMETER, steering=True), LayoutError, "fixed switch_width"),
+    ("steering name clash", _with(THERMOMETER, steering=True, switch_kind="sg13_lv_nmos", switch_length=0.13,
+                                  switch_width=0.15, segments=(("base", (2.0,)), ("t1", (1.0,)), ("t1b", (1.2,)))),
+     LayoutError, "complement of another"),
     ("switch ratio not a number", _with(SMALL, switch_ratio=math.nan), LayoutError, "not a number"),
     ("switch too narrow", _with(SMALL, switch_length=6.0), LayoutError, "switch of segment t0"),
     ("thick switch too short", _with(SMALL, switch_length=0.4), DeviceError, "L from 0.45 to 10 um"),
@@ -189,3 +198,24 @@ def test_density_table_matches_its_generator(tmp_path):
     table = dict(cells.THERMOMETER_DENSITY)
     for width, density in zip(widths, densities):
         assert density == pytest.approx(table[width], rel=0.002), width
+
+
+def test_thick_switch_up_to_twice_its_segment_is_drawn():
+    spec = _with(SMALL, switch_ratio=2.0, switch_length=0.75)
+    assert spec.check() is spec
+    first = next(device for name, device in spec.switch_parts() if name == "t0")
+    assert first.width / first.length == pytest.approx(2.0 * 1.0 / 5.0, rel=0.02)
+
+
+STEERED = _with(THERMOMETER, steering=True, switch_kind="sg13_lv_nmos", switch_length=0.13, switch_width=0.15,
+                pattern="sas", rows=3)
+
+
+def test_steering_pairs_in_netlist_and_ports():
+    spec = STEERED.check()
+    assert spec.ports == ["d", "g", "s", "en", "t1", "t2", "t1b", "t2b", "dump", "b"]
+    text = switched_netlist(spec)
+    assert text.count(" dump t1b m_t1 b sg13_lv_nmos w=0.15u l=0.13u") == 1
+    assert text.count(" d t1 m_t1 b sg13_lv_nmos w=0.15u l=0.13u") == 1
+    assert " dump en " not in text
+    assert " m=" not in text

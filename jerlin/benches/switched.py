@@ -8,7 +8,7 @@ from pathlib import Path
 from jerlin.benches import spice
 from jerlin.benches.bias import DENSITY_TARGET_NA, DRAIN_VOLTS, search_gate
 from jerlin.benches.common import BenchError, finish, reference_spec, signoff_inputs, signoff_vdd
-from jerlin.layout.switched import BASE, BASE_GATE, SwitchedSpec
+from jerlin.layout.switched import BASE, BASE_GATE, DUMP, SwitchedSpec
 
 NAME = "switched"
 CODES = 32
@@ -30,7 +30,7 @@ def trim_ports(spec):
 
 
 def trim_levels(spec, code, vdd):
-    """Voltage of each trim port at code, vdd on and 0 V off"""
+    """Voltage of each trim port at code, vdd on and 0 V off; a steered array's complements the other way"""
 
     if not isinstance(code, int) or isinstance(code, bool) or not 0 <= code < CODES:
         raise BenchError(f"code {code!r} is outside 0 to {CODES - 1}")
@@ -39,7 +39,10 @@ def trim_levels(spec, code, vdd):
         on = [index < code for index in range(len(ports))]
     else:
         on = [bool(code >> index & 1) for index in range(len(ports))]
-    return {port: vdd if state else 0.0 for port, state in zip(ports, on)}
+    levels = {port: vdd if state else 0.0 for port, state in zip(ports, on)}
+    if spec.steering:
+        levels.update({spec.complement(port): 0.0 if state else vdd for port, state in zip(ports, on)})
+    return levels
 
 
 def check_code_currents(currents):
@@ -86,12 +89,15 @@ def off_share(off_current, first, second):
 
 
 def code_deck(spec, header, netlist, gate, vdd, leakage=False):
-    """One op a code, each after altering the trim sources that change; for leakage codes 0 and 1, then all off"""
+    """One op a code, each after altering the trim sources that change; for leakage codes 0 and 1, then every
+    switch to d off. A steered array's dump sits at d's voltage."""
 
     levels = trim_levels(spec, 0, vdd)
     lines = [f"* {spec.name} at {DRAIN_VOLTS} V drain, every trim code", f".include {header}", f".include {netlist}",
              f"Xdut {' '.join(spec.ports)} {spec.name}", f"Vd d 0 {DRAIN_VOLTS}", f"Vg g 0 {gate:.6f}", "Vs s 0 0",
              "Vb b 0 0", f"V{BASE_GATE} {BASE_GATE} 0 {vdd:g}"]
+    if spec.steering:
+        lines.append(f"V{DUMP} {DUMP} 0 {DRAIN_VOLTS}")
     lines += [f"V{port} {port} 0 {level:g}" for port, level in levels.items()]
     lines.append(".control")
     for code, name in enumerate(code_names()[:2] if leakage else code_names()):
@@ -100,25 +106,28 @@ def code_deck(spec, header, netlist, gate, vdd, leakage=False):
         levels = wanted
         lines += ["op", f"let {name} = -i(Vd)", f"print {name}"]
     if leakage:
-        lines += [f"alter V{port} dc = 0" for port in [BASE_GATE, *levels]]
+        lines += [f"alter V{port} dc = 0" for port in [BASE_GATE, *spec.trims]]
+        lines += [f"alter V{port} dc = {vdd:g}" for port in spec.complements]
         lines += ["op", "let current_off = -i(Vd)", "print current_off"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def measure(spec, header, netlist, folder, vdd, leakage=False):
+def measure(spec, header, netlist, folder, vdd, leakage=False, density_na=DENSITY_TARGET_NA):
     """Figures of the bench as a dict, currents in nA and steps in %"""
 
     if not isinstance(spec, SwitchedSpec):
         raise BenchError(f"{spec!r} is not a switched array")
     trim_ports(spec)
+    if not isinstance(density_na, (int, float)) or not math.isfinite(density_na) or density_na <= 0:
+        raise BenchError(f"density {density_na!r} nA per square is not a positive number")
 
     # Resolve the inputs, since ngspice runs in folder
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
 
     # Find the gate bias on a mismatch-free unit
-    print(f"{NAME}: searching the gate for {DENSITY_TARGET_NA} nA per square", flush=True)
-    gate = search_gate(header, spec.unit, folder)
+    print(f"{NAME}: searching the gate for {density_na:g} nA per square", flush=True)
+    gate = search_gate(header, spec.unit, folder, density_na)
 
     # Measure codes 0 and 1 and all switches off for the leakage, else every code
     names = code_names()
@@ -147,6 +156,8 @@ def measure(spec, header, netlist, folder, vdd, leakage=False):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("cell", help="reference switched array cell")
+    parser.add_argument("--density", type=float, default=DENSITY_TARGET_NA,
+                        help=f"current per square of the unit in nA at which to bias it (default {DENSITY_TARGET_NA})")
     parser.add_argument("--leakage", action="store_true",
                         help="only the current with every switch off, the base's included, against code 1 less code 0")
     options = parser.parse_args(argv)
@@ -155,7 +166,7 @@ def main(argv=None):
         spec = reference_spec(options.cell, SwitchedSpec, "switched array")
         trim_ports(spec)
         header, netlist, folder = signoff_inputs()
-        return measure(spec, header, netlist, folder, signoff_vdd(required=True), options.leakage)
+        return measure(spec, header, netlist, folder, signoff_vdd(required=True), options.leakage, options.density)
 
     return finish(NAME, measure_all)
 

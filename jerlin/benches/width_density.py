@@ -6,7 +6,7 @@ from pathlib import Path
 
 from jerlin import kit
 from jerlin.benches import spice
-from jerlin.benches.bias import DRAIN_VOLTS, search_gate
+from jerlin.benches.bias import DENSITY_TARGET_NA, DRAIN_VOLTS, search_gate
 from jerlin.benches.common import BenchError
 from jerlin.benches.spice import SpiceError
 from jerlin.devices import DeviceSpec
@@ -37,14 +37,14 @@ def width_deck(header_path, length, widths, gate, stack=1):
     return "\n".join(lines)
 
 
-def measure(length, widths, corner, temp, folder, stack=1):
-    """Gate of the reference width at 22.5 nA per square, and the current per square of each width there.
+def measure(length, widths, corner, temp, folder, stack=1, density_na=DENSITY_TARGET_NA):
+    """Gate of the reference width at density_na per square, and the current per square of each width there.
     Each device is a stack of stack devices of L = length."""
 
     header_path = header(folder, corner, temp)
     reference = DeviceSpec("sg13_lv_nmos", REFERENCE_WIDTH, length, stack=stack).check()
     print(f"width_density: searching the gate of a {REFERENCE_WIDTH:g} um device at {corner}, {temp} C", flush=True)
-    gate = search_gate(header_path, reference, folder)
+    gate = search_gate(header_path, reference, folder, density_na)
 
     print(f"width_density: gate {gate * 1000:.2f} mV, measuring {len(widths)} widths", flush=True)
     log = spice.run(width_deck(header_path, length, widths, gate, stack), folder, "widths")
@@ -56,6 +56,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--length", type=float, required=True, help="L in um of each device of a stack")
     parser.add_argument("--stack", type=int, default=1, help="devices in series")
+    parser.add_argument("--density", type=float, default=DENSITY_TARGET_NA, help="nA per square of the reference width")
     parser.add_argument("--widths", type=float, nargs="+", required=True, help="widths in um")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float, default=27)
@@ -66,7 +67,7 @@ def main(argv=None):
         for width in options.widths:
             DeviceSpec("sg13_lv_nmos", width, options.length, stack=options.stack).check()
         gate, densities = measure(options.length, options.widths, options.corner, options.temp, options.folder,
-                                  options.stack)
+                                  options.stack, options.density)
     except (BenchError, SpiceError, kit.KitError, ValueError) as error:
         print(f"width_density: error: {error}", file=sys.stderr)
         return 1

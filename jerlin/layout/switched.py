@@ -9,15 +9,19 @@ from jerlin.devices import DeviceError, DeviceSpec
 from jerlin.layout.draw import LayoutError
 from jerlin.layout.grid import Grid, Place, check_count, check_name, check_reach, check_segment_name, check_unit, draw_grid
 
-# The plan allows each switch at most a fifth of its segment's W/L
+# A thin-oxide series switch may have at most a fifth of its segment's W/L, since it leaks when off. A
+# thick-oxide one leaks far less and may take up to twice the segment's W/L (plan, "Trim switches").
 LARGEST_SWITCH_RATIO = 0.2
+LARGEST_THICK_RATIO = 2.0
 
 # Short end dummies: long enough for a thick-oxide gate, and a fraction of a sense unit's length
 END_LENGTH = 0.5
 
 BASE = "base"
 BASE_GATE = "en"
-RESERVED_NETS = ("d", "g", "s", "b", "sub", BASE_GATE)
+DUMP = "dump"
+COMPLEMENT = "b"
+RESERVED_NETS = ("d", "g", "s", "b", "sub", BASE_GATE, DUMP)
 
 
 @dataclass(frozen=True)
@@ -28,7 +32,11 @@ class SwitchedSpec:
     unit's L for each width in um. The segment named base has its switch on en, every other on a port of
     its own name. pattern: the grid's columns from left to right, "a" for sense and "s" for switch columns.
     A sense device is a stack of the unit's stack; each switch part is a stack of switch_stack devices of
-    switch_length."""
+    switch_length, switch_width wide where given, else at switch_ratio of its segment's W/L.
+
+    With steering every trim segment has a second switch, from its middle net to the port dump, whose gate is
+    the port of the segment's name with b added, so that the segment's current goes to d or to dump.
+    base_switch, where given, is the base's own switch device in place of the others' size."""
 
     name: str
     unit: DeviceSpec
@@ -40,6 +48,9 @@ class SwitchedSpec:
     switch_ratio: float = LARGEST_SWITCH_RATIO
     thermometer: bool = False
     switch_stack: int = 1
+    switch_width: float = None
+    steering: bool = False
+    base_switch: DeviceSpec = None
 
     def check(self, kit_name=kit.KIT):
         """Raise LayoutError or DeviceError for an array that can't be drawn"""
@@ -107,6 +118,8 @@ class SwitchedSpec:
             raise LayoutError("segments must all be whole units or all be widths, not a mix")
         if len(set(names)) != len(names):
             raise LayoutError(f"segment names repeat: {names}")
+        if self.steering and set(names) & {self.complement(name) for name in names}:
+            raise LayoutError(f"segment names {names} hold a complement of another, which steering needs")
         if BASE not in names:
             raise LayoutError(f"no segment named {BASE}: the base is the always-on part of the array")
         if self.thermometer:
@@ -117,12 +130,29 @@ class SwitchedSpec:
                                       f"{after:g} um against {before:g} um before it")
 
     def _check_ratio(self):
+        if self.base_switch is not None:
+            if not isinstance(self.base_switch, DeviceSpec) or self.base_switch.well:
+                raise LayoutError(f"the base switch must be an NMOS DeviceSpec, not {self.base_switch!r}")
+            self.base_switch.check()
+        if not isinstance(self.steering, bool):
+            raise LayoutError(f"steering must be True or False, not {self.steering!r}")
+        if self.switch_width is not None:
+            DeviceSpec(self.switch_kind, self.switch_width, self.switch_length, stack=self.switch_stack).check()
+            if not self.steering and not devices.KINDS[self.switch_kind]["thick"]:
+                raise LayoutError("a thin-oxide series switch is sized by its ratio, at most a fifth of its segment's "
+                                  "W/L; a fixed switch width is for thick oxide or steering")
+            return
+        if self.steering:
+            raise LayoutError("steering switches take a fixed switch_width, not a ratio")
         ratio = self.switch_ratio
         if not isinstance(ratio, (int, float)) or isinstance(ratio, bool) or not math.isfinite(ratio):
             raise LayoutError(f"switch ratio {ratio!r} is not a number")
-        if not 0 < ratio <= LARGEST_SWITCH_RATIO:
-            raise LayoutError(f"switch ratio {ratio:g}: each switch may have at most a fifth of its segment's W/L, "
-                              f"so the ratio must be above 0 and at most {LARGEST_SWITCH_RATIO:g}")
+        thick = devices.KINDS[self.switch_kind]["thick"]
+        largest = LARGEST_THICK_RATIO if thick else LARGEST_SWITCH_RATIO
+        if not 0 < ratio <= largest:
+            oxide = "thick" if thick else "thin"
+            raise LayoutError(f"switch ratio {ratio:g}: a {oxide}-oxide switch may have at most {largest:g} of its "
+                              f"segment's W/L, so the ratio must be above 0 and at most {largest:g}")
         DeviceSpec(self.switch_kind, 1.0, self.switch_length, stack=self.switch_stack).check()
 
     @property
@@ -157,6 +187,13 @@ class SwitchedSpec:
         widest = max(device.width for _, device in self.sense_devices())
         parts = []
         for name in self.names:
+            if name == BASE and self.base_switch is not None:
+                parts.append((name, self.base_switch))
+                continue
+            if self.switch_width is not None:
+                parts.append((name, DeviceSpec(self.switch_kind, self.switch_width, self.switch_length,
+                                               stack=self.switch_stack)))
+                continue
             total = self.switch_ratio * self.segment_squares(name) * self.switch_length * self.switch_stack
             count = max(1, math.ceil(total / widest - 1e-9))
             width = math.floor(total / count / devices.MAGIC_GRID + 1e-6) * devices.MAGIC_GRID
@@ -169,16 +206,36 @@ class SwitchedSpec:
             parts += [(name, device)] * count
         return parts
 
+    def dump_parts(self):
+        """(segment, device) for each steering switch to dump, one for each trim segment"""
+
+        if not self.steering:
+            return []
+        return [(name, device) for name, device in self.switch_parts() if name != BASE]
+
     def gate(self, name):
         return BASE_GATE if name == BASE else name
 
+    def complement(self, name):
+        return f"{name}{COMPLEMENT}"
+
+    @property
+    def trims(self):
+        return [name for name in self.names if name != BASE]
+
+    @property
+    def complements(self):
+        return [self.complement(name) for name in self.trims] if self.steering else []
+
     @property
     def ports(self):
-        return ["d", "g", "s", BASE_GATE] + [name for name in self.names if name != BASE] + ["b"]
+        dump = [DUMP] if self.steering else []
+        return ["d", "g", "s", BASE_GATE, *self.trims, *self.complements, *dump, "b"]
 
     @property
     def nets(self):
-        return ("s", "g", "d", BASE_GATE, *[name for name in self.names if name != BASE],
+        dump = (DUMP,) if self.steering else ()
+        return ("s", "g", "d", *dump, BASE_GATE, *self.trims, *self.complements,
                 *[f"m_{name}" for name in self.names])
 
     def places(self):
@@ -202,9 +259,10 @@ class SwitchedSpec:
                     row, index = order.pop(0)
                     places[(row, sense_columns[index])] = Place(f"m_{name}", "g", "s", device)
 
-        # Give each switch place a part of the nearest segment in its row
-        parts = self.switch_parts()
-        filler = min((device for _, device in parts), key=lambda device: device.width)
+        # Give each switch place a part of the nearest segment in its row, switches to d before those to dump
+        parts = [(name, device, "d") for name, device in self.switch_parts()]
+        parts += [(name, device, DUMP) for name, device in self.dump_parts()]
+        filler = min((device for _, device, _ in parts), key=lambda device: device.width)
         free = []
         for row in range(self.rows):
             for column in switch_columns:
@@ -218,18 +276,19 @@ class SwitchedSpec:
                 places[(row, column)] = self.switch_place(*choice)
 
         # Put parts left over in the free places nearest their segment's rows, then fill the rest
-        for name, device in parts:
+        for name, device, side in parts:
             rows = [row for (row, _), place in places.items() if place.drain == f"m_{name}"]
             centre = sum(rows) / len(rows)
             place = min(free, key=lambda spot: (abs(spot[0] - centre), spot))
             free.remove(place)
-            places[place] = self.switch_place(name, device)
+            places[place] = self.switch_place(name, device, side)
         for place in free:
             places[place] = Place("s", "s", "s", filler)
         return places
 
-    def switch_place(self, name, device):
-        return Place("d", self.gate(name), f"m_{name}", device)
+    def switch_place(self, name, device, side="d"):
+        gate = self.complement(name) if side == DUMP else self.gate(name)
+        return Place(side, gate, f"m_{name}", device)
 
     def grid(self):
         # Only sense devices need dummies at their ends, so an end column beside switches is left out

@@ -7,7 +7,7 @@ from pathlib import Path
 from jerlin import kit
 from jerlin.benches import spice
 from jerlin.benches.spice import SpiceError
-from jerlin.study.loop import LoopError, circuit_lines, point_lines
+from jerlin.study.loop import LoopError, circuit_lines, code_levels, gate_volts, pin_volts, point_lines
 
 KINDS = {"sg13_lv_nmos": "nsg13_lv_nmos", "sg13_lv_pmos": "nsg13_lv_pmos"}
 
@@ -82,14 +82,18 @@ def headroom_deck(scheme, corner, temp, vdd, code, kit_name=kit.KIT):
     return "\n".join(lines)
 
 
-def supply_deck(scheme, corner, temp, code, vdds, kit_name=kit.KIT):
-    """One op at each supply, the ratio and supply current printed for each"""
+def supply_deck(scheme, corner, temp, code, vdds, kit_name=kit.KIT, pins=("mid", "mid")):
+    """One op at each supply, the ratio and supply current printed for each. A pin at its ceiling and switch
+    gates that follow vdd move with it."""
 
-    lines = circuit_lines(scheme, corner, vdd=vdds[0], code=code, kit_name=kit_name)
+    lines = circuit_lines(scheme, corner, vdd=vdds[0], code=code, kit_name=kit_name, pins=pins)
     lines += [f".temp {temp:g}", ".control"]
     for index, vdd in enumerate(vdds):
-        lines += [f"alter Vdd dc = {vdd:g}", "op", *point_lines(f"s{index}"), f"let idd_s{index} = -i(Vdd)",
-                  f"print idd_s{index}"]
+        lines.append(f"alter Vdd dc = {vdd:g}")
+        lines += [f"alter {source} dc = {pin_volts(pin, vdd):g}" for source, pin in zip(("Visense", "Viref"), pins)]
+        lines.append(f"alter Ven dc = {gate_volts(scheme, vdd):g}")
+        lines += [f"alter V{port} dc = {level:g}" for port, level in code_levels(scheme, code, vdd).items()]
+        lines += ["op", *point_lines(f"s{index}"), f"let idd_s{index} = -i(Vdd)", f"print idd_s{index}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -154,11 +158,11 @@ def headroom(scheme, corner, temp, vdd, code, folder, kit_name=kit.KIT):
     return margins, values["idd"], values["ratio_h"]
 
 
-def supply_change(scheme, corner, temp, code, folder, vdds=(1.08, 1.32), kit_name=kit.KIT):
+def supply_change(scheme, corner, temp, code, folder, vdds=(1.08, 1.32), kit_name=kit.KIT, pins=("mid", "mid")):
     """Ratio change in % from the first supply to the last, and the supply current at each"""
 
-    name = f"{scheme.name}_{corner.name}_t{temp:g}_c{code}_supply"
-    log = run(supply_deck(scheme, corner, temp, code, vdds, kit_name), folder, name, kit_name)
+    name = f"{scheme.name}_{corner.name}_t{temp:g}_c{code}_{pins[0]}_{pins[1]}_supply"
+    log = run(supply_deck(scheme, corner, temp, code, vdds, kit_name, pins), folder, name, kit_name)
     names = [f"{figure}_s{index}" for index in range(len(vdds)) for figure in ("ratio", "idd")]
     values = read(log, names, Path(folder) / f"{name}.sp")
     ratios = [values[f"ratio_s{index}"] for index in range(len(vdds))]

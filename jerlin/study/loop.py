@@ -18,6 +18,11 @@ VDD = 1.2
 PIN_VOLTS = 0.5
 DRAIN_VOLTS = 0.25
 SWITCH_GATE_VOLTS = 1.2
+
+# The readout may hold each pin from 0.4 V to vdd - 0.45 V
+PIN_LOW = 0.4
+PIN_HEADROOM = 0.45
+PINS = ("mid", "low", "high")
 TEMPERATURE = 27.0
 STEP_KELVIN = 1.0
 
@@ -63,6 +68,7 @@ class Scheme:
     gain_load: DeviceSpec = DeviceSpec("sg13_lv_pmos", 0.75, 5.0)
     compensation: DeviceSpec = None
     shifter: DeviceSpec = DeviceSpec("sg13_lv_nmos", 2.0, 2.0)
+    switch_gate: object = SWITCH_GATE_VOLTS
 
     def check(self):
         if not isinstance(self.strings, int) or isinstance(self.strings, bool) or self.strings < 1:
@@ -73,6 +79,8 @@ class Scheme:
             part.check()
         if self.compensation is not None:
             self.compensation.check()
+        if self.switch_gate != "vdd" and not (isinstance(self.switch_gate, (int, float)) and 0 < self.switch_gate):
+            raise LoopError(f"{self.name}: switch gates at {self.switch_gate!r}, neither vdd nor a positive level")
         for spec in (self.divider, self.mirror, self.array):
             spec.check()
         if self.tap not in dict(self.divider.taps):
@@ -146,17 +154,38 @@ def with_mismatch(text, on):
     return "\n".join(f"{line} mm_ok=0" if line.startswith("X") else line for line in text.splitlines()) + "\n"
 
 
-def code_levels(scheme, code):
-    """Switch gate of each trim port at a code: the first code segments on"""
+def gate_volts(scheme, vdd):
+    """Level of a switch gate that is on: vdd itself, or a level that does not follow it"""
+
+    return vdd if scheme.switch_gate == "vdd" else scheme.switch_gate
+
+
+def pin_volts(pin, vdd):
+    """A pin held in the middle (0.5 V), at the readout's floor, or at its ceiling below vdd"""
+
+    if pin not in PINS:
+        raise LoopError(f"pin {pin!r} is none of {', '.join(PINS)}")
+    return {"mid": PIN_VOLTS, "low": PIN_LOW, "high": vdd - PIN_HEADROOM}[pin]
+
+
+def code_levels(scheme, code, vdd=VDD):
+    """Switch gate of each trim port at a code, the first code segments on; a steered array's complements the
+    other way"""
 
     if not isinstance(code, int) or isinstance(code, bool) or not 0 <= code < CODES:
         raise LoopError(f"code {code!r} is outside 0 to {CODES - 1}")
-    ports = [name for name in scheme.array.names if name != BASE]
-    return {port: SWITCH_GATE_VOLTS if index < code else 0.0 for index, port in enumerate(ports)}
+    high = gate_volts(scheme, vdd)
+    array = scheme.array
+    levels = {port: high if index < code else 0.0 for index, port in enumerate(array.trims)}
+    if array.steering:
+        levels.update({array.complement(port): 0.0 if index < code else high
+                       for index, port in enumerate(array.trims)})
+    return levels
 
 
-def circuit_lines(scheme, corner, mismatch=(), seed=None, vdd=VDD, code=0, kit_name=kit.KIT):
-    """The loop's circuit at a corner, vdd and code, with the named groups' mismatch on"""
+def circuit_lines(scheme, corner, mismatch=(), seed=None, vdd=VDD, code=0, kit_name=kit.KIT, pins=("mid", "mid")):
+    """The loop's circuit at a corner, vdd and code, with the named groups' mismatch on and the isense and iref
+    pins where pins says"""
 
     on = set(mismatch)
     unknown = on - set(GROUPS)
@@ -189,8 +218,8 @@ def circuit_lines(scheme, corner, mismatch=(), seed=None, vdd=VDD, code=0, kit_n
         lines.append(devices(device_line(f"m4c_{index + 1}", "nd", "casp", "m4m", "vdd", unit), "loop"))
 
     # Sense array on the tap, its drain held near DRAIN_VOLTS by an NMOS cascode, then the isense mirror
-    ports = [name for name in scheme.array.names if name != BASE]
-    lines.append(f"Xsense d {scheme.tap} 0 en {' '.join(ports)} 0 {scheme.array.name}")
+    nodes = {"g": scheme.tap, "s": "0", "b": "0"}
+    lines.append(f"Xsense {' '.join(nodes.get(port, port) for port in scheme.array.ports)} {scheme.array.name}")
     lines.append(devices(device_line("mcn", "sin", "casn", "d", "0", scheme.cascode), "loop"))
     if scheme.bias == "ideal":
         lines += [f"Bcasp casp 0 V = v(pg) - {PMOS_CASCODE_OFFSET}", "Ecasn casn 0 vref d 1000",
@@ -211,11 +240,14 @@ def circuit_lines(scheme, corner, mismatch=(), seed=None, vdd=VDD, code=0, kit_n
         # A gain stage on d regulates the NMOS cascode, loaded by a PMOS copy of M3
         lines.append(devices(device_line("mg", "casn", "d", "0", "0", scheme.gain), "loop"))
         lines.append(devices(device_line("mgl", "casn", "pg", "vdd", "vdd", scheme.gain_load), "loop"))
+    if scheme.array.steering:
+        # A copy of the NMOS cascode holds the dump node with d and takes the steered current to vdd
+        lines.append(devices(device_line("mcd", "vdd", "casn", "dump", "0", scheme.cascode), "loop"))
     if scheme.compensation is not None:
         lines.append(devices(device_line("mcc", "0", "nd", "0", "0", scheme.compensation), "loop"))
-    lines += [f"Vdd vdd 0 {vdd:g}", f"Visense isense 0 {PIN_VOLTS}", f"Viref iref 0 {PIN_VOLTS}",
-              f"Ven en 0 {SWITCH_GATE_VOLTS}"]
-    lines += [f"V{port} {port} 0 {level:g}" for port, level in code_levels(scheme, code).items()]
+    lines += [f"Vdd vdd 0 {vdd:g}", f"Visense isense 0 {pin_volts(pins[0], vdd):g}",
+              f"Viref iref 0 {pin_volts(pins[1], vdd):g}", f"Ven en 0 {gate_volts(scheme, vdd):g}"]
+    lines += [f"V{port} {port} 0 {level:g}" for port, level in code_levels(scheme, code, vdd).items()]
     lines.append(f".nodeset v(vgs1)=0.45 v(nd)=0.75 v(pg)={vdd - 0.5:g} v({scheme.tap})={0.45 * scheme.k:.4f}")
     return lines
 
