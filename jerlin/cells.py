@@ -76,18 +76,23 @@ SENSING_DENSITY = ((0.8, 40.9100), (1.0, 40.7009), (1.2, 41.1015), (1.4, 41.8395
                    (2.2, 46.2961), (2.4, 47.5988), (2.6, 48.9427), (2.8, 50.3195))
 
 # Sensing cell of the trim study: the thermometer scaled to W x 0.8 and L / 0.75 (three 6.7 um devices in series),
-# about 0.1 uA at code 15 at the loop's density, steps of 3.1 %. Each segment steers between d and dump
-# through a pair of the least thin-oxide switches, so no switch sits in series with the supply's change.
-# The base's switch on en is a thick-oxide device, which does not leak when en is low.
+# about 0.1 uA at code 15 at the loop's density, steps of 3.1 %. Each segment sits behind a thick-oxide series
+# switch of twice its W/L, gate at vdd; the trim study chose this of three ways. The first segment's switch sets
+# the switch length: 3.1 um brings it to the thick-oxide model's least W of 0.3 um.
 SENSING_FIRST = 1.0
 SENSING_STEP = 0.031
-SENSING_CELL = SwitchedSpec(
-    "sensing_cell", DeviceSpec("sg13_lv_nmos", width=1.0, length=6.7, stack=3),
-    segments=(("base", base_widths(SENSING_FIRST, SENSING_STEP, 13, SENSING_DENSITY)),
-              *((f"t{index + 1}", (width,)) for index, width in
-                enumerate(geometric_widths(SENSING_FIRST, SENSING_STEP, 31, SENSING_DENSITY)))),
-    rows=22, pattern="sasas", switch_kind="sg13_lv_nmos", switch_length=0.13, switch_width=0.15, thermometer=True,
-    steering=True, base_switch=DeviceSpec("sg13_hv_nmos", 0.3, 0.45))
+SENSING_UNIT = DeviceSpec("sg13_lv_nmos", width=1.0, length=6.7, stack=3)
+SENSING_SEGMENTS = (("base", base_widths(SENSING_FIRST, SENSING_STEP, 13, SENSING_DENSITY)),
+                    *((f"t{index + 1}", (width,)) for index, width in
+                      enumerate(geometric_widths(SENSING_FIRST, SENSING_STEP, 31, SENSING_DENSITY))))
+SENSING_CELL = SwitchedSpec("sensing_cell", SENSING_UNIT, segments=SENSING_SEGMENTS, rows=22, pattern="saas",
+                            switch_kind="sg13_hv_nmos", switch_length=3.1, switch_ratio=2.0, thermometer=True)
+
+# The same segments steered between d and dump through pairs of the least thin-oxide switches, the trim study's
+# second way; the base's switch on en is thick oxide, which does not leak when en is low
+SENSING_STEERED = SwitchedSpec("sensing_steered", SENSING_UNIT, segments=SENSING_SEGMENTS, rows=22, pattern="sasas",
+                               switch_kind="sg13_lv_nmos", switch_length=0.13, switch_width=0.15, thermometer=True,
+                               steering=True, base_switch=DeviceSpec("sg13_hv_nmos", 0.3, 0.45))
 
 
 # Least W of a thick-oxide unit inside its model's valid range, above the Activ rule that Magic draws to
@@ -183,7 +188,8 @@ def pattern_sweep():
 
 
 def switched_sweep():
-    """Switched arrays at the edges of the generator's range: least units, thin-oxide switches, two fingers"""
+    """Switched arrays at the edges of the generator's range: least units, thin-oxide switches, steering pairs, two
+    fingers"""
 
     return [
         SwitchedSpec("switched_sweep_least", DeviceSpec("sg13_lv_nmos", 0.5, 1.0),
@@ -192,6 +198,10 @@ def switched_sweep():
         SwitchedSpec("switched_sweep_thin", DeviceSpec("sg13_lv_nmos", 1.0, 2.0),
                      segments=(("base", (2.0,)), ("t1", (0.5,)), ("t2", (0.6,))), rows=3, pattern="sa",
                      switch_kind="sg13_lv_nmos", switch_length=5.0, thermometer=True),
+        SwitchedSpec("switched_sweep_steering", DeviceSpec("sg13_lv_nmos", 1.0, 2.0),
+                     segments=(("base", (2.0,)), ("t1", (0.5,)), ("t2", (0.6,))), rows=3, pattern="sas",
+                     switch_kind="sg13_lv_nmos", switch_length=0.13, switch_width=0.15, thermometer=True,
+                     steering=True, base_switch=DeviceSpec("sg13_hv_nmos", 0.3, 0.45)),
         SwitchedSpec("switched_sweep_fingers", DeviceSpec("sg13_lv_nmos", 1.0, 5.0, 2),
                      segments=(("base", (1.5, 1.5)), ("t1", (1.0,)), ("t2", (1.2,))), rows=2, pattern="saas",
                      switch_kind="sg13_hv_nmos", switch_length=3.8, thermometer=True),

@@ -29,14 +29,12 @@ CURRENT_CODES = (0, 15, 31)
 # A level that does not follow vdd stays below its least value
 FIXED_LEVEL = 1.0
 
-SENSING = cells.SENSING_CELL
+# The chosen cell and its two rivals: steering pairs with gates at vdd, and thick-oxide series switches at their
+# segment's W/L with gates at a level that does not follow vdd, an ideal source here
 WAYS = {
-    "steering": (SENSING, "vdd"),
-    "wide": (dataclasses.replace(SENSING, name="sensing_wide", pattern="saas", steering=False, switch_width=None,
-                                 base_switch=None, switch_kind="sg13_hv_nmos", switch_ratio=2.0, switch_length=3.1),
-             "vdd"),
-    "level": (dataclasses.replace(SENSING, name="sensing_level", pattern="saas", steering=False, switch_width=None,
-                                  base_switch=None, switch_kind="sg13_hv_nmos", switch_ratio=1.0, switch_length=6.1),
+    "wide": (cells.SENSING_CELL, "vdd"),
+    "steering": (cells.SENSING_STEERED, "vdd"),
+    "level": (dataclasses.replace(cells.SENSING_CELL, name="sensing_level", switch_ratio=1.0, switch_length=6.1),
               FIXED_LEVEL),
 }
 
