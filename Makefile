@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 # Parallel ngspice runs of the device and reference studies, one for each core when empty
 WORKERS ?=
 
-.PHONY: all setup characterise reference-study primitives check signoff test clean
+.PHONY: all setup characterise reference-study trim-study primitives check signoff test clean
 
 all: signoff
 
@@ -28,6 +28,10 @@ reference-study: setup
 	$(PYTHON) -m jerlin.study.fit --out build/reference_study $(if $(WORKERS),--workers $(WORKERS))
 	$(PYTHON) -m jerlin.study.report --results build/reference_study --publish study/reference
 
+trim-study: setup
+	$(PYTHON) -m jerlin.study.trim --out build/trim_study $(if $(WORKERS),--workers $(WORKERS))
+	$(PYTHON) -m jerlin.study.trim --out build/trim_study --report study/trim/tables.rst
+
 primitives: setup
 	$(PYTHON) -m jerlin.build
 
@@ -37,6 +41,7 @@ check: primitives
 	$(PYTHON) -m jerlin.checks.guard_ring build/primitives/pair_large.gds
 	$(PYTHON) -m jerlin.checks.guard_ring build/primitives/switched_thermometer.gds
 	$(PYTHON) -m jerlin.checks.guard_ring build/primitives/switched_binary.gds
+	$(PYTHON) -m jerlin.checks.guard_ring build/primitives/sensing_cell.gds
 
 signoff: check
 	$(SIGNOFF) run signoff/primitives.toml 2>&1 | tee build/signoff_primitives.txt

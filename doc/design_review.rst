@@ -313,12 +313,12 @@ A review of the library at main 5e4a4dc drew 200 fresh seeds (5201 to 5400) with
      - switched_thermometer at ff, 85 °C, 1.08 V makes a 3.382 % step from code 0 to 1, against 3.3 %. The step rows run at 27 °C and 1.2 V only.
      - medium
      - None in this cell, which stays as it is. The sensing cell of the trim study sizes its widths so that the steps hold at every corner. ``signoff sim signoff/primitives.toml thermometer_codes --corner ff --at temp=85 --at vdd=1.08`` at commit 7d3209e gives 3.3824 %.
-     - review:switched_thermometer_step_crossing and library:sensing_cell, open
+     - review:switched_thermometer_step_crossing, open; sensing_cell_step_corners (W2)
    * - R5 thermometer current at a crossing
      - switched_thermometer at ss, 0 °C, 1.08 V carries 115.8 nA at code 15, against 85 to 115 nA. The current row runs at 27 °C only.
      - low
      - None in this cell. The same run with ``--corner ss --at temp=0`` gives 115.83 nA.
-     - review:switched_thermometer_current_crossing and library:sensing_cell, open
+     - review:switched_thermometer_current_crossing, open; sensing_cell_current (W4)
    * - R6 gate search floor
      - At ff, 85 °C, 1.08 V the gate search of the thermometer bench ended at 2.65 mV, just above its floor of 0 V. A slightly faster or hotter point would have stopped the bench with no crossing.
      - medium
@@ -363,12 +363,12 @@ The plan's review "Design review of the sensor plan", section "Fourth round: a c
      - With the thick-oxide switch gates at vdd the ratio moved +1.58 % at tt and +2.48 % at ss, 85 °C, over 1.08 to 1.32 V, against 0.75 %.
      - high
      - The trim study tries a gate level that does not follow vdd, thin-oxide steering pairs and wide switches, and chooses on the supply bench with both pin voltages.
-     - supply_change and supply_change_compliance, open, and library:sensing_cell
+     - supply_change and supply_change_compliance, open; the trim study (W1)
    * - F4 supply current at the hot corners
      - At ss and sf, 85 °C, 1.32 V, rppd bcs the supply drew 4.84 to 4.95 µA at code 31, against the 4 µA budget.
      - medium
      - A narrower array, so that Isense is near 0.1 µA at code 15.
-     - supply_current, open, and library:sensing_cell; the loop study, part two, draws 4.12 µA at ff, code 31 (P5)
+     - supply_current, open; the loop study, part two, draws 4.12 µA at ff, code 31 (P5), and the trim study with sensing_cell 2.99 µA (W4)
    * - F5 cascodes short of headroom
      - The M4 cascode at ss, 0 °C had 0.236 V above the loop's drain node. At ff, 85 °C the iref mirror's input cascode and the sense mirror fell out of saturation at codes 15 and 31.
      - medium
@@ -393,12 +393,12 @@ The plan's review "Design review of the sensor plan", section "Fourth round: a c
      - A thick-oxide switch at a fifth of its segment's W/L moved the segment +1.59 % at tt, 85 °C; at twice the W/L 0.17 to 0.20 %. The generator refuses ratios above 0.2.
      - medium
      - The cap is to bind thin-oxide switches only, with thick-oxide ratios up to about 2 and the all-off leakage row kept. The generator still caps every switch.
-     - the trim study and library:sensing_cell, open
+     - the generator's ratio refusals, and sensing_cell_leakage at twice the W/L (W3)
    * - F10 a 3.3 % step at ff
      - The present cell's ff steps run 10 % over nominal, and mismatch adds 0.28 %. At 3.3 % nominal that is 3.93 % against 3.9 %.
      - medium
      - A new cell without the tt-table excess, made narrower by a longer L with each segment's W·L kept, or a nominal step near 3.1 %.
-     - library:sensing_cell, and review:switched_thermometer_step_crossing for the present cell
+     - sensing_cell_step and sensing_cell_step_corners (W2), and review:switched_thermometer_step_crossing for the present cell
    * - F11 wrong resistor extreme
      - The concept found ss with rppd wcs needing code 31.2, while the project's rows ran the low end at ss with rppd bcs.
      - medium
@@ -428,7 +428,7 @@ The plan's review "Design review of the sensor plan", section "Fourth round: a c
      - The joined concept reached a ratio error of 1.97 % at ff from a 3.93 % step at code 0, and left the isense mirror 9 mV short of saturation at ff, 85 °C, 1.08 V, code 31.
      - medium
      - The trim study sizes the segments so that their steps hold at every corner. The loop study gives the isense mirror its headroom.
-     - ratio_error, open, library:sensing_cell, and the loop study, part two: the isense mirror is still 68 mV short at ff, 85 °C, code 31 (P1)
+     - ratio_error, open, sensing_cell_step_corners (W2), and the loop study, part two: the isense mirror is still 68 mV short at ff, 85 °C, code 31 (P1)
    * - F17 loop oscillates
      - Kicked with 20 nA for 200 ns at tt, the loop swung VGS1 between 0.13 and 0.75 V without end. A 10/10 µm gate capacitor on its drain node settled it.
      - high
@@ -609,4 +609,44 @@ Part two of the reference loop study ("Reference loop study" guide, section "Par
      - At 85 °C, 1.32 V, rppd bcs the loop draws 4.12 µA at ff, code 31, and 3.99 µA at sf, against the plan's 4 µA budget and the specification's 5 µA.
      - medium
      - None in the loop. The trim study's narrower sensing cell lowers Isense (F4, F14).
-     - supply_current, open; library:sensing_cell
+     - supply_current, open; sensing_cell_current and the trim study (W4)
+
+Trim study
+----------
+
+The trim study ("Trim study" guide) ran three ways to switch the sensing cell's segments on the loop of the reference study's part two, with ``python3 -m jerlin.study.trim -j 7`` at commit 72f0aee, and ``sensing_cell`` went through signoff in the run at the same commit. Its rows answer F3, F4, F9, F10, F13, F14 and F16.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 30 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - W1 switches carry the supply
+     - The concept moved the ratio +1.58 % at tt and +2.48 % at ss, 85 °C, over 1.08 to 1.32 V, with thick-oxide switches at a fifth of their W/L and gates at vdd.
+     - high
+     - With the regulated cascode on d, thick-oxide series switches of twice their segment's W/L move the ratio +0.17 % at worst over five corners, three temperatures and both pin ends. Steering pairs give +0.41 % and a fixed 1.0 V gate level +0.10 %. The study chooses the wide switches.
+     - the trim study's tables; supply_change and supply_change_compliance, open until the sensor is built
+   * - W2 steps at corners
+     - The present cell's widths follow a table made at tt, and its first step reached 3.31 % at ff and 3.38 % at ff, 85 °C, 1.08 V.
+     - medium
+     - sensing_cell takes steps of 3.1 %, so the same table error leaves its worst step at 3.53 % at ff, 85 °C, 1.08 V, and 3.32 % over 40 samples, inside 3.9 %.
+     - sensing_cell_step, sensing_cell_step_corners and sensing_cell_step_least
+   * - W3 switch-size cap
+     - The generator capped every switch at a fifth of its segment's W/L, which a thick-oxide switch does not need.
+     - medium
+     - The cap binds thin oxide only. Thick-oxide switches take up to twice the W/L. sensing_cell's switches at twice leak 1.23 % of the first segment at ff, 85 °C.
+     - the generator's refusal tests, sensing_cell_leakage
+   * - W4 sense current
+     - At the loop's density the present array carries about 0.16 µA at code 15 at tt, and the loop draws up to 4.12 µA at ff, 85 °C, 1.32 V, code 31.
+     - high
+     - sensing_cell is scaled to W × 0.8 and L / 0.75 and carries 94 to 113 nA at code 15 over the corners at the loop's density. With it the loop draws at most 2.99 µA at ss and sf, 85 °C, 1.32 V, rppd bcs, code 31.
+     - sensing_cell_current, the trim study's currents; supply_current, open
+   * - W5 range short of the spread
+     - The chosen loop needs a range of 4.12 at the typical cross corner with mismatch (L1), and sensing_cell reaches 2.51 at ss.
+     - high
+     - None. A 5-bit thermometer whose steps stay at or below 3.9 % reaches about 3.2 at most.
+     - sensing_cell_range, open on signoff/pending

@@ -266,7 +266,7 @@ output compliance                knee from single-device sweeps of the mirror an
 Switched-width array
 --------------------
 
-The switched-width array is the sensing array with its 5-bit trim. Every segment of thin-oxide NMOS sense devices, the base included, drives the common drain ``d`` through its own series switch, and each switch has W/L at the ratio ``switch_ratio`` of its segment's, at most a fifth. Every segment then sees the same drop across its switch. The base's switch sits on ``en``, which you tie high or to the enable. The generator takes the segments either as whole units, as the binary array does, or as explicit widths on Magic's 10 nm grid, one sense device of the unit's L for each width, as the thermometer does.
+The switched-width array is the sensing array with its 5-bit trim. Every segment of thin-oxide NMOS sense devices, the base included, drives the common drain ``d`` through its own series switch, and each switch has W/L at the ratio ``switch_ratio`` of its segment's, at most a fifth for thin oxide and at most twice for thick oxide, or a fixed width. Every segment then sees the same drop across its switch. With ``steering`` each trim segment has a second switch to the port ``dump``, so that its current goes to d or to dump. The base's switch sits on ``en``, which you tie high or to the enable. The generator takes the segments either as whole units, as the binary array does, or as explicit widths on Magic's 10 nm grid, one sense device of the unit's L for each width, as the thermometer does.
 
 Design
 ~~~~~~
@@ -290,7 +290,10 @@ Parameter         Meaning                                                      C
 ``switch_kind``   ``sg13_hv_nmos`` or ``sg13_lv_nmos``                         an NMOS
 ``switch_length`` L of each device of a switch part in µm                      the kind's model range
 ``switch_stack``  devices in series in each switch part                        whole number of 1 or more
-``switch_ratio``  switch W/L over segment W/L                                  above 0 and at most 0.2
+``switch_ratio``  switch W/L over segment W/L                                  above 0, at most 0.2 for thin oxide and 2 for thick oxide
+``switch_width``  a fixed W of every switch part in µm, in place of the ratio   the kind's model range; thick oxide or steering only
+``steering``      a second switch of each trim segment to ``dump``              needs ``switch_width``; no segment named as another's complement
+``base_switch``   the base's own switch device                                 an NMOS DeviceSpec
 ``thermometer``   segments after the base must grow in width                   each wider than the one before
 ================= ============================================================ ==========================================
 
@@ -308,25 +311,31 @@ Port             Layer  Description
 ``en``           Metal2 gate of the base's switch
 ``t0`` … ``t4``  Metal2 switch gates of the binary segments, ``t0`` the least
 ``t1`` … ``t31`` Metal2 switch gates of the thermometer segments, code c turns on t1 to tc
+``t1b`` …        Metal2 with ``steering``, gates of the switches to dump, the complements of t1 …
+``dump``         Metal2 with ``steering``, the drain that the steered segments share
 ``b``            Metal1 p-tap guard ring
 ================ ====== ==================================================================
 
 Reference cells
 ~~~~~~~~~~~~~~~
 
-========================== =============================================== ====================== ======== =========
-Cell                       Sense devices                                   Switches               Pattern  Area µm²
-========================== =============================================== ====================== ======== =========
-``switched_thermometer``   base 13 × 2.70 µm, t1 to t31 1.27 to 2.60 µm,   hv, 2 × 8.9 µm in      saas,    8,564
-                           each 2 × 7.5 µm in series                       series                 22 rows
-``switched_binary``        base 33, t0 to t4 1 to 16 units of 1.9 µm,      hv, 2 × 7.5 µm in      aaaas,   8,558
-                           each 2 × 9.5 µm in series                       series                 16 rows
-``switched_sweep_least``   base 2, t0 1, t1 1 unit of 0.5 × 1 µm           hv, L = 3 µm           saas     344
-``switched_sweep_thin``    base 2.0, t1 0.5, t2 0.6 µm at L = 2 µm          lv, L = 5 µm           sa       348
-``switched_sweep_fingers`` base 2 × 1.5, t1 1.0, t2 1.2 µm at L = 5 µm, 2   hv, L = 3.8 µm         saas     689
-========================== =============================================== ====================== ======== =========
+============================ =============================================== ====================== ======== =========
+Cell                         Sense devices                                   Switches               Pattern  Area µm²
+============================ =============================================== ====================== ======== =========
+``switched_thermometer``     base 13 × 2.70 µm, t1 to t31 1.27 to 2.60 µm,   hv, 2 × 8.9 µm in      saas,    8,564
+                             each 2 × 7.5 µm in series                       series                 22 rows
+``switched_binary``          base 33, t0 to t4 1 to 16 units of 1.9 µm,      hv, 2 × 7.5 µm in      aaaas,   8,558
+                             each 2 × 9.5 µm in series                       series                 16 rows
+``switched_sweep_least``     base 2, t0 1, t1 1 unit of 0.5 × 1 µm           hv, L = 3 µm           saas     344
+``switched_sweep_thin``      base 2.0, t1 0.5, t2 0.6 µm at L = 2 µm          lv, L = 5 µm           sa       348
+``switched_sweep_fingers``   base 2 × 1.5, t1 1.0, t2 1.2 µm at L = 5 µm, 2   hv, L = 3.8 µm         saas     689
+``switched_sweep_steering``   base 2.0, t1 0.5, t2 0.6 µm at L = 2 µm         lv 0.15/0.13 pairs,    sas      344
+                                                                             base hv 0.3/0.45
+``sensing_cell``             base 13 × 2.19 µm, t1 to t31 1.00 to 2.20 µm,   hv, twice the W/L,     saas,    6,123
+                             each 3 × 6.7 µm in series                       L = 3.1 µm             22 rows
+============================ =============================================== ====================== ======== =========
 
-The thermometer carries about 0.1 µA at code 15 at 22.5 nA per square of a 1 µm device. Its first segment, 1.27 × 15 µm, has σ(I)/I of about 2.5 % by the kit's matching figure, which keeps a 3σ step near 0.23 % on the 3.0 % step. Every sense device and switch is drawn inside its model's range as two devices in series. The switch length follows from the first segment: a fifth of its W/L at the thick-oxide model's least width of 0.3 µm needs 17.7 µm, drawn as two 8.9 µm devices. Before the redraw the switches were single 14.8 µm devices at 0.25 µm, outside the range, and the cell was 7,836 µm². The binary unit keeps W/L = 0.1 of the sensing array's unit with W·L = 36 µm², for σ(I)/I below 2 %. Both reference cells now miss the plan's 8,500 µm² by under 70 µm², which signoff/pending names (review finding B26). All five cells passed DRC, LVS and extraction in the run at commit 5610f1f.
+The thermometer carries about 0.1 µA at code 15 at 22.5 nA per square of a 1 µm device. Its first segment, 1.27 × 15 µm, has σ(I)/I of about 2.5 % by the kit's matching figure, which keeps a 3σ step near 0.23 % on the 3.0 % step. Every sense device and switch is drawn inside its model's range as two devices in series. The switch length follows from the first segment: a fifth of its W/L at the thick-oxide model's least width of 0.3 µm needs 17.7 µm, drawn as two 8.9 µm devices. Before the redraw the switches were single 14.8 µm devices at 0.25 µm, outside the range, and the cell was 7,836 µm². The binary unit keeps W/L = 0.1 of the sensing array's unit with W·L = 36 µm², for σ(I)/I below 2 %. Both reference cells now miss the plan's 8,500 µm² by under 70 µm², which signoff/pending names (review finding B26). The five cells of that time passed DRC, LVS and extraction in the run at commit 5610f1f, and all seven in the run at commit 72f0aee.
 
 Bench and results
 ~~~~~~~~~~~~~~~~~
@@ -461,6 +470,26 @@ TC of R                tc1 and tc2 on the body and tc1rc on the contacts, about 
 ====================== ================================================================================ ==============================
 
 Planted fault ``divider_tap_moved`` labels every tap one bar higher in the layout than in the schematic. It must fail ``divider_tap_ratio``, which it did in the run at commit 6c4d9f9 with an error of 8.33 % (13/12). LVS finds it too, since it compares the merged lengths of the series bars between ports.
+
+Sensing cell
+~~~~~~~~~~~~
+
+``sensing_cell`` is the sensing array of the trim study ("Trim study" guide), the switched array that the sensor uses. It carries about 0.1 µA at code 15 at the loop's density of 40.7 nA per square, in steps of 3.1 %, and each segment sits behind a thick-oxide switch of twice its W/L with its gate at vdd. Its widths follow a current-per-square table made at the loop's density at tt. ``python3 -m jerlin.benches.switched sensing_cell --density 40.7`` measures it, biasing the unit at that density. All figures are from ``signoff run signoff/primitives.toml`` at commit 72f0aee, on the extracted cell.
+
+=============================== ============================================ ============ ============ ==================
+Row                             Condition                                    Limit        Worst        Status
+=============================== ============================================ ============ ============ ==================
+``sensing_cell_step``           tt, each of 40 samples                       ≤ 3.9 %      3.32 %       met
+``sensing_cell_step_corners``   five corners, 0, 27 and 85 °C, 1.08, 1.32 V  ≤ 3.9 %      3.53 % (ff,  met
+                                                                                          85 °C, 1.08)
+``sensing_cell_step_least``     tt, each of 40 samples                       ≥ 0.01 %     2.87 %       met
+``sensing_cell_range``          five corners                                 ≥ 4.12       2.51 (ss)    missed, open
+``sensing_cell_current``        five corners                                 85 to 115 nA 113.0 (ss)   met
+``sensing_cell_leakage``        five corners at 85 °C                        ≤ 10 %       1.23 % (ff)  met
+``sensing_cell_area``           layout                                       ≤ 8,500 µm²  6,123 µm²    met
+=============================== ============================================ ============ ============ ==================
+
+The range row takes the 4.12 that the reference loop study's chosen point needs. Thirty-one steps of 3.1 % give about 2.57, and no 5-bit thermometer with steps of 3.9 % or less reaches 4.12, so the row stays open on signoff/pending. A test holds the first step against the width series by hand, 3.10 % from the table against the cell's 3.1 %.
 
 Guard-ring check
 ----------------

@@ -31,8 +31,9 @@ Each command does its own set-up first (`scripts/setup.sh`). It installs missing
 |---|---|
 | `make characterise` | the device study of sg13_lv_nmos and sg13_lv_pmos into build/characterise/, with its fits, tables and plots copied to characterisation/ (`WORKERS=N` sets the parallel ngspice runs) |
 | `make reference-study` | the reference loop study of six schemes into build/reference_study/, then the chosen point's fresh draw and mirror sizing, with its tables, plots and data file written to study/reference/ (`WORKERS=N` as above) |
+| `make trim-study` | the trim study of three ways to switch the sensing cell on the reference loop into build/trim_study/, with its tables written to study/trim/ |
 | `make primitives` | GDS and schematic netlist of each reference primitive and sweep cell in build/primitives/ |
-| `make check` | the guard-ring check on the sensing array, the two NMOS pairs and the two switched arrays |
+| `make check` | the guard-ring check on the sensing array, the two NMOS pairs, the two switched arrays and the sensing cell |
 | `make signoff` | `signoff run` on signoff/primitives.toml and signoff/tsense.toml |
 | `make test` | pytest, then `make signoff` |
 
@@ -61,8 +62,9 @@ signoff/pending holds one row for each open item, as `NAME:CHECK:ITEM` and a pla
 | characterisation/ | the device study's fits, tables and plots, as the last full run made them |
 | jerlin/study/ | the reference loop study: loop decks of the library's cells, figure picks, the study driver and its report |
 | study/reference/ | the loop study's tables, plots and the chosen point's data file, as the last full run made them |
+| study/trim/ | the trim study's tables, as its last run made them |
 | signoff/ | sign-off configurations, the locked sensor specification, the project's primitive limits, pending list |
 | tests/ | pytest cases, case generators in tests/cases/, planted faults in tests/faults/ |
 | doc/ | the primitive guide, the device study guide and the design review table |
 
-doc/primitives.rst describes each primitive with its ports and results. doc/characterisation.rst is the guide to the device study and its results, and doc/reference_study.rst the guide to the reference loop study. doc/design_review.rst keeps the review findings with their fixes and the runs that cover them.
+doc/primitives.rst describes each primitive with its ports and results. doc/characterisation.rst is the guide to the device study and its results, doc/reference_study.rst the guide to the reference loop study, and doc/trim_study.rst the guide to the trim study. doc/design_review.rst keeps the review findings with their fixes and the runs that cover them.
