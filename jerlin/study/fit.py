@@ -5,7 +5,6 @@ import dataclasses
 import json
 import os
 import sys
-from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 import klayout.db as db
@@ -60,19 +59,8 @@ def run(scheme, workers, root):
 
     scheme.check()
     results = {"headroom": {}, "supply": {}, "current": {}, "kick": {}}
-    jobs = tasks(scheme, root)
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(_task, job) for job in jobs]
-        for done, future in enumerate(as_completed(futures), 1):
-            try:
-                kind, key, value = future.result()
-            except LoopError as error:
-                for other in futures:
-                    other.cancel()
-                raise LoopError(f"{scheme.name}: {error}") from error
-            results[kind][" ".join(str(part) for part in key) if isinstance(key, tuple) else key] = value
-            if done % 10 == 0 or done == len(futures):
-                print(f"fit: {scheme.name}: {done} of {len(futures)} runs", flush=True)
+    for kind, key, value in reference.run_tasks(tasks(scheme, root), workers, scheme.name, _task, "fit"):
+        results[kind][" ".join(str(part) for part in key) if isinstance(key, tuple) else key] = value
     return results
 
 

@@ -64,12 +64,13 @@ def _task(arguments):
                                                                     seed, hold=hold)
 
 
-def run_tasks(tasks, workers, label):
-    """Run tasks on workers, printing progress; the first failure stops the study with its deck named"""
+def run_tasks(tasks, workers, label, worker=_task, study="reference"):
+    """Run tasks on workers with worker, printing progress; the first failure stops the study with its deck
+    named"""
 
     results = []
     with ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(_task, task) for task in tasks]
+        futures = [pool.submit(worker, task) for task in tasks]
         for done, future in enumerate(as_completed(futures), 1):
             try:
                 results.append(future.result())
@@ -78,7 +79,7 @@ def run_tasks(tasks, workers, label):
                     other.cancel()
                 raise LoopError(f"{label}: {error}") from error
             if done % 10 == 0 or done == len(futures):
-                print(f"reference: {label}: {done} of {len(futures)} runs", flush=True)
+                print(f"{study}: {label}: {done} of {len(futures)} runs", flush=True)
     return results
 
 

@@ -5,7 +5,6 @@ import dataclasses
 import json
 import os
 import sys
-from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 from jerlin import cells, kit
@@ -16,7 +15,7 @@ from jerlin.devices import DeviceError
 from jerlin.layout.draw import LayoutError
 from jerlin.layout.switched import draw_switched
 from jerlin.schematic import write_netlist
-from jerlin.study import fit, headroom
+from jerlin.study import fit, headroom, reference
 from jerlin.study.loop import Corner, LoopError
 
 HOLD_CODE = 15
@@ -99,21 +98,10 @@ def run(way, workers, root):
 
     loop_of(way).check()
     results = {"supply": {}, "current": {}, "leakage": {}}
-    jobs = tasks(way, root)
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(_task, job) for job in jobs]
-        for done, future in enumerate(as_completed(futures), 1):
-            try:
-                kind, _, key, value = future.result()
-            except LoopError as error:
-                for other in futures:
-                    other.cancel()
-                raise LoopError(f"{way}: {error}") from error
-            label = key if isinstance(key, str) else " ".join(str(part) if not isinstance(part, tuple)
-                                                              else "/".join(part) for part in key)
-            results[kind][label] = value
-            if done % 10 == 0 or done == len(futures):
-                print(f"trim: {way}: {done} of {len(futures)} runs", flush=True)
+    for kind, _, key, value in reference.run_tasks(tasks(way, root), workers, way, _task, "trim"):
+        label = key if isinstance(key, str) else " ".join(str(part) if not isinstance(part, tuple)
+                                                          else "/".join(part) for part in key)
+        results[kind][label] = value
     return results
 
 
