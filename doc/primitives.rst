@@ -502,8 +502,6 @@ These cells of the plan are not drawn yet. Each has its own row on signoff/pendi
 Cell                        What it is                                                                       Pending row
 =========================== ================================================================================ ====================================
 ``sensing_cell``            sensing array of the trim study, about 0.1 µA at code 15, steps held at corners   ``library:sensing_cell``
-``decoder``                 5-to-31 thermometer decoder of the project's own gates                            ``library:decoder``
-``decoder_sweep``           2, 3 and 4 bit decoders                                                           ``library:decoder_sweep``
 =========================== ================================================================================ ====================================
 
-The decoder's two planted faults wait for it under ``library:faults:decoder_input_swapped`` and ``library:faults:decoder_layout_swapped``.
+The decoder's two planted faults are in signoff/primitives.toml. Their rows ``library:faults:decoder_input_swapped`` and ``library:faults:decoder_layout_swapped`` stay on signoff/pending until a whole run catches them.

@@ -8,6 +8,7 @@ from jerlin import cells
 from jerlin.devices import DeviceError
 from jerlin.kit import KitError
 from jerlin.layout.array import ArraySpec, draw_array
+from jerlin.layout.decoder import DecoderSpec, draw_decoder
 from jerlin.layout.divider import DividerSpec, draw_divider
 from jerlin.layout.draw import LayoutError, write_gds
 from jerlin.layout.mirror import MirrorSpec, draw_mirror
@@ -16,7 +17,7 @@ from jerlin.layout.switched import SwitchedSpec, draw_switched
 from jerlin.schematic import write_netlist
 
 DRAWERS = {ArraySpec: draw_array, PairSpec: draw_pair, MirrorSpec: draw_mirror, SwitchedSpec: draw_switched,
-           DividerSpec: draw_divider}
+           DividerSpec: draw_divider, DecoderSpec: draw_decoder}
 
 
 def draw(spec, cache, kit_name):

@@ -5,6 +5,7 @@ import functools
 from jerlin import devices, kit
 from jerlin.devices import DeviceSpec, ResistorSpec
 from jerlin.layout.array import ArraySpec
+from jerlin.layout.decoder import DecoderSpec
 from jerlin.layout.divider import DividerSpec
 from jerlin.layout.grid import longest_length
 from jerlin.layout.mirror import MirrorSpec
@@ -78,6 +79,22 @@ THICK_LEAST_WIDTH = 0.3
 # and 0.8 um gives 0.058 %.
 DIVIDER_REFERENCE = DividerSpec("divider_reference", ResistorSpec(0.8, 77.1), units=44, taps=(("tap", 12),))
 DIVIDER_SMALL = DividerSpec("divider_small", ResistorSpec(0.5, 2.0), units=6, taps=(("low", 2), ("high", 4)))
+
+
+# Trim decoder of the plan: 5 bits to 31 true outputs t1 to t31 for the thermometer's series switches, whose
+# gates are high when on. The sweep draws every other input the generator takes: 2, 3 and 4 bits, each also
+# with a complement tb_i of each output for steering pairs, and 5 bits with complements.
+DECODER = DecoderSpec("decoder", 5)
+
+
+def decoder_sweep():
+    """Decoders of 2, 3 and 4 bits with true outputs and with complements, and of 5 bits with complements"""
+
+    cells = []
+    for bits in (2, 3, 4):
+        cells += [DecoderSpec(f"decoder_sweep_{bits}", bits),
+                  DecoderSpec(f"decoder_sweep_{bits}_complement", bits, complement=True)]
+    return cells + [DecoderSpec("decoder_complement", 5, complement=True)]
 
 
 def divider_sweep():
@@ -182,5 +199,5 @@ def reference():
 
     specs = (SENSE_ARRAY, NMOS_SMALL, PMOS_SMALL, *sweep(), PAIR_REFERENCE, PAIR_LARGE, MIRROR_OUTPUT, MIRROR_NMOS,
              *pattern_sweep(), SWITCHED_BINARY, SWITCHED_THERMOMETER, *switched_sweep(), DIVIDER_REFERENCE,
-             DIVIDER_SMALL, *divider_sweep())
+             DIVIDER_SMALL, *divider_sweep(), DECODER, *decoder_sweep())
     return {spec.name: spec for spec in specs}

@@ -3,6 +3,7 @@
 from pathlib import Path
 
 from jerlin.layout.array import ArraySpec
+from jerlin.layout.decoder import GROUND, SUPPLY, DecoderSpec
 from jerlin.layout.divider import SUBSTRATE, DividerSpec
 from jerlin.layout.draw import LayoutError
 from jerlin.layout.mirror import MirrorSpec
@@ -112,11 +113,46 @@ def divider_netlist(spec):
     return "\n".join(lines) + "\n"
 
 
+# Transistors of each gate as (kind, drain, gate, source): n for the NMOS, p for the PMOS, n1, n2, p1 and p2
+# inner nets. Series devices run from the output towards the rail in the order listed.
+GATE_NETWORKS = {
+    "inv": (("n", "out", "a", "vss"), ("p", "out", "a", "vdd")),
+    "nand2": (("n", "out", "a", "n1"), ("n", "n1", "b", "vss"), ("p", "out", "a", "vdd"), ("p", "out", "b", "vdd")),
+    "nor2": (("n", "out", "a", "vss"), ("n", "out", "b", "vss"), ("p", "out", "a", "p1"), ("p", "p1", "b", "vdd")),
+    "nand3": (("n", "out", "a", "n1"), ("n", "n1", "b", "n2"), ("n", "n2", "c", "vss"),
+              ("p", "out", "a", "vdd"), ("p", "out", "b", "vdd"), ("p", "out", "c", "vdd")),
+    "nor3": (("n", "out", "a", "vss"), ("n", "out", "b", "vss"), ("n", "out", "c", "vss"),
+             ("p", "out", "a", "p1"), ("p", "p1", "b", "p2"), ("p", "p2", "c", "vdd")),
+    "aoi21": (("n", "out", "a", "n1"), ("n", "n1", "b", "vss"), ("n", "out", "c", "vss"),
+              ("p", "out", "c", "p1"), ("p", "p1", "a", "vdd"), ("p", "p1", "b", "vdd")),
+    "oai21": (("n", "out", "c", "n1"), ("n", "n1", "a", "vss"), ("n", "n1", "b", "vss"),
+              ("p", "out", "a", "p1"), ("p", "p1", "b", "vdd"), ("p", "out", "c", "vdd")),
+}
+
+
+def decoder_netlist(spec):
+    """Thermometer decoder: each gate's transistors, NMOS bodies on vss and PMOS bodies on vdd"""
+
+    spec.check()
+    lines = [f"* {spec.name}: {spec.bits}-to-{2 ** spec.bits - 1} thermometer decoder of {len(spec.gates())} gates, "
+             f"{spec.transistors()} transistors", f".subckt {spec.name} {' '.join(spec.ports)}"]
+    count = 0
+    for gate in spec.gates():
+        nets = {"out": gate.output, "vdd": SUPPLY, "vss": GROUND, **dict(zip("abc", gate.inputs))}
+        for kind, drain, gate_pin, source in GATE_NETWORKS[gate.kind]:
+            count += 1
+            device, body = (spec.unit, GROUND) if kind == "n" else (spec.pull_up, SUPPLY)
+            drain, gate_net, source = (nets.get(net, f"{gate.output}_{net}") for net in (drain, gate_pin, source))
+            lines.append(device_line(f"M{count}", drain, gate_net, source, body, device))
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
 def netlist(spec):
     """Netlist of any primitive spec"""
 
     writers = {ArraySpec: array_netlist, PairSpec: pair_netlist, MirrorSpec: mirror_netlist,
-               SwitchedSpec: switched_netlist, DividerSpec: divider_netlist}
+               SwitchedSpec: switched_netlist, DividerSpec: divider_netlist, DecoderSpec: decoder_netlist}
     writer = writers.get(type(spec))
     if writer is None:
         raise LayoutError(f"no schematic for {spec!r}")
