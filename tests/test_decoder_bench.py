@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from jerlin import cells, kit
-from jerlin.benches import decoder, spice
+from jerlin.benches import decoder, gate_leakage, spice
 from jerlin.benches.decoder import BenchError
 from jerlin.devices import DeviceSpec
 from jerlin.layout.decoder import DecoderSpec, evaluate
@@ -256,3 +256,27 @@ def test_worst_margin_matches_its_gate_alone(tmp_path, netlists):
     print(f"decoder: {output} at code {code} is {found['error_pct']:.5f} % off its rail, alone "
           f"{alone:.5f} %", flush=True)
     assert 0.5 < found["error_pct"] / alone < 2
+
+
+def test_gate_leakage_table_agrees_with_the_bench_devices(tmp_path):
+    spec = cells.DECODER
+    table = gate_leakage.measure(0.15, [0.13, 0.29], "ff", HOT, VDD, tmp_path / "table")
+    nmos_off, pmos_off = decoder.off_currents(spec, _header(tmp_path, "ff", HOT), tmp_path / "off", VDD)
+    print(f"decoder: NMOS 0.15/0.13 off {table[('nmos', 0.13)]:.4f} nA, PMOS 0.15/0.29 off "
+          f"{table[('pmos', 0.29)]:.4f} nA", flush=True)
+    assert table[("nmos", 0.13)] == pytest.approx(nmos_off * 1e9, rel=1e-6)
+    assert table[("pmos", 0.29)] == pytest.approx(pmos_off * 1e9, rel=1e-6)
+    assert table[("nmos", 0.29)] > table[("nmos", 0.13)] and table[("pmos", 0.29)] < table[("pmos", 0.13)]
+
+
+def test_gate_leakage_refuses_bad_input(tmp_path, monkeypatch, capsys):
+    assert gate_leakage.main(["--width", "0.15", "--lengths", "0.5", "--folder", str(tmp_path)]) == 1
+    assert "M1.b" in capsys.readouterr().err
+    monkeypatch.setattr(spice, "run", lambda *arguments, **options: "nmos_0 = 1e-9\npmos_1 = 1.2.3\n")
+    assert gate_leakage.main(["--width", "0.15", "--lengths", "0.13", "--folder", str(tmp_path)]) == 1
+    assert "gate_leakage: error:" in capsys.readouterr().err
+    monkeypatch.setattr(spice, "run", lambda *arguments, **options: "nmos_0 = -1e-9\npmos_1 = 1e-9\n")
+    assert gate_leakage.main(["--width", "0.15", "--lengths", "0.13", "--folder", str(tmp_path)]) == 1
+    assert "not an off current" in capsys.readouterr().err
+    with pytest.raises(BenchError, match="no lengths"):
+        gate_leakage.measure(0.15, [], "ff", HOT, VDD, tmp_path)

@@ -70,11 +70,10 @@ def value_name(code, net):
     return f"c{code:02d}_{net}"
 
 
-def decoder_deck(spec, header, netlist, vdd, codes=None):
+def decoder_deck(spec, header, netlist, vdd):
     """One op a code after altering the inputs that change; each output loaded by its segment's switch parts"""
 
-    codes = list(range(2 ** spec.bits)) if codes is None else list(codes)
-    levels = input_levels(spec, codes[0], vdd)
+    levels = input_levels(spec, 0, vdd)
     lines = [f"* {spec.name} at every code, vdd {vdd:g} V", f".include {header}", f".include {netlist}",
              f"Xdut {' '.join(spec.ports)} {spec.name}", f"V{SUPPLY} {SUPPLY} 0 {vdd:g}", f"V{GROUND} {GROUND} 0 0",
              f"Vswitch switch 0 {DRAIN_VOLTS}"]
@@ -85,7 +84,7 @@ def decoder_deck(spec, header, netlist, vdd, codes=None):
             count += 1
             lines.append(device_line(f"L{count}", "switch", output, "switch", GROUND, device))
     lines.append(".control")
-    for code in codes:
+    for code in range(2 ** spec.bits):
         wanted = input_levels(spec, code, vdd)
         lines += [f"alter V{name} dc = {level:g}" for name, level in wanted.items() if levels[name] != level]
         levels = wanted
@@ -149,9 +148,8 @@ def figures_from(spec, values, vdd):
             "supply_na": found["supply"] * 1e9, "supply_code": found["supply_code"]}
 
 
-def value_names(spec, codes=None):
-    codes = range(2 ** spec.bits) if codes is None else codes
-    return [value_name(code, net) for code in codes for net in (*spec.outputs, "supply")]
+def value_names(spec):
+    return [value_name(code, net) for code in range(2 ** spec.bits) for net in (*spec.outputs, "supply")]
 
 
 def simulate(spec, header, netlist, folder, vdd):
@@ -176,7 +174,8 @@ def measure(spec, header, netlist, folder, vdd):
 def hand_leakage(spec, code, nmos_off, pmos_off):
     """Supply current by hand: each gate's off branches times one device's off current in A"""
 
-    values = evaluate(spec.gates(), {name: level > 0 for name, level in input_levels(spec, code, 1.0).items()})
+    levels = input_levels(spec, code, 1.0)
+    values = evaluate(spec.gates(), {name: level > 0 for name, level in levels.items()})
     total = 0.0
     for gate in spec.gates():
         high, low = OFF_BRANCHES[gate.kind]

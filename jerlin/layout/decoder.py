@@ -10,8 +10,8 @@ from jerlin.layout.draw import DBU, TAP_WIDTH, IMPLANT_MARGIN, Canvas, LayoutErr
 from jerlin.layout.grid import check_name
 
 # Thin-oxide gates of the least width. The kit's NMOS leaks least at the least L, 0.53 nA at ff, 85 C and
-# 1.32 V against 5.5 nA at L = 0.5 um, because its threshold rises towards short L. The PMOS leaks less as it
-# grows longer, and 0.29 um is the longest that Magic draws at this width.
+# 1.32 V against 3.3 nA at L = 0.29 um, since its model gives the short device the higher threshold. The PMOS
+# leaks less as it grows longer, 0.25 nA at 0.29 um, the longest that Magic draws at this width.
 NMOS = DeviceSpec("sg13_lv_nmos", 0.15, 0.13)
 PMOS = DeviceSpec("sg13_lv_pmos", 0.15, 0.29)
 
