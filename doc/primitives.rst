@@ -1,7 +1,7 @@
 Primitive library
 =================
 
-The library has five primitives so far. The unit-device array, the common-centroid pair, the ratioed mirror and the switched-width array all place MOS units on one grid with the same dummies, tap strips, wiring and guard rings, so a size that one of them draws clean the others draw clean too. The rppd divider draws a string of resistor bars with taps. The drawing helpers are in ``jerlin.layout.draw``, the shared grid in ``jerlin.layout.grid``, and each primitive has its own module in ``jerlin/layout/``.
+The library has six primitives so far. The unit-device array, the common-centroid pair, the ratioed mirror and the switched-width array all place MOS units on one grid with the same dummies, tap strips, wiring and guard rings, so a size that one of them draws clean the others draw clean too. The rppd divider draws a string of resistor bars with taps. The trim decoder draws rows of static CMOS gates from single devices. The drawing helpers are in ``jerlin.layout.draw``, the shared grid in ``jerlin.layout.grid``, and each primitive has its own module in ``jerlin/layout/``.
 
 Unit-device array
 -----------------
@@ -462,6 +462,158 @@ TC of R                tc1 and tc2 on the body and tc1rc on the contacts, about 
 
 Planted fault ``divider_tap_moved`` labels every tap one bar higher in the layout than in the schematic. It must fail ``divider_tap_ratio``, which it did in the run at commit 6c4d9f9 with an error of 8.33 % (13/12). LVS finds it too, since it compares the merged lengths of the series bars between ports.
 
+Trim decoder
+------------
+
+The trim decoder turns the sensor's 5-bit trim code ``trim4`` … ``trim0`` into the 31 gates of the thermometer's segment switches. Output ``t``\ *i* is high exactly when the code is at least *i*, so code *c* turns on the first *c* segments. The base segment's switch stays on ``en`` and is not the decoder's. The decoder is built of the project's own static CMOS gates, each drawn from single devices of Magic's generators and wired with klayout.db. No cell of the kit's standard-cell library is used.
+
+Design
+~~~~~~
+
+The code splits into a low part of *l* bits and a high part of *h* bits, with *l* = 3 and *h* = 2 for 5 bits. With *i* = *q*·2\ :sup:`l` + *r*, and H and L the thermometers of the high and the low bits,
+
+    t\ :sub:`i` = H(*q* + 1) OR (H(*q*) AND L(*r*))
+
+Two small decoders give the complements of H and L, ``hb1`` to ``hb3`` and ``lb1`` to ``lb7``, so that each output is a single gate. An output at a whole step (*r* = 0) is an inverter of ``hb``\ *q*. Otherwise the first block (*q* = 0) takes a NAND2 of ``hb1`` and ``lb``\ *r*, the last block a NOR2 of ``hb``\ *q* and ``lb``\ *r*, and the blocks between an OAI21 of the three. No gate has more than three inputs.
+
+========================== ============================================================== =========== ===========
+Gates of the 5-bit decoder Function                                                       Gates       Transistors
+========================== ============================================================== =========== ===========
+low part, from trim2..0    ``lb1`` NOR3, ``lb2`` NOR2, ``lb3`` AOI21, ``lb4`` INV,        7           34
+                           ``lb5`` OAI21, ``lb6`` NAND2, ``lb7`` NAND3
+high part, from trim4..3   ``hb1`` NOR2, ``hb2`` INV, ``hb3`` NAND2                       3           10
+outputs at whole steps     ``t8``, ``t16``, ``t24``: INV of ``hb1`` to ``hb3``            3           6
+outputs t1 to t7           NAND2 of ``hb1`` and ``lb``\ *r*                               7           28
+outputs t9 to t23          OAI21: (``hb``\ *q* OR ``lb``\ *r*) AND ``hb``\ *q*\+1,        14          84
+                           inverted
+outputs t25 to t31         NOR2 of ``hb3`` and ``lb``\ *r*                                7           28
+all                                                                                       41          190
+========================== ============================================================== =========== ===========
+
+With complements, an inverter after each output gives ``tb``\ *i*, for steering pairs whose second switch is on when the first is off. That adds 31 inverters and 62 transistors.
+
+Every gate uses one NMOS of 0.15/0.13 µm and one PMOS of 0.15/0.29 µm. The lengths are set by leakage, which counts against the sensor's 5 µA. You would expect a longer device to leak less. The kit's NMOS does the opposite, since its model gives the short device the higher threshold. ``python3 -m jerlin.benches.gate_leakage --width 0.15 --lengths 0.13 0.18 0.24 0.29`` at commit 7f63893 gave these off currents with 1.32 V across each device at ff and 85 °C.
+
+=========== =============== ===============
+L (µm)      NMOS off (nA)   PMOS off (nA)
+=========== =============== ===============
+0.13        0.53            0.71
+0.18        1.19            0.50
+0.24        2.37            0.33
+0.29        3.30            0.25
+=========== =============== ===============
+
+The NMOS therefore takes the least L and the PMOS 0.29 µm, the longest that Magic draws at W = 0.15 µm (M1.b inside Magic's device).
+
+Layout
+~~~~~~
+
+Each gate is an NMOS chain and a PMOS chain of Magic devices placed so that neighbours share a diffusion strip, as in a standard cell. The layout takes the order of devices in each chain from a table of its own in ``jerlin.layout.decoder``. The schematic is written apart from it, from each gate's series and parallel networks in ``jerlin.schematic``, so LVS checks every chain against its gate.
+
+- Gate pads face up. Each pad rises on a Metal1 riser to the bus above the devices, one Metal2 level for each signal, packed so that signals that don't overlap share a level.
+- Strips face down. Each strip drops on Metal2 to the channel below the devices, one Metal3 level for each output and each inner net that joins two strips. vdd strips reach the Metal1 vdd rail, which lies over an n-tap in each well, and vss strips reach the Metal1 vss rail over a p-tap along the whole row.
+- Every other gate is mirrored, so the PMOS chains of two gates share one NWell and one n-tap. One pSD box covers each well's chains.
+- Where a gate's output feeds another gate, a Metal3 column in the gap after the gate takes it from the channel up to its bus level.
+- A decoder of 2 or 3 bits is one row. A decoder of 4 or 5 bits is two rows, split where they hold about as many transistors. Metal3 columns at the left end join the two rows' rails and carry ``trim0`` to ``trim2`` and ``hb1`` to ``hb3`` up to the second row.
+
+The 5-bit decoder is 98.1 × 10.4 µm.
+
+Parameters
+~~~~~~~~~~
+
+============== ======================================================== =================================================
+Parameter      Meaning                                                  Checked
+============== ======================================================== =================================================
+``bits``       code width *n*, 2\ :sup:`n` − 1 outputs                  whole number from 2 to 5
+``complement`` an inverted copy ``tb``\ *i* of each output              True or False
+============== ======================================================== =================================================
+
+0 or 1 bits, 6 bits or more, a non-integer such as 2.5 or 5.0, text or True are refused with a ``LayoutError`` before any file is written. The generator draws every input it accepts, the eight pairs of bits and complement, and all eight are signed off below.
+
+Ports
+~~~~~
+
+=================== ====== ===================================================================
+Port                Layer  Description
+=================== ====== ===================================================================
+``trim0`` …         Metal2 code inputs at vdd level, ``trim0`` the least bit, at the left end
+``t1`` … ``t31``    Metal2 true outputs, ``t``\ *i* high when the code is at least *i*
+``tb1`` … ``tb31``  Metal2 complements, with ``complement`` only
+``vdd``             Metal1 supply rail, also the n-taps
+``vss``             Metal1 ground rail, also the p-tap
+=================== ====== ===================================================================
+
+The inputs and rails are labelled at the left end of the first row. Each output is labelled in the channel under its gate, on the Metal2 of the gate's first strip, and you reach it from above through its Metal3 level there.
+
+Reference cell and sweep
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+============================== ====== ============ ======= ====== =========== =========
+Cell                           Bits   Outputs      Gates   Rows   Transistors Area µm²
+============================== ====== ============ ======= ====== =========== =========
+``decoder``                    5      31           41      2      190         1,016
+``decoder_complement``         5      31 + 31      72      2      252         1,596
+``decoder_sweep_2``            2      3            5       1      14          52
+``decoder_sweep_3``            3      7            11      1      38          159
+``decoder_sweep_4``            4      15           21      2      86          465
+``decoder_sweep_2_complement`` 2      3 + 3        8       1      20          91
+``decoder_sweep_3_complement`` 3      7 + 7        18      1      52          267
+``decoder_sweep_4_complement`` 4      15 + 15      36      2      116         734
+============================== ====== ============ ======= ====== =========== =========
+
+``decoder`` drives the present thermometer cell's series switches, whose gates are high when on. ``decoder_complement`` serves steering pairs, should the trim study choose them. All eight cells passed DRC, LVS and extraction in ``signoff run signoff/primitives.toml`` at commit aa8a969, and again at commit 7f63893.
+
+Bench and results
+~~~~~~~~~~~~~~~~~
+
+``python3 -m jerlin.benches.decoder CELL`` drives the inputs from ideal sources at 0 V and vdd and runs an operating point at each of the 32 codes on the extracted netlist. Each output is loaded by its own segment's switch parts from ``cells.SWITCHED_THERMOMETER``, the kit's thick-oxide devices themselves, with their drain and source at 0.25 V. A complement gets the same load as its true output. At DC the loads count by their gate leakage only. The bench compares every output with a Python model of the thermometer code, t\ *i* high when the code is at least *i*, written apart from the gates. It prints
+
+- ``wrong_outputs``, the outputs on the wrong side of half the swing over all codes,
+- ``margin_pct``, the largest distance of an output from the rail it must sit on, in per cent of vdd, and ``margin_code``,
+- ``supply_na``, the largest supply current over the codes, and ``supply_code``.
+
+The rows are in signoff/primitives.limits.toml. The function rows run at tt, ss, ff, sf and fs, each at 0 and 85 °C and 1.08 and 1.32 V, 20 points. The sf and fs corners were added to the file for them, so every row of the file without corners of its own now runs there too. The leakage row runs where the devices leak most, ff, 85 °C and 1.32 V, and holds the decoder to 2 % of the sensor's 5 µA. The area row is the plan's budget for the decoder. The complement cell has the same rows. All figures below are from ``signoff run signoff/primitives.toml -j 3`` at commit 7f63893, on the extracted cells. The run at commit aa8a969 gave the same figures.
+
+====================================== ======================= ============= ============ ======
+Row                                    Condition               Limit         Worst        Status
+====================================== ======================= ============= ============ ======
+``decoder_wrong_outputs``              20 points               0             0            met
+``decoder_margin``                     20 points               ≤ 10 %        0.0042 %     met
+``decoder_leakage``                    ff, 85 °C, 1.32 V       ≤ 100 nA      20.4 nA      met
+``decoder_area``                       layout                  ≤ 2,000 µm²   1,016 µm²    met
+``decoder_complement_wrong_outputs``   20 points               0             0            met
+``decoder_complement_margin``          20 points               ≤ 10 %        0.0042 %     met
+``decoder_complement_leakage``         ff, 85 °C, 1.32 V       ≤ 100 nA      33.9 nA      met
+====================================== ======================= ============= ============ ======
+
+The worst margin is at ff, 85 °C and 1.08 V. A static output sits at its rail but for the leakage into its node, so the margin is a few tens of µV there. The largest supply current of the decoder at 85 °C, at its worst code, at each corner:
+
+=========== ============== ============== ================== ==================
+Corner      1.08 V (nA)    1.32 V (nA)    complement 1.08 V  complement 1.32 V
+=========== ============== ============== ================== ==================
+tt          2.2            2.6            3.7                4.2
+ss          0.25           0.33           0.37               0.48
+ff          18.3           20.4           30.9               33.9
+sf          4.1            4.4            5.1                5.5
+fs          5.6            6.3            7.6                8.7
+=========== ============== ============== ================== ==================
+
+At 0 °C the decoder draws at most 0.9 nA and the complement decoder at most 1.4 nA, both at ff and 1.32 V.
+
+Each kind of figure is held against a hand calculation or a second simulation by a pytest case on the schematic, ``tests/test_decoder_bench.py`` at commit 7f63893.
+
+====================== ================================================================================ ==================================
+Figure                 Hand calculation or second simulation                                            Agreement
+====================== ================================================================================ ==================================
+wrong outputs          the model against a truth table of the 3-bit decoder written out by hand, and    exact, every code of 2 to 5 bits
+                       the gate list evaluated as logic against the model
+supply current         the off branches of each gate's off network, a series stack as one, times one     20.57 nA against 21.18 nA at code
+                       device's off current from a single-device run (0.53 nA NMOS, 0.25 nA PMOS)         24, ff, 85 °C, 1.32 V
+margin                 the worst output's gate simulated alone, its inputs ideal, with the same loads   0.00311 % against 0.00305 %
+====================== ================================================================================ ==================================
+
+A pytest case also swaps ``t1`` and ``t2`` in a 2-bit schematic and finds the two wrong outputs at code 1.
+
 Guard-ring check
 ----------------
 
@@ -478,18 +630,21 @@ Planted faults
 
 Each fault is a patch in tests/faults/ that signoff applies to a copy of the project. Its first line says that it is a deliberate test bug.
 
-======================== ========================================================= ================================= ==========================
-Fault                    Patch                                                     Must fail                         Run at commit 2a7c349
-======================== ========================================================= ================================= ==========================
-``finger_opened``        drops the Via2 of one unit's drain strip                  lvs of ``sense_array``            caught
-``poly_spacing_cut``     draws two gate poly pieces 0.15 µm apart in each grid     drc                               caught at 7d3209e
-``guard_ring_missing``   leaves out the p-tap ring                                 the guard-ring check              caught
-``pair_gate_swapped``    wires one unit of a to the gate of b                      lvs of ``pair_reference``         caught
-``mirror_diode_swapped`` puts a cascoded mirror's gates on the output              lvs of ``mirror_nmos``            caught
-``trim_switch_swapped``  gives the switches of t1 and t31 each other's gate port   lvs of ``switched_thermometer``   caught
-``divider_tap_moved``    labels every divider tap one bar higher in the layout     ``divider_tap_ratio``             caught at 6c4d9f9
-``switch_thin_oxide``    draws the thermometer's switches in thin oxide            ``switch_leakage``                caught
-======================== ========================================================= ================================= ==========================
+============================ ========================================================= ================================= ==========================
+Fault                        Patch                                                     Must fail                         Run at commit 2a7c349
+============================ ========================================================= ================================= ==========================
+``finger_opened``            drops the Via2 of one unit's drain strip                  lvs of ``sense_array``            caught
+``poly_spacing_cut``         draws two gate poly pieces 0.15 µm apart in each grid     drc                               caught at 7d3209e
+``guard_ring_missing``       leaves out the p-tap ring                                 the guard-ring check              caught
+``pair_gate_swapped``        wires one unit of a to the gate of b                      lvs of ``pair_reference``         caught
+``mirror_diode_swapped``     puts a cascoded mirror's gates on the output              lvs of ``mirror_nmos``            caught
+``trim_switch_swapped``      gives the switches of t1 and t31 each other's gate port   lvs of ``switched_thermometer``   caught
+``divider_tap_moved``        labels every divider tap one bar higher in the layout     ``divider_tap_ratio``             caught at 6c4d9f9
+``switch_thin_oxide``        draws the thermometer's switches in thin oxide            ``switch_leakage``                caught
+``decoder_input_swapped``    gives the gate of ``lb5`` trim1 for trim0 on one input,   ``decoder_wrong_outputs``         caught at aa8a969, 7f63893
+                             in layout and schematic
+``decoder_layout_swapped``   the same, in the layout only                              lvs of ``decoder``                caught at aa8a969, 7f63893
+============================ ========================================================= ================================= ==========================
 
 The poly spacing fault was not counted as caught while the configuration held the unbuilt divider cells, which failed drc on purpose. A failing DRC item is named CELL/RULE, so no item could go from pass to fail. The configuration now lists only built cells, and the run at commit 7d3209e caught all 7 faults.
 
@@ -503,5 +658,3 @@ Cell                        What it is                                          
 =========================== ================================================================================ ====================================
 ``sensing_cell``            sensing array of the trim study, about 0.1 µA at code 15, steps held at corners   ``library:sensing_cell``
 =========================== ================================================================================ ====================================
-
-The decoder's two planted faults are in signoff/primitives.toml. Their rows ``library:faults:decoder_input_swapped`` and ``library:faults:decoder_layout_swapped`` stay on signoff/pending until a whole run catches them.
