@@ -20,7 +20,7 @@ def is_title(lines, index):
 
 
 def unbuilt_cells(text):
-    """Cell names in the first column of the guide's table of cells not drawn yet"""
+    """Cell names in the first column of the guide's table of cells not drawn yet, none where it has no table"""
 
     lines = text.splitlines()
     starts = [index for index, line in enumerate(lines) if line.strip() == SECTION and is_title(lines, index)]
@@ -31,10 +31,7 @@ def unbuilt_cells(text):
         if is_title(lines, index):
             break
         body.append(lines[index])
-    names = re.findall(r"^``([a-z][a-z0-9_]*)``", "\n".join(body), re.MULTILINE)
-    if not names:
-        raise ValueError(f"the section {SECTION!r} names no cell")
-    return names
+    return re.findall(r"^``([a-z][a-z0-9_]*)``", "\n".join(body), re.MULTILINE)
 
 
 def pending_keys(text):
@@ -61,9 +58,8 @@ def test_guide_without_the_section_fails():
         unbuilt_cells("Primitive library\n=================\n\nNothing here.\n")
 
 
-def test_section_without_cells_fails():
-    with pytest.raises(ValueError, match="names no cell"):
-        unbuilt_cells(f"Guide\n=====\n\n{SECTION}\n{'-' * len(SECTION)}\n\nNone.\n")
+def test_section_without_cells_names_none():
+    assert unbuilt_cells(f"Guide\n=====\n\n{SECTION}\n{'-' * len(SECTION)}\n\nEvery cell is drawn.\n") == []
 
 
 def test_missing_row_is_found():
