@@ -474,18 +474,18 @@ Planted fault ``divider_tap_moved`` labels every tap one bar higher in the layou
 Sensing cell
 ~~~~~~~~~~~~
 
-``sensing_cell`` is the sensing array of the trim study ("Trim study" guide), the switched array that the sensor uses. It carries about 0.1 µA at code 15 at the loop's density of 40.7 nA per square, in steps of 3.1 %, and each segment sits behind a thick-oxide switch of twice its W/L with its gate at vdd. Its widths follow a current-per-square table made at the loop's density at tt. ``python3 -m jerlin.benches.switched sensing_cell --density 40.7`` measures it, biasing the unit at that density. All figures are from ``signoff run signoff/primitives.toml`` at commit 72f0aee, on the extracted cell.
+``sensing_cell`` is the sensing array of the trim study ("Trim study" guide), the switched array that the sensor uses. It carries about 0.1 µA at code 15 at the loop's density of 40.7 nA per square, in steps of 3.1 %, and each segment sits behind a thick-oxide switch of twice its W/L with its gate at vdd. Its widths follow a current-per-square table made at the loop's density at tt. ``python3 -m jerlin.benches.switched sensing_cell --density 40.7`` measures it, biasing the unit at that density. All figures are from ``signoff run signoff/primitives.toml`` at commits 72f0aee and 0d4e0c0, on the extracted cell. The second run added the sf and fs corners and gave the same worst figures. "Seven corners" are tt, ss, ff, sf and fs, and tt with rppd bcs and wcs.
 
 =============================== ============================================ ============ ============ ==================
 Row                             Condition                                    Limit        Worst        Status
 =============================== ============================================ ============ ============ ==================
 ``sensing_cell_step``           tt, each of 40 samples                       ≤ 3.9 %      3.32 %       met
-``sensing_cell_step_corners``   five corners, 0, 27 and 85 °C, 1.08, 1.32 V  ≤ 3.9 %      3.53 % (ff,  met
+``sensing_cell_step_corners``   seven corners, 0 to 85 °C, 1.08, 1.32 V    ≤ 3.9 %      3.53 % (ff,  met
                                                                                           85 °C, 1.08)
 ``sensing_cell_step_least``     tt, each of 40 samples                       ≥ 0.01 %     2.87 %       met
-``sensing_cell_range``          five corners                                 ≥ 4.12       2.51 (ss)    missed, open
-``sensing_cell_current``        five corners                                 85 to 115 nA 113.0 (ss)   met
-``sensing_cell_leakage``        five corners at 85 °C                        ≤ 10 %       1.23 % (ff)  met
+``sensing_cell_range``          seven corners                                ≥ 4.12       2.51 (ss)    missed, open
+``sensing_cell_current``        seven corners                                85 to 115 nA 113.0 (ss)   met
+``sensing_cell_leakage``        seven corners at 85 °C                        ≤ 10 %       1.23 % (ff)  met
 ``sensing_cell_area``           layout                                       ≤ 8,500 µm²  6,123 µm²    met
 =============================== ============================================ ============ ============ ==================
 
@@ -590,7 +590,7 @@ Cell                           Bits   Outputs      Gates   Rows   Transistors Ar
 ``decoder_sweep_4_complement`` 4      15 + 15      36      2      116         734
 ============================== ====== ============ ======= ====== =========== =========
 
-``decoder`` drives the sensing cell's thick-oxide series switches, whose gates are high when on, as the trim study chose ("Trim study" guide, "What the decoder drives"). ``decoder_complement`` serves steering pairs, the study's rival way. All eight cells passed DRC, LVS and extraction in ``signoff run signoff/primitives.toml`` at commit aa8a969, and again at commit 7f63893.
+``decoder`` drives the sensing cell's thick-oxide series switches, whose gates are high when on, as the trim study chose ("Trim study" guide, "What the decoder drives"). ``decoder_complement`` serves steering pairs, the study's rival way. All eight cells passed DRC, LVS and extraction in ``signoff run signoff/primitives.toml`` at commit aa8a969, again at commit 7f63893, and at commit 0d4e0c0 with the sensing cell's switches as loads, which gave the same figures.
 
 Bench and results
 ~~~~~~~~~~~~~~~~~
