@@ -480,7 +480,7 @@ Sensing cell
 Row                             Condition                                    Limit        Worst        Status
 =============================== ============================================ ============ ============ ==================
 ``sensing_cell_step``           tt, each of 40 samples                       ≤ 3.9 %      3.32 %       met
-``sensing_cell_step_corners``   seven corners, 0 to 85 °C, 1.08, 1.32 V    ≤ 3.9 %      3.53 % (ff,  met
+``sensing_cell_step_corners``   seven corners, 0 to 85 °C, 1.08, 1.32 V      ≤ 3.9 %      3.53 % (ff,  met
                                                                                           85 °C, 1.08)
 ``sensing_cell_step_least``     tt, each of 40 samples                       ≥ 0.01 %     2.87 %       met
 ``sensing_cell_range``          seven corners                                ≥ 4.12       2.51 (ss)    missed, open
