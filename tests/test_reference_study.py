@@ -167,3 +167,15 @@ def test_reduced_run_matches_the_hand_reference_current(tmp_path):
         assert all(low < high for low, high in zip(found["curve"], found["curve"][1:]))
     summary = reference.summarise(result["corners"], ["tt", "ss"])
     assert summary["spread"] > 1
+
+
+def test_record_keeps_entries_and_refuses_unknown_names(tmp_path):
+    path = tmp_path / "out" / "found.json"
+    reference.record(["a"], {"a": 1, "b": 2}, "things", 1, path, lambda name: {"summary": {"name": name}}, "test")
+    found = reference.record(["b"], {"a": 1, "b": 2}, "things", 1, path, lambda name: {"summary": {"name": name}},
+                             "test")
+    assert sorted(found) == ["a", "b"] and found["b"]["summary"] == {"name": "b"} and "commit" in found["a"]
+    with pytest.raises(LoopError, match="unknown things c"):
+        reference.record(["c"], {"a": 1}, "things", 1, path, lambda name: {}, "test")
+    with pytest.raises(LoopError, match="workers must be 1 or more"):
+        reference.record(["a"], {"a": 1}, "things", 0, path, lambda name: {}, "test")

@@ -6,7 +6,7 @@ import klayout.db as db
 
 from jerlin import devices, kit
 from jerlin.devices import DeviceSpec
-from jerlin.layout.draw import DBU, TAP_WIDTH, IMPLANT_MARGIN, Canvas, LayoutError, Rules, nm, snap_down, snap_up
+from jerlin.layout.draw import TAP_WIDTH, IMPLANT_MARGIN, LayoutError, nm, start_layout, snap_down, snap_up
 from jerlin.layout.grid import check_name
 
 # Thin-oxide gates of the least width. The kit's NMOS leaks least at the least L, 0.53 nA at ff, 85 C and
@@ -558,11 +558,7 @@ def draw_decoder(spec, cache_dir, kit_name=kit.KIT):
     """Layout of the decoder as a klayout.db.Layout whose top cell is spec.name"""
 
     spec.check(kit_name)
-    rules = Rules.read(kit_name)
-    layout = db.Layout()
-    layout.dbu = DBU
-    top = layout.create_cell(spec.name)
-    canvas = Canvas(layout, top, rules)
+    layout, top, canvas, rules = start_layout(spec.name, kit_name)
     plans = {"n": device_plan(layout, NMOS, cache_dir, kit_name), "p": device_plan(layout, PMOS, cache_dir, kit_name)}
     half = rules.wire // 2
     reach = rules.reach

@@ -7,7 +7,7 @@ import klayout.db as db
 
 from jerlin import devices, kit
 from jerlin.devices import ResistorSpec
-from jerlin.layout.draw import DBU, Canvas, LayoutError, Rules, nm, snap_down, snap_up
+from jerlin.layout.draw import LayoutError, nm, start_layout, snap_down, snap_up
 from jerlin.layout.grid import NET_PATTERN, RING_CLEARANCE, check_count, check_name
 
 # Metal1 beyond each head for a via, in um
@@ -107,11 +107,7 @@ def draw_divider(spec, cache_dir, kit_name=kit.KIT):
     """Layout of the divider as a klayout.db.Layout whose top cell is spec.name"""
 
     spec.check(kit_name)
-    rules = Rules.read(kit_name)
-    layout = db.Layout()
-    layout.dbu = DBU
-    top = layout.create_cell(spec.name)
-    canvas = Canvas(layout, top, rules)
+    layout, top, canvas, rules = start_layout(spec.name, kit_name)
     bar = devices.copy_cell(layout, spec.unit, cache_dir, kit_name, cell_name=f"{spec.name}_{spec.unit.name}")
     bottom_head, top_head, implant, block = head_boxes(layout, bar)
 

@@ -168,6 +168,16 @@ class Canvas:
         return outer
 
 
+def start_layout(name, kit_name=kit.KIT):
+    """An empty layout in database units of DBU with a top cell name, its canvas and the kit's wiring rules"""
+
+    rules = Rules.read(kit_name)
+    layout = db.Layout()
+    layout.dbu = DBU
+    top = layout.create_cell(name)
+    return layout, top, Canvas(layout, top, rules), rules
+
+
 def write_gds(layout, path):
     """Write GDS with no timestamps, so that a rebuild gives the same bytes"""
 

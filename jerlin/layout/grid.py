@@ -8,7 +8,7 @@ import klayout.db as db
 
 from jerlin import devices, kit
 from jerlin.devices import DeviceSpec
-from jerlin.layout.draw import DBU, TAP_WIDTH, Canvas, LayoutError, Rules, nm, snap_down, snap_up
+from jerlin.layout.draw import TAP_WIDTH, LayoutError, nm, start_layout, snap_down, snap_up
 
 # Design choices in um
 DEVICE_GAP = 1.4
@@ -390,11 +390,7 @@ def draw_grid(grid, cache_dir, kit_name=kit.KIT):
     """Layout of the grid as a klayout.db.Layout whose top cell is grid.name"""
 
     check_grid(grid)
-    rules = Rules.read(kit_name)
-    layout = db.Layout()
-    layout.dbu = DBU
-    top = layout.create_cell(grid.name)
-    canvas = Canvas(layout, top, rules)
+    layout, top, canvas, rules = start_layout(grid.name, kit_name)
 
     # Load each unit once, with the extent of its thick oxide where it has one
     cells = {}

@@ -2,15 +2,11 @@
 
 import argparse
 import dataclasses
-import json
 import os
 import sys
 from pathlib import Path
 
-import klayout.db as db
 
-from jerlin import cells
-from jerlin.characterise.report import commit
 from jerlin.devices import DeviceError, DeviceSpec
 from jerlin.layout.draw import LayoutError
 from jerlin.layout.array import ArraySpec, draw_array
@@ -146,22 +142,14 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=Path("build/reference_study"))
     options = parser.parse_args(argv)
 
+    path = options.out / "fit.json"
+
+    def measure(name):
+        results = run(ATTEMPTS[name], options.workers, options.out / "runs")
+        return {"results": results, "summary": summary(results), "area_um2": area(ATTEMPTS[name], options.out / "devices")}
+
     try:
-        unknown = [name for name in options.attempts if name not in ATTEMPTS]
-        if unknown:
-            raise LoopError(f"unknown attempts {', '.join(unknown)}; known are {', '.join(ATTEMPTS)}")
-        if options.workers < 1:
-            raise LoopError("workers must be 1 or more")
-        options.out.mkdir(parents=True, exist_ok=True)
-        path = options.out / "fit.json"
-        found = json.loads(path.read_text()) if path.is_file() else {}
-        for name in options.attempts:
-            scheme = ATTEMPTS[name]
-            results = run(scheme, options.workers, options.out / "runs")
-            found[name] = {"results": results, "summary": summary(results),
-                           "area_um2": area(scheme, options.out / "devices"), "commit": commit()}
-            path.write_text(json.dumps(found, indent=1))
-            print(f"fit: {name}: {json.dumps(found[name]['summary'])}", flush=True)
+        reference.record(options.attempts, ATTEMPTS, "attempts", options.workers, path, measure, "fit")
     except LoopError as error:
         print(f"fit: error: {error}", file=sys.stderr)
         return 1

@@ -83,6 +83,24 @@ def run_tasks(tasks, workers, label, worker=_task, study="reference"):
     return results
 
 
+def record(names, known, noun, workers, path, measure, study):
+    """Run measure(name) for each name of known in turn, keeping every entry in the JSON file at path as it comes;
+    earlier entries of other names stay"""
+
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise LoopError(f"unknown {noun} {', '.join(unknown)}; known are {', '.join(known)}")
+    if workers < 1:
+        raise LoopError("workers must be 1 or more")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    found = json.loads(path.read_text()) if path.is_file() else {}
+    for name in names:
+        found[name] = {**measure(name), "commit": commit()}
+        path.write_text(json.dumps(found, indent=1))
+        print(f"{study}: {name}: {json.dumps(found[name]['summary'])}", flush=True)
+    return found
+
+
 def corner_tasks(scheme, corners, root):
     return [(scheme, corner, "corner", TCC_TEMPS, tuple(range(loop.CODES)), (), None, HOLD_CODE, root)
             for corner in corners]

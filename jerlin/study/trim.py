@@ -177,22 +177,14 @@ def main(argv=None):
         print(f"trim: wrote {options.report}", flush=True)
         return 0
 
+    path = options.out / "trim.json"
+
+    def measure(way):
+        results = run(way, options.workers, options.out / "runs")
+        return {"results": results, "summary": summary(results), "area_um2": area(way, options.out / "devices")}
+
     try:
-        unknown = [name for name in options.ways if name not in WAYS]
-        if unknown:
-            raise LoopError(f"unknown ways {', '.join(unknown)}; known are {', '.join(WAYS)}")
-        if options.workers < 1:
-            raise LoopError("workers must be 1 or more")
-        options.out.mkdir(parents=True, exist_ok=True)
-        path = options.out / "trim.json"
-        found = json.loads(path.read_text()) if path.is_file() else {}
-        for way in options.ways:
-            results = run(way, options.workers, options.out / "runs")
-            found[way] = {"results": results, "summary": summary(results),
-                          "area_um2": area(way, options.out / "devices"), "commit": commit()}
-            path.write_text(json.dumps(found, indent=1))
-            print(f"trim: {way}: {json.dumps(found[way]['summary'])}, area {found[way]['area_um2']:.0f} um2",
-                  flush=True)
+        reference.record(options.ways, WAYS, "ways", options.workers, path, measure, "trim")
     except LoopError as error:
         print(f"trim: error: {error}", file=sys.stderr)
         return 1
