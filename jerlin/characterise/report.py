@@ -145,12 +145,14 @@ def _order(key):
     return kind, CORNERS.index(corner) if corner in CORNERS else len(CORNERS), length, drain
 
 
-def _list_table(title, header, rows, widths=None):
+def list_table(title, header, rows, widths=None):
+    """A reStructuredText list-table with one header row"""
+
     lines = [f".. list-table:: {title}", "   :header-rows: 1"]
     if widths:
         lines.append(f"   :widths: {' '.join(str(width) for width in widths)}")
     lines.append("")
-    for row in [header] + rows:
+    for row in [header, *rows]:
         lines.append(f"   * - {row[0]}")
         lines += [f"     - {cell}" for cell in row[1:]]
     return "\n".join(lines) + "\n"
@@ -172,7 +174,7 @@ def tcc_table(rows, kind, corners, length=DOCUMENT_LENGTH, drain=DOCUMENT_DRAIN)
         body.append([corner] + cells)
     title = (f"TCC in %/K of {kind}, L = {length:g} µm, VDS = {drain:g} V, {REFERENCE_TEMP} °C, "
              f"simulated / equation 11")
-    return _list_table(title, ["Corner"] + [f"{density:g} nA/sq" for density in DENSITIES], body)
+    return list_table(title, ["Corner"] + [f"{density:g} nA/sq" for density in DENSITIES], body)
 
 
 def fit_table(fitted, kinds, length=DOCUMENT_LENGTH, drain=DOCUMENT_DRAIN):
@@ -186,7 +188,7 @@ def fit_table(fitted, kinds, length=DOCUMENT_LENGTH, drain=DOCUMENT_DRAIN):
     title = f"Equation 11 at L = {length:g} µm, VDS = {drain:g} V"
     header = ["Kind", "Corner", "A", "B", "I0 (nA/sq)", "Range (nA/sq)", "RMS residual (%/K)",
               "Worst residual (%/K)"]
-    return _list_table(title, header, body)
+    return list_table(title, header, body)
 
 
 def collapse_table(rows, kind):
@@ -205,7 +207,7 @@ def collapse_table(rows, kind):
         if cells:
             body.append([corner.replace(" um", " µm")] + cells)
     title = f"Largest TCC spread in %/K across L of {kind} at {REFERENCE_TEMP} °C, worst of the four drains"
-    return _list_table(title, ["Corner"] + [f"{low:g} to {high:g} nA/sq" for low, high in DECADES], body)
+    return list_table(title, ["Corner"] + [f"{low:g} to {high:g} nA/sq" for low, high in DECADES], body)
 
 
 def ztc_table(rows, kind, drain=DOCUMENT_ZTC_DRAIN):
@@ -218,7 +220,7 @@ def ztc_table(rows, kind, drain=DOCUMENT_ZTC_DRAIN):
     title = f"ZTC gate of {kind} at {REFERENCE_TEMP} °C, VDS = {drain:g} V"
     header = ["L (um)", "Corner", "Simulated (V)", "Equation 7 (V)", "Difference (mV)", "VT (V)", "dVT/dT (mV/K)",
               "Mobility (%/K)"]
-    return _list_table(title, header, body)
+    return list_table(title, header, body)
 
 
 def mismatch_table(rows):
@@ -229,7 +231,7 @@ def mismatch_table(rows):
               "σ I/I MC (%)", "σ I/I kit (%)"]
     title = (f"Mismatch of sg13_lv_nmos at {rows[0].density:.1f} nA per square, tt, {rows[0].samples} samples, "
              f"seed {rows[0].seed}" if rows else "Mismatch")
-    return _list_table(title, header, body)
+    return list_table(title, header, body)
 
 
 def write_tables(path, study, fitted, tcc_rows, collapse_rows, ztc_rows, mismatch_rows, stamp):
@@ -267,8 +269,12 @@ def load_pyplot():
     return pyplot
 
 
-def _footer(figure, stamp):
+def _save(pyplot, figure, path, stamp, rect):
     figure.text(0.01, 0.005, f"Made by {stamp}", fontsize=7, color="0.35", ha="left", va="bottom")
+    figure.tight_layout(rect=rect)
+    figure.savefig(path, dpi=110)
+    pyplot.close(figure)
+    return path
 
 
 def plot_tcc_density(path, found, fitted, study, stamp, drain=DOCUMENT_DRAIN):
@@ -301,11 +307,7 @@ def plot_tcc_density(path, found, fitted, study, stamp, drain=DOCUMENT_DRAIN):
     figure.suptitle(f"TCC against density at {REFERENCE_TEMP} °C, |VDS| = {drain:g} V, W = 10 µm: points by the "
                     f"central difference over ±{STEP_KELVIN} K, lines by equation 11 (dashed outside the fit's range)",
                     fontsize=10)
-    _footer(figure, stamp)
-    figure.tight_layout(rect=(0, 0.02, 1, 0.96))
-    figure.savefig(path, dpi=110)
-    pyplot.close(figure)
-    return path
+    return _save(pyplot, figure, path, stamp, (0, 0.02, 1, 0.96))
 
 
 def plot_tcc_temperature(path, found, fitted, study, stamp, length=DOCUMENT_LENGTH, drain=DOCUMENT_DRAIN):
@@ -329,11 +331,7 @@ def plot_tcc_temperature(path, found, fitted, study, stamp, length=DOCUMENT_LENG
         axis.grid(True, linewidth=0.3)
         axis.legend(fontsize=7)
     figure.suptitle("TCC against temperature at fixed density: points simulated, lines equation 11", fontsize=10)
-    _footer(figure, stamp)
-    figure.tight_layout(rect=(0, 0.03, 1, 0.95))
-    figure.savefig(path, dpi=110)
-    pyplot.close(figure)
-    return path
+    return _save(pyplot, figure, path, stamp, (0, 0.03, 1, 0.95))
 
 
 def plot_ztc(path, found, ztc_rows, study, stamp, length=DOCUMENT_LENGTH, drain=DOCUMENT_ZTC_DRAIN):
@@ -361,8 +359,4 @@ def plot_ztc(path, found, ztc_rows, study, stamp, length=DOCUMENT_LENGTH, drain=
         axis.grid(True, linewidth=0.3)
         axis.legend(fontsize=7)
     figure.suptitle("ZTC: circles where the simulated TCC crosses zero, x where equation 7 puts it", fontsize=10)
-    _footer(figure, stamp)
-    figure.tight_layout(rect=(0, 0.03, 1, 0.95))
-    figure.savefig(path, dpi=110)
-    pyplot.close(figure)
-    return path
+    return _save(pyplot, figure, path, stamp, (0, 0.03, 1, 0.95))

@@ -6,7 +6,7 @@ import math
 import sys
 from pathlib import Path
 
-from jerlin.characterise.report import commit
+from jerlin.characterise.report import commit, list_table
 from jerlin.study import figures, loop, reference
 from jerlin.study.loop import LoopError
 
@@ -48,15 +48,6 @@ def scheme_summary(result):
             "needed": figures.needed_range(typical["spread"], sigma), "tcc_tt": corners["tt"]["tcc_pct_per_k"]}
 
 
-def _table(title, header, rows, widths):
-    lines = [f".. list-table:: {title}", "   :header-rows: 1", f"   :widths: {' '.join(str(width) for width in widths)}",
-             ""]
-    for row in [header, *rows]:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return "\n".join(lines) + "\n"
-
-
 def schemes_table(results, summaries):
     rows = []
     for name, result in results.items():
@@ -71,7 +62,7 @@ def schemes_table(results, summaries):
     header = ["Scheme", "M1, strings × unit", "k", "Spread, kit corners", "Spread, typical cross",
               "Spread, opposed cross", "TCC at tt (%/K)", "Worst TCC (%/K)", "σ, 40 seeds (%)",
               "Range needed", "Range, a code spare"]
-    return _table("Schemes against the budget", header, rows, [8, 14, 6, 7, 7, 7, 7, 10, 7, 7, 7])
+    return list_table("Schemes against the budget", header, rows, [8, 14, 6, 7, 7, 7, 7, 10, 7, 7, 7])
 
 
 def corner_table(name, result, fits):
@@ -88,8 +79,8 @@ def corner_table(name, result, fits):
                      f"{equation_11(fits, process, found['density_na']):.3f}"])
     header = ["Corner", "VGS1 (mV)", "Iref (nA)", "Ratio, code 0", "Ratio, code 15", "Ratio, code 31",
               "Code for the target", "Sense density (nA/sq)", "TCC, ±1 K (%/K)", "TCC, equation 11 (%/K)"]
-    return _table(f"Scheme {name}, target ratio {summary['target']:.4f}", header, rows,
-                  [10, 7, 7, 7, 7, 7, 7, 8, 8, 8])
+    return list_table(f"Scheme {name}, target ratio {summary['target']:.4f}", header, rows,
+                      [10, 7, 7, 7, 7, 7, 7, 8, 8, 8])
 
 
 def mismatch_table(results):
@@ -98,8 +89,8 @@ def mismatch_table(results):
         found = result["mismatch"]
         rows.append([f"``{name}``", *(f"{found[group]['sigma_pct']:.3f}" for group in ("all", *loop.GROUPS))])
     header = ["Scheme", "All", "M1", "Divider", "Sense array", "Loop mirror and bias", "Output mirrors"]
-    return _table("σ of the ratio at tt over seeds 1 to 40 (%), one group's mismatch on at a time", header, rows,
-                  [10, 7, 7, 7, 7, 9, 9])
+    return list_table("σ of the ratio at tt over seeds 1 to 40 (%), one group's mismatch on at a time", header, rows,
+                      [10, 7, 7, 7, 7, 9, 9])
 
 
 def point_tables(point):
@@ -108,13 +99,13 @@ def point_tables(point):
              f"{point['fresh_seeds'][0]} to {point['fresh_seeds'][1]}"],
             ["mean TCC", f"{fresh['tcc_mean_pct_per_k']:.3f} %/K", "same seeds"],
             ["3σ of the TCC", f"{fresh['tcc_3sigma_pct_per_k']:.4f} %/K", "same seeds"]]
-    text = _table(f"Scheme {point['scheme']['name']}, fresh draw at tt", ["Figure", "Value", "Run"], rows,
-                  [12, 8, 16])
+    text = list_table(f"Scheme {point['scheme']['name']}, fresh draw at tt", ["Figure", "Value", "Run"], rows,
+                      [12, 8, 16])
     rows = [[f"``{name}``", found["unit"], f"{found['gate_area_um2']:.0f}", f"{found['mirror_sigma_pct']:.3f}",
              f"{found['loop_sigma_pct']:.3f}"] for name, found in point["mirrors"].items()]
     header = ["Mirror", "Unit", "Gate area a side (µm²)", "σ of the mirror alone at 0.1 µA (%)",
               "σ of the ratio, both mirrors' mismatch on (%)"]
-    return text + "\n" + _table("Output mirror sizes, 40 seeds at tt", header, rows, [12, 12, 8, 10, 10])
+    return text + "\n" + list_table("Output mirror sizes, 40 seeds at tt", header, rows, [12, 12, 8, 10, 10])
 
 
 def attempts_table(found):
@@ -129,7 +120,7 @@ def attempts_table(found):
                      settle, f"{summary['current_largest_ua']:.2f} µA ({summary['current_largest_at']})", f"{area:,.0f}"])
     header = ["Attempt", "Least margin", "Points short", "Worst supply change", "Slowest settling after the kick",
               "Largest supply current", "Area of the loop's devices (µm²)"]
-    return _table("Attempts of part two", header, rows, [8, 16, 6, 12, 12, 12, 8])
+    return list_table("Attempts of part two", header, rows, [8, 16, 6, 12, 12, 12, 8])
 
 
 def margins_table(name, attempt):
@@ -141,21 +132,21 @@ def margins_table(name, attempt):
             if label not in least or value < least[label][0]:
                 least[label] = (value, point)
     rows = [[label, f"{1000 * value:.0f}", point] for label, (value, point) in sorted(least.items(), key=lambda item: item[1][0])]
-    return _table(f"Attempt {name}: least VDS margin over saturation at 1.08 V", ["Device", "Margin (mV)",
-                  "Where (process, rppd, °C, code)"], rows, [14, 6, 14])
+    return list_table(f"Attempt {name}: least VDS margin over saturation at 1.08 V", ["Device", "Margin (mV)",
+                      "Where (process, rppd, °C, code)"], rows, [14, 6, 14])
 
 
 def supply_table(name, attempt):
     rows = [[point, f"{change:+.3f}", f"{1e6 * currents[0]:.2f}", f"{1e6 * currents[1]:.2f}"]
             for point, (change, currents) in attempt["results"]["supply"].items()]
-    return _table(f"Attempt {name}: ratio change from 1.08 to 1.32 V at code 15", ["Process and °C", "Change (%)",
-                  "Supply at 1.08 V (µA)", "Supply at 1.32 V (µA)"], rows, [10, 8, 8, 8])
+    return list_table(f"Attempt {name}: ratio change from 1.08 to 1.32 V at code 15", ["Process and °C", "Change (%)",
+                      "Supply at 1.08 V (µA)", "Supply at 1.32 V (µA)"], rows, [10, 8, 8, 8])
 
 
 def area_table(name, attempt):
     rows = [[f"``{cell}``", f"{value:,.0f}"] for cell, value in attempt["area_um2"].items()]
     rows.append(["all", f"{sum(attempt['area_um2'].values()):,.0f}"])
-    return _table(f"Attempt {name}: devices drawn with the library", ["Array", "Area (µm²)"], rows, [14, 8])
+    return list_table(f"Attempt {name}: devices drawn with the library", ["Array", "Area (µm²)"], rows, [14, 8])
 
 
 def final_loop(fitted):
