@@ -28,3 +28,17 @@ def refused_unbuilt(tmp_path, monkeypatch):
         assert not (tmp_path / "cache").exists() or not any((tmp_path / "cache").glob("*.gds"))
 
     return check
+
+
+@pytest.fixture
+def signoff_inputs(monkeypatch):
+    """Point a bench at a header, a netlist and a run folder as signoff does, and at a supply when given"""
+
+    def point(header, netlist, folder, vdd=None):
+        monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+        monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+        monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+        if vdd is not None:
+            monkeypatch.setenv("SIGNOFF_VDD", str(vdd))
+
+    return point

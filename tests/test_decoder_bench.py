@@ -28,13 +28,6 @@ def _header(folder, corner="tt", temp=27):
     return path
 
 
-def _signoff(monkeypatch, header, netlist, folder):
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-
-
 def _ideal(spec, vdd=VDD):
     """Printed values of a perfect decoder: every output at its rail, 10 nA at every code"""
 
@@ -165,8 +158,8 @@ def test_an_array_without_the_segment_fails():
         decoder.loads(SMALL, short)
 
 
-def test_garbled_and_missing_values_fail(tmp_path, monkeypatch, capsys, netlists):
-    _signoff(monkeypatch, _header(tmp_path), netlists["small"], tmp_path)
+def test_garbled_and_missing_values_fail(tmp_path, monkeypatch, capsys, netlists, signoff_inputs):
+    signoff_inputs(_header(tmp_path), netlists["small"], tmp_path, vdd=VDD)
     monkeypatch.setattr(decoder, "reference_spec", lambda *arguments: SMALL)
     good = _log(_ideal(SMALL))
     for case, log in (("no output", ""), ("one value missing", good.replace("c02_t1 =", "c02_x1 =")),
@@ -182,18 +175,18 @@ def test_garbled_and_missing_values_fail(tmp_path, monkeypatch, capsys, netlists
     assert "wrong_outputs = 0" in capsys.readouterr().out
 
 
-def test_missing_netlist_and_supply_fail(tmp_path, monkeypatch, capsys, netlists):
-    _signoff(monkeypatch, _header(tmp_path), tmp_path / "absent.spice", tmp_path)
+def test_missing_netlist_and_supply_fail(tmp_path, monkeypatch, capsys, netlists, signoff_inputs):
+    signoff_inputs(_header(tmp_path), tmp_path / "absent.spice", tmp_path, vdd=VDD)
     assert decoder.main(["decoder"]) == 1
     assert "missing input" in capsys.readouterr().err
-    _signoff(monkeypatch, _header(tmp_path), netlists["decoder"], tmp_path)
+    signoff_inputs(_header(tmp_path), netlists["decoder"], tmp_path, vdd=VDD)
     monkeypatch.delenv("SIGNOFF_VDD")
     assert decoder.main(["decoder"]) == 1
     assert "SIGNOFF_VDD unset" in capsys.readouterr().err
 
 
-def test_cell_must_be_a_decoder(tmp_path, monkeypatch, capsys):
-    _signoff(monkeypatch, _header(tmp_path), tmp_path / "absent.spice", tmp_path)
+def test_cell_must_be_a_decoder(tmp_path, capsys, signoff_inputs):
+    signoff_inputs(_header(tmp_path), tmp_path / "absent.spice", tmp_path, vdd=VDD)
     assert decoder.main(["divider_small"]) == 1
     assert "not a decoder" in capsys.readouterr().err
 

@@ -36,12 +36,6 @@ def _header(folder, corner="typ", seed=1, mismatch=False):
     return path
 
 
-def _signoff(monkeypatch, header, netlist, folder):
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-
-
 BAD_DIVIDERS = [
     ("width below Rppd.a", _with(unit=ResistorSpec(0.49, 2.0)), DeviceError, r"below the kit minimum .*Rppd\.a"),
     ("length below Rppd.e", _with(unit=ResistorSpec(0.5, 0.49)), DeviceError, r"below the kit minimum .*Rppd\.e"),
@@ -138,10 +132,10 @@ def test_figures_refuse_a_reversed_current():
         divider.figures_from(SMALL, values)
 
 
-def test_garbled_and_missing_values_fail(tmp_path, monkeypatch, capsys):
+def test_garbled_and_missing_values_fail(tmp_path, monkeypatch, capsys, signoff_inputs):
     netlist = write_netlist(SMALL, tmp_path / "small.spice")
     header = _header(tmp_path)
-    _signoff(monkeypatch, header, netlist, tmp_path)
+    signoff_inputs(header, netlist, tmp_path)
     monkeypatch.setattr(divider, "divider_spec", lambda name: SMALL)
     for log in ("current = 1e-6\ncurrent_0 = 1e-6\ncurrent_1 = nan\nratio_low = 0.25\nratio_high = 0.75\n",
                 "current = 1e-6\nratio_low = 0.25\n", ""):
@@ -150,14 +144,14 @@ def test_garbled_and_missing_values_fail(tmp_path, monkeypatch, capsys):
         assert "divider: error:" in capsys.readouterr().err
 
 
-def test_missing_netlist_fails(tmp_path, monkeypatch, capsys):
-    _signoff(monkeypatch, _header(tmp_path), tmp_path / "absent.spice", tmp_path)
+def test_missing_netlist_fails(tmp_path, capsys, signoff_inputs):
+    signoff_inputs(_header(tmp_path), tmp_path / "absent.spice", tmp_path)
     assert divider.main(["divider_small"]) == 1
     assert "missing input" in capsys.readouterr().err
 
 
-def test_cell_must_be_a_known_divider(tmp_path, monkeypatch, capsys):
-    _signoff(monkeypatch, _header(tmp_path), tmp_path / "absent.spice", tmp_path)
+def test_cell_must_be_a_known_divider(tmp_path, capsys, signoff_inputs):
+    signoff_inputs(_header(tmp_path), tmp_path / "absent.spice", tmp_path)
     assert divider.main(["sense_array"]) == 1
     assert "not a divider" in capsys.readouterr().err
 

@@ -29,13 +29,6 @@ def _header(folder, library="mos_tt", temp=27, vdd=1.2):
     return path
 
 
-def _signoff(monkeypatch, header, netlist, folder, vdd="1.2"):
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    monkeypatch.setenv("SIGNOFF_VDD", vdd)
-
-
 def _no_run(*arguments, **options):
     raise AssertionError("the bench ran ngspice before refusing its input")
 
@@ -92,8 +85,8 @@ def test_compliance_only_on_cascoded_pmos():
         mirror.check_compliance(cells.reference()["mirror_sweep_pmos_wide"], 0.45)
 
 
-def test_main_refuses_before_any_run(tmp_path, monkeypatch, capsys):
-    _signoff(monkeypatch, tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path)
+def test_main_refuses_before_any_run(tmp_path, monkeypatch, capsys, signoff_inputs):
+    signoff_inputs(tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path, vdd=1.2)
     monkeypatch.setattr(mirror.spice, "run", _no_run)
     for argv, says in ((["mirror_nmos", "--currents", "1e-6", "10.001e-6"], "outside"),
                        (["mirror_nmos", "--currents", "0"], "outside"),
@@ -128,19 +121,19 @@ def test_bench_outside_signoff_fails(monkeypatch, capsys):
     assert "not run by signoff" in capsys.readouterr().err
 
 
-def test_missing_header_or_netlist_fails(tmp_path, monkeypatch, capsys, netlists):
+def test_missing_header_or_netlist_fails(tmp_path, capsys, netlists, signoff_inputs):
     header = _header(tmp_path)
     for missing_header, missing_netlist in ((True, False), (False, True)):
         print(f"mirror: header missing {missing_header}, netlist missing {missing_netlist}", flush=True)
-        _signoff(monkeypatch, tmp_path / "absent.spice" if missing_header else header,
-                 tmp_path / "absent.spice" if missing_netlist else netlists["mirror_nmos"], tmp_path)
+        signoff_inputs(tmp_path / "absent.spice" if missing_header else header,
+                       tmp_path / "absent.spice" if missing_netlist else netlists["mirror_nmos"], tmp_path, vdd=1.2)
         assert mirror.main(["mirror_nmos", "--currents", "1e-6"]) == 1
         assert "missing input" in capsys.readouterr().err
 
 
-def test_garbled_value_fails(tmp_path, monkeypatch, capsys, netlists):
+def test_garbled_value_fails(tmp_path, monkeypatch, capsys, netlists, signoff_inputs):
     header = _header(tmp_path)
-    _signoff(monkeypatch, header, netlists["mirror_nmos"], tmp_path)
+    signoff_inputs(header, netlists["mirror_nmos"], tmp_path, vdd=1.2)
     for log, says in (("ratio_1 = 4.01\nratio_2 = 3.9.9\n", "not a number"),
                       ("ratio_1 = 4.01\nratio_2 = inf\n", "not a finite"),
                       ("ratio_1 = 4.01\n", "0 times")):
@@ -152,12 +145,12 @@ def test_garbled_value_fails(tmp_path, monkeypatch, capsys, netlists):
         assert f"{mirror.NAME}: error: " in capsys.readouterr().err
 
 
-def test_failing_deck_fails(tmp_path, monkeypatch, capsys):
+def test_failing_deck_fails(tmp_path, capsys, signoff_inputs):
     print("mirror: netlist without the subcircuit", flush=True)
     netlist = tmp_path / "empty.spice"
     netlist.write_text("* no subcircuit here\n")
     header = _header(tmp_path)
-    _signoff(monkeypatch, header, netlist, tmp_path)
+    signoff_inputs(header, netlist, tmp_path, vdd=1.2)
     with pytest.raises(SpiceError):
         mirror.measure(cells.MIRROR_OUTPUT, header, netlist, tmp_path, [1e-6])
     assert mirror.main(["mirror_output", "--currents", "1e-6", "--compliance"]) == 1
@@ -173,9 +166,9 @@ def test_nmos_ratio_is_four(tmp_path, netlists):
     assert figures["error_high_pct"] == pytest.approx(0, abs=2)
 
 
-def test_output_ratio_is_one(tmp_path, monkeypatch, capsys, netlists):
+def test_output_ratio_is_one(tmp_path, capsys, netlists, signoff_inputs):
     print("mirror: mirror_output command line at 0.4 and 1 uA, tt, mismatch off", flush=True)
-    _signoff(monkeypatch, _header(tmp_path), netlists["mirror_output"], tmp_path)
+    signoff_inputs(_header(tmp_path), netlists["mirror_output"], tmp_path, vdd=1.2)
     assert mirror.main(["mirror_output", "--currents", "0.4e-6", "1e-6", "--compliance"]) == 0
     figures = _printed(capsys.readouterr().out)
     print(f"mirror: {figures}", flush=True)

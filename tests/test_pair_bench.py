@@ -25,12 +25,6 @@ def _header(folder, library, seed=1, temp=27, vdd=1.2):
     return path
 
 
-def _signoff(monkeypatch, header, netlist, folder):
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-
-
 def _no_run(*arguments, **options):
     raise AssertionError("the bench ran ngspice before refusing its input")
 
@@ -70,8 +64,8 @@ def test_cell_must_be_a_known_pair():
         pair.pair_spec("mirror_nmos")
 
 
-def test_main_refuses_before_any_run(tmp_path, monkeypatch, capsys):
-    _signoff(monkeypatch, tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path)
+def test_main_refuses_before_any_run(tmp_path, monkeypatch, capsys, signoff_inputs):
+    signoff_inputs(tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path)
     monkeypatch.setattr(pair.spice, "run", _no_run)
     for argv, says in ((["pair_reference", "--current", "10.001e-6"], "outside"),
                        (["pair_reference", "--current", "0"], "outside"),
@@ -94,19 +88,19 @@ def test_bench_outside_signoff_fails(monkeypatch, capsys):
     assert "not run by signoff" in capsys.readouterr().err
 
 
-def test_missing_header_or_netlist_fails(tmp_path, monkeypatch, capsys, reference_netlist):
+def test_missing_header_or_netlist_fails(tmp_path, capsys, reference_netlist, signoff_inputs):
     header = _header(tmp_path, "mos_tt")
     for missing_header, missing_netlist in ((True, False), (False, True)):
         print(f"pair: header missing {missing_header}, netlist missing {missing_netlist}", flush=True)
-        _signoff(monkeypatch, tmp_path / "absent.spice" if missing_header else header,
-                 tmp_path / "absent.spice" if missing_netlist else reference_netlist, tmp_path)
+        signoff_inputs(tmp_path / "absent.spice" if missing_header else header,
+                       tmp_path / "absent.spice" if missing_netlist else reference_netlist, tmp_path)
         assert pair.main(["pair_reference"]) == 1
         assert "missing input" in capsys.readouterr().err
 
 
-def test_garbled_value_fails(tmp_path, monkeypatch, capsys, reference_netlist):
+def test_garbled_value_fails(tmp_path, monkeypatch, capsys, reference_netlist, signoff_inputs):
     header = _header(tmp_path, "mos_tt")
-    _signoff(monkeypatch, header, reference_netlist, tmp_path)
+    signoff_inputs(header, reference_netlist, tmp_path)
     for log, says in (("offset_mv = 0.12x\nvgs_mv = 375\n", "not a number"),
                       ("offset_mv = nan\nvgs_mv = 375\n", "not a finite"),
                       ("vgs_mv = 375\n", "0 times")):
@@ -118,20 +112,20 @@ def test_garbled_value_fails(tmp_path, monkeypatch, capsys, reference_netlist):
         assert f"{pair.NAME}: error: " in capsys.readouterr().err
 
 
-def test_failing_deck_fails(tmp_path, monkeypatch, capsys):
+def test_failing_deck_fails(tmp_path, capsys, signoff_inputs):
     print("pair: netlist without the subcircuit", flush=True)
     netlist = tmp_path / "empty.spice"
     netlist.write_text("* no subcircuit here\n")
-    _signoff(monkeypatch, _header(tmp_path, "mos_tt"), netlist, tmp_path)
+    signoff_inputs(_header(tmp_path, "mos_tt"), netlist, tmp_path)
     with pytest.raises(SpiceError):
         pair.measure(cells.PAIR_REFERENCE, _header(tmp_path, "mos_tt"), netlist, tmp_path)
     assert pair.main(["pair_reference"]) == 1
     assert f"{pair.NAME}: error: " in capsys.readouterr().err
 
 
-def test_bench_prints_its_figures(tmp_path, monkeypatch, capsys, reference_netlist):
+def test_bench_prints_its_figures(tmp_path, capsys, reference_netlist, signoff_inputs):
     print("pair: command line at tt, mismatch off", flush=True)
-    _signoff(monkeypatch, _header(tmp_path, "mos_tt"), reference_netlist, tmp_path)
+    signoff_inputs(_header(tmp_path, "mos_tt"), reference_netlist, tmp_path)
     assert pair.main(["pair_reference"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert set(printed) == {"offset_mv", "vgs_mv"}

@@ -30,13 +30,6 @@ def _header(folder, corner="tt", temp=27):
     return path
 
 
-def _signoff(monkeypatch, header, netlist, folder):
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-
-
 def _no_run(*arguments, **options):
     raise AssertionError("the bench ran ngspice before refusing its input")
 
@@ -159,9 +152,9 @@ def test_bench_outside_signoff_fails(monkeypatch, capsys):
     assert "not run by signoff" in capsys.readouterr().err
 
 
-def test_missing_netlist_fails(tmp_path, monkeypatch, capsys):
+def test_missing_netlist_fails(tmp_path, monkeypatch, capsys, signoff_inputs):
     print("switched: netlist path that does not exist", flush=True)
-    _signoff(monkeypatch, _header(tmp_path), tmp_path / "absent.spice", tmp_path)
+    signoff_inputs(_header(tmp_path), tmp_path / "absent.spice", tmp_path, vdd=VDD)
     monkeypatch.setattr(switched.spice, "run", _no_run)
     assert switched.main(["switched_thermometer", "--leakage"]) == 1
     error = capsys.readouterr().err
@@ -169,8 +162,8 @@ def test_missing_netlist_fails(tmp_path, monkeypatch, capsys):
     assert "missing input" in error
 
 
-def test_garbled_supply_fails(tmp_path, monkeypatch, capsys, netlists):
-    _signoff(monkeypatch, _header(tmp_path), netlists["switched_binary"], tmp_path)
+def test_garbled_supply_fails(tmp_path, monkeypatch, capsys, netlists, signoff_inputs):
+    signoff_inputs(_header(tmp_path), netlists["switched_binary"], tmp_path, vdd=VDD)
     monkeypatch.setattr(switched.spice, "run", _no_run)
     for vdd, says in (("1.2x", "not a number"), ("0", "not a supply"), ("", "SIGNOFF_VDD unset")):
         print(f"switched: SIGNOFF_VDD {vdd!r}", flush=True)
@@ -187,10 +180,10 @@ def test_log_missing_a_current_fails():
         spice.read_values(log, names)
 
 
-def test_binary_steps_match_unit_counts(tmp_path, monkeypatch, capsys, netlists):
+def test_binary_steps_match_unit_counts(tmp_path, capsys, netlists, signoff_inputs):
     # By hand, code 1 adds one unit to the base's 33 and code 31 gives 64 units
     print("switched: switched_binary command line at tt, 27 C", flush=True)
-    _signoff(monkeypatch, _header(tmp_path), netlists["switched_binary"], tmp_path)
+    signoff_inputs(_header(tmp_path), netlists["switched_binary"], tmp_path, vdd=VDD)
     assert switched.main(["switched_binary"]) == 0
     figures = _printed(capsys.readouterr().out)
     names = ["vg_mv", *(f"current_{code:02d}_na" for code in range(32)), "code15_na", "range_ratio",
@@ -216,7 +209,7 @@ def test_thermometer_first_step_matches_widths(tmp_path, netlists):
     assert first_step == pytest.approx(hand, abs=0.15)
 
 
-def test_thermometer_leakage_matches_switches(tmp_path, monkeypatch, capsys, netlists):
+def test_thermometer_leakage_matches_switches(tmp_path, capsys, netlists, signoff_inputs):
     spec = cells.SWITCHED_THERMOMETER
     header = _header(tmp_path, "ff", HOT)
 
@@ -236,7 +229,7 @@ def test_thermometer_leakage_matches_switches(tmp_path, monkeypatch, capsys, net
     # This compares against the switch's own subthreshold current. The sense devices below hold each
     # middle net near 0 V, so every switch sees about VGS = 0 and VDS = 0.25 V
     print(f"switched: switched_thermometer command line with --leakage at ff, {HOT} C", flush=True)
-    _signoff(monkeypatch, header, netlists["switched_thermometer"], tmp_path)
+    signoff_inputs(header, netlists["switched_thermometer"], tmp_path, vdd=VDD)
     assert switched.main(["switched_thermometer", "--leakage"]) == 0
     figures = _printed(capsys.readouterr().out)
     print(f"switched: off {figures['off_pa']:.2f} pA against {hand * 1000:.2f} pA from {squares:.3f} squares "
