@@ -6,8 +6,8 @@ import klayout.db as db
 
 from jerlin import devices, kit
 from jerlin.devices import DeviceSpec
-from jerlin.layout.draw import TAP_WIDTH, IMPLANT_MARGIN, LayoutError, nm, start_layout, snap_down, snap_up
-from jerlin.layout.grid import check_name
+from jerlin.layout.draw import TAP_WIDTH, LayoutError, nm, start_layout, snap_down, snap_up
+from jerlin.layout.grid import check_name, pack_lanes
 
 # Thin-oxide gates of the least width. The kit's NMOS leaks least at the least L, 0.53 nA at ff, 85 C and
 # 1.32 V against 3.3 nA at L = 0.29 um, since its model gives the short device the higher threshold. The PMOS
@@ -271,20 +271,10 @@ class Chain:
 
 
 def pack(segments, space):
-    """Level of each (key, low, high) segment: the first level whose segments all end space before it starts"""
+    """Level of each (key, low, high) segment: the grid's first-fit lanes, taken from the lowest start up"""
 
-    levels = []
-    found = {}
-    for key, low, high in sorted(segments, key=lambda segment: (segment[1], segment[2], segment[0])):
-        for index, end in enumerate(levels):
-            if end + space <= low:
-                levels[index] = high
-                found[key] = index
-                break
-        else:
-            levels.append(high)
-            found[key] = len(levels) - 1
-    return found
+    ordered = sorted(segments, key=lambda segment: (segment[1], segment[2], segment[0]))
+    return pack_lanes({key: (low, high) for key, low, high in ordered}, space)
 
 
 class RowPlan:
@@ -610,11 +600,11 @@ def draw_decoder(spec, cache_dir, kit_name=kit.KIT):
                 canvas.label(name, text, x0, low + y0, x1, high + y0)
             elif kind == "tap":
                 x0, low, x1, high, implant = values
-                horizontal_tap(canvas, x0, low + y0, x1, high + y0, implant)
+                canvas.tap_strip(x0, low + y0, x1, high + y0, implant, horizontal=True)
 
         row.draw(emit)
         canvas.box("Metal1", 0, row.ntap_bottom + y0, right, row.ntap_top + y0)
-        horizontal_tap(canvas, 0, row.ptap_bottom + y0, right, row.ptap_top + y0, "pSD")
+        canvas.tap_strip(0, row.ptap_bottom + y0, right, row.ptap_top + y0, "pSD", horizontal=True)
 
     # Label the pins on the first row: inputs on their bus levels, rails at the left end
     first_row = rows[0]
@@ -642,14 +632,3 @@ def draw_decoder(spec, cache_dir, kit_name=kit.KIT):
             ends.append(y)
         canvas.box("Metal3", x - half, min(ends) - reach, x + half, max(ends) + reach)
     return layout
-
-
-def horizontal_tap(canvas, x0, y0, x1, y1, implant):
-    """Tap strip of Activ, implant, a row of contacts and Metal1 between (x0, y0) and (x1, y1)"""
-
-    margin = nm(IMPLANT_MARGIN)
-    canvas.box("Activ", x0, y0, x1, y1)
-    canvas.box("Metal1", x0, y0, x1, y1)
-    if implant:
-        canvas.box(implant, x0 - margin, y0 - margin, x1 + margin, y1 + margin)
-    canvas.contacts(x0 + margin, x1 - margin, snap_down((y0 + y1) // 2), horizontal=True)

@@ -139,12 +139,21 @@ class Canvas:
     def tap(self, x, y0, y1, implant):
         """Vertical tap strip of Activ, implant, contacts and Metal1 centred on x"""
 
-        half, margin = nm(TAP_WIDTH) // 2, nm(IMPLANT_MARGIN)
-        self.box("Activ", x - half, y0, x + half, y1)
-        self.box("Metal1", x - half, y0, x + half, y1)
+        half = nm(TAP_WIDTH) // 2
+        self.tap_strip(x - half, y0, x + half, y1, implant, horizontal=False)
+
+    def tap_strip(self, x0, y0, x1, y1, implant, horizontal):
+        """Tap strip of Activ, implant, a line of contacts along it and Metal1 between (x0, y0) and (x1, y1)"""
+
+        margin = nm(IMPLANT_MARGIN)
+        self.box("Activ", x0, y0, x1, y1)
+        self.box("Metal1", x0, y0, x1, y1)
         if implant:
-            self.box(implant, x - half - margin, y0 - margin, x + half + margin, y1 + margin)
-        self.contacts(y0 + margin, y1 - margin, x, horizontal=False)
+            self.box(implant, x0 - margin, y0 - margin, x1 + margin, y1 + margin)
+        if horizontal:
+            self.contacts(x0 + margin, x1 - margin, snap_down((y0 + y1) // 2), horizontal=True)
+        else:
+            self.contacts(y0 + margin, y1 - margin, snap_down((x0 + x1) // 2), horizontal=False)
 
     def ring(self, x0, y0, x1, y1, implant):
         """Tap ring of Activ, implant, contacts and Metal1; inner edge at (x0, y0, x1, y1)"""
