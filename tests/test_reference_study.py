@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from jerlin import cells, kit
+from jerlin import kit
 from jerlin.benches import resistor
 from jerlin.study import figures, loop, reference
 from jerlin.study.figures import FigureError
