@@ -431,7 +431,7 @@ Cell                     Bar (W × L µm)     Bars    Taps (bars from bottom)  S
 Bench and results
 ~~~~~~~~~~~~~~~~~
 
-``python3 -m jerlin.benches.divider CELL`` holds ``top`` at 0.45 V, the loop's VGS1, and ``bottom`` and ``b`` at 0 V. It prints the resistance ``resistance_kohm``, each tap's ratio and its error against its count in per cent, the worst of those errors ``tap_error_pct``, and ``tc_ppm_per_k``, (R(85 °C) − R(0 °C)) / (R(27 °C) × 85 K), from operating points at 0 and 85 °C in the same run.
+``python3 -m jerlin.benches.divider CELL`` holds ``top`` at 0.45 V, the loop's VGS1, and ``bottom`` and ``b`` at 0 V. It prints the resistance ``resistance_kohm``, each tap's ratio and its error against its count in per cent, the worst of those errors ``tap_error_pct``, and ``tc_ppm_per_k``, (R(85 °C) − R(0 °C)) / (R(27 °C) × 85 K), from operating points at 0, 85 and 27 °C in the same run. The resistance is taken at the bench's own temperature, and the TC always divides by R at 27 °C, as the row says.
 
 The rows are in signoff/primitives.limits.toml and run at tt, ss and ff and at rppd bcs and wcs with typical MOS. The divider's share of the 1 % budget for σ of the ratio is 0.3 %. The tap reaches the sense gate, so the ratio moves by VGS1·k/(n·UT) = 3.5 times the relative error of k, and the total R moves Iref one for one. Giving R 0.1 % leaves the tap √(0.3² − 0.1²)/3.5 = 0.08 % of k. All figures below are from ``signoff run signoff/primitives.toml`` at commit 6c4d9f9, on the extracted cells.
 
@@ -464,7 +464,8 @@ Figure                 Hand calculation                                         
 R                      sheet resistance × L / (W + 0.012 µm), the model's two width offsets, plus two   within 0.1 % at typical and wcs
                        contacts of 35 Ω·µm / W, for each bar
 tap ratio              bar counts, 12/44                                                                within 10 ppm
-TC of R                tc1 and tc2 on the body and tc1rc on the contacts, about 27 °C                   within 1 ppm/K
+TC of R                tc1 and tc2 on the body and tc1rc on the contacts, about 27 °C, 178.4 ppm/K at   within 1 ppm/K at 27 °C, and
+                       typical rppd; with the bench at 0 and at 85 °C too                               within 0.3 ppm/K at 0 and 85 °C
 σ of the tap ratio     the kit's local σ of rsh (1.5 % µm) and of W and L (0.01 µm^1.5) for a bar,      0.063 % against 0.058 %
                        times √((N − n)/(n N))                                                           over 40 samples, within 30 %
 ====================== ================================================================================ ==============================

@@ -26,13 +26,13 @@ def _with(**changes):
     return dataclasses.replace(SMALL, **changes)
 
 
-def _header(folder, corner="typ", seed=1, mismatch=False):
+def _header(folder, corner="typ", seed=1, mismatch=False, temp=27):
     """Header like signoff's, rppd models of one corner"""
 
     models = kit.kit_root() / "libs.tech" / "ngspice" / "models" / "cornerRES.lib"
     library = f"res_{corner}_mismatch" if mismatch else f"res_{corner}"
-    path = folder / f"header_{library}_{seed}.spice"
-    path.write_text(f"* {library} seed {seed}\n.lib {models} {library}\n.option seed={seed}\n.temp 27\n")
+    path = folder / f"header_{library}_{seed}_{temp:g}.spice"
+    path.write_text(f"* {library} seed {seed}\n.lib {models} {library}\n.option seed={seed}\n.temp {temp:g}\n")
     return path
 
 
@@ -127,7 +127,8 @@ def test_temperature_coefficient_matches_hand_and_refuses_bad_resistances():
 
 
 def test_figures_refuse_a_reversed_current():
-    values = {"current": -1e-6, "current_0": 1e-6, "current_1": 1e-6, "ratio_low": 0.25, "ratio_high": 0.75}
+    values = {"current": -1e-6, "current_0": 1e-6, "current_1": 1e-6, "current_reference": 1e-6, "ratio_low": 0.25,
+              "ratio_high": 0.75}
     with pytest.raises(BenchError, match="not positive"):
         divider.figures_from(SMALL, values)
 
@@ -137,7 +138,9 @@ def test_garbled_and_missing_values_fail(tmp_path, monkeypatch, capsys, signoff_
     header = _header(tmp_path)
     signoff_inputs(header, netlist, tmp_path)
     monkeypatch.setattr(divider, "divider_spec", lambda name: SMALL)
-    for log in ("current = 1e-6\ncurrent_0 = 1e-6\ncurrent_1 = nan\nratio_low = 0.25\nratio_high = 0.75\n",
+    for log in ("current = 1e-6\ncurrent_0 = 1e-6\ncurrent_1 = nan\ncurrent_reference = 1e-6\nratio_low = 0.25\n"
+                "ratio_high = 0.75\n",
+                "current = 1e-6\ncurrent_0 = 1e-6\ncurrent_1 = 1e-6\nratio_low = 0.25\nratio_high = 0.75\n",
                 "current = 1e-6\nratio_low = 0.25\n", ""):
         monkeypatch.setattr(spice, "run", lambda *arguments, log=log, **options: log)
         assert divider.main(["small"]) == 1
@@ -168,6 +171,20 @@ def test_bench_matches_hand_resistance_ratio_and_tc(tmp_path):
         assert figures["tap_ratio"] == pytest.approx(12 / 44, rel=1e-5)
         assert figures["tc_ppm_per_k"] == pytest.approx(resistor.temperature_coefficient_ppm(spec.unit, corner),
                                                         abs=1.0)
+
+
+def test_tc_divides_by_r_at_27_c_whatever_the_bench_temperature(tmp_path):
+    # Hand, from the kit's rppd model: body 260 x 77.1 / (0.8 + 0.006 + 0.006) = 24,687 ohm, heads 2 x 35 ohm um /
+    # 0.8 um = 87.5 ohm. (R(85) - R(0)) / (R(27) x 85 K) is (85 tc1 + 2635 tc2) / 85 = 182.4 ppm/K for the body
+    # and tc1rc = -950 ppm/K for the heads, 178.4 ppm/K by their shares. R(85) in the denominator would read 176.4.
+    spec = cells.DIVIDER_REFERENCE
+    netlist = write_netlist(spec, tmp_path / "divider_reference.spice")
+    for temp in (85, 0):
+        print(f"divider: {spec.name} schematic with the bench at {temp} C", flush=True)
+        figures = divider.measure(spec, _header(tmp_path, temp=temp), netlist, tmp_path / f"at{temp}")
+        hand = spec.units * resistor.bar_resistance(spec.unit, temp=float(temp)) / 1e3
+        assert figures["resistance_kohm"] == pytest.approx(hand, rel=1e-3)
+        assert figures["tc_ppm_per_k"] == pytest.approx(178.4, abs=0.3)
 
 
 def test_tap_sigma_matches_the_kit_matching_parameters(tmp_path):
