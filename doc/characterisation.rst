@@ -54,7 +54,7 @@ You run the full study with
 
    make characterise WORKERS=4
 
-After the set-up it runs ``python3 -m jerlin.characterise --out build/characterise --publish characterisation --workers 4``. Without WORKERS the study takes one worker for each core. Each worker runs its ngspice jobs one after another in a folder of its own, build/characterise/runs/workerN/, and each ngspice run has one thread. A line prints as each run finishes. The first run that fails, or writes a line the parser can't read, stops the study with the name of its deck, such as ``nmos_ss_l0p5_t25``, and no run is ever dropped. A kit other than ihp-sg13g2 fails before any run. The full study took under two minutes on 4 workers here.
+After the set-up it runs ``python3 -m jerlin.characterise --out build/characterise --publish characterisation --workers 4``. Without WORKERS the study takes one worker for each core. Each worker runs its ngspice jobs one after another in a folder of its own, build/characterise/runs/workerN/, and each ngspice run has one thread. A line prints as each run finishes. The first run that fails, or writes a line the parser can't read, stops the study with the name of its deck, such as ``nmos_ss_l0p5_t25``, and no run is ever dropped. A kit other than ihp-sg13g2 fails before any run.
 
 =============== ================================================================================
 Option          Meaning
@@ -93,12 +93,12 @@ Each file names the command and commit that made it on its first line, and each 
 Results
 -------
 
-Everything below but one operating point, named where it is used, comes from one run, ``python3 -m jerlin.characterise --out build/characterise --publish characterisation --workers 4`` at commit c8dcc41, the command that ``make characterise WORKERS=4`` runs after its set-up. Its outputs are the files in characterisation/, and the tables are copied from build/characterise/tables.rst of that run. The largest TCC spike from solver noise was 0.0005 %/K.
+Everything below but one operating point, named where it is used, comes from one run, ``python3 -m jerlin.characterise --out build/characterise --publish characterisation --workers 4`` at commit c8dcc41, the command that ``make characterise WORKERS=4`` runs after its set-up. Its outputs are the files in characterisation/, and the tables are copied from build/characterise/tables.rst of that run. The study stops on any TCC spike from solver noise above 0.01 %/K, so every sweep of this run stayed below it. The run's own figure for the largest spike was printed and not kept, so the guide gives none.
 
 TCC against density
 ~~~~~~~~~~~~~~~~~~~
 
-At a fixed density the NMOS TCC hardly depends on the corner. At 22.5 nA per square it is 3.30 %/K at every corner (L = 10 µm, VDS = 0.3 V, 27 °C), and at 65 nA per square 2.80 to 2.82 %/K. L = 5 µm gives the same figures within 0.01 %/K. The PMOS runs 0.7 to 1.0 %/K lower at the same density. For NMOS the two ways agree within 0.03 %/K from 10 to 30 nA per square, and in this table equation 11 runs up to 0.16 %/K high at the ends of its range. Over all 240 devices at 27 °C the two differ by at most 0.21 %/K inside the fits' ranges. A dagger (†) marks a density outside the fit's range, where equation 11 is extrapolated.
+At a fixed density the NMOS TCC hardly depends on the corner. At 22.5 nA per square it is 3.30 %/K at every corner (L = 10 µm, VDS = 0.3 V, 27 °C), and at 65 nA per square 2.80 to 2.82 %/K. L = 5 µm gives the same figures within 0.01 %/K. The PMOS runs 0.65 to 1.06 %/K lower at the same density. For NMOS the two ways agree within 0.03 %/K from 10 to 30 nA per square, and in this table equation 11 runs up to 0.165 %/K high at the ends of its range (0.17 as the table rounds it, at 100 nA per square). Over all 240 devices at 27 °C the two differ by at most 0.21 %/K inside the fits' ranges. A dagger (†) marks a density outside the fit's range, where equation 11 is extrapolated.
 
 .. list-table:: TCC in %/K of sg13_lv_nmos, L = 10 µm, VDS = 0.3 V, 27 °C, simulated / equation 11
    :header-rows: 1
@@ -152,7 +152,7 @@ At a fixed density the NMOS TCC hardly depends on the corner. At 22.5 nA per squ
      - 2.81 / 2.90
      - 2.58 / 2.73
 
-.. list-table:: TCC in %/K of sg13_lv_pmos, L = 10 µm, VDS = 0.3 V, 27 °C, simulated / equation 11
+.. list-table:: TCC in %/K of sg13_lv_pmos, L = 10 µm, \|VDS\| = 0.3 V, 27 °C, simulated / equation 11
    :header-rows: 1
 
    * - Corner
@@ -212,7 +212,7 @@ At a fixed density the NMOS TCC hardly depends on the corner. At 22.5 nA per squ
 Equation 11 fits
 ~~~~~~~~~~~~~~~~
 
-.. list-table:: Equation 11 at L = 10 µm, VDS = 0.3 V
+.. list-table:: Equation 11 at L = 10 µm, \|VDS\| = 0.3 V
    :header-rows: 1
 
    * - Kind
@@ -304,7 +304,7 @@ Equation 11 fits
      - 0.201
      - 0.419
 
-Over all 240 fits B lies between 1.10 and 1.19 for NMOS and between 1.22 and 1.33 for PMOS. The paper reports about 1.1 and 1.2 for its SOI devices. The RMS residual is 0.12 to 0.14 %/K for NMOS and 0.18 to 0.22 %/K for PMOS, and the worst point is 0.37 and 0.53 %/K off. The fits' ranges end at 84 to 146 nA per square for NMOS and at 22 to 40 nA per square for PMOS, whose weak inversion ends earlier.
+Over all 240 fits B lies between 1.10 and 1.19 for NMOS and between 1.22 and 1.33 for PMOS. The paper reports about 1.1 and 1.2 for its SOI devices. The paper measured a TCC of about 3 %/K at a drain current of 10 nA on its 10 µm long devices at 25 °C and a 3 V drain ("Temperature Sensitivity of SOI-CMOS Transistors for Use in Uncooled Thermal Sensing", Section IV). This study's sg13_lv_nmos gives 3.62 %/K at 10 nA per square, L = 10 µm, VDS = 0.3 V and 27 °C. The paper gives a current and not a density, so the two figures are a comparison, not a pass mark. The RMS residual is 0.12 to 0.14 %/K for NMOS and 0.18 to 0.22 %/K for PMOS, and the worst point is 0.37 and 0.53 %/K off. The fits' ranges end at 84 to 146 nA per square for NMOS and at 22 to 40 nA per square for PMOS, whose weak inversion ends earlier.
 
 Most of the residual comes from temperature. With constant A and B, equation 11 makes the TCC at a fixed density fall as 1/T, by 24 % from 0 to 85 °C. The simulated TCC at 22.5 nA per square (tt, L = 10 µm, 0.3 V) falls only from 3.47 to 3.01 %/K for NMOS, and stays at 2.4 %/K for PMOS. At 85 °C equation 11 gives 2.78 %/K for that NMOS against 3.01 %/K simulated. Equation 11 with device coefficients is therefore a guide to density at one temperature, and no model of the sensor over 0 to 85 °C, which the plan fits on the sensor's ratio instead.
 
@@ -395,7 +395,7 @@ At 1.2 V and 1 nA per square the 10 µm device at ff is the lowest curve, and th
 ZTC gate bias
 ~~~~~~~~~~~~~
 
-Equation 7 lands within 2.6 mV of the simulated crossing for NMOS and within 0.2 mV for PMOS, at both 0.6 and 1.2 V, at every length and corner (ztc.csv holds 1.2 V). The square law is taken where √I is steepest, 75 to 230 mV above the simulated ZTC for NMOS and within 90 mV of it for PMOS. At L = 10 µm and 0.6 V the NMOS ZTC runs from 0.364 V at ff to 0.424 V at ss, and the PMOS ZTC from 0.621 to 0.691 V.
+Equation 7 lands within 2.6 mV of the simulated crossing for NMOS and within 0.2 mV for PMOS, at both 0.6 and 1.2 V, at every length and corner (ztc.csv holds both, 0.6 and 1.2 V). The square law is taken where √I is steepest, 75 to 230 mV above the simulated ZTC for NMOS and within 90 mV of it for PMOS. At L = 10 µm and 0.6 V the NMOS ZTC runs from 0.364 V at ff to 0.424 V at ss, and the PMOS ZTC from 0.621 to 0.691 V.
 
 These devices are 10 µm wide. The threshold of the plan's narrow M1 units (0.15 to 0.3 µm) depends on their width, which this study does not sweep, so their ZTC is not in these tables.
 
@@ -407,7 +407,7 @@ These devices are 10 µm wide. The threshold of the plan's narrow M1 units (0.15
 .. list-table:: ZTC gate of sg13_lv_nmos at 27 °C, VDS = 0.6 V
    :header-rows: 1
 
-   * - L (um)
+   * - L (µm)
      - Corner
      - Simulated (V)
      - Equation 7 (V)
@@ -656,10 +656,10 @@ These devices are 10 µm wide. The threshold of the plan's narrow M1 units (0.15
      - -0.764
      - -0.673
 
-.. list-table:: ZTC gate of sg13_lv_pmos at 27 °C, VDS = 0.6 V
+.. list-table:: ZTC gate of sg13_lv_pmos at 27 °C, \|VDS\| = 0.6 V
    :header-rows: 1
 
-   * - L (um)
+   * - L (µm)
      - Corner
      - Simulated (V)
      - Equation 7 (V)

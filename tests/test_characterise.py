@@ -315,3 +315,12 @@ def test_reduced_ztc_and_mismatch_are_in_range(reduced):
 def test_collapse_of_one_length_fails(reduced):
     with pytest.raises(StudyError, match="two curves"):
         tables.collapse_rows(reduced.found)
+
+
+def test_table_titles_give_pmos_drain_as_a_magnitude_and_lengths_in_um():
+    print("characterise: table titles and headers", flush=True)
+    assert "\\|VDS\\| = 0.6 V" in report.ztc_table([], "sg13_lv_pmos")
+    assert "VDS = 0.6 V" in report.ztc_table([], "sg13_lv_nmos")
+    assert "\\|VDS\\|" not in report.ztc_table([], "sg13_lv_nmos")
+    assert "L (µm)" in report.ztc_table([], "sg13_lv_nmos")
+    assert "\\|VDS\\| = 0.3 V" in report.fit_table({}, ["sg13_lv_nmos", "sg13_lv_pmos"])

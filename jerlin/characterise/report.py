@@ -158,6 +158,12 @@ def list_table(title, header, rows, widths=None):
     return "\n".join(lines) + "\n"
 
 
+def drain_label(kinds):
+    """VDS in a table title, as a magnitude where a PMOS is in the table; escaped for reStructuredText"""
+
+    return "\\|VDS\\|" if any(kind.endswith("pmos") for kind in kinds) else "VDS"
+
+
 def tcc_table(rows, kind, corners, length=DOCUMENT_LENGTH, drain=DOCUMENT_DRAIN):
     """TCC against density at the reference temperature, simulated and by equation 11"""
 
@@ -172,7 +178,7 @@ def tcc_table(rows, kind, corners, length=DOCUMENT_LENGTH, drain=DOCUMENT_DRAIN)
                 raise StudyError(f"no TCC of {kind} {corner} at {density:g} nA per square")
             cells.append(f"{row.simulated:.2f} / {row.equation:.2f}{'' if row.inside else ' †'}")
         body.append([corner] + cells)
-    title = (f"TCC in %/K of {kind}, L = {length:g} µm, VDS = {drain:g} V, {REFERENCE_TEMP} °C, "
+    title = (f"TCC in %/K of {kind}, L = {length:g} µm, {drain_label([kind])} = {drain:g} V, {REFERENCE_TEMP} °C, "
              f"simulated / equation 11")
     return list_table(title, ["Corner"] + [f"{density:g} nA/sq" for density in DENSITIES], body)
 
@@ -185,7 +191,7 @@ def fit_table(fitted, kinds, length=DOCUMENT_LENGTH, drain=DOCUMENT_DRAIN):
             if fit is not None:
                 body.append([SHORT_NAMES[kind], corner, f"{fit.a:.3f}", f"{fit.b:.3f}", f"{fit.i0:.4g}",
                              f"{fit.low:.3g} to {fit.high:.3g}", f"{fit.rms:.3f}", f"{fit.worst:.3f}"])
-    title = f"Equation 11 at L = {length:g} µm, VDS = {drain:g} V"
+    title = f"Equation 11 at L = {length:g} µm, {drain_label(kinds)} = {drain:g} V"
     header = ["Kind", "Corner", "A", "B", "I0 (nA/sq)", "Range (nA/sq)", "RMS residual (%/K)",
               "Worst residual (%/K)"]
     return list_table(title, header, body)
@@ -217,8 +223,8 @@ def ztc_table(rows, kind, drain=DOCUMENT_ZTC_DRAIN):
             body.append([f"{row.length:g}", row.corner, f"{row.simulated:.3f}", f"{row.equation.gate:.3f}",
                          f"{row.difference_mv:+.1f}", f"{row.equation.threshold:.3f}",
                          f"{1000 * row.equation.threshold_slope:.3f}", f"{100 * row.equation.mobility_slope:.3f}"])
-    title = f"ZTC gate of {kind} at {REFERENCE_TEMP} °C, VDS = {drain:g} V"
-    header = ["L (um)", "Corner", "Simulated (V)", "Equation 7 (V)", "Difference (mV)", "VT (V)", "dVT/dT (mV/K)",
+    title = f"ZTC gate of {kind} at {REFERENCE_TEMP} °C, {drain_label([kind])} = {drain:g} V"
+    header = ["L (µm)", "Corner", "Simulated (V)", "Equation 7 (V)", "Difference (mV)", "VT (V)", "dVT/dT (mV/K)",
               "Mobility (%/K)"]
     return list_table(title, header, body)
 
