@@ -104,6 +104,8 @@ class DeviceSpec:
     def check(self):
         """Raise DeviceError for a device that can't be drawn or lies outside its model's range, naming the rule"""
 
+        if not isinstance(self.kind, str):
+            raise DeviceError(f"device kind must be a name of {', '.join(KINDS)}, not {self.kind!r}")
         if self.kind not in KINDS:
             raise DeviceError(f"unknown device {self.kind!r}: known are {', '.join(KINDS)}")
         for name, value in (("W", self.width), ("L", self.length)):

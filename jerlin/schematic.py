@@ -7,6 +7,7 @@ from jerlin.layout.decoder import GROUND, SUPPLY, DecoderSpec
 from jerlin.layout.divider import SUBSTRATE, DividerSpec
 from jerlin.layout.draw import LayoutError
 from jerlin.layout.mirror import MirrorSpec
+from jerlin.layout.names import inner_net
 from jerlin.layout.pair import PairSpec
 from jerlin.layout.switched import DUMP, SwitchedSpec
 
@@ -19,7 +20,7 @@ def device_line(name, drain, gate, source, body, unit, extra=""):
     """Kit MOS instances of one unit, total width over all fingers; a stack as one instance a device in series,
     from the drain through inner nets named after the unit"""
 
-    nets = [drain, *(f"x_{name.lower()}_{index}" for index in range(1, unit.stack)), source]
+    nets = [drain, *(inner_net(name, index) for index in range(1, unit.stack)), source]
     tail = f" {extra}" if extra else ""
     suffixes = [""] if unit.stack == 1 else [f"S{index + 1}" for index in range(unit.stack)]
     return "\n".join(f"X{name}{suffix} {upper} {gate} {lower} {body} {unit.kind} "
@@ -83,14 +84,16 @@ def switched_netlist(spec):
     spec.check()
     lines = [f"* {spec.name}: switched array of {spec.unit.kind} behind {spec.switch_kind} switches",
              f".subckt {spec.name} {' '.join(spec.ports)}"]
-    for index, (name, device) in enumerate(spec.sense_devices()):
-        lines.append(device_line(f"M{index + 1}", f"m_{name}", "g", "s", "b", device))
-    for index, (name, device) in enumerate(spec.switch_parts()):
-        lines.append(device_line(f"MS{index + 1}", "d", spec.gate(name), f"m_{name}", "b", device))
-    for index, (name, device) in enumerate(spec.dump_parts()):
-        lines.append(device_line(f"MD{index + 1}", DUMP, spec.complement(name), f"m_{name}", "b", device))
-    for index, device in enumerate(spec.dummies()):
-        lines.append(device_line(f"D{index + 1}", "s", "s", "s", "b", device))
+    for instance, role, name, device in spec.instances():
+        if role == "sense":
+            nets = (spec.middle(name), "g", "s")
+        elif role == "switch":
+            nets = ("d", spec.gate(name), spec.middle(name))
+        elif role == "dump":
+            nets = (DUMP, spec.complement(name), spec.middle(name))
+        else:
+            nets = ("s", "s", "s")
+        lines.append(device_line(instance, *nets, "b", device))
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 

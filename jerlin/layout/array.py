@@ -5,8 +5,9 @@ from dataclasses import dataclass, field
 from jerlin import kit
 from jerlin.devices import DeviceSpec
 from jerlin.layout.draw import LayoutError
-from jerlin.layout.grid import (Grid, Place, check_count, check_name, check_reach, check_segment_name, check_unit, draw_grid,
-                                dummy_count)
+from jerlin.layout.grid import (Grid, Place, check_count, check_name, check_pairs, check_reach, check_segment_name,
+                                check_unit, draw_grid, dummy_count)
+from jerlin.layout.names import check_clashes
 
 RESERVED_NETS = ("g", "s", "b", "sub")
 
@@ -22,12 +23,16 @@ class ArraySpec:
     segments: tuple = field(default_factory=tuple)
 
     def check(self, kit_name=kit.KIT):
-        """Raise LayoutError or DeviceError for an array that can't be drawn"""
+        """Raise LayoutError, DeviceError or KitError for an array that can't be drawn"""
+
+        # Refuse another kit, or one that is not installed
+        kit.kit_root(kit_name)
 
         check_name(self.name)
         check_unit(self.unit)
         check_count("rows", self.rows)
         check_count("columns", self.columns)
+        check_pairs("segments", self.segments, "(name, units)")
         if not self.segments:
             raise LayoutError("the segment list is empty")
         names = []
@@ -46,6 +51,7 @@ class ArraySpec:
             raise LayoutError(f"segments add up to {total} units, the array holds "
                               f"{self.rows} x {self.columns} = {self.rows * self.columns}")
         check_reach(self.unit, kit_name)
+        check_clashes(self.name, self.ports, {}, self.grid().cells())
         return self
 
     @property

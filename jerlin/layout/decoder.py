@@ -7,7 +7,8 @@ import klayout.db as db
 from jerlin import devices, kit
 from jerlin.devices import DeviceSpec
 from jerlin.layout.draw import TAP_WIDTH, LayoutError, nm, start_layout, snap_down, snap_up
-from jerlin.layout.grid import check_name, pack_lanes
+from jerlin.layout.grid import check_flag, check_name, pack_lanes
+from jerlin.layout.names import check_clashes
 
 # Thin-oxide gates of the least width. The kit's NMOS leaks least at the least L, 0.53 nA at ff, 85 C and
 # 1.32 V against 3.3 nA at L = 0.29 um, since its model gives the short device the higher threshold. The PMOS
@@ -103,7 +104,10 @@ class DecoderSpec:
     complement: bool = False
 
     def check(self, kit_name=kit.KIT):
-        """Raise LayoutError or DeviceError for a decoder that can't be drawn"""
+        """Raise LayoutError, DeviceError or KitError for a decoder that can't be drawn"""
+
+        # Refuse another kit, or one that is not installed
+        kit.kit_root(kit_name)
 
         check_name(self.name)
         if not isinstance(self.bits, int) or isinstance(self.bits, bool):
@@ -114,10 +118,11 @@ class DecoderSpec:
         if self.bits > MOST_BITS:
             raise LayoutError(f"a decoder of {self.bits} bits would have {2 ** self.bits - 1} outputs: the generator "
                               f"draws {LEAST_BITS} to {MOST_BITS} bits, the sensor's trim having 5")
-        if not isinstance(self.complement, bool):
-            raise LayoutError(f"complement must be True or False, not {self.complement!r}")
+        check_flag("complement", self.complement)
         for device in self.devices:
             device.check()
+        cells = {device_cell(NMOS): "the decoder's NMOS cell", device_cell(PMOS): "the decoder's PMOS cell"}
+        check_clashes(self.name, self.ports, {}, cells)
         return self
 
     @property
@@ -240,10 +245,16 @@ class DevicePlan:
         return self.activ_half - self.half
 
 
+def device_cell(spec):
+    """Cell of one of the decoder's devices"""
+
+    return f"decoder_{spec.name}"
+
+
 def device_plan(layout, spec, cache_dir, kit_name):
     """Load a device and read its geometry; refuse one whose strips or pad sit off centre"""
 
-    cell, terminals = devices.load(layout, spec, cache_dir, kit_name, cell_name=f"decoder_{spec.name}")
+    cell, terminals = devices.load(layout, spec, cache_dir, kit_name, cell_name=device_cell(spec))
     left, right = terminals.metal2[0], terminals.metal2[-1]
     half = (right.left + right.right) // 2
     pad = terminals.gates[0]

@@ -8,7 +8,8 @@ import klayout.db as db
 from jerlin import devices, kit
 from jerlin.devices import ResistorSpec
 from jerlin.layout.draw import LayoutError, nm, start_layout, snap_down, snap_up
-from jerlin.layout.grid import NET_PATTERN, RING_CLEARANCE, check_count, check_name
+from jerlin.layout.grid import NET_PATTERN, RING_CLEARANCE, check_count, check_name, check_pairs
+from jerlin.layout.names import check_clashes
 
 # Metal1 beyond each head for a via, in um
 HEAD_EXTENSION = 0.5
@@ -34,7 +35,10 @@ class DividerSpec:
     space: float = None
 
     def check(self, kit_name=kit.KIT):
-        """Raise LayoutError or DeviceError for a divider that can't be drawn"""
+        """Raise LayoutError, DeviceError or KitError for a divider that can't be drawn"""
+
+        # Refuse another kit, or one that is not installed
+        kit.kit_root(kit_name)
 
         check_name(self.name)
         if not isinstance(self.unit, ResistorSpec):
@@ -43,8 +47,7 @@ class DividerSpec:
         check_count("units", self.units, least=2)
         devices.check_size("bar space", self.bar_space(kit_name), kit.rule("Gat_b", kit_name), "Gat_b",
                            devices.RESISTOR_KIND)
-        if not isinstance(self.taps, (tuple, list)):
-            raise LayoutError(f"taps must be (name, count) pairs, not {self.taps!r}")
+        check_pairs("taps", self.taps, "(name, count)")
         names = []
         previous = 0
         for tap in self.taps:
@@ -53,7 +56,9 @@ class DividerSpec:
             name, count = tap
             if not re.fullmatch(NET_PATTERN, str(name)) or name in RESERVED_NETS:
                 raise LayoutError(f"tap name {name!r} must be lower-case and not one of {RESERVED_NETS}")
-            if not isinstance(count, int) or isinstance(count, bool) or not 0 < count < self.units:
+            if not isinstance(count, int) or isinstance(count, bool):
+                raise LayoutError(f"tap {name} must sit after a whole number of units, not {count!r}")
+            if not 0 < count < self.units:
                 raise LayoutError(f"tap {name} at {count!r} units lies outside the string of {self.units} units; "
                                   f"a tap sits after 1 to {self.units - 1} units")
             if count <= previous:
@@ -62,6 +67,12 @@ class DividerSpec:
             previous = count
         if len(set(names)) != len(names):
             raise LayoutError(f"tap names repeat: {names}")
+
+        # Keep the taps clear of the nodes that no tap names
+        tapped = {count for _, count in self.taps}
+        made = {inner_node(count): f"the inner node above bar {count}" for count in range(1, self.units)
+                if count not in tapped}
+        check_clashes(self.name, self.ports, made, {self.bar_cell: "the cell of its bar"})
         return self
 
     def bar_space(self, kit_name=kit.KIT):
@@ -71,6 +82,10 @@ class DividerSpec:
     def ports(self):
         return [TOP, *(name for name, _ in self.taps), BOTTOM, SUBSTRATE]
 
+    @property
+    def bar_cell(self):
+        return f"{self.name}_{self.unit.name}"
+
     def node(self, count):
         """Net after count units from the bottom"""
 
@@ -78,13 +93,19 @@ class DividerSpec:
             return BOTTOM
         if count == self.units:
             return TOP
-        return dict((value, name) for name, value in self.taps).get(count, f"n{count}")
+        return dict((value, name) for name, value in self.taps).get(count, inner_node(count))
 
     @property
     def ratios(self):
         """Nominal ratio of each tap, its units over all units"""
 
         return {name: count / self.units for name, count in self.taps}
+
+
+def inner_node(count):
+    """Net after count units that no tap names"""
+
+    return f"n{count}"
 
 
 def head_boxes(layout, cell):
@@ -108,7 +129,7 @@ def draw_divider(spec, cache_dir, kit_name=kit.KIT):
 
     spec.check(kit_name)
     layout, top, canvas, rules = start_layout(spec.name, kit_name)
-    bar = devices.copy_cell(layout, spec.unit, cache_dir, kit_name, cell_name=f"{spec.name}_{spec.unit.name}")
+    bar = devices.copy_cell(layout, spec.unit, cache_dir, kit_name, cell_name=spec.bar_cell)
     bottom_head, top_head, implant, block = head_boxes(layout, bar)
 
     # Place the bars, a dummy first and last

@@ -98,6 +98,18 @@ def check_count(label, value, least=1):
         raise LayoutError(f"{label} must be a whole number of {least} or more, not {value!r}")
 
 
+def check_flag(label, value):
+    if not isinstance(value, bool):
+        raise LayoutError(f"{label} must be True or False, not {value!r}")
+
+
+def check_pairs(label, value, form):
+    """Refuse pairs that come in anything but a tuple or a list"""
+
+    if not isinstance(value, (tuple, list)):
+        raise LayoutError(f"{label} must be a tuple or list of {form} pairs, not a {type(value).__name__}")
+
+
 @dataclass(frozen=True)
 class Place:
     """Nets of one place, and its unit where it differs from the grid's"""
@@ -131,6 +143,11 @@ class Grid:
         """Name of a unit's cell inside the grid, never the grid's own"""
 
         return f"{self.name}_{unit.name}"
+
+    def cells(self):
+        """Cell of each unit, with what it is"""
+
+        return {self.unit_cell(unit): f"the cell of unit {unit.name}" for unit in self.units()}
 
     def is_dummy(self, place):
         return place.drain == place.gate == place.source == self.dummy

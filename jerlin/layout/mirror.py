@@ -5,7 +5,9 @@ from dataclasses import dataclass
 from jerlin import kit
 from jerlin.devices import DeviceSpec
 from jerlin.layout.draw import LayoutError
-from jerlin.layout.grid import Grid, Place, check_count, check_name, check_reach, check_unit, draw_grid, dummy_count
+from jerlin.layout.grid import (Grid, Place, check_count, check_flag, check_name, check_reach, check_unit, draw_grid,
+                                dummy_count)
+from jerlin.layout.names import check_clashes
 
 
 def pattern(input_units, output_units, rows):
@@ -50,7 +52,10 @@ class MirrorSpec:
     cascode: bool = False
 
     def check(self, kit_name=kit.KIT):
-        """Raise LayoutError or DeviceError for a mirror that can't be drawn"""
+        """Raise LayoutError, DeviceError or KitError for a mirror that can't be drawn"""
+
+        # Refuse another kit, or one that is not installed
+        kit.kit_root(kit_name)
 
         check_name(self.name)
         check_count("input units", self.input_units)
@@ -59,10 +64,11 @@ class MirrorSpec:
         total = self.input_units + self.output_units
         if total % self.rows:
             raise LayoutError(f"{self.name}: {total} units do not fill {self.rows} rows")
-        if not isinstance(self.cascode, bool):
-            raise LayoutError(f"{self.name}: cascode must be True or False, not {self.cascode!r}")
+        check_flag("cascode", self.cascode)
         check_unit(self.unit)
         check_reach(self.unit, kit_name)
+        middles = {net: "a middle net of the cascode" for net in self.nets if net not in self.ports}
+        check_clashes(self.name, self.ports, middles, self.grid().cells())
         return self
 
     @property

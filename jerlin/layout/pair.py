@@ -7,6 +7,7 @@ from jerlin.devices import DeviceSpec
 from jerlin.layout.draw import LayoutError
 from jerlin.layout.grid import (Grid, Place, centroid, check_count, check_name, check_reach, check_unit, draw_grid,
                                dummy_count)
+from jerlin.layout.names import check_clashes
 
 NETS = ("s", "ga", "gb", "da", "db")
 
@@ -33,7 +34,10 @@ class PairSpec:
     rows: int
 
     def check(self, kit_name=kit.KIT):
-        """Raise LayoutError or DeviceError for a pair that can't be drawn"""
+        """Raise LayoutError, DeviceError or KitError for a pair that can't be drawn"""
+
+        # Refuse another kit, or one that is not installed
+        kit.kit_root(kit_name)
 
         check_name(self.name)
         check_count("units", self.units, least=2)
@@ -52,6 +56,7 @@ class PairSpec:
 
         check_unit(self.unit)
         check_reach(self.unit, kit_name)
+        check_clashes(self.name, self.ports, {}, self.grid().cells())
         return self
 
     @property

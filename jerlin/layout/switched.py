@@ -7,7 +7,9 @@ from dataclasses import dataclass
 from jerlin import devices, kit
 from jerlin.devices import DeviceError, DeviceSpec
 from jerlin.layout.draw import LayoutError
-from jerlin.layout.grid import Grid, Place, check_count, check_name, check_reach, check_segment_name, check_unit, draw_grid
+from jerlin.layout.grid import (Grid, Place, check_count, check_flag, check_name, check_pairs, check_reach,
+                                check_segment_name, check_unit, draw_grid)
+from jerlin.layout.names import check_clashes, stack_nets
 
 # A thin-oxide series switch may have at most a fifth of its segment's W/L, since it leaks when off. A
 # thick-oxide one leaks far less and may take up to twice the segment's W/L (plan, "Trim switches").
@@ -53,14 +55,19 @@ class SwitchedSpec:
     base_switch: DeviceSpec = None
 
     def check(self, kit_name=kit.KIT):
-        """Raise LayoutError or DeviceError for an array that can't be drawn"""
+        """Raise LayoutError, DeviceError or KitError for an array that can't be drawn"""
+
+        # Refuse another kit, or one that is not installed
+        kit.kit_root(kit_name)
 
         check_name(self.name)
         check_unit(self.unit)
         check_count("rows", self.rows)
+        check_flag("thermometer", self.thermometer)
+        check_flag("steering", self.steering)
         if self.unit.well or self.unit.thick:
             raise LayoutError(f"{self.unit.kind}: the switched array takes thin-oxide sg13_lv_nmos sense devices only")
-        if devices.KINDS.get(self.switch_kind, {}).get("well", "") is not None:
+        if not isinstance(self.switch_kind, str) or devices.KINDS.get(self.switch_kind, {}).get("well", "") is not None:
             raise LayoutError(f"switch kind {self.switch_kind!r} must be an NMOS of "
                               f"{', '.join(kind for kind, facts in devices.KINDS.items() if facts['well'] is None)}")
         if not isinstance(self.pattern, str) or not re.fullmatch(r"[as]+", self.pattern) \
@@ -78,13 +85,20 @@ class SwitchedSpec:
         if len(parts) > room:
             raise LayoutError(f"the switches need {len(parts)} parts no wider than the widest sense device, "
                               f"the array has {room} switch places")
-        for unit in {unit.name: unit for unit in self.grid().units()}.values():
+        grid = self.grid()
+        for unit in {unit.name: unit for unit in grid.units()}.values():
             unit.check()
             check_reach(unit, kit_name)
+
+        # Keep the ports clear of the middle nets and the stacks' inner nets
+        made = {self.middle(name): f"the middle net of segment {name}" for name in self.names}
+        made.update(stack_nets((instance, device) for instance, _, _, device in self.instances()))
+        check_clashes(self.name, self.ports, made, grid.cells())
         return self
 
     def _check_segments(self):
-        if not isinstance(self.segments, (tuple, list)) or not self.segments:
+        check_pairs("segments", self.segments, "(name, units) or (name, widths)")
+        if not self.segments:
             raise LayoutError("the segment list is empty")
         names = []
         modes = set()
@@ -131,11 +145,10 @@ class SwitchedSpec:
 
     def _check_ratio(self):
         if self.base_switch is not None:
+            if isinstance(self.base_switch, DeviceSpec):
+                self.base_switch.check()
             if not isinstance(self.base_switch, DeviceSpec) or self.base_switch.well:
                 raise LayoutError(f"the base switch must be an NMOS DeviceSpec, not {self.base_switch!r}")
-            self.base_switch.check()
-        if not isinstance(self.steering, bool):
-            raise LayoutError(f"steering must be True or False, not {self.steering!r}")
         if self.switch_width is not None:
             DeviceSpec(self.switch_kind, self.switch_width, self.switch_length, stack=self.switch_stack).check()
             if not self.steering and not devices.KINDS[self.switch_kind]["thick"]:
@@ -219,6 +232,11 @@ class SwitchedSpec:
     def complement(self, name):
         return f"{name}{COMPLEMENT}"
 
+    def middle(self, name):
+        """Net between a segment's sense devices and its switches"""
+
+        return f"m_{name}"
+
     @property
     def trims(self):
         return [name for name in self.names if name != BASE]
@@ -236,7 +254,7 @@ class SwitchedSpec:
     def nets(self):
         dump = (DUMP,) if self.steering else ()
         return ("s", "g", "d", *dump, BASE_GATE, *self.trims, *self.complements,
-                *[f"m_{name}" for name in self.names])
+                *[self.middle(name) for name in self.names])
 
     def places(self):
         """Place of every sense and switch device by (row, column); spare switch places hold dummies"""
@@ -257,17 +275,18 @@ class SwitchedSpec:
             for segment, device in sense:
                 if segment == name:
                     row, index = order.pop(0)
-                    places[(row, sense_columns[index])] = Place(f"m_{name}", "g", "s", device)
+                    places[(row, sense_columns[index])] = Place(self.middle(name), "g", "s", device)
 
         # Give each switch place a part of the nearest segment in its row, switches to d before those to dump
         parts = [(name, device, "d") for name, device in self.switch_parts()]
         parts += [(name, device, DUMP) for name, device in self.dump_parts()]
         filler = min((device for _, device, _ in parts), key=lambda device: device.width)
+        segment = {self.middle(name): name for name in self.names}
         free = []
         for row in range(self.rows):
             for column in switch_columns:
                 near = sorted(sense_columns, key=lambda sense_column: (abs(sense_column - column), sense_column))
-                wanted = [places[(row, sense_column)].drain[2:] for sense_column in near]
+                wanted = [segment[places[(row, sense_column)].drain] for sense_column in near]
                 choice = next((part for name in wanted for part in parts if part[0] == name), None)
                 if choice is None:
                     free.append((row, column))
@@ -277,7 +296,7 @@ class SwitchedSpec:
 
         # Put parts left over in the free places nearest their segment's rows, then fill the rest
         for name, device, side in parts:
-            rows = [row for (row, _), place in places.items() if place.drain == f"m_{name}"]
+            rows = [row for (row, _), place in places.items() if place.drain == self.middle(name)]
             centre = sum(rows) / len(rows)
             place = min(free, key=lambda spot: (abs(spot[0] - centre), spot))
             free.remove(place)
@@ -288,13 +307,23 @@ class SwitchedSpec:
 
     def switch_place(self, name, device, side="d"):
         gate = self.complement(name) if side == DUMP else self.gate(name)
-        return Place(side, gate, f"m_{name}", device)
+        return Place(side, gate, self.middle(name), device)
 
     def grid(self):
         # Only sense devices need dummies at their ends, so an end column beside switches is left out
         ends = (self.pattern[0] == "a", self.pattern[-1] == "a")
         return Grid(self.name, self.unit, self.rows, len(self.pattern), self.places(), self.nets,
                     tuple(self.ports[:-1]), end_length=END_LENGTH, ends=ends)
+
+    def instances(self):
+        """(instance, role, segment, device) of every device in netlist order: sense devices M1 and up, switches to d
+        MS1 and up, switches to dump MD1 and up, dummies D1 and up with no segment"""
+
+        dummies = [(None, device) for device in self.dummies()]
+        groups = (("M", "sense", self.sense_devices()), ("MS", "switch", self.switch_parts()),
+                  ("MD", "dump", self.dump_parts()), ("D", "dummy", dummies))
+        return [(f"{prefix}{index + 1}", role, name, device)
+                for prefix, role, parts in groups for index, (name, device) in enumerate(parts)]
 
     def dummies(self):
         """Every dummy device of the grid and its ring, in a fixed order"""
