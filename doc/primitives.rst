@@ -25,10 +25,10 @@ Parameters
 =============== ============================================================ ==========================================
 Parameter       Meaning                                                      Checked
 =============== ============================================================ ==========================================
-``unit``        device kind, finger width W, length L, fingers, stack        see the size range below
+``unit``        device kind, finger width W, length L, fingers, stack        kind named sg13_lv_nmos, sg13_lv_pmos or sg13_hv_nmos; see the size range below
 ``rows``        active rows                                                  whole number of 1 or more
 ``columns``     active columns                                               whole number of 1 or more
-``segments``    (name, units) pairs in drain-net order                       names unique and lower-case, units add up to rows × columns
+``segments``    (name, units) pairs in drain-net order                       a tuple or list; names unique and lower-case, whole units that add up to rows × columns
 =============== ============================================================ ==========================================
 
 Size range
@@ -284,17 +284,17 @@ Parameters
 Parameter         Meaning                                                      Checked
 ================= ============================================================ ==========================================
 ``unit``          sense kind, finger width W of whole units, L, fingers, stack  ``sg13_lv_nmos`` only, the array's size range
-``segments``      (name, units) or (name, widths) pairs, one named ``base``    all of one kind, names unique, widths on the 5 nm and 10 nm grids, devices fill rows × sense columns
+``segments``      (name, units) or (name, widths) pairs, one named ``base``    a tuple or list, all of one kind, names unique and none that the array gives a net of its own, such as ``m_base`` or a stack's ``x_m1_1``, widths on the 5 nm and 10 nm grids, devices fill rows × sense columns
 ``rows``          rows of the grid                                             whole number of 1 or more
 ``pattern``       columns, ``a`` sense and ``s`` switch                        only ``a`` and ``s``, at least one of each
-``switch_kind``   ``sg13_hv_nmos`` or ``sg13_lv_nmos``                         an NMOS
+``switch_kind``   ``sg13_hv_nmos`` or ``sg13_lv_nmos``                         the name of an NMOS kind
 ``switch_length`` L of each device of a switch part in µm                      the kind's model range
 ``switch_stack``  devices in series in each switch part                        whole number of 1 or more
 ``switch_ratio``  switch W/L over segment W/L                                  above 0, at most 0.2 for thin oxide and 2 for thick oxide
 ``switch_width``  a fixed W of every switch part in µm, in place of the ratio   the kind's model range; thick oxide or steering only
-``steering``      a second switch of each trim segment to ``dump``              needs ``switch_width``; no segment named as another's complement
+``steering``      a second switch of each trim segment to ``dump``              True or False; needs ``switch_width``; no segment named as another's complement
 ``base_switch``   the base's own switch device                                 an NMOS DeviceSpec
-``thermometer``   segments after the base must grow in width                   each wider than the one before
+``thermometer``   segments after the base must grow in width                   True or False; each wider than the one before
 ================= ============================================================ ==========================================
 
 A sense width that the kit can't draw is refused with its segment and width named, before any switch is sized from it. A switch part narrower than the kind's model range allows is refused with the range named, as are switch parts that outnumber the switch places. Thick-oxide sense devices are refused, since the sensor senses in thin oxide. You get a ``LayoutError`` or ``DeviceError`` before any file is written.
@@ -398,7 +398,7 @@ Parameter   Meaning                                                      Checked
 =========== ============================================================ ==========================================
 ``unit``    bar width W and body length L in µm                          W at least 0.5 µm (Rppd.a), L at least 0.5 µm (Rppd.e), both on the 5 nm and 10 nm grids
 ``units``   bars in series                                               whole number of 2 or more
-``taps``    (name, count) pairs, count bars from the bottom              names lower-case and unique, 0 < count < units, counts rising
+``taps``    (name, count) pairs, count bars from the bottom              a tuple or list; names lower-case, unique and not ``n``\ *k* of a node that no tap names; whole counts, 0 < count < units, rising
 ``space``   poly space between bars in µm, by default Gat.b              at least Gat.b (0.18 µm)
 =========== ============================================================ ==========================================
 
