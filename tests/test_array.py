@@ -10,7 +10,7 @@ import pytest
 from jerlin import cells, devices, kit
 from jerlin.layout.array import ArraySpec, assign, draw_array
 from jerlin.layout.draw import Canvas, LayoutError, Rules, write_gds
-from jerlin.layout.grid import longest_length
+from jerlin.layout.grid import UnitPlan, longest_length
 from jerlin.devices import DeviceError, DeviceSpec, draw
 from jerlin.schematic import array_netlist, netlist, write_netlist
 
@@ -267,6 +267,21 @@ def test_stack_has_the_same_series_devices_in_schematic_and_layout(device_cache)
     activ = db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS["Activ"])))
     gates = (poly & activ).merged()
     assert gates.count() == 3 * places
+
+
+def test_dummy_tie_of_a_short_stack_clears_its_inner_strip(device_cache):
+    # At L = 0.13 um the second gate strip reaches over the source strip, and the tie once touched the inner strip
+    print("drawing a stack of two at W = 1 um and L = 0.13 um", flush=True)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    unit = DeviceSpec("sg13_lv_nmos", 1.0, 0.13, stack=2)
+    _, terminals = devices.load(layout, unit, device_cache)
+    plan = UnitPlan(terminals, Rules.read())
+    inner = next(strip.metal1 for strip in plan.strips if strip.role == "x")
+    space = round(kit.rule("M1_b") * 1000)
+    for box in plan.dummy_tie():
+        assert not box.touches(inner)
+        assert box.left - inner.right >= space or inner.left - box.right >= space or box.bottom >= inner.top + space
 
 
 def test_every_built_device_lies_inside_its_model_range():

@@ -230,9 +230,12 @@ class UnitPlan:
         middle = self.gate_bar.center().x
         source = min(sources, key=lambda strip: abs(strip.metal1.center().x - middle)).metal1
 
-        # Widen the rise to the gate strips beside it, which would leave a notch under the bar
-        left = max((gate.right for gate in self.gates if gate.right <= source.left), default=source.left)
-        right = min((gate.left for gate in self.gates if gate.left >= source.right), default=source.right)
+        # Widen the rise to the gate strips beside it, which would leave a notch under the bar. At short L a gate
+        # strip reaches over the source strip's edge, and the rise stops at that edge, clear of a stack's inner strip.
+        left = max((min(gate.right, source.left) for gate in self.gates if gate.left < source.left),
+                   default=source.left)
+        right = min((max(gate.left, source.right) for gate in self.gates if gate.right > source.right),
+                    default=source.right)
         rise = db.Box(left, source.top, right, self.gate_bar.top)
         bar = db.Box(min(source.left, self.gate_bar.left), self.gate_bar.bottom,
                      max(source.right, self.gate_bar.right), self.gate_bar.top)
