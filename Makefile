@@ -42,6 +42,7 @@ check: primitives
 	$(PYTHON) -m jerlin.checks.guard_ring build/primitives/switched_thermometer.gds
 	$(PYTHON) -m jerlin.checks.guard_ring build/primitives/switched_binary.gds
 	$(PYTHON) -m jerlin.checks.guard_ring build/primitives/sensing_cell.gds
+	$(PYTHON) -m jerlin.checks.guard_ring build/primitives/group_nmos.gds
 
 signoff: check
 	$(SIGNOFF) run signoff/primitives.toml 2>&1 | tee build/signoff_primitives.txt

@@ -11,13 +11,14 @@ from jerlin.layout.array import ArraySpec, draw_array
 from jerlin.layout.decoder import DecoderSpec, draw_decoder
 from jerlin.layout.divider import DividerSpec, draw_divider
 from jerlin.layout.draw import LayoutError, write_gds
+from jerlin.layout.group import GroupSpec, draw_group
 from jerlin.layout.mirror import MirrorSpec, draw_mirror
 from jerlin.layout.pair import PairSpec, draw_pair
 from jerlin.layout.switched import SwitchedSpec, draw_switched
 from jerlin.schematic import write_netlist
 
 DRAWERS = {ArraySpec: draw_array, PairSpec: draw_pair, MirrorSpec: draw_mirror, SwitchedSpec: draw_switched,
-           DividerSpec: draw_divider, DecoderSpec: draw_decoder}
+           DividerSpec: draw_divider, DecoderSpec: draw_decoder, GroupSpec: draw_group}
 
 
 def draw(spec, cache, kit_name):

@@ -8,6 +8,7 @@ from jerlin.layout.array import ArraySpec
 from jerlin.layout.decoder import DecoderSpec
 from jerlin.layout.divider import DividerSpec
 from jerlin.layout.grid import longest_length
+from jerlin.layout.group import GroupSpec, Member
 from jerlin.layout.mirror import MirrorSpec
 from jerlin.layout.pair import PairSpec
 from jerlin.layout.switched import SwitchedSpec, base_widths, geometric_widths
@@ -225,11 +226,59 @@ def switched_sweep():
     ]
 
 
+# Device groups: three PMOS current sources and an output copy of 4/5 um units on one gate and one source, and an
+# NMOS diode of 10 units with two single units on its gate, each unit four 0.25/9.2 um devices in series as the
+# reference loop study draws M1. Short end dummies save most of an end unit's width at each end of a row.
+GROUP_PMOS = GroupSpec(
+    "group_pmos", DeviceSpec("sg13_lv_pmos", width=4.0, length=5.0),
+    members=(Member("src1", 3, "d1", "pg", "vdd"), Member("src2", 3, "d2", "pg", "vdd"),
+             Member("src3", 3, "d3", "pg", "vdd"), Member("copy", 1, "out", "pg", "vdd")),
+    rows=5, columns=2, dummy="vdd", short_ends=True)
+GROUP_NMOS = GroupSpec(
+    "group_nmos", DeviceSpec("sg13_lv_nmos", width=0.25, length=9.2, stack=4),
+    members=(Member("ref", 10, "vg", "vg", "vss"), Member("copy_a", 1, "da", "vg", "vss"),
+             Member("copy_b", 1, "db", "vg", "vss")),
+    rows=12, columns=1, dummy="vss", short_ends=True)
+
+
+def group_sweep():
+    """Groups at the edges of the generator's range: least units, one member, many members with a centre place,
+    thick oxide, fingers, the longest PMOS stack, a narrow stack with short ends and a wide stack at the least L"""
+
+    width = kit.rule(devices.WIDTH_RULE)
+    length = kit.rule(devices.LENGTH_RULE)
+    narrow = round(devices.NARROW_WIDTH - devices.MAGIC_GRID, 3)
+    reach = longest_length(DeviceSpec("sg13_lv_pmos", devices.NARROW_WIDTH, 1.0, stack=4))
+    many = (Member("a", 1, "da", "g1", "vss"), Member("c", 1, "dc", "g1", "vss"), Member("e", 1, "de", "g2", "vss"),
+            Member("f", 1, "g2", "g2", "vss"), Member("h", 2, "dh", "g1", "vss"), Member("k", 2, "dk", "g2", "s2"),
+            Member("cap", 3, "vss", "g1", "vss"), Member("n", 4, "g1", "g1", "vss"))
+    return [
+        GroupSpec("group_sweep_nmos_least", DeviceSpec("sg13_lv_nmos", width, length),
+                  (Member("a", 1, "da", "g", "vss"), Member("e", 2, "de", "g", "vss")), 2, 2, "vss"),
+        GroupSpec("group_sweep_pmos_least", DeviceSpec("sg13_lv_pmos", width, length),
+                  (Member("a", 1, "da", "da", "vdd"), Member("e", 2, "de", "da", "vdd")), 1, 3, "vdd", True),
+        GroupSpec("group_sweep_single", DeviceSpec("sg13_lv_pmos", 1.0, 1.0, 2), (Member("a", 4, "d", "g", "s"),),
+                  2, 2, "dummy"),
+        GroupSpec("group_sweep_many", DeviceSpec("sg13_lv_nmos", 0.5, 1.0), many, 3, 5, "vss"),
+        GroupSpec("group_sweep_hvnmos", DeviceSpec("sg13_hv_nmos", THICK_LEAST_WIDTH, 1.0, stack=2),
+                  (Member("a", 2, "ga", "ga", "vss"), Member("e", 2, "de", "ga", "vss")), 2, 2, "vss", True),
+        GroupSpec("group_sweep_fingers", DeviceSpec("sg13_lv_pmos", 0.5, 0.5, 4),
+                  (Member("a", 3, "da", "g", "vdd"), Member("e", 1, "de", "g", "vdd")), 2, 2, "vdd", True),
+        GroupSpec("group_sweep_pmos_stack", DeviceSpec("sg13_lv_pmos", devices.NARROW_WIDTH, reach, stack=4),
+                  (Member("a", 1, "ga", "ga", "vdd"), Member("e", 1, "de", "ga", "vdd")), 2, 1, "vdd", True),
+        GroupSpec("group_sweep_narrow", DeviceSpec("sg13_lv_nmos", narrow, devices.NARROW_LONGEST, stack=3),
+                  (Member("a", 1, "da", "g", "vss"), Member("e", 2, "de", "g", "vss")), 1, 3, "vss", True),
+        GroupSpec("group_sweep_short_stack", DeviceSpec("sg13_lv_nmos", 1.0, length, stack=2),
+                  (Member("a", 1, "da", "g", "s"), Member("e", 1, "de", "g", "s")), 1, 2, "s"),
+    ]
+
+
 @functools.cache
 def reference():
     """Every reference cell by name; the sweep reads the kit's rule table"""
 
     specs = (SENSE_ARRAY, NMOS_SMALL, PMOS_SMALL, *sweep(), PAIR_REFERENCE, PAIR_LARGE, MIRROR_OUTPUT, MIRROR_NMOS,
              *pattern_sweep(), SWITCHED_BINARY, SWITCHED_THERMOMETER, SENSING_CELL, *switched_sweep(), DIVIDER_REFERENCE,
-             DIVIDER_SMALL, *divider_sweep(), DECODER, *decoder_sweep())
+             DIVIDER_SMALL, *divider_sweep(), DECODER, *decoder_sweep(), GROUP_PMOS, GROUP_NMOS,
+             *group_sweep())
     return {spec.name: spec for spec in specs}

@@ -6,6 +6,7 @@ from jerlin.layout.array import ArraySpec
 from jerlin.layout.decoder import GROUND, SUPPLY, DecoderSpec
 from jerlin.layout.divider import SUBSTRATE, DividerSpec
 from jerlin.layout.draw import LayoutError
+from jerlin.layout.group import GroupSpec
 from jerlin.layout.mirror import MirrorSpec
 from jerlin.layout.pair import PairSpec
 from jerlin.layout.switched import DUMP, SwitchedSpec
@@ -95,6 +96,23 @@ def switched_netlist(spec):
     return "\n".join(lines) + "\n"
 
 
+def group_netlist(spec):
+    """Device group: one instance a unit of each member in member order, then the dummies on the dummy net"""
+
+    spec.check()
+    dummies = spec.dummies()
+    lines = [f"* {spec.name}: group of {len(spec.members)} members, {spec.units} units of {spec.unit.name} on "
+             f"{spec.rows} x {spec.columns}, with {len(dummies)} dummies",
+             f".subckt {spec.name} {' '.join(spec.ports)}"]
+    for member in spec.members:
+        for index in range(member.units):
+            lines.append(device_line(f"{member.name.upper()}_{index + 1}", *member.nets, "b", spec.unit))
+    for index, device in enumerate(dummies):
+        lines.append(device_line(f"D{index + 1}", spec.dummy, spec.dummy, spec.dummy, "b", device))
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
 def resistor_line(name, plus, minus, body, unit):
     """One kit rppd instance"""
 
@@ -154,7 +172,8 @@ def netlist(spec):
     """Netlist of any primitive spec"""
 
     writers = {ArraySpec: array_netlist, PairSpec: pair_netlist, MirrorSpec: mirror_netlist,
-               SwitchedSpec: switched_netlist, DividerSpec: divider_netlist, DecoderSpec: decoder_netlist}
+               SwitchedSpec: switched_netlist, DividerSpec: divider_netlist, DecoderSpec: decoder_netlist,
+               GroupSpec: group_netlist}
     writer = writers.get(type(spec))
     if writer is None:
         raise LayoutError(f"no schematic for {spec!r}")

@@ -229,11 +229,11 @@ def test_every_reference_cell_is_signed_off():
     assert sorted(listed) == sorted(cells.reference())
 
 
-def test_thick_oxide_units_are_drawn_in_array_pair_and_mirror():
+def test_thick_oxide_units_are_drawn_in_array_pair_mirror_and_group():
     thick = [spec for spec in cells.reference().values() if getattr(spec.unit, "kind", None) == "sg13_hv_nmos"]
     kinds = {type(spec).__name__ for spec in thick}
     print(f"thick-oxide sweep cells: {', '.join(spec.name for spec in thick)}")
-    assert kinds == {"ArraySpec", "PairSpec", "MirrorSpec"}
+    assert kinds == {"ArraySpec", "PairSpec", "MirrorSpec", "GroupSpec"}
     for spec in thick:
         spec.check()
         lines = [line for line in netlist(spec).splitlines() if line.startswith("X")]
