@@ -1,7 +1,7 @@
 Primitive library
 =================
 
-The library has six primitives so far. The unit-device array, the common-centroid pair, the ratioed mirror and the switched-width array all place MOS units on one grid with the same dummies, tap strips, wiring and guard rings, so a size that one of them draws clean the others draw clean too. The rppd divider draws a string of resistor bars with taps. The drawing helpers are in ``jerlin.layout.draw``, the shared grid in ``jerlin.layout.grid``, and each primitive has its own module in ``jerlin/layout/``.
+The library has seven primitives so far. The unit-device array, the common-centroid pair, the ratioed mirror, the switched-width array and the device group all place MOS units on one grid with the same dummies, tap strips, wiring and guard rings, so a size that one of them draws clean the others draw clean too. The rppd divider draws a string of resistor bars with taps, and the trim decoder a thermometer decoder from the project's own gates. The drawing helpers are in ``jerlin.layout.draw``, the shared grid in ``jerlin.layout.grid``, and each primitive has its own module in ``jerlin/layout/``.
 
 Unit-device array
 -----------------
@@ -644,6 +644,81 @@ margin                 the worst output's gate simulated alone, its inputs ideal
 
 A pytest case also swaps ``t1`` and ``t2`` in a 2-bit schematic and finds the two wrong outputs at code 1.
 
+Device group
+------------
+
+The device group draws several devices of one unit size in one matched array, with one dummy ring and one guard ring round them all. Each device, a member, has its own drain, gate and source nets and a whole number of units. Members share a net when you give them the same name, so three current sources on one gate and one supply are three members with the gate ``pg`` and the source ``vdd``. A member whose drain net is its gate net is diode-connected. The sensor's layout is to draw its loop's NMOS devices as one group and its PMOS mirror devices as another, in place of one separately ringed cell for each mirror, which is what its area needs ("Reference loop study" guide, "What part two finds").
+
+Design
+~~~~~~
+
+The group is one grid of the library, with the array's dummies, tap strips, tracks, collectors and guard rings.
+
+- Places go by their distance from the centre of the grid, in pairs that are point-symmetric about it, as in the ratioed mirror. Members take them with the fewest units first, so the smallest members sit nearest the centre.
+- A member of an even count takes whole pairs, and its centroid lies on the centre. A member of an odd count takes the centre place where the grid has one (rows and columns both odd) and no smaller odd member took it. Otherwise its odd unit takes half of the nearest free pair and the next odd member the other half, so their centroids sit off the centre in opposite directions, by the unit's distance from the centre over each member's count.
+- Every terminal of the ring's dummies sits on the net ``dummy``. That is a member's net, such as a common source, or a port of its own. Places that no member needs are dummies on the same net.
+- With ``short_ends`` the two end columns hold short dummies of one finger and the unit's W, as in the switched-width array. Their L is 0.5 µm, 0.29 µm below W = 0.25 µm (M1.b inside Magic's device), or the unit's own L where that is shorter. A unit of four 0.25/9.2 µm devices in series has 38.86 µm of Activ against 1.24 µm for the short dummy, so short ends take 37.6 µm off each end of a row.
+
+Parameters
+~~~~~~~~~~
+
+=============== ============================================================ ==============================================
+Parameter       Meaning                                                      Checked
+=============== ============================================================ ==============================================
+``unit``        device kind, finger width W, length L, fingers, stack        the array's size range
+``members``     ``Member(name, units, drain, gate, source)`` for each device  one or more, names lower-case and unique, units 1 or more
+``rows``        active rows                                                  whole number of 1 or more
+``columns``     active columns                                               whole number of 1 or more, units add up to at most rows × columns
+``dummy``       the net of every dummy terminal                              a net name as below
+``short_ends``  short dummies in the end columns                             True or False
+=============== ============================================================ ==============================================
+
+Every drain, gate, source and dummy net must be a lower-case net name. ``b`` and ``sub`` are the cell's own ports. A net of the form ``x_``\ *instance*\ ``_``\ *n* is the schematic's name for a stack's inner net, so it is refused too. A member with all three terminals on the dummy net would be one more dummy and is refused. You get a ``LayoutError`` or ``DeviceError`` that names the cause before any file is written, and a ``KitError`` for a kit other than ihp-sg13g2.
+
+Ports
+~~~~~
+
+============== ========= ==============================================================
+Port           Layer     Description
+============== ========= ==============================================================
+member nets    Metal2    every drain, gate and source net, one port each, drains first
+``dummy``      Metal2    the dummy net, where it is no member's net
+``b``          Metal1    body: the p-tap ring (NMOS) or the n-tap ring (PMOS)
+``sub``        Metal1    substrate p-tap ring of a PMOS group only
+============== ========= ==============================================================
+
+The schematic from ``jerlin.schematic`` has one kit instance a unit, named after its member (``XSRC1_2`` is the second unit of ``src1``), and the dummies after them.
+
+Reference cells and sweep
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``group_pmos`` is three PMOS current sources of three units and an output copy of one, all on the gate ``pg`` and the source ``vdd``. ``group_nmos`` is an NMOS diode ``ref`` of ten units on ``vg`` and two single units ``copy_a`` and ``copy_b`` on its gate, each unit four 0.25/9.2 µm devices in series, as the reference loop study draws M1. The sweep puts the generator at the edges of its range. In the unit column "4 s" is a stack of four in series and a bare number the fingers.
+
+=========================== ======================== ======== ===================================================== ======= =========
+Cell                        Unit (W × L µm)          Grid     Members (units)                                       Ends    Area µm²
+=========================== ======================== ======== ===================================================== ======= =========
+``group_pmos``              pmos 4 × 5, 1            5 × 2    src1 3, src2 3, src3 3, copy 1, dummies on vdd        short   1,444
+``group_nmos``              nmos 0.25 × 9.2, 4 s     12 × 1   ref 10 (diode), copy_a 1, copy_b 1, dummies on vss    short   1,454
+``group_sweep_nmos_least``  nmos 0.15 × 0.13, 1      2 × 2    a 1, e 2, one spare place                             full    158
+``group_sweep_pmos_least``  pmos 0.15 × 0.13, 1      1 × 3    a 1 (diode), e 2 on its gate                          short   302
+``group_sweep_single``      pmos 1 × 1, 2            2 × 2    a 4, the only member, dummies on a port of their own  full    476
+``group_sweep_many``        nmos 0.5 × 1, 1          3 × 5    eight members of 1 to 4 units, two diodes, a gate     full    598
+                                                              capacitor (drain on the source), two sources
+``group_sweep_hvnmos``      hvnmos 0.3 × 1, 2 s      2 × 2    a 2 (diode), e 2 on its gate                          short   239
+``group_sweep_fingers``     pmos 0.5 × 0.5, 4        2 × 2    a 3, e 1                                              short   412
+``group_sweep_pmos_stack``  pmos 0.25 × 9.07, 4 s    2 × 1    a 1 (diode), e 1 on its gate                          short   784
+``group_sweep_narrow``      nmos 0.24 × 0.29, 3 s    1 × 3    a 1, e 2                                              short   194
+``group_sweep_short_stack`` nmos 1 × 0.13, 2 s       1 × 2    a 1, e 1                                              full    151
+=========================== ======================== ======== ===================================================== ======= =========
+
+In ``group_pmos`` the columns are 7.70 µm apart and the rows 5.28 µm. No member has an even count and the grid has no centre place, so every centroid sits off the centre. ``src1`` sits 1.28 µm off it, ``src2`` and ``src3`` 2.18 µm, and ``copy`` 3.85 µm. A grid with a centre place would put ``copy`` on it, but 1 × 11 is a long row and 3 × 5 holds five spare places. In ``group_nmos`` the rows are 1.87 µm apart, ``ref`` sits on the centre, and ``copy_a`` and ``copy_b`` sit 0.935 µm either side of it.
+
+All eleven cells passed DRC, LVS and extraction in ``signoff run signoff/primitives.toml --only drc,lvs,pex`` at commit 6ba7256, after ``python3 -m jerlin.build``, with the 61 cells of the other primitives. The areas are from that run. No bench measures the groups yet, so the groups have no rows in signoff/primitives.limits.toml and no planted fault.
+
+``group_sweep_short_stack`` holds the grid to a stack at the least L. Before commit bd169b0 the grid's dummy tie reached over such a stack's inner strip, at W of 1 µm or more, and joined it to the dummy net. LVS then dropped those dummies from the layout as shorted devices, so this cell and an array of such stacks failed. Every other reference cell builds to the same bytes with the mended tie.
+
+The tests in ``tests/test_group.py`` refuse a case just past each limit above and accept one just inside it, such as one unit more than rows × columns holds and a stack just past the latch-up length. They check the pattern of a 2 × 3 group by hand, every set of three members of 1 to 4 units on grids up to 4 × 5, where each member of even count lies on the centre, and the drawn places of three cells for point symmetry. They count the schematic's instances and gates against the drawn units and gates of four cells, and build one cell twice from empty caches to the same bytes.
+
 Guard-ring check
 ----------------
 
@@ -651,7 +726,7 @@ You check the ring of any NMOS cell with::
 
     python3 -m jerlin.checks.guard_ring build/primitives/sense_array.gds
 
-``make check`` runs it on the sensing array, on both NMOS pairs, since the plan rings the reference device too, and on both switched arrays.
+``make check`` runs it on the sensing array, on both NMOS pairs, since the plan rings the reference device too, on both switched arrays, on the sensing cell and on the NMOS device group ``group_nmos``.
 
 The ring is the AND of Activ, pSD and Metal1. It passes when that ring is one closed loop with every NMOS gate of the cell inside it and a contact on each side. It fails with one line for each fault: ring missing, ring open (with the gap's place and layers), gates outside, a side without contacts, or a file it can't read.
 

@@ -2,7 +2,7 @@
 
 This project holds two things for IHP SG13G2.
 
-- A Python library of 1.2 V layout primitives, `jerlin`. It has six primitives so far. The unit-device array draws rows by columns of identical MOS units with a ring of dummies, tap strips and a p-tap guard ring. The common-centroid pair, the ratioed mirror with an optional cascode, and the switched-width array of sense devices behind trim switches are drawn on the same grid. The rppd divider draws a string of identical resistor bars with taps and a dummy bar at each end. The trim decoder draws a thermometer decoder of 2 to 5 bits from the project's own static CMOS gates. Each draws every size it accepts clean in DRC and LVS, and refuses the others by the rule they would break. A sweep of cells at the edges of that range is signed off with the reference cells. The primitives not drawn yet, such as the trim study's sensing cell, are listed in doc/primitives.rst and on signoff/pending.
+- A Python library of 1.2 V layout primitives, `jerlin`. It has seven primitives so far. The unit-device array draws rows by columns of identical MOS units with a ring of dummies, tap strips and a p-tap guard ring. The common-centroid pair, the ratioed mirror with an optional cascode, the switched-width array of sense devices behind trim switches, and the device group of several matched devices of one unit, each on its own nets, are drawn on the same grid. The rppd divider draws a string of identical resistor bars with taps and a dummy bar at each end. The trim decoder draws a thermometer decoder of 2 to 5 bits from the project's own static CMOS gates. Each draws every size it accepts clean in DRC and LVS, and refuses the others by the rule they would break. A sweep of cells at the edges of that range is signed off with the reference cells. The primitives not drawn yet, such as the trim study's sensing cell, are listed in doc/primitives.rst and on signoff/pending.
 - tsense, a subthreshold-MOS temperature sensor built and trimmed with that library. An sg13_lv_nmos array in weak inversion is biased from a ZTC reference, so that Isense/Iref rises about 3 %/K, and a 5-bit width trim set at 27 °C fixes the ratio. The sensor is not drawn yet. signoff/pending says what is still open.
 
 ## What you need
@@ -33,7 +33,7 @@ Each command does its own set-up first (`scripts/setup.sh`). It installs missing
 | `make reference-study` | the reference loop study of six schemes into build/reference_study/, then the chosen point's fresh draw and mirror sizing, with its tables, plots and data file written to study/reference/ (`WORKERS=N` as above) |
 | `make trim-study` | the trim study of three ways to switch the sensing cell on the reference loop into build/trim_study/, with its tables written to study/trim/ |
 | `make primitives` | GDS and schematic netlist of each reference primitive and sweep cell in build/primitives/ |
-| `make check` | the guard-ring check on the sensing array, the two NMOS pairs, the two switched arrays and the sensing cell |
+| `make check` | the guard-ring check on the sensing array, the two NMOS pairs, the two switched arrays, the sensing cell and the NMOS device group |
 | `make signoff` | `signoff run` on signoff/primitives.toml and signoff/tsense.toml |
 | `make test` | pytest, then `make signoff` |
 
@@ -54,7 +54,7 @@ signoff/pending holds one row for each open item, as `NAME:CHECK:ITEM` and a pla
 | Path | Contents |
 |---|---|
 | jerlin/kit.py, jerlin/devices.py | kit facts and rules by their rule-table names, Magic devices |
-| jerlin/layout/ | drawing helpers, the unit grid, and one module for each primitive (array, pair, mirror, switched, divider, decoder) |
+| jerlin/layout/ | drawing helpers, the unit grid, and one module for each primitive (array, pair, mirror, switched, divider, decoder, group) |
 | jerlin/schematic.py | schematic netlists, written apart from the layouts |
 | jerlin/checks/ | the guard-ring check |
 | jerlin/benches/ | ngspice runner, the command benches that signoff calls (bias, pair, mirror, switched, divider, decoder), hand figures of the kit's MOS and rppd mismatch, the width-density run that sizes the thermometer, and the off currents that set the decoder's device lengths |
