@@ -673,7 +673,7 @@ Parameter       Meaning                                                      Che
 ``short_ends``  short dummies in the end columns                             True or False
 =============== ============================================================ ==============================================
 
-Every drain, gate, source and dummy net must be a lower-case net name. ``b`` and ``sub`` are the cell's own ports. A net of the form ``x_``\ *instance*\ ``_``\ *n* is the schematic's name for a stack's inner net, so it is refused too. A member with all three terminals on the dummy net would be one more dummy and is refused. You get a ``LayoutError`` or ``DeviceError`` that names the cause before any file is written, and a ``KitError`` for a kit other than ihp-sg13g2.
+Every drain, gate, source and dummy net must be a lower-case net name. ``b`` and ``sub`` are the cell's own ports. A net that the schematic names itself, ``x_``\ *instance*\ ``_``\ *n* inside a stack of the unit or of a dummy, is refused by the library's shared rule for names, which also refuses a cell named after a kit device. A member with all three terminals on the dummy net would be one more dummy and is refused. You get a ``LayoutError`` or ``DeviceError`` that names the cause before any file is written, and a ``KitError`` for a kit other than ihp-sg13g2.
 
 Ports
 ~~~~~

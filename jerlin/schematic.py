@@ -107,11 +107,10 @@ def group_netlist(spec):
     lines = [f"* {spec.name}: group of {len(spec.members)} members, {spec.units} units of {spec.unit.name} on "
              f"{spec.rows} x {spec.columns}, with {len(dummies)} dummies",
              f".subckt {spec.name} {' '.join(spec.ports)}"]
-    for member in spec.members:
-        for index in range(member.units):
-            lines.append(device_line(f"{member.name.upper()}_{index + 1}", *member.nets, "b", spec.unit))
-    for index, device in enumerate(dummies):
-        lines.append(device_line(f"D{index + 1}", spec.dummy, spec.dummy, spec.dummy, "b", device))
+    nets = [member.nets for member in spec.members for _ in range(member.units)]
+    nets += [(spec.dummy,) * 3] * len(dummies)
+    for (instance, device), (drain, gate, source) in zip(spec.instances(), nets):
+        lines.append(device_line(instance, drain, gate, source, "b", device))
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 

@@ -11,12 +11,14 @@ import pytest
 
 from jerlin import build, cells, devices, kit
 from jerlin.devices import DeviceError, DeviceSpec
+from jerlin.kit import KitError
 from jerlin.layout.draw import LayoutError, write_gds
 from jerlin.layout.grid import centroid
 from jerlin.layout.group import GroupSpec, Member, draw_group, end_length, pattern
 from jerlin.schematic import group_netlist, netlist
 
 NMOS = DeviceSpec("sg13_lv_nmos", 0.5, 1.0)
+STACKED = DeviceSpec("sg13_lv_nmos", 0.5, 1.0, stack=3)
 SMALL = GroupSpec("small", NMOS, (Member("a", 1, "da", "g", "vss"), Member("e", 2, "de", "g", "vss"),
                                   Member("f", 3, "g", "g", "vss")), 2, 3, "vss")
 GRID_STEP = round(kit.GRID * 1000)
@@ -67,12 +69,14 @@ BAD_SPECS = [
     ("source empty", _with(members=_members("da", "g", "")), LayoutError, "a source net ''"),
     ("drain on the body", _with(members=_members("b", "g", "vss")), LayoutError, "cell's own ports"),
     ("gate on the substrate", _with(members=_members("da", "sub", "vss")), LayoutError, "cell's own ports"),
-    ("drain on a stack's inner net", _with(members=_members("x_a_1_1", "g", "vss")), LayoutError,
-     "x_<instance>_<n>"),
-    ("gate on an inner net form", _with(members=_members("da", "x_d1_2", "vss")), LayoutError, "x_<instance>_<n>"),
+    ("drain on a stack's inner net", _with(unit=STACKED, members=_members("x_a_1_1", "g", "vss")), LayoutError,
+     "clashes with an inner net of stack A_1"),
+    ("gate on a dummy's inner net", _with(unit=STACKED, members=_members("da", "x_d1_2", "vss")), LayoutError,
+     "clashes with an inner net of stack D1"),
     ("dummy on the body", _with(dummy="b"), LayoutError, "dummy net 'b' is one of the cell's own ports"),
     ("dummy upper-case", _with(dummy="VSS"), LayoutError, "dummy net 'VSS'"),
-    ("dummy on an inner net form", _with(dummy="x_d1_1"), LayoutError, "x_<instance>_<n>"),
+    ("dummy on an inner net", _with(unit=STACKED, dummy="x_d1_1"), LayoutError, "clashes with an inner net of stack D1"),
+    ("cell named as a kit device", _with(name="sg13_lv_nmos"), LayoutError, "the kit's device sg13_lv_nmos"),
     ("member on the dummy net only", _with(members=_members("vss", "vss", "vss")), LayoutError,
      "member a has every terminal on the dummy net vss"),
     ("short ends not a flag", _with(short_ends=1), LayoutError, "short_ends must be True or False"),
@@ -83,6 +87,11 @@ BAD_SPECS = [
 @pytest.mark.parametrize("case, spec, error, words", BAD_SPECS, ids=[case[0] for case in BAD_SPECS])
 def test_bad_group_is_refused_and_nothing_written(refused_unbuilt, case, spec, error, words):
     refused_unbuilt(spec, error, words)
+
+
+def test_wrong_kit_is_refused_by_the_check():
+    with pytest.raises(KitError, match="nokit"):
+        SMALL.check("nokit")
 
 
 # Groups just inside each limit that the refusals above step past

@@ -6,12 +6,11 @@ from dataclasses import dataclass
 from jerlin import devices, kit
 from jerlin.devices import DeviceSpec
 from jerlin.layout.draw import LayoutError
-from jerlin.layout.grid import NET_PATTERN, Grid, Place, check_count, check_name, check_reach, check_unit, draw_grid
+from jerlin.layout.grid import (NET_PATTERN, Grid, Place, check_count, check_flag, check_name, check_reach, check_unit,
+                                draw_grid)
+from jerlin.layout.names import check_clashes, stack_nets
 
 RESERVED_NETS = ("b", "sub")
-
-# The schematic names a stack's inner nets x_<instance>_<n>, so a net of that form could join a stack's inside
-INNER_NET = r"x_[a-z0-9_]*_[0-9]+"
 
 # Short end dummies: long enough for a thick-oxide gate, and at most the longest L that Magic draws below W = 0.25 um
 END_LENGTH = 0.5
@@ -33,16 +32,13 @@ class Member:
 
 
 def check_nets(named):
-    """Refuse a net that is no lower-case net name, that a port of the cell takes, or that the schematic makes
-    itself inside a stack. named: (what, net) pairs"""
+    """Refuse a net that is no lower-case net name or that a port of the cell takes. named: (what, net) pairs"""
 
     for what, net in named:
         if not isinstance(net, str) or not re.fullmatch(NET_PATTERN, net):
             raise LayoutError(f"{what} net {net!r} is not a lower-case net name")
         if net in RESERVED_NETS:
             raise LayoutError(f"{what} net {net!r} is one of the cell's own ports {RESERVED_NETS}")
-        if re.fullmatch(INNER_NET, net):
-            raise LayoutError(f"{what} net {net!r} has the form x_<instance>_<n> of a stack's inner nets")
 
 
 def pattern(members, rows, columns):
@@ -112,12 +108,12 @@ class GroupSpec:
     def check(self, kit_name=kit.KIT):
         """Raise LayoutError or DeviceError for a group that can't be drawn"""
 
+        kit.kit_root(kit_name)
         check_name(self.name)
         check_unit(self.unit)
         check_count("rows", self.rows)
         check_count("columns", self.columns)
-        if not isinstance(self.short_ends, bool):
-            raise LayoutError(f"{self.name}: short_ends must be True or False, not {self.short_ends!r}")
+        check_flag(f"{self.name}: short_ends", self.short_ends)
         if not isinstance(self.members, (tuple, list)) or not self.members:
             raise LayoutError(f"{self.name}: members must be a list of one Member or more, not {self.members!r}")
         names = []
@@ -142,10 +138,19 @@ class GroupSpec:
         if total > self.rows * self.columns:
             raise LayoutError(f"{self.name}: members add up to {total} units, the group holds "
                               f"{self.rows} x {self.columns} = {self.rows * self.columns}")
-        for unit in self.grid().units():
+        grid = self.grid()
+        for unit in grid.units():
             unit.check()
             check_reach(unit, kit_name)
+        check_clashes(self.name, self.ports, stack_nets(self.instances()), grid.cells())
         return self
+
+    def instances(self):
+        """(instance, unit) of every member unit and every dummy, as the schematic names them"""
+
+        found = [(f"{member.name.upper()}_{index + 1}", self.unit) for member in self.members
+                 for index in range(member.units)]
+        return found + [(f"D{index + 1}", device) for index, device in enumerate(self.dummies())]
 
     @property
     def nets(self):
