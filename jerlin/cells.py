@@ -156,6 +156,18 @@ def sweep():
             ArraySpec(f"{short}_sweep_tall", DeviceSpec(kind, widest, 0.5), 1, 2, (("a", 1), ("e", 1))),
         ]
 
+        # Least-width units of the short gate contact: its shortest L, 1 um, the model's longest L, and the longest
+        # stack of 4 that latch-up allows
+        reach = longest_length(DeviceSpec(kind, width, 1.0, stack=4))
+        cells += [
+            ArraySpec(f"{short}_sweep_narrow_shortest", DeviceSpec(kind, width, devices.NARROW_SHORTEST), 2, 2,
+                      (("a", 1), ("e", 3))),
+            ArraySpec(f"{short}_sweep_narrow", DeviceSpec(kind, width, 1.0), 1, 2, (("a", 1), ("e", 1))),
+            ArraySpec(f"{short}_sweep_narrow_longest", DeviceSpec(kind, width, longest), 1, 1, (("a", 1),)),
+            ArraySpec(f"{short}_sweep_narrow_stack4", DeviceSpec(kind, width, min(reach, longest), stack=4), 1, 1,
+                      (("a", 1),)),
+        ]
+
         # Longest units of the model's range or the latch-up rule, at one and four fingers
         for fingers, suffix in ((1, ""), (4, "_fingers")):
             reach = longest_length(DeviceSpec(kind, devices.NARROW_WIDTH, 1.0, fingers))

@@ -35,10 +35,15 @@ MAGIC_TIMEOUT = 120
 # Magic's generator rounds W and L to 10 nm, so the schematic would no longer match
 MAGIC_GRID = 0.01
 
-# Below this W Magic puts the top gate contact's Metal1 0.146 to 0.179 um from the corners of the
-# source and drain strips once L reaches NARROW_LONGEST + 0.01 um, which breaks M1.b
+# Below NARROW_WIDTH Magic's full gate contact comes 0.146 to 0.179 um from the corners of the source and drain
+# strips' Metal1 once L passes NARROW_LONGEST, which breaks M1.b. Past that L the generator draws the contact over
+# NARROW_COVERAGE percent of the gate, which keeps it at its least size at L = 0.40 um and clears the strips from
+# NARROW_SHORTEST on. Below that even the least contact breaks M1.b at W = 0.15 and 0.16 um, and 80 % broke it up
+# to L = 0.61 um.
 NARROW_WIDTH = 0.25
 NARROW_LONGEST = 0.29
+NARROW_SHORTEST = 0.40
+NARROW_COVERAGE = 60
 
 # Gate contact on the top only, no vias over the gate: the array draws its own
 GENERATOR_OPTIONS = "m 1 guard 0 topc 1 botc 0 viagate 0 viasrc 100 viadrn 100 doports 0"
@@ -122,10 +127,10 @@ class DeviceSpec:
         length_rule = KINDS[self.kind]["length_rule"]
         for name, value, rule in (("W", self.width, WIDTH_RULE), ("L", self.length, length_rule)):
             check_size(name, value, kit.rule(rule), rule, self.kind)
-        if self.width < NARROW_WIDTH - 1e-9 and self.length > NARROW_LONGEST + 1e-9:
+        if self.short_contact and self.length < NARROW_SHORTEST - 1e-9:
             raise DeviceError(f"M1.b: Magic's {self.kind} at W = {self.width} um and L = {self.length} um puts its "
                               f"gate contact too near the source and drain strips; below W = {NARROW_WIDTH} um "
-                              f"the longest L that works is {NARROW_LONGEST} um")
+                              f"L must be at most {NARROW_LONGEST} um or at least {NARROW_SHORTEST} um")
         for name, value in (("fingers", self.fingers), ("stack", self.stack)):
             if not isinstance(value, int) or isinstance(value, bool) or value < 1:
                 raise DeviceError(f"{name} must be a whole number of 1 or more, not {value!r}")
@@ -157,10 +162,17 @@ class DeviceSpec:
     def squares(self):
         return self.width * self.fingers / (self.length * self.stack)
 
+    @property
+    def short_contact(self):
+        """True for a narrow unit whose full gate contact would break M1.b"""
+
+        return self.width < NARROW_WIDTH - 1e-9 and self.length > NARROW_LONGEST + 1e-9
+
     def generator(self):
         """Magic generator call; a stack is drawn as one device of a finger a series device"""
 
-        return f"sg13g2::{self.kind} w {self.width} l {self.length} nf {self.gates} {GENERATOR_OPTIONS}"
+        options = f"{GENERATOR_OPTIONS} polycov {NARROW_COVERAGE}" if self.short_contact else GENERATOR_OPTIONS
+        return f"sg13g2::{self.kind} w {self.width} l {self.length} nf {self.gates} {options}"
 
 
 def check_size(label, value, least, rule, kind):

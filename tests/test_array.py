@@ -47,6 +47,11 @@ BAD_ARRAYS = [
     ("W off Magic grid", _with(unit=DeviceSpec("sg13_lv_nmos", 0.155, 5.0)), DeviceError, "Magic's generator"),
     ("L off Magic grid", _with(unit=DeviceSpec("sg13_lv_nmos", 1.0, 0.135)), DeviceError, "Magic's generator"),
     ("narrow and long", _with(unit=DeviceSpec("sg13_lv_nmos", 0.24, 0.3)), DeviceError, "M1.b"),
+    ("PMOS narrow and long", _with(unit=DeviceSpec("sg13_lv_pmos", 0.24, 0.3)), DeviceError, "M1.b"),
+    ("narrow below the short contact", _with(unit=DeviceSpec("sg13_lv_nmos", 0.16, 0.39)), DeviceError,
+     "at most 0.29 um or at least 0.4 um"),
+    ("PMOS narrow below the short contact", _with(unit=DeviceSpec("sg13_lv_pmos", 0.15, 0.39)), DeviceError,
+     "M1.b"),
     ("thick oxide below its least L", _with(unit=DeviceSpec("sg13_hv_nmos", 0.3, 0.44)), DeviceError,
      "valid range of the kit's sg13_hv_nmos model, L from 0.45 to 10 um"),
     ("L past the range", _with(unit=DeviceSpec("sg13_lv_nmos", 1.0, 10.01)), DeviceError,
@@ -143,14 +148,32 @@ LIMIT_CASES = [
     ("W off Magic grid", DeviceSpec("sg13_lv_nmos", 0.165, 0.14), "Magic's generator"),
     ("L off Magic grid", DeviceSpec("sg13_lv_nmos", 0.16, 0.145), "Magic's generator"),
     ("narrow at longest L", DeviceSpec("sg13_lv_nmos", 0.24, 0.29), None),
-    ("narrow past longest L", DeviceSpec("sg13_lv_pmos", 0.24, 0.3), "M1.b"),
+    ("PMOS narrow at longest L", DeviceSpec("sg13_lv_pmos", 0.24, 0.29), None),
+    ("narrow past longest L", DeviceSpec("sg13_lv_nmos", 0.24, 0.3), "M1.b"),
+    ("PMOS narrow past longest L", DeviceSpec("sg13_lv_pmos", 0.24, 0.3), "M1.b"),
+    ("least W at longest L", DeviceSpec("sg13_lv_nmos", 0.15, 0.29), None),
+    ("least W past longest L", DeviceSpec("sg13_lv_nmos", 0.15, 0.3), "M1.b"),
     ("least wide W past longest L", DeviceSpec("sg13_lv_nmos", 0.25, 0.3), None),
+    ("PMOS least wide W past longest L", DeviceSpec("sg13_lv_pmos", 0.25, 0.3), None),
+    ("least W below shortest long L", DeviceSpec("sg13_lv_nmos", 0.15, 0.39), "M1.b"),
+    ("PMOS least W below shortest long L", DeviceSpec("sg13_lv_pmos", 0.15, 0.39), "M1.b"),
+    ("narrow below shortest long L", DeviceSpec("sg13_lv_nmos", 0.24, 0.39), "M1.b"),
+    ("least W at shortest long L", DeviceSpec("sg13_lv_nmos", 0.15, 0.4), None),
+    ("PMOS least W at shortest long L", DeviceSpec("sg13_lv_pmos", 0.15, 0.4), None),
+    ("narrow at shortest long L", DeviceSpec("sg13_lv_pmos", 0.24, 0.4), None),
+    ("least W at the model's longest L", DeviceSpec("sg13_lv_nmos", 0.15, 10.0), None),
+    ("PMOS least W at the model's longest L", DeviceSpec("sg13_lv_pmos", 0.15, 10.0), None),
+    ("least W past the model's longest L", DeviceSpec("sg13_lv_nmos", 0.15, 10.01), "L from 0.13 to 10 um"),
     ("stack of three at the longest L", DeviceSpec("sg13_lv_nmos", 0.25, 10.0, stack=3), None),
     ("PMOS stack at longest", DeviceSpec("sg13_lv_pmos", 0.25, 9.07, stack=4), None),
     ("PMOS stack past longest", DeviceSpec("sg13_lv_pmos", 0.25, 9.08, stack=4), "LU.a"),
     ("NMOS stack past longest PMOS stack", DeviceSpec("sg13_lv_nmos", 0.25, 9.08, stack=4), None),
     ("NMOS stack at longest", DeviceSpec("sg13_lv_nmos", 0.25, 9.22, stack=4), None),
     ("NMOS stack past longest", DeviceSpec("sg13_lv_nmos", 0.25, 9.23, stack=4), "LU.b"),
+    ("least W PMOS stack at longest", DeviceSpec("sg13_lv_pmos", 0.15, 9.07, stack=4), None),
+    ("least W PMOS stack past longest", DeviceSpec("sg13_lv_pmos", 0.15, 9.08, stack=4), "LU.a"),
+    ("least W NMOS stack at longest", DeviceSpec("sg13_lv_nmos", 0.15, 9.22, stack=4), None),
+    ("least W NMOS stack past longest", DeviceSpec("sg13_lv_nmos", 0.15, 9.23, stack=4), "LU.b"),
     ("PMOS fingers at longest", DeviceSpec("sg13_lv_pmos", 0.25, 9.07, 4), None),
     ("PMOS fingers past longest", DeviceSpec("sg13_lv_pmos", 0.25, 9.08, 4), "LU.a"),
     ("NMOS fingers at longest", DeviceSpec("sg13_lv_nmos", 0.25, 9.22, 4), None),
@@ -166,6 +189,16 @@ def test_size_limits_name_their_rule(case, unit, words):
     else:
         with pytest.raises((LayoutError, DeviceError), match=words):
             spec.check()
+
+
+def test_short_gate_contact_only_where_the_full_one_breaks():
+    # Every size drawn before the short contact keeps Magic's full one
+    for unit in (DeviceSpec("sg13_lv_nmos", 0.24, 0.29), DeviceSpec("sg13_lv_pmos", 0.15, 0.13),
+                 DeviceSpec("sg13_lv_nmos", 0.25, 0.3), DeviceSpec("sg13_lv_pmos", 0.25, 9.07, stack=4)):
+        assert "polycov" not in unit.check().generator(), unit
+    for unit in (DeviceSpec("sg13_lv_nmos", 0.15, 0.4), DeviceSpec("sg13_lv_pmos", 0.24, 10.0),
+                 DeviceSpec("sg13_lv_nmos", 0.15, 9.22, stack=4)):
+        assert unit.check().generator().endswith(f" polycov {devices.NARROW_COVERAGE}"), unit
 
 
 def test_longest_units_follow_the_latch_up_rules():
