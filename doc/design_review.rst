@@ -169,8 +169,8 @@ Findings while building
    * - B11 narrow long units
      - Below W = 0.25 µm and above L = 0.29 µm, Magic's own device puts its gate contact 0.146 to 0.179 µm from the strip Metal1, against M1.b.
      - medium
-     - Refused with DeviceError naming M1.b. The edges are in the sweep as 0.24 × 0.29 µm and 0.25 × 0.30 µm.
-     - drc and lvs of the sweep_single and sweep_row cells, pytest limit cases
+     - From L = 0.30 µm below W = 0.25 µm the generator draws the gate contact over 60 % of the gate, which clears the strips from L = 0.40 µm. L of 0.30 to 0.39 µm is refused there with DeviceError naming M1.b. The edges are in the sweep as 0.24 × 0.29 µm, 0.25 × 0.30 µm and 0.15 × 0.40 µm.
+     - drc and lvs of the sweep_single, sweep_row and sweep_narrow cells, a scratch sweep of 2,160 narrow arrays at commit 6580f1a, pytest limit cases
    * - B12 latch-up length
      - A long unit puts the middle of its Activ over 20 µm from the tap strips beside it (LU.a for PMOS, LU.b for NMOS). The kit's deck flags LU.b only when a device has no tie within 20 µm at all.
      - medium

@@ -47,12 +47,14 @@ least finger width W                0.15 µm                                    
 least length L                      0.13 µm                                    Gat.a
 least length L of thick oxide       0.45 µm                                    Gat.a3
 grid of W and L                     0.01 µm                                    Magic rounds W and L to 10 nm, and LVS would find the rounded size
-W below 0.25 µm                     L at most 0.29 µm                          M1.b inside Magic's own device
+W below 0.25 µm                     L at most 0.29 µm, or 0.40 µm and longer   M1.b inside Magic's device at 0.30 to 0.39 µm
 stack                               whole number of 1 or more, one finger      a stack of one is the plain unit
 PMOS unit Activ                     n·L + 0.74 + (n − 1)·0.44 ≤ 38.34 µm       LU.a, 20 µm to the n-taps on each side, n gates
 NMOS unit Activ                     n·L + 0.74 + (n − 1)·0.44 ≤ 38.96 µm       LU.b, 20 µm to the p-taps on each side, n gates
 W and L                             finite numbers                             a NaN or infinite value is refused
 =================================== ========================================== ==================================================
+
+Below W = 0.25 µm Magic's full gate contact comes within M1.b of the source and drain strips once L passes 0.29 µm. From L = 0.30 µm at those widths the library asks the generator for a contact over 60 % of the gate (``polycov 60``), which stays at its least size up to L = 0.40 µm and clears the strips from there on. Every other size keeps Magic's full contact. ``python3 -m jerlin.build`` at commit 884a270 and at commit 6580f1a, which brought the short contact in, wrote the same GDS and netlist, byte for byte, for each of the 61 cells of the earlier commit. Between L = 0.30 and 0.39 µm even the least contact is too near the strips at W = 0.15 and 0.16 µm, so the library refuses that window at every W below 0.25 µm.
 
 The model's range caps one finger at 10 µm, below the latch-up reach of 37.6 µm (PMOS) and 38.22 µm (NMOS). The latch-up rule still binds four gates, fingers or a stack, at 9.07 µm and 9.22 µm. The kit's deck flags LU.b only for a device with no p-tap within 20 µm at all. The array holds every part of the Activ within 20 µm of a tap, as the rule's text asks.
 
@@ -104,6 +106,10 @@ Cell (``nmos_`` or ``pmos_``)    Unit (W × L µm, nf)   Grid     NMOS µm²    
 ``sweep_stack2``                 0.15 × 0.13, 2 s      2 × 2    184           346
 ``sweep_stack3``                 1 × 10, 3 s           1 × 2    1,315         1,946
 ``sweep_stack4``                 0.25 × longest, 4 s   1 × 1    1,040         1,577
+``sweep_narrow_shortest``        0.15 × 0.40, 1        2 × 2    169           326
+``sweep_narrow``                 0.15 × 1, 1           1 × 2    157           309
+``sweep_narrow_longest``         0.15 × 10, 1          1 × 1    334           564
+``sweep_narrow_stack4``          0.15 × longest, 4 s   1 × 1    1,035         1,572
 ================================ ===================== ======== ============= =============
 
 Three cells put thick-oxide NMOS units at the edges of their range. The array, the pair and the mirror take them, for switches and start-up devices. The thick-oxide units are 0.3 µm wide, the least W of the kit's thick-oxide model.
@@ -116,7 +122,42 @@ Cell                             Unit (W × L µm, nf)   Grid     Area µm²
 ``hvnmos_sweep_wide``            5 × 1, 2              1 × 2    539
 ================================ ===================== ======== =============
 
-"longest" is 9.22 µm (NMOS) and 9.07 µm (PMOS), where the latch-up rule binds four gates. The tests build sizes just inside and just past each limit of the size range, L of 10.01 µm, W of 10.01 µm and thick oxide at L = 0.44 µm among them, and check that the refusal names its rule or the model's range. A test draws a stack of three and finds three gates across Activ for each of its places, as many as its schematic has devices in series. The areas are from the run at commit 5610f1f.
+"longest" is 9.22 µm (NMOS) and 9.07 µm (PMOS), where the latch-up rule binds four gates. The tests build sizes just inside and just past each limit of the size range, L of 10.01 µm, W of 10.01 µm, thick oxide at L = 0.44 µm and W = 0.15 µm at L = 0.29, 0.30, 0.39 and 0.40 µm among them, and check that the refusal names its rule or the model's range. A test draws a stack of three and finds three gates across Activ for each of its places, as many as its schematic has devices in series. The areas are from the run at commit 5610f1f, and those of the four ``sweep_narrow`` cells from ``signoff run signoff/primitives.toml`` at commit 6580f1a. In that run all 69 cells of the library passed DRC, LVS and extraction, and every other sweep cell had the area in the table.
+
+Narrow units at long L
+~~~~~~~~~~~~~~~~~~~~~~
+
+A scratch sweep found the range of the short gate contact. It drew 2,160 arrays at commit 6580f1a, with the library's refusal of the window set aside, and judged them with ``signoff run build/narrow_sweep.toml --only drc,lvs``, a configuration of kind analog at the tt, ss and ff corners with no spec rows. Each size was drawn four ways for both ``nmos`` and ``pmos``.
+
+=================== =========================== ========
+Form                Unit                        Grid
+=================== =========================== ========
+single              W × L, 1                    1 × 2
+four fingers        W × L, 4                    1 × 1
+stack of two        W × L, 2 s                  1 × 2
+stack of four       W × L, 4 s                  1 × 1
+=================== =========================== ========
+
+W ran from 0.15 to 0.24 µm in steps of 0.01 µm. L ran from 0.30 to 0.45 µm in steps of 0.01 µm, then 0.5, 0.55, 0.6, 0.7, 0.8, 0.9, 1, 2, 5, 9 and 10 µm. Units of four gates at L = 10 µm were drawn at the longest L that latch-up allows, 9.22 µm (NMOS) and 9.07 µm (PMOS). LVS matched all 2,160 cells. DRC found M1.b and no other rule in 488 cells, all at L of 0.39 µm or less. The edge is the same for both kinds and all four forms.
+
+=========== ============================== =======================
+W (µm)      M1.b from L = 0.30 µm up to    first clean L (µm)
+=========== ============================== =======================
+0.15        0.38                           0.39
+0.16        0.39                           0.40
+0.17        0.38                           0.39
+0.18        0.37                           0.38
+0.19        0.36                           0.37
+0.20        0.35                           0.36
+0.21        0.34                           0.35
+0.22        0.33                           0.34
+0.23        0.31                           0.32
+0.24        0.30                           0.31
+=========== ============================== =======================
+
+W = 0.15 µm breaks less than 0.16 µm because Magic moves the gate contact further out below W = 0.16 µm. The library refuses the whole window from 0.30 to 0.39 µm at every W below 0.25 µm, the widest edge, and so also a few sizes that came out clean.
+
+A contact over 80 % of the gate, run the same way on 96 arrays of single units at W of 0.15, 0.16, 0.20 and 0.24 µm (``signoff run build/narrow_cover80.toml --only drc,lvs``, commit 6580f1a), broke M1.b up to L = 0.56 µm at W = 0.15 µm and up to 0.61 µm at W = 0.16 µm. That is why the library takes 60 %.
 
 Results
 ~~~~~~~
@@ -532,7 +573,7 @@ L (µm)      NMOS off (nA)   PMOS off (nA)
 0.29        3.30            0.25
 =========== =============== ===============
 
-The NMOS therefore takes the least L and the PMOS 0.29 µm, the longest that Magic draws at W = 0.15 µm (M1.b inside Magic's device).
+The NMOS therefore takes the least L and the PMOS 0.29 µm, the longest below the window of 0.30 to 0.39 µm that the library refuses at W = 0.15 µm (M1.b inside Magic's device). The decoder has not been tried with a PMOS of 0.40 µm or longer, which the library now draws with a short gate contact.
 
 Layout
 ~~~~~~

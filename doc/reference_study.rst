@@ -28,7 +28,7 @@ The ratio is I(isense)/I(iref). Each corner run steps all 32 codes at 27 °C and
 Schemes
 ~~~~~~~
 
-Each scheme changes M1, and two of them move the divider's tap. M1 units narrower than 0.25 µm can't be longer than 0.29 µm in the library (M1.b inside Magic's device), so the least-width scheme stacks short 0.15 µm devices.
+Each scheme changes M1, and two of them move the divider's tap. When the study ran, the library drew no M1 unit narrower than 0.25 µm longer than 0.29 µm (M1.b inside Magic's device), so the least-width scheme stacks short 0.15 µm devices. The library now draws such units from L = 0.40 µm with a short gate contact, as the "Unit-device array" section of the primitive guide describes.
 
 ================= ===================================== ============ =========================================
 Scheme            M1                                    Tap          Aim

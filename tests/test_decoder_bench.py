@@ -263,7 +263,7 @@ def test_gate_leakage_table_agrees_with_the_bench_devices(tmp_path):
 
 
 def test_gate_leakage_refuses_bad_input(tmp_path, monkeypatch, capsys):
-    assert gate_leakage.main(["--width", "0.15", "--lengths", "0.5", "--folder", str(tmp_path)]) == 1
+    assert gate_leakage.main(["--width", "0.15", "--lengths", "0.39", "--folder", str(tmp_path)]) == 1
     assert "M1.b" in capsys.readouterr().err
     monkeypatch.setattr(spice, "run", lambda *arguments, **options: "nmos_0 = 1e-9\npmos_1 = 1.2.3\n")
     assert gate_leakage.main(["--width", "0.15", "--lengths", "0.13", "--folder", str(tmp_path)]) == 1

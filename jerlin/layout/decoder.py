@@ -11,7 +11,7 @@ from jerlin.layout.grid import check_name, pack_lanes
 
 # Thin-oxide gates of the least width. The kit's NMOS leaks least at the least L, 0.53 nA at ff, 85 C and
 # 1.32 V against 3.3 nA at L = 0.29 um, since its model gives the short device the higher threshold. The PMOS
-# leaks less as it grows longer, 0.25 nA at 0.29 um, the longest that Magic draws at this width.
+# leaks less as it grows longer, 0.25 nA at 0.29 um. It has not been tried past the narrow window, from 0.40 um.
 NMOS = DeviceSpec("sg13_lv_nmos", 0.15, 0.13)
 PMOS = DeviceSpec("sg13_lv_pmos", 0.15, 0.29)
 
