@@ -285,6 +285,74 @@ def group_sweep():
     ]
 
 
+# Current per square (nA) against width (um) of sg13_lv_nmos as two 10 um devices in series, tt, 27 C,
+# VDS = 0.25 V, at the gate where a 1 um stack carries the sensor's 37 nA per square. Made by
+#   python3 -m jerlin.benches.width_density --length 10 --stack 2 --density 37 --corner tt
+#       --widths 0.8 1.0 1.2 1.4 1.6 1.8 2.0 2.2 2.4 2.6 2.8
+SENSOR_DENSITY = ((0.8, 37.1846), (1.0, 37.0003), (1.2, 37.3672), (1.4, 38.0393), (1.6, 38.8992), (1.8, 39.8835),
+                  (2.0, 40.9552), (2.2, 42.0908), (2.4, 43.2747), (2.6, 44.4962), (2.8, 45.7476))
+
+# The sensor's sensing array: the sensing cell's steps of 3.1 % with sense devices of two 10 um in series, whose
+# longer devices cut the spread over the kit's corners from 2.19 to 1.87 on the sensor's schematic. The base is
+# always on while en is high, so its switch is a wide thick-oxide device of four 2/0.45 um fingers in place of the
+# trims' twice their W/L; its drop at 1.08 V, ss, 0 C had moved the ratio +0.4 % over the supply range.
+SENSOR_UNIT = DeviceSpec("sg13_lv_nmos", width=1.0, length=10.0, stack=2)
+SENSOR_SEGMENTS = (("base", base_widths(SENSING_FIRST, SENSING_STEP, 13, SENSOR_DENSITY)),
+                   *((f"t{index + 1}", (width,)) for index, width in
+                     enumerate(geometric_widths(SENSING_FIRST, SENSING_STEP, 31, SENSOR_DENSITY))))
+SENSING_CELL_2X10 = SwitchedSpec("sensing_cell_2x10", SENSOR_UNIT, segments=SENSOR_SEGMENTS, rows=22, pattern="saas",
+                                 switch_kind="sg13_hv_nmos", switch_length=3.0, switch_ratio=2.0, thermometer=True,
+                                 base_switch=DeviceSpec("sg13_hv_nmos", 2.0, 0.45, fingers=4))
+
+# The sensor's divider: the reference divider's 44 bars with the tap after 13 of them, k = 0.2955
+DIVIDER_TSENSE = DividerSpec("divider_tsense", ResistorSpec(0.8, 77.1), units=44, taps=(("tap", 13),))
+
+# The reference loop's NMOS: M1 of ten strings of four 0.15/9.2 um devices, diode-connected, the amplifier's tail
+# and the two replicas that feed the PMOS cascodes' bias diode, all one string on M1's gate, and the 1:1 mirror that
+# turns the copy of Isense into the isense cascodes' bias, in the same unit
+GROUP_LOOP_NMOS = GroupSpec(
+    "group_loop_nmos", DeviceSpec("sg13_lv_nmos", width=0.15, length=9.2, stack=4),
+    members=(Member("m1", 10, "vgs1", "vgs1", "vss"), Member("tail", 1, "tail", "vgs1", "vss"),
+             Member("replica", 2, "casp", "vgs1", "vss"), Member("bias_in", 3, "bn", "bn", "vss"),
+             Member("bias_out", 3, "casps", "bn", "vss")),
+    rows=19, columns=1, dummy="vss", short_ends=True)
+
+# The loop's PMOS sources: M3 into the divider's top, M4 into M1, and M5, the copy of Iref for the iref pin
+GROUP_LOOP_PMOS = GroupSpec(
+    "group_loop_pmos", DeviceSpec("sg13_lv_pmos", width=4.0, length=5.0),
+    members=(Member("m3", 3, "m3m", "pg", "vdd"), Member("m4", 3, "m4m", "pg", "vdd"),
+             Member("m5", 3, "m5m", "pg", "vdd")),
+    rows=3, columns=3, dummy="vdd", short_ends=True)
+
+# The isense mirror of eight 0.5/10 um units a side, its copy of an eighth of Isense for its cascode bias, and the
+# loop amplifier's load of four units a side, diode on the divider top's side
+GROUP_ISENSE = GroupSpec(
+    "group_isense", DeviceSpec("sg13_lv_pmos", width=0.5, length=10.0),
+    members=(Member("input", 8, "smi", "sin", "vdd"), Member("output", 8, "smo", "sin", "vdd"),
+             Member("copy", 1, "bn", "sin", "vdd"), Member("load_in", 4, "ld", "ld", "vdd"),
+             Member("load_out", 4, "pg", "ld", "vdd")),
+    rows=9, columns=3, dummy="vdd", short_ends=True)
+
+# Every PMOS cascode, outside the matched arrays: 4/1 um for the loop's three sources, 10/1 um for the isense mirror
+GROUP_CASCODES = GroupSpec(
+    "group_cascodes", DeviceSpec("sg13_lv_pmos", width=2.0, length=1.0),
+    members=(Member("m3c", 2, "top", "casp", "m3m"), Member("m4c", 2, "vgs1", "casp", "m4m"),
+             Member("m5c", 2, "iref", "casp", "m5m"), Member("inputc", 5, "sin", "casps", "smi"),
+             Member("outputc", 5, "isense", "casps", "smo")),
+    rows=4, columns=4, dummy="vdd", short_ends=True)
+
+# The loop's amplifier: an NMOS pair of 40/2 um a side, two units of two 10 um fingers, common-centroid in one row.
+# Its dummies sit on vss: the pair primitive ties them to the common source, and 14 such dummies on the amplifier's
+# tail stopped ngspice's operating point from converging.
+GROUP_AMPLIFIER = GroupSpec(
+    "group_amplifier", DeviceSpec("sg13_lv_nmos", width=10.0, length=2.0, fingers=2),
+    members=(Member("input_vgs1", 2, "pg", "vgs1", "tail"), Member("input_top", 2, "ld", "top", "tail")),
+    rows=1, columns=4, dummy="vss", short_ends=True)
+
+TSENSE_CELLS = (SENSING_CELL_2X10, DIVIDER_TSENSE, GROUP_LOOP_NMOS, GROUP_LOOP_PMOS, GROUP_ISENSE, GROUP_CASCODES,
+                GROUP_AMPLIFIER, DECODER)
+
+
 @functools.cache
 def reference():
     """Every reference cell by name; the sweep reads the kit's rule table"""
@@ -292,5 +360,5 @@ def reference():
     specs = (SENSE_ARRAY, NMOS_SMALL, PMOS_SMALL, *sweep(), PAIR_REFERENCE, PAIR_LARGE, MIRROR_OUTPUT, MIRROR_NMOS,
              *pattern_sweep(), SWITCHED_BINARY, SWITCHED_THERMOMETER, SENSING_CELL, *switched_sweep(), DIVIDER_REFERENCE,
              DIVIDER_SMALL, *divider_sweep(), DECODER, *decoder_sweep(), GROUP_PMOS, GROUP_NMOS,
-             *group_sweep())
+             *group_sweep(), *(spec for spec in TSENSE_CELLS if spec is not DECODER))
     return {spec.name: spec for spec in specs}
