@@ -1,0 +1,37 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -40 -50 40 -50 {}
+L 4 40 -50 40 50 {}
+L 4 40 50 -40 50 {}
+L 4 -40 50 -40 -50 {}
+B 5 -62.5 -32.5 -57.5 -27.5 {name=vdd dir=inout}
+L 7 -60 -30 -40 -30 {}
+T {vdd} -36 -36 0 0 0.15 0.15 {}
+B 5 -62.5 -12.5 -57.5 -7.5 {name=vss dir=inout}
+L 7 -60 -10 -40 -10 {}
+T {vss} -36 -16 0 0 0.15 0.15 {}
+B 5 -62.5 7.5 -57.5 12.5 {name=en dir=inout}
+L 7 -60 10 -40 10 {}
+T {en} -36 4 0 0 0.15 0.15 {}
+B 5 -62.5 27.5 -57.5 32.5 {name=vgs1 dir=inout}
+L 7 -60 30 -40 30 {}
+T {vgs1} -36 24 0 0 0.15 0.15 {}
+B 5 57.5 -32.5 62.5 -27.5 {name=pg dir=inout}
+L 7 60 -30 40 -30 {}
+T {pg} 36 -36 0 1 0.15 0.15 {}
+B 5 57.5 -12.5 62.5 -7.5 {name=casp dir=inout}
+L 7 60 -10 40 -10 {}
+T {casp} 36 -16 0 1 0.15 0.15 {}
+B 5 57.5 7.5 62.5 12.5 {name=casn dir=inout}
+L 7 60 10 40 10 {}
+T {casn} 36 4 0 1 0.15 0.15 {}
+T {@symname} -36 54 0 0 0.2 0.2 {}
+T {@name} -36 -74 0 0 0.2 0.2 {}
+T {start-up and enable} -36 -94 0 0 0.15 0.15 {}
