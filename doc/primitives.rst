@@ -370,8 +370,8 @@ Cell                         Sense devices                                   Swi
 ``switched_sweep_least``     base 2, t0 1, t1 1 unit of 0.5 × 1 µm           hv, L = 3 µm           saas     344
 ``switched_sweep_thin``      base 2.0, t1 0.5, t2 0.6 µm at L = 2 µm          lv, L = 5 µm           sa       348
 ``switched_sweep_fingers``   base 2 × 1.5, t1 1.0, t2 1.2 µm at L = 5 µm, 2   hv, L = 3.8 µm         saas     689
-``switched_sweep_steering``   base 2.0, t1 0.5, t2 0.6 µm at L = 2 µm         lv 0.15/0.13 pairs,    sas      344
-                                                                             base hv 0.3/0.45
+``switched_sweep_steering``  base 2.0, t1 0.5, t2 0.6 µm at L = 2 µm          lv 0.15/0.13 pairs,    sas      344
+                                                                              base hv 0.3/0.45
 ``sensing_cell``             base 13 × 2.19 µm, t1 to t31 1.00 to 2.20 µm,   hv, twice the W/L,     saas,    6,123
                              each 3 × 6.7 µm in series                       L = 3.1 µm             22 rows
 ============================ =============================================== ====================== ======== =========
@@ -759,6 +759,69 @@ All eleven cells passed DRC, LVS and extraction in ``signoff run signoff/primiti
 ``group_sweep_short_stack`` holds the grid to a stack at the least L. Before commit bd169b0 the grid's dummy tie reached over such a stack's inner strip, at W of 1 µm or more, and joined it to the dummy net. LVS then dropped those dummies from the layout as shorted devices, so this cell and an array of such stacks failed. Every other reference cell builds to the same bytes with the mended tie.
 
 The tests in ``tests/test_group.py`` refuse a case just past each limit above and accept one just inside it, such as one unit more than rows × columns holds and a stack just past the latch-up length. They check the pattern of a 2 × 3 group by hand, every set of three members of 1 to 4 units on grids up to 4 × 5, where each member of even count lies on the centre, and the drawn places of three cells for point symmetry. They count the schematic's instances and gates against the drawn units and gates of four cells, and build one cell twice from empty caches to the same bytes.
+
+Sensor cells
+------------
+
+The sensor's schematic places eight cells of the library, each through its own symbol from ``python3 -m jerlin.symbols``. One is the trim decoder above. The other seven are below. Their sizes are the sensor's design and stand in ``jerlin.cells`` (``TSENSE_CELLS``), so you change a size there and not in the schematic. ``make primitives`` builds them with the reference cells, and ``signoff run signoff/primitives.toml`` checks their DRC, LVS and extraction with the others. In the size column "4 s" is a stack of four in series and a bare number the fingers. Every group has short ends.
+
+===================== ============================================ ================================================ ============ =========
+Cell                  In the sensor                                Size and units                                   Grid         Area µm²
+===================== ============================================ ================================================ ============ =========
+``sensing_cell_2x10`` sensing array, Isense through the 31 trim    base 13 × 2.19 µm, t1 to t31 1.00 to 2.20 µm,    saas,         6,008
+                      switches and the base's switch on ``en``     each 2 × 10 µm in series, hv switches of twice   22 rows
+                                                                   the W/L at L = 3 µm, base switch 4 × 2/0.45 µm
+``divider_tsense``    the loop's divider, Iref = VGS1/R and the    44 bars of 0.8 × 77.1 µm, tap after 13,          one row      4,004
+                      sense gate at the tap                        k = 13/44 = 0.2955
+``group_loop_nmos``   M1, the amplifier's tail, the replicas that  nmos 0.15 × 9.2, 4 s. m1 10 (diode), tail 1,      19 × 1       2,197
+                      feed the cascodes' bias, the isense          replica 2, bias_in 3 (diode), bias_out 3,
+                      cascodes' bias mirror                        dummies on vss
+``group_loop_pmos``   M3 into the divider's top, M4 into M1, M5    pmos 4 × 5, 1. m3 3, m4 3, m5 3 on ``pg``,       3 × 3        1,325
+                      for the ``iref`` pin                         dummies on vdd
+``group_isense``      the isense mirror, its copy for the          pmos 0.5 × 10, 1. input 8, output 8, copy 1,     9 × 3        1,991
+                      cascodes' bias, the amplifier's load         load_in 4 (diode), load_out 4, dummies on vdd
+``group_cascodes``    every PMOS cascode outside the matched       pmos 2 × 1, 1. m3c, m4c and m5c 2 each, inputc   4 × 4        1,201
+                      arrays                                       and outputc 5 each, dummies on vdd
+``group_amplifier``   the loop amplifier's input pair              nmos 10 × 2, 2. input_vgs1 2, input_top 2 on     1 × 4        1,330
+                                                                   ``tail``, dummies on vss
+===================== ============================================ ================================================ ============ =========
+
+All seven cells passed DRC, LVS and extraction in ``signoff run signoff/primitives.toml`` at commit 2f0d36a, after ``python3 -m jerlin.build``, with the 80 other cells of the library. The areas are from that run. The run ended SIGNOFF OPEN. Every row that failed was already on signoff/pending, and all ten planted faults were caught.
+
+Only the sensing array has a bench. No bench measures the divider or the groups, so they have no rows in signoff/primitives.limits.toml and no planted fault aims at them. The divider's tap ratio of 13/44 and its resistance were not run.
+
+Sensing array
+~~~~~~~~~~~~~
+
+``sensing_cell_2x10`` is the sensing cell's series of 3.1 % steps with longer sense devices, two 10 µm in series, and a wide base switch. Its widths follow a current-per-square table made at the sensor's density of 37 nA per square at tt, which is in ``jerlin.cells`` with the command that made it. ``python3 -m jerlin.benches.switched sensing_cell_2x10 --density 37`` measures it as the sensing cell is measured, and ``--leakage`` gives the all-off share. All figures are from ``signoff run signoff/primitives.toml`` at commit 2f0d36a, on the extracted cell. "Seven corners" are tt, ss, ff, sf and fs, and tt with rppd bcs and wcs.
+
+===================================== ============================================ ============ ============ =========
+Row                                   Condition                                    Limit        Worst        Status
+===================================== ============================================ ============ ============ =========
+``sensing_cell_2x10_step``            tt, each of 40 samples                       ≤ 3.9 %      3.30 %       met
+``sensing_cell_2x10_step_corners``    seven corners, 0 to 85 °C, 1.08, 1.32 V      ≤ 3.9 %      3.53 % (ff,  met
+                                                                                                85 °C, 1.32)
+``sensing_cell_2x10_step_least``      tt, each of 40 samples                       ≥ 0.01 %     2.83 %       met
+``sensing_cell_2x10_current``         seven corners                                80 to 109 nA 103.3 (ss)   met
+``sensing_cell_2x10_leakage``         seven corners at 85 °C                       ≤ 10 %       3.75 % (ff)  met
+``sensing_cell_2x10_area``            layout                                       ≤ 8,500 µm²  6,008 µm²    met
+===================================== ============================================ ============ ============ =========
+
+=========== ========== ============= ======== ============ ============ =====================
+Corner      Gate (mV)  Code 15 (nA)  Range    Least step   Largest step All off at 85 °C
+=========== ========== ============= ======== ============ ============ =====================
+tt, 27 °C   124.8      94.47         2.572    3.08 %       3.11 %       0.90 %
+ss, 27 °C   161.5      103.33        2.511    2.75 %       3.18 %       0.25 %
+ff, 27 °C   89.1       86.28         2.640    3.02 %       3.49 %       3.75 %
+sf, 27 °C   143.1      98.79         2.541    2.92 %       3.14 %       0.47 %
+fs, 27 °C   106.9      90.27         2.606    3.06 %       3.28 %       1.82 %
+=========== ========== ============= ======== ============ ============ =====================
+
+The rppd corners give the tt figures, since the cell holds no resistor. Over 0 to 85 °C at 1.08 and 1.32 V the range runs from 2.493 (ss, 0 °C) to 2.652 (ff, 85 °C) and the current at code 15 from 85.8 nA (ff, 85 °C) to 105.6 nA (ss, 0 °C). The supply moves no figure by more than 0.03 % of its value.
+
+The current row checks the cell at the sensor's density, not at the sensor's own bias, on which its design puts code 15 near 88 nA. Its band is about 15 % either side of the 94.47 nA at tt. There is no range row. The range the sensor needs comes from its trim bench, which is not built yet, so the row waits on signoff/pending under ``library:sensing_cell_2x10_range`` with the ranges above. Thirty-one steps of 3.1 % give 1.031\ :sup:`31` = 2.58.
+
+The figures at tt agree with a hand calculation from the width table. Each device's width over its 20 µm length, times the table's current per square at that width, summed over the segments that are on, gives 59.84 nA at code 0, 94.50 nA at code 15 and a range of 2.573, against 59.83 nA, 94.47 nA and 2.572 from the bench.
 
 Guard-ring check
 ----------------
