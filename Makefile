@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 # Parallel ngspice runs of the device and reference studies, one for each core when empty
 WORKERS ?=
 
-.PHONY: all setup characterise reference-study trim-study primitives check signoff test clean
+.PHONY: all setup characterise reference-study trim-study primitives netlist check signoff test clean
 
 all: signoff
 
@@ -35,7 +35,11 @@ trim-study: setup
 primitives: setup
 	$(PYTHON) -m jerlin.build
 
-check: primitives
+# The sensor's netlist from its xschem schematic and the library cells it places
+netlist: setup
+	$(PYTHON) -m jerlin.netlist
+
+check: primitives netlist
 	$(PYTHON) -m jerlin.checks.guard_ring build/primitives/sense_array.gds
 	$(PYTHON) -m jerlin.checks.guard_ring build/primitives/pair_reference.gds
 	$(PYTHON) -m jerlin.checks.guard_ring build/primitives/pair_large.gds

@@ -4,7 +4,7 @@ set -eu
 
 # Install missing tools from Debian where this runs as root
 missing=""
-for pair in magic:magic ngspice:ngspice netgen:netgen-lvs make:make patch:patch; do
+for pair in magic:magic ngspice:ngspice netgen:netgen-lvs xschem:xschem make:make patch:patch; do
     tool=${pair%%:*}
     package=${pair#*:}
     if ! command -v "$tool" >/dev/null 2>&1; then

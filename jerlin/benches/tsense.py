@@ -1,0 +1,312 @@
+"""Sensor benches: operating points with the headroom of every device that must saturate, and the supply sweep"""
+
+import argparse
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from jerlin.benches import spice
+from jerlin.benches.common import BenchError, finish, signoff_inputs
+from jerlin.netlist import logical_lines
+
+NAME = "tsense"
+TOP = "tsense"
+PORTS = ("vdd", "vss", "en", "trim0", "trim1", "trim2", "trim3", "trim4", "isense", "iref")
+CODES = 32
+BITS = 5
+
+# Supplies, the specification's pins held mid-range, and the readout's range of each pin
+LOW_VDD = 1.08
+HIGH_VDD = 1.32
+PIN_VOLTS = 0.5
+PIN_LOW = 0.4
+PIN_HEADROOM = 0.45
+
+# The amplifier holds the divider's top at VGS1; an operating point farther off than this is no closed loop
+LOOP_TOLERANCE = 0.01
+
+# How ngspice finds each operating point: gmin stepping, then source stepping, then a transient from power-up.
+# Newton from the nodeset alone failed at every point and cost a quarter of the run. The transient runs 200 us,
+# because the kit's default of 10 us stops before the tap and the cascode's gain stage settle, and an operating point
+# taken from it sat 14 mV off the closed loop with Isense 13 % low at tt, 27 C, 1.08 V, code 0, both pins high.
+OP_METHOD = "optran 0 1 1 100n 200u 0"
+
+# Newton's first guess of every operating point: without it, one point of 270 over the crossings, fs with rppd wcs
+# at 0 C, 1.08 V, code 15, fell back on ngspice's transient op and stopped short of the closed loop
+NODESET = ".nodeset v(xdut.vgs1)=0.42 v(xdut.top)=0.42 v(xdut.xreference.tail)=0.3"
+
+# Points of the op bench at each crossing, and the codes of the supply bench until the calibration search lands
+HEADROOM_TEMPS = (0.0, 85.0)
+HEADROOM_CODES = (0, 31)
+SUPPLY_CODES = (0, 15, 31)
+SUPPLY_PARAMETERS = ("SIGNOFF_SENSE_PIN_HIGH", "SIGNOFF_REF_PIN_HIGH")
+
+
+@dataclass(frozen=True)
+class Watched:
+    """A device that must be saturated: its label, the path of its kit instance below the sensor, its model and how
+    it is judged. A stack is judged by its device at the drain. A diode-connected stack is judged as one string,
+    its whole VDS against the saturation voltage of its device at the source, which sees the string's whole VGS."""
+
+    label: str
+    path: str
+    model: str
+    string: str = None
+    code: int = None
+
+    def expression(self, top="xdut"):
+        device = f"@n.{top}.{self.path}.{self.model}"
+        if self.string:
+            return f"abs(v({top}.{self.string})) - abs({device}[vdss])"
+        return f"abs({device}[vds]) - abs({device}[vdss])"
+
+
+NMOS = "nsg13_lv_nmos"
+PMOS = "nsg13_lv_pmos"
+
+# Every device of the sensor that must be saturated, from the schematic's blocks and the library cells' instance
+# names. A segment of the sensing array is judged only at a code that switches it on.
+WATCHED = (
+    Watched("M1, one string", "xreference.xloop.xm1_1s4", NMOS, string="vgs1"),
+    Watched("amplifier tail", "xreference.xloop.xtail_1s1", NMOS),
+    Watched("cascode bias replica", "xreference.xloop.xreplica_1s1", NMOS),
+    Watched("isense bias mirror output", "xreference.xloop.xbias_out_1s1", NMOS),
+    Watched("amplifier pair, vgs1 side", "xreference.xamplifier.xinput_vgs1_1", NMOS),
+    Watched("amplifier pair, top side", "xreference.xamplifier.xinput_top_1", NMOS),
+    Watched("amplifier load output", "xmirrors.xisense.xload_out_1", PMOS),
+    Watched("M3, divider source", "xmirrors.xsources.xm3_1", PMOS),
+    Watched("M4, M1 source", "xmirrors.xsources.xm4_1", PMOS),
+    Watched("M5, iref output", "xmirrors.xsources.xm5_1", PMOS),
+    Watched("M3 cascode", "xmirrors.xcascodes.xm3c_1", PMOS),
+    Watched("M4 cascode", "xmirrors.xcascodes.xm4c_1", PMOS),
+    Watched("M5 cascode", "xmirrors.xcascodes.xm5c_1", PMOS),
+    Watched("isense mirror input", "xmirrors.xisense.xinput_1", PMOS),
+    Watched("isense mirror output", "xmirrors.xisense.xoutput_1", PMOS),
+    Watched("isense bias copy", "xmirrors.xisense.xcopy_1", PMOS),
+    Watched("isense input cascode", "xmirrors.xcascodes.xinputc_1", PMOS),
+    Watched("isense output cascode", "xmirrors.xcascodes.xoutputc_1", PMOS),
+    Watched("regulated cascode", "xsensing.xmn", NMOS),
+    Watched("cascode gain stage", "xsensing.xmg1", NMOS),
+    Watched("gain stage load", "xsensing.xmgl", PMOS),
+    Watched("sensing base", "xsensing.xarray.xm1s1", NMOS),
+    Watched("sensing segment t31", "xsensing.xarray.xm44s1", NMOS, code=31),
+)
+
+
+def ports_of(netlist, top=TOP):
+    """Ports of the sensor's subcircuit, in the netlist's order, each of the sensor's pins once"""
+
+    path = Path(netlist)
+    if not path.is_file():
+        raise BenchError(f"missing netlist {path}")
+    found = [line.split()[2:] for line in logical_lines(path.read_text())
+             if line.lower().startswith(".subckt") and line.split()[1] == top]
+    if len(found) != 1:
+        raise BenchError(f"{path} defines the subcircuit {top} {len(found)} times, expected once")
+    ports = [port for port in found[0] if "=" not in port]
+    if sorted(ports) != sorted(PORTS):
+        raise BenchError(f"{top} has ports {ports}, expected {', '.join(PORTS)}")
+    return ports
+
+
+def check_code(code):
+    if not isinstance(code, int) or isinstance(code, bool) or not 0 <= code < CODES:
+        raise BenchError(f"code {code!r} is outside 0 to {CODES - 1}")
+    return code
+
+
+def trim_levels(code, vdd):
+    """Voltage of each trim pin at a code, least bit first"""
+
+    check_code(code)
+    return {f"trim{bit}": vdd if code >> bit & 1 else 0.0 for bit in range(BITS)}
+
+
+def pin_volts(high, vdd):
+    """A pin held mid-range when high is None, at the readout's floor for 0 and at its ceiling for 1"""
+
+    if high is None:
+        return PIN_VOLTS
+    if high not in (0, 1):
+        raise BenchError(f"a pin is low (0) or high (1), not {high!r}")
+    return vdd - PIN_HEADROOM if high else PIN_LOW
+
+
+def circuit(header, netlist, vdd, code, pins=(None, None)):
+    """Deck lines of the sensor fed from its pins: supply, en high, trim code, isense and iref held by sources"""
+
+    ports = ports_of(netlist)
+    levels = {"vdd": vdd, "vss": 0.0, "en": vdd, **trim_levels(code, vdd),
+              "isense": pin_volts(pins[0], vdd), "iref": pin_volts(pins[1], vdd)}
+    lines = [f"* {TOP} at {vdd:g} V, code {code}", f".include {Path(header).resolve()}",
+             f".include {Path(netlist).resolve()}", f"Xdut {' '.join(ports)} {TOP}"]
+    lines += [f"V{port} {port} 0 {levels[port]:g}" for port in PORTS if port != "vss"]
+    lines += ["Vvss vss 0 0", NODESET]
+    return lines
+
+
+def set_point(vdd, code, pins=(None, None)):
+    """alter lines that move the sources to a supply, a code and the pins"""
+
+    lines = [f"alter Vvdd dc = {vdd:g}", f"alter Ven dc = {vdd:g}"]
+    lines += [f"alter V{port} dc = {level:g}" for port, level in trim_levels(code, vdd).items()]
+    lines += [f"alter Visense dc = {pin_volts(pins[0], vdd):g}", f"alter Viref dc = {pin_volts(pins[1], vdd):g}"]
+    return lines
+
+
+def point_lines(tag):
+    """Lines that print one operating point's currents, each name ending in the tag"""
+
+    return [f"let isense_{tag} = i(Visense)", f"let iref_{tag} = i(Viref)", f"let idd_{tag} = -i(Vvdd)",
+            f"let loop_{tag} = v(xdut.top) - v(xdut.vgs1)", f"print isense_{tag} iref_{tag} idd_{tag} loop_{tag}"]
+
+
+POINT_FIGURES = ("isense", "iref", "idd", "loop")
+
+
+def margin_name(index, tag):
+    return f"margin_{index:02d}_{tag}"
+
+
+def headroom_points():
+    return [(temp, code) for temp in HEADROOM_TEMPS for code in HEADROOM_CODES]
+
+
+def headroom_deck(header, netlist):
+    """An op at LOW_VDD for each of HEADROOM_TEMPS and HEADROOM_CODES, with every watched device's margin"""
+
+    lines = circuit(header, netlist, LOW_VDD, 0) + [".control", OP_METHOD]
+    for temp, code in headroom_points():
+        tag = f"t{temp:g}c{code}"
+        lines += [f"option temp={temp:g}", *set_point(LOW_VDD, code), "op", *point_lines(tag)]
+        for index, device in enumerate(WATCHED):
+            if device.code is None or device.code == code:
+                lines += [f"let {margin_name(index, tag)} = {device.expression()}", f"print {margin_name(index, tag)}"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def least_margin(margins):
+    """(label, margin) of the least margin in V among label to margin; a tie goes to the first"""
+
+    if not margins:
+        raise BenchError("no margins to pick from")
+    for label, value in margins.items():
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BenchError(f"margin of {label} is {value!r}, not a finite voltage")
+    label = min(margins, key=margins.get)
+    return label, margins[label]
+
+
+def check_point(values, tag):
+    """Refuse an operating point with a current that is not positive, or whose loop is open"""
+
+    for name in ("isense", "iref", "idd"):
+        value = values[f"{name}_{tag}"]
+        if value <= 0:
+            raise BenchError(f"{name} is {value:g} A at {tag}, not a positive current; the sensor is off")
+    loop = values[f"loop_{tag}"]
+    if abs(loop) > LOOP_TOLERANCE:
+        raise BenchError(f"the divider's top is {1000 * loop:+.1f} mV from VGS1 at {tag}: the operating point is no "
+                         f"closed loop")
+
+
+def measure_headroom(header, netlist, folder):
+    """Figures of the op bench: the least margin in mV, the index of the device that sets it in WATCHED, and the
+    least margin of each point"""
+
+    print(f"{NAME}: op at {LOW_VDD:g} V, {' and '.join(f'{temp:g} C' for temp in HEADROOM_TEMPS)}, codes "
+          f"{' and '.join(str(code) for code in HEADROOM_CODES)}, {len(WATCHED)} devices", flush=True)
+    log = spice.run(headroom_deck(header, netlist), folder, "op")
+    margins = {}
+    for temp, code in headroom_points():
+        tag = f"t{temp:g}c{code}"
+        names = [f"{name}_{tag}" for name in POINT_FIGURES]
+        indexes = [index for index, device in enumerate(WATCHED) if device.code is None or device.code == code]
+        values = spice.read_values(log, names + [margin_name(index, tag) for index in indexes])
+        check_point(values, tag)
+        for index in indexes:
+            margins[(WATCHED[index].label, temp, code)] = values[margin_name(index, tag)]
+    (label, temp, code), least = least_margin(margins)
+    index = next(index for index, device in enumerate(WATCHED) if device.label == label)
+    print(f"{NAME}: least margin {1000 * least:.1f} mV, {label} at {temp:g} C, code {code}", flush=True)
+    return {"headroom_mv": 1000 * least, "headroom_device": index, "headroom_temp_c": temp, "headroom_code": code}
+
+
+def supply_deck(header, netlist, pins):
+    """An op at LOW_VDD and at HIGH_VDD for each of SUPPLY_CODES, at the header's temperature"""
+
+    lines = circuit(header, netlist, LOW_VDD, SUPPLY_CODES[0], pins) + [".control", OP_METHOD]
+    for code in SUPPLY_CODES:
+        for index, vdd in enumerate((LOW_VDD, HIGH_VDD)):
+            lines += [*set_point(vdd, code, pins), "op", *point_lines(f"c{code}v{index}")]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def supply_figures(values):
+    """Largest ratio change in % from LOW_VDD to HIGH_VDD over the codes, as a magnitude and with its sign, and the
+    largest supply current in uA"""
+
+    changes = {}
+    currents = []
+    for code in SUPPLY_CODES:
+        ratios = []
+        for index in range(2):
+            tag = f"c{code}v{index}"
+            check_point(values, tag)
+            ratios.append(values[f"isense_{tag}"] / values[f"iref_{tag}"])
+            currents.append(values[f"idd_{tag}"])
+        changes[code] = 100 * (ratios[1] / ratios[0] - 1)
+    code = max(changes, key=lambda key: abs(changes[key]))
+    return {"ratio_change_pct": abs(changes[code]), "ratio_change_signed_pct": changes[code],
+            "ratio_change_code": code, "idd_ua": 1e6 * max(currents)}
+
+
+def supply_pins():
+    """Pins of the run from signoff's parameters: both mid-range when neither is set"""
+
+    found = [os.environ.get(name) for name in SUPPLY_PARAMETERS]
+    if all(value is None for value in found):
+        return (None, None)
+    if any(value is None for value in found):
+        raise BenchError(f"set both or neither of {', '.join(SUPPLY_PARAMETERS)}")
+    pins = []
+    for name, value in zip(SUPPLY_PARAMETERS, found):
+        try:
+            number = float(value)
+        except ValueError as error:
+            raise BenchError(f"{name} = {value!r} is not 0 or 1") from error
+        if number not in (0.0, 1.0):
+            raise BenchError(f"{name} = {value!r} is not 0 or 1")
+        pins.append(int(number))
+    return tuple(pins)
+
+
+def measure_supply(header, netlist, folder, pins):
+    print(f"{NAME}: supply {LOW_VDD:g} to {HIGH_VDD:g} V, codes {', '.join(str(code) for code in SUPPLY_CODES)}, "
+          f"isense at {pin_volts(pins[0], LOW_VDD):g} V and iref at {pin_volts(pins[1], LOW_VDD):g} V at "
+          f"{LOW_VDD:g} V", flush=True)
+    log = spice.run(supply_deck(header, netlist, pins), folder, "supply")
+    names = [f"{name}_c{code}v{index}" for code in SUPPLY_CODES for index in range(2) for name in POINT_FIGURES]
+    return supply_figures(spice.read_values(log, names))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=("op", "supply"))
+    options = parser.parse_args(argv)
+
+    def measure():
+        header, netlist, folder = signoff_inputs()
+        if options.bench == "op":
+            return measure_headroom(header, netlist, folder)
+        return measure_supply(header, netlist, folder, supply_pins())
+
+    return finish(f"{NAME} {options.bench}", measure)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
