@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from jerlin.benches import spice
-from jerlin.benches.common import BenchError, finish, signoff_inputs
+from jerlin.benches.common import BenchError, finish, signoff_inputs, signoff_vdd
 from jerlin.netlist import logical_lines
 
 NAME = "tsense"
@@ -42,6 +42,10 @@ HEADROOM_TEMPS = (0.0, 85.0)
 HEADROOM_CODES = (0, 31)
 SUPPLY_CODES = (0, 15, 31)
 SUPPLY_PARAMETERS = ("SIGNOFF_SENSE_PIN_HIGH", "SIGNOFF_REF_PIN_HIGH")
+
+# The point bench's code and its step for the TCC by central difference
+POINT_CODE = 15
+POINT_STEP_K = 1.0
 
 
 @dataclass(frozen=True)
@@ -294,15 +298,64 @@ def measure_supply(header, netlist, folder, pins):
     return supply_figures(spice.read_values(log, names))
 
 
+def signoff_temp():
+    """SIGNOFF_TEMP in C"""
+
+    text = os.environ.get("SIGNOFF_TEMP")
+    if not text:
+        raise BenchError("not run by signoff: SIGNOFF_TEMP unset")
+    try:
+        temp = float(text)
+    except ValueError as error:
+        raise BenchError(f"SIGNOFF_TEMP = {text!r} is not a number") from error
+    if not math.isfinite(temp):
+        raise BenchError(f"SIGNOFF_TEMP = {text!r} is not a temperature")
+    return temp
+
+
+def point_deck(header, netlist, vdd, temp, code=POINT_CODE):
+    """Operating points at temp and POINT_STEP_K either side, with the loop's node voltages at temp"""
+
+    lines = circuit(header, netlist, vdd, code) + [".control", OP_METHOD]
+    for tag, kelvin in (("low", -POINT_STEP_K), ("mid", 0.0), ("high", POINT_STEP_K)):
+        lines += [f"option temp={temp + kelvin:g}", "op", *point_lines(tag)]
+        if tag == "mid":
+            lines += ["let vgs1_mid = v(xdut.vgs1)", "let tap_mid = v(xdut.tap)", "print vgs1_mid tap_mid"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def point_figures(values):
+    """Currents, ratio and node voltages at the centre temperature, and the TCC by central difference"""
+
+    for tag in ("low", "mid", "high"):
+        check_point(values, tag)
+    ratios = {tag: values[f"isense_{tag}"] / values[f"iref_{tag}"] for tag in ("low", "mid", "high")}
+    tcc = 100 * math.log(ratios["high"] / ratios["low"]) / (2 * POINT_STEP_K)
+    return {"isense_na": 1e9 * values["isense_mid"], "iref_na": 1e9 * values["iref_mid"], "ratio": ratios["mid"],
+            "vgs1_mv": 1000 * values["vgs1_mid"], "tap_mv": 1000 * values["tap_mid"],
+            "idd_ua": 1e6 * values["idd_mid"], "tcc_pct_per_k": tcc}
+
+
+def measure_point(header, netlist, folder, vdd, temp):
+    print(f"{NAME}: operating point at {vdd:g} V, {temp:g} C and {POINT_STEP_K:g} K either side, code {POINT_CODE}",
+          flush=True)
+    log = spice.run(point_deck(header, netlist, vdd, temp), folder, "point")
+    names = [f"{name}_{tag}" for tag in ("low", "mid", "high") for name in POINT_FIGURES] + ["vgs1_mid", "tap_mid"]
+    return point_figures(spice.read_values(log, names))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=("op", "supply"))
+    parser.add_argument("bench", choices=("op", "supply", "point"))
     options = parser.parse_args(argv)
 
     def measure():
         header, netlist, folder = signoff_inputs()
         if options.bench == "op":
             return measure_headroom(header, netlist, folder)
+        if options.bench == "point":
+            return measure_point(header, netlist, folder, signoff_vdd(required=True), signoff_temp())
         return measure_supply(header, netlist, folder, supply_pins())
 
     return finish(f"{NAME} {options.bench}", measure)
