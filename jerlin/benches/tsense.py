@@ -47,6 +47,16 @@ SUPPLY_PARAMETERS = ("SIGNOFF_SENSE_PIN_HIGH", "SIGNOFF_REF_PIN_HIGH")
 POINT_CODE = 15
 POINT_STEP_K = 1.0
 
+# Kicks into the amplifier's output and the regulated cascode's gate, and how their settling is judged
+KICK_NODES = (("pg", "amplifier"), ("casn", "cascode"))
+KICK_AMPS = 20e-9
+KICK_SECONDS = 200e-9
+KICK_START = 2e-6
+KICK_STOP = 50e-6
+KICK_STEP = 50e-9
+KICK_FINAL = 5e-6
+KICK_BAND = 0.01
+
 
 @dataclass(frozen=True)
 class Watched:
@@ -345,15 +355,74 @@ def measure_point(header, netlist, folder, vdd, temp):
     return point_figures(spice.read_values(log, names))
 
 
+def kick_deck(header, netlist, vdd, node, code=POINT_CODE):
+    """A transient from the operating point with KICK_AMPS into node for KICK_SECONDS, the currents written out"""
+
+    lines = circuit(header, netlist, vdd, code)
+    lines += [f"Ikick 0 xdut.{node} pulse(0 {KICK_AMPS:g} {KICK_START:g} 1n 1n {KICK_SECONDS:g} 1)",
+              ".control", OP_METHOD, f"tran {KICK_STEP:g} {KICK_STOP:g} 0 {KICK_STEP:g}",
+              "wrdata kick.txt i(Visense) i(Viref)", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def kick_figures(times, ratios):
+    """Settling time in us after the kick to within KICK_BAND of the final ratio, the peak deviation in %, and the
+    number of excursions outside the band, a new one counted at each change of sign"""
+
+    if len(times) != len(ratios) or len(times) < 10:
+        raise BenchError(f"the kick's transient has {len(times)} points")
+    for value in (*times, *ratios):
+        if not math.isfinite(value):
+            raise BenchError(f"the kick's transient holds {value!r}")
+    if times[-1] < KICK_STOP * 0.999:
+        raise BenchError(f"the kick's transient stopped at {times[-1]:g} s of {KICK_STOP:g} s")
+    tail = [ratio for time, ratio in zip(times, ratios) if time >= KICK_STOP - KICK_FINAL]
+    final = sum(tail) / len(tail)
+    deviations = [(time, ratio / final - 1) for time, ratio in zip(times, ratios) if time >= KICK_START]
+    peak = max(abs(deviation) for _, deviation in deviations)
+    outside = [(time, deviation) for time, deviation in deviations if abs(deviation) > KICK_BAND]
+    swings = 0
+    sign = 0
+    for _, deviation in outside:
+        if math.copysign(1, deviation) != sign:
+            swings += 1
+            sign = math.copysign(1, deviation)
+    settle = (outside[-1][0] - KICK_START) if outside else 0.0
+    if outside and outside[-1][0] >= KICK_STOP - KICK_FINAL:
+        raise BenchError(f"the ratio is still {100 * outside[-1][1]:+.2f} % off at the end of the transient")
+    return {"settle_us": 1e6 * settle, "peak_pct": 100 * peak, "swings": swings}
+
+
+def measure_kick(header, netlist, folder, vdd):
+    figures = {}
+    for node, name in KICK_NODES:
+        print(f"{NAME}: kick of {1e9 * KICK_AMPS:g} nA for {1e9 * KICK_SECONDS:g} ns into {node} at {vdd:g} V, "
+              f"code {POINT_CODE}", flush=True)
+        run_folder = Path(folder) / name
+        spice.run(kick_deck(header, netlist, vdd, node), run_folder, "kick")
+        rows = spice.read_columns(run_folder / "kick.txt", 4)
+        times = [row[0] for row in rows]
+        ratios = []
+        for row in rows:
+            if row[3] <= 0:
+                raise BenchError(f"Iref is {row[3]:g} A at {row[0]:g} s in the kick into {node}")
+            ratios.append(row[1] / row[3])
+        for key, value in kick_figures(times, ratios).items():
+            figures[f"{name}_{key}"] = value
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=("op", "supply", "point"))
+    parser.add_argument("bench", choices=("op", "supply", "point", "kick"))
     options = parser.parse_args(argv)
 
     def measure():
         header, netlist, folder = signoff_inputs()
         if options.bench == "op":
             return measure_headroom(header, netlist, folder)
+        if options.bench == "kick":
+            return measure_kick(header, netlist, folder, signoff_vdd(required=True))
         if options.bench == "point":
             return measure_point(header, netlist, folder, signoff_vdd(required=True), signoff_temp())
         return measure_supply(header, netlist, folder, supply_pins())
