@@ -650,3 +650,138 @@ The trim study ("Trim study" guide) ran three ways to switch the sensing cell's 
      - high
      - None. A 5-bit thermometer whose steps stay at or below 3.9 % reaches about 3.2 at most.
      - sensing_cell_range, open on signoff/pending
+
+Review at commit 884a270
+------------------------
+
+A review of main at 884a270 probed the generators with 135 bad inputs, tried Magic's device at narrow width and long L, and drew 200 fresh seeds (5401 to 5600) of the extracted primitives. The repair that followed mended the library and listed the misses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 30 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - V1 bad inputs accepted
+     - Eight of 135 bad inputs were not refused with a message naming the cause: a kind or switch kind given as a list, a divider tap or switched segment named like a net the generator makes, ``thermometer="no"``, segments given as a dict, a tap count of 2.0, a decoder on the kit nokit or named as its own device cell, and a segment named ``m_base``.
+     - medium
+     - Each is refused before any file is written. Every generator shares one rule for names, so a port or segment may not take a net or cell name that the generator makes itself. Flags must be bools and counts whole numbers, and every check asks the kit first.
+     - the ten cases of the review in tests/test_inputs.py
+   * - V2 narrow units at long L
+     - The library refused W below 0.25 µm above L = 0.29 µm, while the reference loop study's scheme ``least`` needs M1 units of 0.15 µm at long L.
+     - high
+     - Magic's gate contact covers 60 % of the gate below W = 0.25 µm, and L of 0.30 to 0.39 µm is refused there naming M1.b (B11). The sensor's M1 of 0.15/9.2 µm units is drawn in ``group_loop_nmos``.
+     - drc and lvs of the narrow sweep cells and of group_loop_nmos in signoff/primitives.toml at commit 2f0d36a, pytest limit cases
+   * - V3 misses on fresh seeds and crossings
+     - switched_thermometer's largest step reached 3.362 % on seed 5486 and 3.381 % at ff, 85 °C, 1.32 V, against 3.3 %. sensing_cell carried 115.45 nA at code 15 at ss, 0 °C, 1.08 V, against 85 to 115 nA.
+     - low
+     - None in those cells. The sensor uses sensing_cell_2x10, whose worst step is 3.53 % against 3.9 % at every corner, temperature and supply. The misses stay listed.
+     - review:switched_thermometer_step_fresh, review:switched_thermometer_step_crossing_high and review:sensing_cell_current_crossing on signoff/pending
+   * - V4 divider TC against its row
+     - The divider bench divided by R at its own temperature, while the row reads R(27 °C).
+     - low
+     - The bench divides by R at 27 °C at any bench temperature. The TC agrees with a hand figure from the kit's rppd model at 0 and 85 °C.
+     - tests/test_divider.py, the TC and hand cases
+   * - V5 the sensing cell's range row
+     - The row's limit of 4.12 did not say where it came from, and the trim budget had moved.
+     - low
+     - The pending row gives 4.12 = 3.73 × (1 + 3 × 0.0168)/(1 − 3 × 0.0168) from the loop study and says that the trim budget moved to the kit's crossings with 3σ of local mismatch (G3).
+     - primitives:spec:sensing_cell_range on signoff/pending
+
+Sensor schematic
+----------------
+
+The sensor's first schematic follows the plan's amplifier loop (G11). Its figures come from ``signoff run signoff/tsense.toml --only spec`` at commit 3c53465, the point bench at commit 3c21c83 and the kick bench at commit e192e59, all on the schematic netlist, as the guide "tsense, the temperature sensor" gives them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 30 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - G1 in-range sense stacks widen the spread
+     - The loop study's chosen point spread 2.90 over the 15 kit crossings, mostly from sense devices of 7.5 µm.
+     - high
+     - Sense devices of two 10 µm in series and M1 of ten strings of four 0.15/9.2 µm units. The spread at code 15 is 1.87 and the TCC 2.73 to 2.99 %/K over the 15 crossings, against the plan's 1.76 and 2.71 to 2.94 %/K.
+     - the point bench at all 15 crossings
+   * - G5 follower loses M1's drain
+     - A PMOS follower left M1's drain 45 mV above ground at fs, rppd wcs, 0 °C.
+     - high
+     - No follower. The amplifier loop keeps every one of 23 watched devices saturated at all 15 crossings, 0 and 85 °C, 1.08 V, codes 0 and 31, by 9.2 mV at least.
+     - headroom, met on the schematic, open until the layout
+   * - G6 area does not close
+     - The drawn cells left 8,857 µm² for the loop, mirrors, start-up and routing, and the loop's devices took 13,857 µm² in separate arrays.
+     - high
+     - The loop's NMOS in one group, the PMOS sources, the isense mirror with the amplifier's load, and the cascodes each in one group, 8,044 µm² in all. With the sensing array, divider and decoder the cells take 19,072 µm², which leaves 928 µm² for loose devices, rings and routing. It does not close yet.
+     - tsense:spec:area on signoff/pending with the estimate
+   * - G8 M1 stack cannot be drawn
+     - Four 9.5 µm devices in series do not fit between the array's tap strips.
+     - medium
+     - Four 0.15/9.2 µm devices in series, drawn clean in group_loop_nmos. VGS1 at 27 °C, code 15 runs from 288 mV (ff, rppd wcs) to 539 mV (ss, rppd bcs).
+     - drc and lvs of group_loop_nmos, the point bench
+   * - G9 supply current at code 15 hides the worst case
+     - The supply current at code 31 was 1.6 times that at code 15.
+     - medium
+     - The supply bench runs codes 0, 15 and 31 at every corner and 0, 27 and 85 °C. The worst is 3.46 µA at ss, rppd bcs, 85 °C, 1.32 V, code 31. The calibrated code joins with the trim search.
+     - supply_current, met on the schematic
+   * - G10 follower leaves M1 too little drain voltage
+     - The follower loop's drain-side device ran 88 mV short and had a second DC state near 11 µA.
+     - high
+     - The follower loop is dropped for the amplifier loop.
+     - headroom
+   * - G11 amplifier loop, its offset and the isense mirror
+     - The plan's amplifier loop had its isense mirror 56 mV short at ff, 85 °C, code 31, and its mirror's cascode bias 78 mV short at ss, 85 °C.
+     - high
+     - The isense mirror is eight 0.5/10 µm units a side with 10/1 µm cascodes biased from a copy of an eighth of Isense through an NMOS mirror into a PMOS diode. The mirror's input keeps 24 mV at least and its input cascode 14.2 mV (ff, 85 °C, code 0). Injectors pull both the PMOS gates and their cascode gates low at start-up.
+     - headroom; start, open until the startup bench
+   * - G12 supply current against its budget
+     - A full copy of Isense for the cascode bias took the supply to 5.61 µA.
+     - high
+     - A copy of an eighth of Isense. The worst supply current is 3.46 µA, inside the plan's 4 µA budget at every corner and code.
+     - supply_current
+   * - G13 a diode stack read as a saturating device
+     - M1's drain-end device read −12.2 mV at ff, rppd wcs, 85 °C.
+     - medium
+     - The op bench judges M1 as one string, its whole VDS against the ``vdss`` of its device at the source. The guide says so.
+     - headroom's device list in the op bench
+   * - G14 amplifier offset takes the σ budget
+     - The 40/2 µm pair with a 2/5 µm load gave σ of the ratio of 1.00 % over 40 seeds.
+     - medium
+     - The pair is 40/2 µm a side and the load four 0.5/10 µm units a side, 20 µm² a side against the 2/5 µm load's 10 µm². No Monte Carlo of the sensor has been run yet, so the offset's share is not measured.
+     - ratio_error_mismatch and tcc_spread, open until the trim and temperature benches
+   * - G16 the loop takes 1.7 times its area
+     - The loop's devices drawn with the library took 15,401 µm² against 8,857 µm².
+     - high
+     - Device groups that share one ring a group with short end dummies bring the loop's cells to 8,044 µm². The loose devices, rings and routing are not drawn, and the divider's bars are not narrowed yet.
+     - tsense:spec:area on signoff/pending
+   * - G18 regulated cascode lightly damped when cold
+     - A kick into the cascode's gate swung the ratio five times before settling in 11.7 µs at ff, 0 °C, 1.32 V.
+     - low
+     - A 10/10 µm gate capacitor on the cascode's gate. The kick now leaves the 1 % band once, by at most 2.68 %, and settles within 1 µs at all 60 points.
+     - the kick bench at 15 crossings, 0 and 85 °C, 1.08 and 1.32 V
+   * - S1 operating point from a short transient
+     - ngspice fell back on its transient operating point at 4 of 1,410 points of the supply bench. With the kit's default of 10 µs it stopped before the tap and the cascode settled, 14 mV off the closed loop with Isense 13 % low, and another such point was refused as open.
+     - medium
+     - The benches run the transient for 200 µs, and every point is refused when the loop is open or a current is not positive. The four points then agreed with the loop.
+     - the op and supply benches, tests of the loop check just inside and past 10 mV
+   * - S2 dummies on the amplifier's tail
+     - The pair primitive ties its dummies to the common source, and fourteen dummies on the amplifier's tail stopped ngspice's operating point from converging.
+     - low
+     - The amplifier's pair is a device group with its dummies on vss.
+     - group_amplifier's drc and lvs
+   * - S3 the amplifier's kick overshoots
+     - A kick into the amplifier's output goes +5.3 %, −6.7 %, +1.07 % at ff, 0 °C, 1.32 V, a damping ratio near 0.5, and the third excursion leaves the 1 % band by at most 0.1 % at 0 °C.
+     - low
+     - None yet. It settles within 7.7 µs at every point. A larger capacitor on pg is the lever, at the cost of the start-up time.
+     - the kick bench; settle and start, open until the startup bench
+   * - S4 the detector's pull-up
+     - The detector's pull-up, four 0.15/10 µm PMOS in series gated by en, draws about 0.14 µA with en high at tt.
+     - low
+     - None. It is inside the supply budget, and en low switches it off.
+     - supply_current

@@ -335,3 +335,81 @@ def test_headroom_against_node_voltages_and_weak_inversion(tmp_path, sensor_netl
     thermal = BOLTZMANN_OVER_CHARGE * 273.15
     assert 3 * thermal < parts["vdss_input"] < 6 * thermal
     assert margin > 0
+
+
+# Point and kick figures
+
+def test_point_figures_by_hand():
+    print("bench: TCC by central difference against a hand figure")
+    values = {}
+    for tag, ratio in (("low", 0.25), ("mid", 0.25 * math.exp(0.0285)), ("high", 0.25 * math.exp(0.057))):
+        values.update(_point(tag, isense=4e-7 * ratio, iref=4e-7, idd=1.6e-6))
+    values.update({"vgs1_mid": 0.413, "tap_mid": 0.122})
+    figures = tsense.point_figures(values)
+    assert figures["tcc_pct_per_k"] == pytest.approx(2.85, abs=1e-9)
+    assert figures["ratio"] == pytest.approx(0.25 * math.exp(0.0285))
+    assert figures["vgs1_mv"] == pytest.approx(413)
+    assert figures["idd_ua"] == pytest.approx(1.6)
+
+    # Swap the ends and the TCC turns negative
+    values["isense_low"], values["isense_high"] = values["isense_high"], values["isense_low"]
+    assert tsense.point_figures(values)["tcc_pct_per_k"] == pytest.approx(-2.85, abs=1e-9)
+
+
+@pytest.mark.parametrize("text, good", [("27", True), ("", False), ("warm", False), ("nan", False)])
+def test_bench_temperature_from_signoff(monkeypatch, text, good):
+    monkeypatch.setenv("SIGNOFF_TEMP", text)
+    if good:
+        assert tsense.signoff_temp() == 27
+    else:
+        with pytest.raises(BenchError):
+            tsense.signoff_temp()
+
+
+def _waveform(deviations):
+    """Times over the kick's transient and ratios of 0.2 with the given (time, deviation) breakpoints"""
+
+    times = [index * 1e-7 for index in range(int(tsense.KICK_STOP / 1e-7) + 1)]
+    ratios = []
+    for time in times:
+        deviation = 0.0
+        for start, stop, value in deviations:
+            if start <= time < stop:
+                deviation = value
+        ratios.append(0.2 * (1 + deviation))
+    return times, ratios
+
+
+def test_kick_figures_by_hand():
+    print("bench: kick settling, peak and swings on drawn waveforms")
+    times, ratios = _waveform([(2e-6, 3e-6, 0.05), (3e-6, 5e-6, -0.02), (5e-6, 6e-6, 0.005)])
+    figures = tsense.kick_figures(times, ratios)
+    assert figures["peak_pct"] == pytest.approx(5.0, rel=1e-6)
+    assert figures["swings"] == 2
+    assert figures["settle_us"] == pytest.approx(2.9, abs=0.11)
+
+    # Swap the order of the excursions: the larger comes second and sets the peak and the settling
+    times, ratios = _waveform([(2e-6, 3e-6, -0.02), (3e-6, 8e-6, 0.05)])
+    figures = tsense.kick_figures(times, ratios)
+    assert figures["peak_pct"] == pytest.approx(5.0, rel=1e-6)
+    assert figures["swings"] == 2
+    assert figures["settle_us"] == pytest.approx(5.9, abs=0.11)
+
+    # Stay inside the band and nothing is counted
+    times, ratios = _waveform([(2e-6, 3e-6, 0.0099)])
+    assert tsense.kick_figures(times, ratios) == {"settle_us": 0.0, "peak_pct": pytest.approx(0.99), "swings": 0}
+    times, ratios = _waveform([(2e-6, 3e-6, 0.0101)])
+    assert tsense.kick_figures(times, ratios)["swings"] == 1
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda times, ratios: (times[:5], ratios[:5]), "points"),
+    (lambda times, ratios: (times, ratios[:-1]), "points"),
+    (lambda times, ratios: (times, ratios[:-3] + [math.nan] * 3), "holds"),
+    (lambda times, ratios: (times[:-100], ratios[:-100]), "stopped"),
+    (lambda times, ratios: (times, ratios[:-10] + [0.25] * 10), "still"),
+], ids=["short", "unequal", "nan", "stopped", "unsettled"])
+def test_kick_figures_refuse_a_bad_transient(change, words):
+    times, ratios = change(*_waveform([(2e-6, 3e-6, 0.05)]))
+    with pytest.raises(BenchError, match=words):
+        tsense.kick_figures(times, ratios)

@@ -2,8 +2,8 @@
 
 This project holds two things for IHP SG13G2.
 
-- A Python library of 1.2 V layout primitives, `jerlin`. It has seven primitives so far. The unit-device array draws rows by columns of identical MOS units with a ring of dummies, tap strips and a p-tap guard ring. The common-centroid pair, the ratioed mirror with an optional cascode, the switched-width array of sense devices behind trim switches, and the device group of several matched devices of one unit, each on its own nets, are drawn on the same grid. The rppd divider draws a string of identical resistor bars with taps and a dummy bar at each end. The trim decoder draws a thermometer decoder of 2 to 5 bits from the project's own static CMOS gates. Each draws every size it accepts clean in DRC and LVS, and refuses the others by the rule they would break. A sweep of cells at the edges of that range is signed off with the reference cells. The primitives not drawn yet, such as the trim study's sensing cell, are listed in doc/primitives.rst and on signoff/pending.
-- tsense, a subthreshold-MOS temperature sensor built and trimmed with that library. An sg13_lv_nmos array in weak inversion is biased from a ZTC reference, so that Isense/Iref rises about 3 %/K, and a 5-bit width trim set at 27 °C fixes the ratio. The sensor is not drawn yet. signoff/pending says what is still open.
+- A Python library of 1.2 V layout primitives, `jerlin`. It has seven primitives so far. The unit-device array draws rows by columns of identical MOS units with a ring of dummies, tap strips and a p-tap guard ring. The common-centroid pair, the ratioed mirror with an optional cascode, the switched-width array of sense devices behind trim switches, and the device group of several matched devices of one unit, each on its own nets, are drawn on the same grid. The rppd divider draws a string of identical resistor bars with taps and a dummy bar at each end. The trim decoder draws a thermometer decoder of 2 to 5 bits from the project's own static CMOS gates. Each draws every size it accepts clean in DRC and LVS, and refuses the others by the rule they would break. A sweep of cells at the edges of that range is signed off with the reference cells.
+- tsense, a subthreshold-MOS temperature sensor built and trimmed with that library. An sg13_lv_nmos array in weak inversion is biased from a ZTC reference, so that Isense/Iref rises about 3 %/K, and a 5-bit width trim set at 27 °C fixes the ratio. Its schematic is drawn in xschem and runs the operating-point and supply benches. Its layout, trim bench, temperature bench and start-up bench are not done yet, and signoff/pending says what is still open.
 
 ## What you need
 
@@ -11,6 +11,7 @@ This project holds two things for IHP SG13G2.
 |---|---|
 | The ihp-sg13g2 kit under `PDK_ROOT` | models, Magic's device generators, DRC deck |
 | `magic`, `netgen`, `ngspice` | device generation, extraction and LVS, simulation |
+| `xschem` | the sensor's schematic and its netlist |
 | `signoff` | the project's sign-off, which the project does not ship |
 | `python3` 3.11 or newer, with pip | the `jerlin` package with numpy, pytest, matplotlib for the device study's plots, and the `klayout` wheel from PyPI |
 
@@ -32,8 +33,9 @@ Each command does its own set-up first (`scripts/setup.sh`). It installs missing
 | `make characterise` | the device study of sg13_lv_nmos and sg13_lv_pmos into build/characterise/, with its fits, tables and plots copied to characterisation/ (`WORKERS=N` sets the parallel ngspice runs) |
 | `make reference-study` | the reference loop study of six schemes into build/reference_study/, then the chosen point's fresh draw and mirror sizing, with its tables, plots and data file written to study/reference/ (`WORKERS=N` as above) |
 | `make trim-study` | the trim study of three ways to switch the sensing cell on the reference loop into build/trim_study/, with its tables written to study/trim/ |
+| `make netlist` | the sensor's netlist from its xschem schematic into build/xschem/tsense.spice |
 | `make primitives` | GDS and schematic netlist of each reference primitive and sweep cell in build/primitives/ |
-| `make check` | the guard-ring check on the sensing array, the two NMOS pairs, the two switched arrays, the sensing cell and the NMOS device group |
+| `make check` | the sensor's netlist, and the guard-ring check on the sensing array, the two NMOS pairs, the two switched arrays, the sensing cell and the NMOS device group |
 | `make signoff` | `signoff run` on signoff/primitives.toml and signoff/tsense.toml |
 | `make test` | pytest, then `make signoff` |
 
@@ -56,8 +58,11 @@ signoff/pending holds one row for each open item, as `NAME:CHECK:ITEM` and a pla
 | jerlin/kit.py, jerlin/devices.py | kit facts and rules by their rule-table names, Magic devices |
 | jerlin/layout/ | drawing helpers, the unit grid, and one module for each primitive (array, pair, mirror, switched, divider, decoder, group) |
 | jerlin/schematic.py | schematic netlists, written apart from the layouts |
+| jerlin/netlist.py, jerlin/symbols.py | the sensor's netlist from xschem, and the xschem symbols of the library cells |
+| jerlin/calibration.py | the trim search at 27 °C, with the sense density and equation 11's TCC at the chosen code |
+| xschem/ | the sensor's schematics and symbols, the library cells' symbols in xschem/cells/, testbenches in xschem/tb/ |
 | jerlin/checks/ | the guard-ring check |
-| jerlin/benches/ | ngspice runner, the command benches that signoff calls (bias, pair, mirror, switched, divider, decoder), hand figures of the kit's MOS and rppd mismatch, the width-density run that sizes the thermometer, and the off currents that set the decoder's device lengths |
+| jerlin/benches/ | ngspice runner, the command benches that signoff calls (bias, pair, mirror, switched, divider, decoder, and tsense for the sensor), hand figures of the kit's MOS and rppd mismatch, the width-density run that sizes the thermometer, and the off currents that set the decoder's device lengths |
 | jerlin/characterise/ | the device study: sweeps on a pool of ngspice workers, equation 11 fits, collapse, ZTC and mismatch |
 | characterisation/ | the device study's fits, tables and plots, as the last full run made them |
 | jerlin/study/ | the reference loop study: loop decks of the library's cells, figure picks, the study driver and its report |
@@ -65,6 +70,6 @@ signoff/pending holds one row for each open item, as `NAME:CHECK:ITEM` and a pla
 | study/trim/ | the trim study's tables, as its last run made them |
 | signoff/ | sign-off configurations, the locked sensor specification, the project's primitive limits, pending list |
 | tests/ | pytest cases, case generators in tests/cases/, planted faults in tests/faults/ |
-| doc/ | the primitive guide, the device study guide and the design review table |
+| doc/ | the sensor's guide, the primitive guide, the study guides and the design review table |
 
-doc/primitives.rst describes each primitive with its ports and results. doc/characterisation.rst is the guide to the device study and its results, doc/reference_study.rst the guide to the reference loop study, and doc/trim_study.rst the guide to the trim study. doc/design_review.rst keeps the review findings with their fixes and the runs that cover them.
+doc/tsense.rst is the guide to the sensor, its schematic, testbenches and results. doc/primitives.rst describes each primitive with its ports and results. doc/characterisation.rst is the guide to the device study and its results, doc/reference_study.rst the guide to the reference loop study, and doc/trim_study.rst the guide to the trim study. doc/design_review.rst keeps the review findings with their fixes and the runs that cover them.
