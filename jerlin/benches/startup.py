@@ -18,7 +18,7 @@ CODE = 15
 EDGE_AT = 2e-6
 EDGE_SECONDS = 100e-9
 RAMP_SECONDS = 10e-6
-STOP = 150e-6
+STOP = 100e-6
 MAX_STEP = 200e-9
 
 # How a start and its settling are judged
