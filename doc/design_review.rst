@@ -785,3 +785,48 @@ The sensor's first schematic follows the plan's amplifier loop (G11). Its figure
      - low
      - None. It is inside the supply budget, and en low switches it off.
      - supply_current
+
+Start-up bench
+--------------
+
+The start-up bench ran at all 15 crossings, 0 and 85 °C, 1.08 and 1.32 V with ``signoff sim signoff/tsense.toml startup --schematic`` at commit 1ab7502, as the guide "tsense, the temperature sensor", section "Start-up and enable", gives it. The plan's section "The whole sensor on paper" records three cases of a held-out concept, and each is held against the project's circuit here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 30 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - G15 transient against operating point
+     - A held-out transient settled at Isense 171.67 nA where the operating point gave 169.75 nA at tt, 27 °C, code 15.
+     - low
+     - The cause is the trapezoidal rule. It left the settled sensor flipping between two states on alternate time steps, 25 % apart in Isense at tt, 0 °C, 1.08 V. By Gear's method the transient's final ratio lies within 0.0004 % of the operating point at all 60 points.
+     - the startup bench's final_vs_op_pct, and its test at tt against the operating point
+   * - Concept case, oscillation without a capacitor
+     - The concept's loop oscillated after a kick without its compensation capacitor.
+     - medium
+     - The loop has 10/10 µm gate capacitors on pg and on VGS1, and one on the regulated cascode's gate (G18). Kicks into pg settle within 7.7 µs at all 60 points, with the overshoot of S3.
+     - the kick bench
+   * - Concept case, injectors released by a detector
+     - The concept needed injectors on the PMOS gates, released by a detector on VGS1, to leave its zero-current state.
+     - high
+     - The enable block has them on pg and on the PMOS cascodes' gate, with the detector's pull-up gated by en. The sensor starts from en rising and from a 10 µs supply ramp at all 60 points, and settles in 9.6 to 34.3 µs.
+     - start, met on the schematic; settle, stretch, missed
+   * - Concept case, leakage with en low
+     - The concept's M2 leakage set the current with en low.
+     - low
+     - En low pulls the loop's gates to their off rails and turns off the sensing array's base switch and the detector's pull-up. The supply current with en low is 60.9 nA at ff, 85 °C, 1.32 V, against the own row's 100 nA.
+     - off_current, met on the schematic
+   * - S5 starts that aborted
+     - With ngspice's default tolerances en rising aborted with a time step too small at VGS1 at three points, which the bench counts as no start.
+     - low
+     - The transients run at a current tolerance of 10 fA and a relative tolerance of 1e-4, and all 60 points start. A run that aborts still counts as no start.
+     - the startup bench
+   * - S6 slow settling
+     - Settling from en rising takes up to 34.3 µs against the stretch row's 10 µs.
+     - low
+     - None yet. The loop's gate capacitors and the divider's RC into the sensing array's gates set it. The plan keeps the tap free of a buffer.
+     - settle, stretch

@@ -3,7 +3,7 @@ tsense, the temperature sensor
 
 tsense turns temperature into a current ratio. A reference loop holds VGS1 of a diode-connected NMOS string near its zero-temperature-coefficient point and sets Iref = VGS1/R through an rppd divider. The divider's tap puts k·VGS1 on the gate of an NMOS sensing array in weak inversion, whose current rises about 3 %/K. PMOS mirrors copy both currents to the pins isense and iref, and the readout measures Isense/Iref. A 5-bit thermometer trim on the sensing array's width sets the ratio once at 27 °C.
 
-This guide covers the sensor's schematic in xschem, its netlist and the benches that run on it. The layout is not drawn yet, so every row of the specification runs on the schematic netlist. The trim search, the temperature bench and the start-up bench come next and are open on signoff/pending.
+This guide covers the sensor's schematic in xschem, its netlist and the benches that run on it. The layout is not drawn yet, so every row of the specification runs on the schematic netlist. The trim bench and the temperature bench come next and are open on signoff/pending.
 
 The design
 ----------
@@ -144,6 +144,8 @@ Bench       What it does                                                       F
 ``point``   operating point at code 15 at the corner's supply and              Isense, Iref, ratio, VGS1, tap, supply
             temperature, and 1 K either side                                   current, ``tcc_pct_per_k``
 ``kick``    20 nA for 200 ns into pg and into the cascode's gate, code 15      settling to 1 %, peak, excursions
+``startup`` en rising, a supply ramp and en falling, code 15                   ``started``, ``settle_us``,
+            (``python3 -m jerlin.benches.startup``)                            ``off_current_na``
 =========== ================================================================== ==========================================
 
 ngspice needs gmin stepping at every operating point of the sensor. Where that fails it falls back on a transient from power-up, which the benches run for 200 µs. The kit's default of 10 µs stopped before the tap and the cascode's gain stage settled. One point, tt at 27 °C, 1.08 V, code 0 with both pins high, then sat 14 mV off the closed loop with Isense 13 % low.
@@ -282,6 +284,61 @@ fs wcs      6.0 µs        7.1 %    3           0.93 µs       2.65 %   1
 
 Both kicks settle at every point. The cascode's gate capacitor keeps its kick to one excursion of at most 2.68 %, settled within 1 µs, where the plan's concept without it swung five times at ff, 0 °C, 1.32 V. The amplifier's kick is damped but not dead. At ff, 0 °C, 1.32 V the ratio goes +5.3 %, −6.7 %, +1.07 %, −0.12 %, each extreme after the second about a sixth of the one before, a damping ratio near 0.5. Its third excursion leaves the 1 % band by at most 0.1 %, at 0 °C only. The kick bench has no row yet, so these figures gate nothing.
 
+Start-up and enable
+-------------------
+
+The loop has a state with no current, so the enable block starts it. While VGS1 is low, the detector's output is high and two thick-oxide injectors pull pg and the PMOS cascodes' gate low. Once M1 carries current, the detector pulls its output low and releases them. With en low the block pulls pg and the cascodes' gate to vdd, VGS1, the regulated cascode's gate and the detector to vss, and turns the detector's pull-up and the sensing array's base switch off.
+
+``python3 -m jerlin.benches.startup`` runs three transients of 100 µs at code 15 against the operating point.
+
+============== ==========================================================================================
+Transient      What it measures
+============== ==========================================================================================
+en rising      ``started_en``, 1 when Iref reaches 90 % of its operating point and stays within 1 % of it over
+               the last 20 µs; ``settle_us``, the time from en until the ratio stays within 1 % of the
+               transient's final value; ``final_vs_op_pct``, that final value against the operating point
+supply ramp    ``started_ramp``, the same test after vdd, en and the set trim pins ramp from 0 in 10 µs
+en falling     ``off_us``, the time until Iref falls below 1 % of its operating point, and
+               ``off_current_na``, the supply current at the end
+============== ==========================================================================================
+
+``started`` is the lesser of the two starts, and a transient that ngspice aborts counts as no start. The transients integrate by Gear's method at a current tolerance of 10 fA and a relative tolerance of 1e-4. The trapezoidal rule left the settled sensor flipping between two states on alternate time steps, and looser tolerances aborted three starts with a time step too small at VGS1.
+
+``signoff sim signoff/tsense.toml startup --schematic --corner CORNER --at temp=0,85 --at vdd=1.08,1.32`` at commit 1ab7502 gave:
+
+=========== ============= ================ ======================
+Corner      Started       Worst settling   Supply with en low,
+                                           85 °C, 1.32 V
+=========== ============= ================ ======================
+tt          4 of 4        18.7 µs          16.77 nA              
+tt bcs      4 of 4        16.0 µs          16.77 nA              
+tt wcs      4 of 4        22.2 µs          16.77 nA              
+ss          4 of 4        19.9 µs          5.65 nA               
+ss bcs      4 of 4        17.7 µs          5.65 nA               
+ss wcs      4 of 4        22.6 µs          5.65 nA               
+ff          4 of 4        27.8 µs          60.87 nA              
+ff bcs      4 of 4        23.9 µs          60.86 nA              
+ff wcs      4 of 4        32.2 µs          60.88 nA              
+sf          4 of 4        16.3 µs          12.65 nA              
+sf bcs      4 of 4        15.1 µs          12.65 nA              
+sf wcs      4 of 4        17.4 µs          12.66 nA              
+fs          4 of 4        27.9 µs          27.62 nA              
+fs bcs      4 of 4        26.7 µs          27.61 nA              
+fs wcs      4 of 4        34.3 µs          27.62 nA              
+=========== ============= ================ ======================
+
+============ ============ ========================================================================= ===============
+Row          Limit        Worst on the schematic                                                    Status
+============ ============ ========================================================================= ===============
+start        1            1 at all 60 points                                                        met on the
+                                                                                                    schematic
+off_current  100 nA       60.9 nA at ff, rppd wcs                                                   met on the
+                                                                                                    schematic
+settle       10 µs        34.3 µs at fs, rppd wcs, 0 °C, 1.08 V, least 9.6 µs (ss, rppd bcs, 85 °C)  stretch, missed
+============ ============ ========================================================================= ===============
+
+The transient's final ratio lies within 0.0004 % of the operating point at every point, so the transient and the operating point agree once both integrate by Gear's method. Iref falls below 1 % within 0.26 µs of en falling. The start draws up to 23 µA from vdd for a few microseconds at tt, 0 °C, 1.32 V, while the injectors hold the PMOS gates low. The settling misses the stretch row by up to 3.4 times. It is set by the loop's gate capacitors and by the divider's RC into the sensing array's gates, which the plan keeps free of a buffer.
+
 Area
 ----
 
@@ -313,6 +370,6 @@ layout                              not drawn, so DRC, LVS and extraction have n
                                     runs on the schematic
 trim search and bench               the calibration library is written; the bench and its rows are open
 temperature bench and conversion    open
-start-up bench                      open; the enable block is drawn, its transients are not run
+start-up bench                      runs; start and off_current met on the schematic, settle missed
 Monte Carlo of the sensor           not run; the mismatch rows come with the trim and temperature benches
 =================================== ====================================================================
