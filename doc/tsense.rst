@@ -284,6 +284,43 @@ fs wcs      6.0 µs        7.1 %    3           0.93 µs       2.65 %   1
 
 Both kicks settle at every point. The cascode's gate capacitor keeps its kick to one excursion of at most 2.68 %, settled within 1 µs, where the plan's concept without it swung five times at ff, 0 °C, 1.32 V. The amplifier's kick is damped but not dead. At ff, 0 °C, 1.32 V the ratio goes +5.3 %, −6.7 %, +1.07 %, −0.12 %, each extreme after the second about a sixth of the one before, a damping ratio near 0.5. Its third excursion leaves the 1 % band by at most 0.1 %, at 0 °C only. The kick bench has no row yet, so these figures gate nothing.
 
+Trim search
+-----------
+
+The trim is set once at 27 °C. You measure Isense/Iref at all 32 codes and give the ratios and the target to the search, which picks the code whose ratio lies nearest the target on a log scale. The bench, the datasheet and your test program call the same search in ``jerlin.calibration``, or its command::
+
+    python3 -m jerlin.calibration RATIOS.csv --target 0.2321
+
+The file holds one row for each code, with the header ``code,ratio``, or ``code,ratio,isense_a`` when you also give Isense in A. Lines that start with ``#`` are skipped.
+
+========================= ========================================================================================
+Figure                    Meaning
+========================= ========================================================================================
+``code``                  the chosen code
+``ratio``, ``target``     the ratio at that code, and the target
+``residual_pct``          100 (ratio/target − 1) at the chosen code
+``half_step_pct``         half the largest step between adjacent codes, and ``step_code`` the code below it
+``ratio_error_pct``       the larger of the residual and the half step by magnitude, with its sign
+``in_range``              0 when the target lies beyond code 0 or code 31
+``density_na_per_square`` Isense·L/W of the sensing array at the chosen code, with Isense given
+``tcc_pct_per_k``         the TCC that equation 11 gives for that density from the device study's fit of
+                          sg13_lv_nmos at tt, L = 10 µm, VDS = 0.3 V, the fit nearest the array's 2 × 10 µm devices
+========================= ========================================================================================
+
+================ ==================================================================================================
+Exit status      Meaning
+================ ==================================================================================================
+0                result printed
+1                one line of error and nothing printed: a missing file, header or column, an unparsed line, a
+                 missing or repeated code, a value that is not a finite number, a ratio at or below zero, or
+                 ratios that do not rise with code
+2                a wrong command line
+3                the target lies beyond the end codes: every line is printed for the end code, with its real
+                 residual, and a note says so
+================ ==================================================================================================
+
+The command at commit 73a7562, on the geometric series ratio = 0.15 × 1.031\ :sup:`code` with Isense = ratio × 378 nA and a target of 0.2321, gives code 14, a residual of −0.91 %, a half step of 1.55 % and 38.3 nA per square with 3.11 %/K. The trim bench that runs the sensor at all 32 codes and the rows ratio_error, ratio_error_mismatch and ratio_error_mismatch_corners are not built yet.
+
 Start-up and enable
 -------------------
 
@@ -368,7 +405,7 @@ Item                                State
 =================================== ====================================================================
 layout                              not drawn, so DRC, LVS and extraction have no cell and every row
                                     runs on the schematic
-trim search and bench               the calibration library is written; the bench and its rows are open
+trim bench                          the search is written; the bench and its rows are open
 temperature bench and conversion    open
 start-up bench                      runs; start and off_current met on the schematic, settle missed
 Monte Carlo of the sensor           not run; the mismatch rows come with the trim and temperature benches
