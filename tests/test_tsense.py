@@ -6,7 +6,7 @@ import re
 import pytest
 
 from jerlin import cells, kit, netlist, symbols
-from jerlin.benches import spice, tsense
+from jerlin.benches import common, spice, tsense
 from jerlin.benches.common import BenchError
 
 BOLTZMANN_OVER_CHARGE = 8.617333e-5
@@ -360,10 +360,10 @@ def test_point_figures_by_hand():
 def test_bench_temperature_from_signoff(monkeypatch, text, good):
     monkeypatch.setenv("SIGNOFF_TEMP", text)
     if good:
-        assert tsense.signoff_temp() == 27
+        assert common.signoff_temp() == 27
     else:
         with pytest.raises(BenchError):
-            tsense.signoff_temp()
+            common.signoff_temp()
 
 
 def _waveform(deviations):

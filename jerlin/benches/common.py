@@ -71,6 +71,21 @@ def signoff_vdd(required=False):
     return vdd
 
 
+def signoff_temp():
+    """SIGNOFF_TEMP in C"""
+
+    text = os.environ.get("SIGNOFF_TEMP")
+    if not text:
+        raise BenchError("not run by signoff: SIGNOFF_TEMP unset")
+    try:
+        temp = float(text)
+    except ValueError as error:
+        raise BenchError(f"SIGNOFF_TEMP = {text!r} is not a number") from error
+    if not math.isfinite(temp):
+        raise BenchError(f"SIGNOFF_TEMP = {text!r} is not a temperature")
+    return temp
+
+
 def finish(name, measure):
     """Print the figures that measure() returns and give 0, or print its error on one line and give 1"""
 

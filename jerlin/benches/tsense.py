@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from jerlin.benches import spice
-from jerlin.benches.common import BenchError, finish, signoff_inputs, signoff_vdd
+from jerlin.benches.common import BenchError, finish, signoff_inputs, signoff_temp, signoff_vdd
 from jerlin.netlist import logical_lines
 
 NAME = "tsense"
@@ -306,21 +306,6 @@ def measure_supply(header, netlist, folder, pins):
     log = spice.run(supply_deck(header, netlist, pins), folder, "supply")
     names = [f"{name}_c{code}v{index}" for code in SUPPLY_CODES for index in range(2) for name in POINT_FIGURES]
     return supply_figures(spice.read_values(log, names))
-
-
-def signoff_temp():
-    """SIGNOFF_TEMP in C"""
-
-    text = os.environ.get("SIGNOFF_TEMP")
-    if not text:
-        raise BenchError("not run by signoff: SIGNOFF_TEMP unset")
-    try:
-        temp = float(text)
-    except ValueError as error:
-        raise BenchError(f"SIGNOFF_TEMP = {text!r} is not a number") from error
-    if not math.isfinite(temp):
-        raise BenchError(f"SIGNOFF_TEMP = {text!r} is not a temperature")
-    return temp
 
 
 def point_deck(header, netlist, vdd, temp, code=POINT_CODE):
