@@ -18,6 +18,7 @@ CODE = 15
 # for the same reason: with a current tolerance of 1 pA en rising aborted at VGS1 at tt, rppd bcs, 0 C, 1.32 V, and
 # with 10 fA alone at ff, 0 C, 1.08 V and at tt, rppd bcs, 0 C, 1.08 V.
 TOLERANCES = "abstol=1e-14 reltol=1e-4"
+
 EDGE_AT = 2e-6
 EDGE_SECONDS = 100e-9
 RAMP_SECONDS = 10e-6
@@ -67,7 +68,8 @@ def transient_deck(header, netlist, vdd, case, code=CODE):
     lines += [f"Visense isense 0 {tsense.PIN_VOLTS:g}", f"Viref iref 0 {tsense.PIN_VOLTS:g}", "Vvss vss 0 0"]
     if case == "fall":
         lines.append(tsense.NODESET)
-    lines += [".control", tsense.OP_METHOD, f"option method=gear {TOLERANCES}", f"tran {MAX_STEP:g} {STOP:g} 0 {MAX_STEP:g}",
+    lines += [".control", tsense.OP_METHOD, f"option method=gear {TOLERANCES}",
+              f"tran {MAX_STEP:g} {STOP:g} 0 {MAX_STEP:g}",
               f"wrdata {case}.txt i(Visense) i(Viref) i(Vvdd)", ".endc", ".end", ""]
     return "\n".join(lines)
 

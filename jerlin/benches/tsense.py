@@ -27,11 +27,13 @@ PIN_HEADROOM = 0.45
 # The amplifier holds the divider's top at VGS1; an operating point farther off than this is no closed loop
 LOOP_TOLERANCE = 0.01
 
-# How ngspice finds each operating point: gmin stepping, then source stepping, then a transient from power-up.
-# Newton from the nodeset alone failed at every point and cost a quarter of the run. The transient runs 200 us,
-# because the kit's default of 10 us stops before the tap and the cascode's gain stage settle, and an operating point
-# taken from it sat 14 mV off the closed loop with Isense 13 % low at tt, 27 C, 1.08 V, code 0, both pins high.
-OP_METHOD = "optran 0 1 1 100n 200u 0"
+# How ngspice finds each operating point: gmin stepping, then source stepping, then a transient from power-up of
+# 200 us by Gear's method. Newton from the nodeset alone failed at every point. A gmin factor of 3 in place of 10
+# takes a fifth less time with ratios within 2e-6. The kit's transient of 10 us by the trapezoidal rule stopped
+# before the tap and the cascode's gain stage settled, 14 mV off the closed loop with Isense 13 % low at tt, 27 C,
+# 1.08 V, code 0, both pins high. By the trapezoidal rule even 200 us left Iref 19 % low there with the loop closed,
+# where Gear's method lands within 2e-6 of the point that gmin stepping finds.
+OP_METHOD = "option noopiter gminfactor=3 method=gear\noptran 0 1 1 100n 200u 0"
 
 # Newton's first guess of every operating point: without it, one point of 270 over the crossings, fs with rppd wcs
 # at 0 C, 1.08 V, code 15, fell back on ngspice's transient op and stopped short of the closed loop
@@ -341,11 +343,12 @@ def measure_point(header, netlist, folder, vdd, temp):
 
 
 def kick_deck(header, netlist, vdd, node, code=POINT_CODE):
-    """A transient from the operating point with KICK_AMPS into node for KICK_SECONDS, the currents written out"""
+    """A transient from the operating point with KICK_AMPS into node for KICK_SECONDS, the currents written out.
+    It integrates by the trapezoidal rule, which adds no damping of its own to the ringing it looks for."""
 
     lines = circuit(header, netlist, vdd, code)
     lines += [f"Ikick 0 xdut.{node} pulse(0 {KICK_AMPS:g} {KICK_START:g} 1n 1n {KICK_SECONDS:g} 1)",
-              ".control", OP_METHOD, f"tran {KICK_STEP:g} {KICK_STOP:g} 0 {KICK_STEP:g}",
+              ".control", OP_METHOD, "option method=trap", f"tran {KICK_STEP:g} {KICK_STOP:g} 0 {KICK_STEP:g}",
               "wrdata kick.txt i(Visense) i(Viref)", ".endc", ".end", ""]
     return "\n".join(lines)
 
