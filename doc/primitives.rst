@@ -803,6 +803,7 @@ Row                                   Condition                                 
                                                                                                 85 °C, 1.32)
 ``sensing_cell_2x10_step_least``      tt, each of 40 samples                       ≥ 0.01 %     2.83 %       met
 ``sensing_cell_2x10_current``         seven corners                                80 to 109 nA 103.3 (ss)   met
+``sensing_cell_2x10_range``           seven corners                                ≥ 2.12       2.511 (ss)   met
 ``sensing_cell_2x10_leakage``         seven corners at 85 °C                       ≤ 10 %       3.75 % (ff)  met
 ``sensing_cell_2x10_area``            layout                                       ≤ 8,500 µm²  6,008 µm²    met
 ===================================== ============================================ ============ ============ =========
@@ -819,7 +820,7 @@ fs, 27 °C   106.9      90.27         2.606    3.06 %       3.28 %       1.82 %
 
 The rppd corners give the tt figures, since the cell holds no resistor. Over 0 to 85 °C at 1.08 and 1.32 V the range runs from 2.493 (ss, 0 °C) to 2.652 (ff, 85 °C) and the current at code 15 from 85.8 nA (ff, 85 °C) to 105.6 nA (ss, 0 °C). The supply moves no figure by more than 0.03 % of its value.
 
-The current row checks the cell at the sensor's density, not at the sensor's own bias, on which its design puts code 15 near 88 nA. Its band is about 15 % either side of the 94.47 nA at tt. There is no range row. The range the sensor needs comes from its trim bench, which is not built yet, so the row waits on signoff/pending under ``library:sensing_cell_2x10_range`` with the ranges above. Thirty-one steps of 3.1 % give 1.031\ :sup:`31` = 2.58.
+The current row checks the cell at the sensor's density, not at the sensor's own bias, on which its design puts code 15 near 88 nA. Its band is about 15 % either side of the 94.47 nA at tt. The range row asks for what the sensor needs, its untrimmed spread of 1.87 over the 15 crossings times (1 + 3σ)/(1 − 3σ) with σ of the ratio 1.93 % over 200 fresh seeds, 2.12. Both figures are in the guide "tsense, the temperature sensor". The narrow-width term's own margin is not in it yet. Its figure above comes from the same run at commit 2f0d36a, whose bench the row reads unchanged. Thirty-one steps of 3.1 % give 1.031\ :sup:`31` = 2.58.
 
 The figures at tt agree with a hand calculation from the width table. Each device's width over its 20 µm length, times the table's current per square at that width, summed over the segments that are on, gives 59.84 nA at code 0, 94.50 nA at code 15 and a range of 2.573, against 59.83 nA, 94.47 nA and 2.572 from the bench.
 
