@@ -830,3 +830,58 @@ The start-up bench ran at all 15 crossings, 0 and 85 °C, 1.08 and 1.32 V with `
      - low
      - None yet. The loop's gate capacitors and the divider's RC into the sensing array's gates set it. The plan keeps the tap free of a buffer.
      - settle, stretch
+
+Trim bench
+----------
+
+The trim bench ran at all 15 crossings with 40 samples at each with ``signoff sim signoff/tsense.toml trim --schematic`` at commit 8e5224a, and on 200 fresh seeds at tt with ``--samples 200 --seed 7`` at commit 8b797a6, as the guide "tsense, the temperature sensor", section "Trim search", gives it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 30 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - G3 no in-range M1 meets the cross-corner budget
+     - With the narrow-width term typical at ss and ff every scheme spread 3.0 to 3.8, beyond the range.
+     - high
+     - The trim is budgeted on the 15 kit crossings with 3σ of local mismatch. The sensor spreads 1.87 there, and with σ of 1.93 % needs a range of 2.10 against the sensing array's 2.51 to 2.64. Every crossing and sample trims inside ±2 %. The margin run of the narrow-width term about each crossing is not done.
+     - ratio_error, ratio_error_mismatch, ratio_error_mismatch_corners; sensing_cell_2x10_range; calibration:* on signoff/pending for the margin run
+   * - G4 the kit's global statistics against its corners
+     - mos_tt_stat draws dphibo and dphibl apart, which spreads a long NMOS three times wider than the kit's corners.
+     - medium
+     - None in the design. The project uses the kit's corners with local mismatch and does not run mos_tt_stat.
+     - no row, as the plan's review says
+   * - G7 the trim budget written two ways
+     - The plan kept two budgets for the trim.
+     - medium
+     - The project's rows and the range row of the sensing array follow the one budget of G3.
+     - sensing_cell_2x10_range and its comment
+   * - G14 the amplifier's offset in the σ budget
+     - The amplifier's offset gave σ of the ratio of 1.00 % in the plan's concept.
+     - medium
+     - Every mismatch sample of the trim bench draws the amplifier's mismatch with every other device's. σ of the untrimmed ratio is 1.93 % over 200 fresh seeds, inside what the range covers. Its split by group is not run.
+     - ratio_error_mismatch, met on the schematic
+   * - G17 no margin for the narrow-width term
+     - The concept's σ of 1.74 % left a range need of 2.55 with the narrow-width term, beyond a cell of 3.1 % steps.
+     - medium
+     - Not settled. The present need without that term is 2.10, and the cell reaches 2.51 at ss, which leaves 20 %. The margin run that moves sg13g2_lv_nmos_dphibw by 3σ about each crossing is not done, so the steps stay at 3.1 %.
+     - calibration:* on signoff/pending
+   * - S7 32 operating points per run
+     - The trim rows take 375 runs. At 32 operating points each, about 40 s a run, they did not fit the CI's hour.
+     - medium
+     - Two operating points and the current of every sense device give the ratio at every code within 1e-4 of an operating point of its own. A separate bench of 32 points agreed within 1e-6 at tt, ss and ff.
+     - the trim bench's test against operating points at five codes
+   * - S8 ngspice's transient operating point
+     - Where gmin and source stepping fail, ngspice settles the circuit by a transient. By the trapezoidal rule it left Iref 19 % low with the loop closed at tt, 27 °C, 1.08 V, code 0.
+     - high
+     - Every bench's fallback transient runs 200 µs by Gear's method, which lands within 2e-6 of gmin stepping there. One fresh seed whose operating point failed outright then passed.
+     - the benches' OP_METHOD; the fresh draw of 200 seeds
+   * - T2 doubled-LSB fault
+     - The plan's fault of a doubled first segment had no patch.
+     - medium
+     - The fault doubles W of t1's devices in the sensor's netlist. At tt its ratio error is 3.42 %.
+     - the fault trim_lsb_doubled, aimed at ratio_error_mismatch

@@ -3,7 +3,7 @@ tsense, the temperature sensor
 
 tsense turns temperature into a current ratio. A reference loop holds VGS1 of a diode-connected NMOS string near its zero-temperature-coefficient point and sets Iref = VGS1/R through an rppd divider. The divider's tap puts k·VGS1 on the gate of an NMOS sensing array in weak inversion, whose current rises about 3 %/K. PMOS mirrors copy both currents to the pins isense and iref, and the readout measures Isense/Iref. A 5-bit thermometer trim on the sensing array's width sets the ratio once at 27 °C.
 
-This guide covers the sensor's schematic in xschem, its netlist and the benches that run on it. The layout is not drawn yet, so every row of the specification runs on the schematic netlist. The trim bench and the temperature bench come next and are open on signoff/pending.
+This guide covers the sensor's schematic in xschem, its netlist and the benches that run on it. The layout is not drawn yet, so every row of the specification runs on the schematic netlist. The temperature bench comes next, and its rows are open on signoff/pending.
 
 The design
 ----------
@@ -319,7 +319,53 @@ Exit status      Meaning
                  residual, and a note says so
 ================ ==================================================================================================
 
-The command at commit 73a7562, on the geometric series ratio = 0.15 × 1.031\ :sup:`code` with Isense = ratio × 378 nA and a target of 0.2321, gives code 14, a residual of −0.91 %, a half step of 1.55 % and 38.3 nA per square with 3.11 %/K. The trim bench that runs the sensor at all 32 codes and the rows ratio_error, ratio_error_mismatch and ratio_error_mismatch_corners are not built yet.
+The command at commit 73a7562, on the geometric series ratio = 0.15 × 1.031\ :sup:`code` with Isense = ratio × 378 nA and a target of 0.2321, gives code 14, a residual of −0.91 %, a half step of 1.55 % and 38.3 nA per square with 3.11 %/K.
+
+Trim bench
+~~~~~~~~~~
+
+``python3 -m jerlin.benches.trim`` runs the sensor at 27 °C and 1.2 V with the pins at 0.5 V and gives the ratio at all 32 codes to the search. The target ratio is 0.2297, a constant in ``jerlin.benches.trim`` with the run that chose it. It is the middle on a log scale of the window that all 15 crossings reach, from 0.1924 at code 0 (ff, rppd wcs) to 0.2742 at code 31 (ss, rppd wcs).
+
+The bench takes two operating points, at code 31 with the current of every sense device and at code 0. The tap and the cascoded drain hold the sense devices where they are whatever the code, so the array at a code carries the base and the segments switched on. The ratio per unit of array current is taken at both ends and carried between them in proportion to the array's current, which folds in the off segments' leakage and the isense mirror's drift with current. A test holds the bench's ratios at five codes against operating points of their own at tt to 1e-4, and a separate bench of 32 operating points agreed within 1e-6 at tt, ss and ff. Two points cost about 4 s a run against about 40 s for 32, which keeps the 375 runs of the three rows inside CI.
+
+``signoff sim signoff/tsense.toml trim --schematic --corner CORNER`` at commit 8e5224a gave:
+
+=========== ====== ========== ============ ============== =======
+Corner      Code   Residual   Ratio error  nA per square  Range
+=========== ====== ========== ============ ============== =======
+tt          15     +1.055 %   1.552 %      37.4           2.571  
+tt bcs      14     +0.584 %   1.553 %      44.7           2.572  
+tt wcs      15     −0.431 %   1.552 %      32.2           2.571  
+ss          24     −0.865 %   1.592 %      34.8           2.508  
+ss bcs      23     +0.627 %   1.591 %      42.1           2.509  
+ss wcs      25     −1.003 %   1.592 %      29.6           2.507  
+ff          5      −1.477 %   1.745 %      37.1           2.640  
+ff bcs      5      −1.225 %   1.745 %      43.8           2.640  
+ff wcs      5      −0.889 %   1.745 %      32.2           2.639  
+sf          20     +1.255 %   1.571 %      36.1           2.539  
+sf bcs      18     −1.215 %   1.571 %      43.5           2.540  
+sf wcs      20     −1.127 %   1.572 %      30.9           2.539  
+fs          10     −0.215 %   1.641 %      37.8           2.605  
+fs bcs      10     +1.283 %   1.642 %      44.8           2.605  
+fs wcs      10     −0.726 %   1.641 %      32.7           2.605  
+=========== ====== ========== ============ ============== =======
+
+The ratio error is half the largest step at every crossing, from 1.55 % to 1.75 %, and the residual stays inside it. Every corner ends in range with codes 5 to 25.
+
+=============================== ======== ==================================================================== ===============
+Row                             Limit    Worst on the schematic                                               Status
+=============================== ======== ==================================================================== ===============
+ratio_error                     ±2 %     1.745 % at ff, rppd wcs                                              met on the
+                                                                                                              schematic
+ratio_error_mismatch            ±2 %     1.903 % at ff, rppd wcs, sample 38, 40 samples at each crossing      met on the
+                                                                                                              schematic
+ratio_error_mismatch_corners    ±2 %     1.903 % at ff, rppd wcs, sample 38                                   met on the
+                                                                                                              schematic
+=============================== ======== ==================================================================== ===============
+
+The mismatch runs draw local mismatch on every device, the loop's amplifier included. A fresh draw of 200 seeds at tt, ``--samples 200 --seed 7`` at commit 8b797a6 (seeds 70001 to 70200), met the row at 1.686 % at worst. σ of the untrimmed ratio at code 15 was 1.93 % over those seeds, and the codes chosen ran from 13 to 16. The range that the spread of 1.87 and 3σ of 1.93 % need is 1.87 × 1.058/0.942 = 2.10, inside the sensing array's 2.51 at ss. The split of σ by group and the margin that the trim keeps when the narrow-width term sg13g2_lv_nmos_dphibw moves on its own are not run yet.
+
+The fault ``trim_lsb_doubled`` doubles W of the first trim segment's two devices in the sensor's netlist. At tt its step from code 0 to 1 gives a ratio error of 3.42 %.
 
 Start-up and enable
 -------------------
@@ -405,8 +451,9 @@ Item                                State
 =================================== ====================================================================
 layout                              not drawn, so DRC, LVS and extraction have no cell and every row
                                     runs on the schematic
-trim bench                          the search is written; the bench and its rows are open
-temperature bench and conversion    open
+trim bench                          runs; its rows are met on the schematic, the narrow-width margin run is
+                                    not done
 start-up bench                      runs; start and off_current met on the schematic, settle missed
-Monte Carlo of the sensor           not run; the mismatch rows come with the trim and temperature benches
+temperature bench and conversion    open, with the rows tcc, tcc_mismatch, tcc_spread, tcc_mismatch_corners
+                                    and temperature_error
 =================================== ====================================================================

@@ -3,7 +3,7 @@
 This project holds two things for IHP SG13G2.
 
 - A Python library of 1.2 V layout primitives, `jerlin`. It has seven primitives so far. The unit-device array draws rows by columns of identical MOS units with a ring of dummies, tap strips and a p-tap guard ring. The common-centroid pair, the ratioed mirror with an optional cascode, the switched-width array of sense devices behind trim switches, and the device group of several matched devices of one unit, each on its own nets, are drawn on the same grid. The rppd divider draws a string of identical resistor bars with taps and a dummy bar at each end. The trim decoder draws a thermometer decoder of 2 to 5 bits from the project's own static CMOS gates. Each draws every size it accepts clean in DRC and LVS, and refuses the others by the rule they would break. A sweep of cells at the edges of that range is signed off with the reference cells.
-- tsense, a subthreshold-MOS temperature sensor built and trimmed with that library. An sg13_lv_nmos array in weak inversion is biased from a ZTC reference, so that Isense/Iref rises about 3 %/K, and a 5-bit width trim set at 27 °C fixes the ratio. Its schematic is drawn in xschem and runs the operating-point and supply benches. Its layout, trim bench, temperature bench and start-up bench are not done yet, and signoff/pending says what is still open.
+- tsense, a subthreshold-MOS temperature sensor built and trimmed with that library. An sg13_lv_nmos array in weak inversion is biased from a ZTC reference, so that Isense/Iref rises about 3 %/K, and a 5-bit width trim set at 27 °C fixes the ratio. Its schematic is drawn in xschem and runs the operating-point, supply, trim and start-up benches. Its layout and temperature bench are not done yet, and signoff/pending says what is still open.
 
 ## What you need
 
@@ -62,7 +62,7 @@ signoff/pending holds one row for each open item, as `NAME:CHECK:ITEM` and a pla
 | jerlin/calibration.py | the trim search at 27 °C, with the sense density and equation 11's TCC at the chosen code |
 | xschem/ | the sensor's schematics and symbols, the library cells' symbols in xschem/cells/, testbenches in xschem/tb/ |
 | jerlin/checks/ | the guard-ring check |
-| jerlin/benches/ | ngspice runner, the command benches that signoff calls (bias, pair, mirror, switched, divider, decoder, and tsense for the sensor), hand figures of the kit's MOS and rppd mismatch, the width-density run that sizes the thermometer, and the off currents that set the decoder's device lengths |
+| jerlin/benches/ | ngspice runner, the command benches that signoff calls (bias, pair, mirror, switched, divider, decoder, and tsense, trim and startup for the sensor), hand figures of the kit's MOS and rppd mismatch, the width-density run that sizes the thermometer, and the off currents that set the decoder's device lengths |
 | jerlin/characterise/ | the device study: sweeps on a pool of ngspice workers, equation 11 fits, collapse, ZTC and mismatch |
 | characterisation/ | the device study's fits, tables and plots, as the last full run made them |
 | jerlin/study/ | the reference loop study: loop decks of the library's cells, figure picks, the study driver and its report |
