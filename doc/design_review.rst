@@ -880,8 +880,8 @@ The trim bench ran at all 15 crossings with 40 samples at each with ``signoff si
      - high
      - Every bench's fallback transient runs 200 µs by Gear's method, which lands within 2e-6 of gmin stepping there. One fresh seed whose operating point failed outright then passed.
      - the benches' OP_METHOD; the fresh draw of 200 seeds
-   * - T2 doubled-LSB fault
-     - The plan's fault of a doubled first segment had no patch.
+   * - S9 doubled-LSB fault
+     - The fault of a doubled first segment (T2) had no patch until the trim bench existed.
      - medium
      - The fault doubles W of t1's devices in the sensor's netlist. At tt its ratio error is 3.42 %.
      - the fault trim_lsb_doubled, aimed at ratio_error_mismatch
