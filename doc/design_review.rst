@@ -834,7 +834,7 @@ The start-up bench ran at all 15 crossings, 0 and 85 °C, 1.08 and 1.32 V with `
 Trim bench
 ----------
 
-The trim bench ran at all 15 crossings with 40 samples at each with ``signoff sim signoff/tsense.toml trim --schematic`` at commit 8e5224a, and on 200 fresh seeds at tt with ``--samples 200 --seed 7`` at commit 8b797a6, as the guide "tsense, the temperature sensor", section "Trim search", gives it.
+The trim bench ran at all 15 crossings with 40 samples at each with ``signoff sim signoff/tsense.toml trim --schematic`` at commit 8e5224a, on 200 fresh seeds at tt with ``--samples 200 --seed 7`` at commit 8b797a6, and with the narrow-width term at 3σ either side at each crossing at commit cc3efa6, as the guide "tsense, the temperature sensor", section "Trim search", gives it.
 
 .. list-table::
    :header-rows: 1
@@ -848,7 +848,7 @@ The trim bench ran at all 15 crossings with 40 samples at each with ``signoff si
    * - G3 no in-range M1 meets the cross-corner budget
      - With the narrow-width term typical at ss and ff every scheme spread 3.0 to 3.8, beyond the range.
      - high
-     - The trim is budgeted on the 15 kit crossings with 3σ of local mismatch. The sensor spreads 1.87 there, and with σ of 1.93 % needs a range of 2.10 against the sensing array's 2.51 to 2.64. Every crossing and sample trims inside ±2 %. The margin run of the narrow-width term about each crossing is not done.
+     - The trim is budgeted on the 15 kit crossings with 3σ of local mismatch. The sensor spreads 1.87 there, and with σ of 1.93 % needs a range of 2.10 against the sensing array's 2.51 to 2.64. Every crossing and sample trims inside ±2 %. With the narrow-width term at 3σ the root-sum-square need is 2.27, also covered, but the term stacked against the corner's direction at ss and ff runs out of codes (G17).
      - ratio_error, ratio_error_mismatch, ratio_error_mismatch_corners; sensing_cell_2x10_range; calibration:* on signoff/pending for the margin run
    * - G4 the kit's global statistics against its corners
      - mos_tt_stat draws dphibo and dphibl apart, which spreads a long NMOS three times wider than the kit's corners.
@@ -868,8 +868,8 @@ The trim bench ran at all 15 crossings with 40 samples at each with ``signoff si
    * - G17 no margin for the narrow-width term
      - The concept's σ of 1.74 % left a range need of 2.55 with the narrow-width term, beyond a cell of 3.1 % steps.
      - medium
-     - Not settled. The present need without that term is 2.10, and the cell reaches 2.51 at ss, which leaves 20 %. The margin run that moves sg13g2_lv_nmos_dphibw by 3σ about each crossing is not done, so the steps stay at 3.1 %.
-     - calibration:* on signoff/pending
+     - Not settled. Moving sg13g2_lv_nmos_dphibw by 3σ about each crossing, the need by root-sum-square with the spread and mismatch is 2.27 against the cell's 2.51. Six of 30 cases, the term 3σ low at ss or 3σ high at ff, fall beyond code 31 or code 0 with ratio errors up to 9.9 %. A cell of 3.3 % steps (2.71) would not reach the stacked spread of 3.12 either, so the steps stay at 3.1 % and the case stays open.
+     - the margin run at commit cc3efa6; calibration:* on signoff/pending
    * - S7 32 operating points per run
      - The trim rows take 375 runs. At 32 operating points each, about 40 s a run, they did not fit the CI's hour.
      - medium

@@ -363,7 +363,35 @@ ratio_error_mismatch_corners    ±2 %     1.903 % at ff, rppd wcs, sample 38    
                                                                                                               schematic
 =============================== ======== ==================================================================== ===============
 
-The mismatch runs draw local mismatch on every device, the loop's amplifier included. A fresh draw of 200 seeds at tt, ``--samples 200 --seed 7`` at commit 8b797a6 (seeds 70001 to 70200), met the row at 1.686 % at worst. σ of the untrimmed ratio at code 15 was 1.93 % over those seeds, and the codes chosen ran from 13 to 16. The range that the spread of 1.87 and 3σ of 1.93 % need is 1.87 × 1.058/0.942 = 2.10, inside the sensing array's 2.51 at ss. The split of σ by group and the margin that the trim keeps when the narrow-width term sg13g2_lv_nmos_dphibw moves on its own are not run yet.
+The mismatch runs draw local mismatch on every device, the loop's amplifier included. A fresh draw of 200 seeds at tt, ``--samples 200 --seed 7`` at commit 8b797a6 (seeds 70001 to 70200), met the row at 1.686 % at worst. σ of the untrimmed ratio at code 15 was 1.93 % over those seeds, and the codes chosen ran from 13 to 16. The range that the spread of 1.87 and 3σ of 1.93 % need is 1.87 × 1.058/0.942 = 2.10, inside the sensing array's 2.51 at ss. The split of σ by group is not run yet.
+
+Narrow-width margin
+~~~~~~~~~~~~~~~~~~~
+
+The narrow M1 units draw their gain over temperature from the kit's corners, which move the narrow-width threshold term sg13g2_lv_nmos_dphibw with the others. The trim's margin is checked with that term moved on its own by 3σ either side of its value at each crossing, with σ = 0.117 from the kit's statistics file, a third of the corner swing. ``signoff sim signoff/tsense.toml trim --schematic --samples 0 --corner CORNER --at sg13g2_lv_nmos_dphibw=VALUE`` at commit cc3efa6 gave:
+
+=========== ======== ========= ==================== ======== ========= ====================
+Corner      −3σ      Ratio at  Code needed          +3σ      Ratio at  Code needed
+            dphibw   code 15                        dphibw   code 15
+=========== ======== ========= ==================== ======== ========= ====================
+tt          0.6239   0.1792    23                   1.3259   0.3006    6                   
+tt bcs      0.6239   0.1825    23                   1.3259   0.3101    5                   
+tt wcs      0.6239   0.1779    23                   1.3259   0.2947    7                   
+ss          0.9780   0.1319    31, out, −6.42 %     1.6800   0.2268    15                  
+ss bcs      0.9780   0.1373    31, out, −2.60 %     1.6800   0.2384    14                  
+ss wcs      0.9780   0.1284    31, out, −8.90 %     1.6800   0.2188    17                  
+ff          0.2595   0.2475    13                   0.9615   0.3957    0, out, +8.73 %     
+ff bcs      0.2595   0.2449    13                   0.9615   0.4000    0, out, +9.87 %     
+ff wcs      0.2595   0.2522    12                   0.9615   0.3949    0, out, +8.54 %     
+sf          0.8010   0.1531    28                   1.5030   0.2604    11                  
+sf bcs      0.8010   0.1577    27                   1.5030   0.2712    9                   
+sf wcs      0.8010   0.1504    29                   1.5030   0.2532    12                  
+fs          0.4417   0.2089    18                   1.1437   0.3439    1                   
+fs bcs      0.4417   0.2100    18                   1.1437   0.3513    1                   
+fs wcs      0.4417   0.2097    18                   1.1437   0.3400    2                   
+=========== ======== ========= ==================== ======== ========= ====================
+
+Moved by 3σ at tt, the term alone spreads the ratio at code 15 by 0.3006/0.1792 = 1.68. By root-sum-square of the crossings' spread (ln 1.87), that term (ln 1.68) and 3σ of local mismatch (ln 1.061/0.942), the range needed is 2.27, inside the sensing array's 2.51 at ss. Stacked on the corners, it is not covered. With the term 3σ below its value at ss, or 3σ above it at ff, the target lies beyond code 31 or code 0, and the ratio error reaches 9.9 %. Those six of 30 cases move the term against the direction in which the kit's corners move it, and the spread over all 30 is 3.12. The kit's global statistics (mos_tt_stat) are not used for this margin, since they draw dphibo and dphibl apart and spread a long NMOS about three times wider than the kit's corners (finding G4 of "Design review of the sensor plan").
 
 The fault ``trim_lsb_doubled`` doubles W of the first trim segment's two devices in the sensor's netlist. At tt its step from code 0 to 1 gives a ratio error of 3.42 %.
 
@@ -451,8 +479,8 @@ Item                                State
 =================================== ====================================================================
 layout                              not drawn, so DRC, LVS and extraction have no cell and every row
                                     runs on the schematic
-trim bench                          runs; its rows are met on the schematic, the narrow-width margin run is
-                                    not done
+trim bench                          runs; its rows are met on the schematic, the narrow-width term at 3σ
+                                    against the corner's direction runs out of codes at ss and ff
 start-up bench                      runs; start and off_current met on the schematic, settle missed
 temperature bench and conversion    open, with the rows tcc, tcc_mismatch, tcc_spread, tcc_mismatch_corners
                                     and temperature_error
