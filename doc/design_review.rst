@@ -868,7 +868,7 @@ The trim bench ran at all 15 crossings with 40 samples at each with ``signoff si
    * - G17 no margin for the narrow-width term
      - The concept's σ of 1.74 % left a range need of 2.55 with the narrow-width term, beyond a cell of 3.1 % steps.
      - medium
-     - Not settled. Moving sg13g2_lv_nmos_dphibw by 3σ about each crossing, the need by root-sum-square with the spread and mismatch is 2.27 against the cell's 2.51. Six of 30 cases, the term 3σ low at ss or 3σ high at ff, fall beyond code 31 or code 0 with ratio errors up to 9.9 %. A cell of 3.3 % steps (2.71) would not reach the stacked spread of 3.12 either, so the steps stay at 3.1 % and the case stays open.
+     - Not settled. Moving sg13g2_lv_nmos_dphibw by 3σ about each crossing, the need by root-sum-square with the spread and mismatch is 2.27 against the cell's 2.51. Six of 30 cases, the term 3σ low at ss or 3σ high at ff, fall beyond code 31 or code 0 with ratio errors up to 9.9 %. A cell of 3.3 % steps (1.033\ :sup:`31` = 2.74) would not reach the stacked spread of 3.12 either, so the steps stay at 3.1 % and the case stays open.
      - the margin run at commit cc3efa6; calibration:* on signoff/pending
    * - S7 32 operating points per run
      - The trim rows take 375 runs. At 32 operating points each, about 40 s a run, they did not fit the CI's hour.
