@@ -1,5 +1,6 @@
 """Pieces that every command bench shares"""
 
+import argparse
 import math
 import os
 import sys
@@ -103,3 +104,16 @@ def print_figures(figures):
 
     for name, value in figures.items():
         print(f"{name} = {round(value, PRINTED_DECIMALS) + 0.0:.6g}")
+
+
+def run_at_supply(name, description, measure, argv=None):
+    """The command of a bench with no options of its own: measure(header, netlist, folder, vdd) at signoff's
+    supply, its figures printed by finish"""
+
+    argparse.ArgumentParser(description=description).parse_args(argv)
+
+    def run():
+        header, netlist, folder = signoff_inputs()
+        return measure(header, netlist, folder, signoff_vdd(required=True))
+
+    return finish(name, run)

@@ -1,12 +1,11 @@
 """Sensor start-up bench: en rising, en falling and a supply ramp, against the operating point"""
 
-import argparse
 import math
 import sys
 from pathlib import Path
 
 from jerlin.benches import spice, tsense
-from jerlin.benches.common import BenchError, finish, signoff_inputs, signoff_vdd
+from jerlin.benches.common import BenchError, run_at_supply
 from jerlin.benches.spice import SpiceError
 
 NAME = "startup"
@@ -174,14 +173,7 @@ def measure(header, netlist, folder, vdd):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.parse_args(argv)
-
-    def run():
-        header, netlist, folder = signoff_inputs()
-        return measure(header, netlist, folder, signoff_vdd(required=True))
-
-    return finish(NAME, run)
+    return run_at_supply(NAME, __doc__, measure, argv)
 
 
 if __name__ == "__main__":

@@ -1,12 +1,11 @@
 """Sensor trim bench: Isense/Iref at all 32 codes at 27 C and the trim search"""
 
-import argparse
 import math
 import sys
 
 from jerlin import calibration, cells
 from jerlin.benches import spice, tsense
-from jerlin.benches.common import BenchError, finish, signoff_inputs, signoff_vdd
+from jerlin.benches.common import BenchError, run_at_supply
 
 NAME = "trim"
 CODES = 32
@@ -106,14 +105,7 @@ def measure(header, netlist, folder, vdd):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.parse_args(argv)
-
-    def run():
-        header, netlist, folder = signoff_inputs()
-        return measure(header, netlist, folder, signoff_vdd(required=True))
-
-    return finish(NAME, run)
+    return run_at_supply(NAME, __doc__, measure, argv)
 
 
 if __name__ == "__main__":
