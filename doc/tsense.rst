@@ -144,11 +144,14 @@ Bench       What it does                                                       F
 ``point``   operating point at code 15 at the corner's supply and              Isense, Iref, ratio, VGS1, tap, supply
             temperature, and 1 K either side                                   current, ``tcc_pct_per_k``
 ``kick``    20 nA for 200 ns into pg and into the cascode's gate, code 15      settling to 1 %, peak, excursions
+``trim``    operating points at codes 31 and 0 at 27 °C and 1.2 V, the ratio  ``ratio_error_pct``, ``code``,
+            at all 32 codes and the trim search                                ``density_na``
+            (``python3 -m jerlin.benches.trim``)
 ``startup`` en rising, a supply ramp and en falling, code 15                   ``started``, ``settle_us``,
             (``python3 -m jerlin.benches.startup``)                            ``off_current_na``
 =========== ================================================================== ==========================================
 
-ngspice needs gmin stepping at every operating point of the sensor. Where that fails it falls back on a transient from power-up, which the benches run for 200 µs. The kit's default of 10 µs stopped before the tap and the cascode's gain stage settled. One point, tt at 27 °C, 1.08 V, code 0 with both pins high, then sat 14 mV off the closed loop with Isense 13 % low.
+ngspice needs gmin stepping at every operating point of the sensor. Where that fails it falls back on a transient from power-up, which the benches run for 200 µs by Gear's method. The default of 10 µs stopped before the tap and the cascode's gain stage settled, and one point, tt at 27 °C, 1.08 V, code 0 with both pins high, sat 14 mV off the closed loop with Isense 13 % low. By the trapezoidal rule even 200 µs left Iref 19 % low at such a point with the loop closed, where Gear's method lands within 2e-6 of gmin stepping.
 
 Operating point
 ---------------
