@@ -144,7 +144,7 @@ Bench       What it does                                                       F
 ``point``   operating point at code 15 at the corner's supply and              Isense, Iref, ratio, VGS1, tap, supply
             temperature, and 1 K either side                                   current, ``tcc_pct_per_k``
 ``kick``    20 nA for 200 ns into pg and into the cascode's gate, code 15      settling to 1 %, peak, excursions
-``trim``    operating points at codes 31 and 0 at 27 °C and 1.2 V, the        ``ratio_error_pct``, ``code``,
+``trim``    operating points at codes 31 and 0 at 27 °C and 1.2 V, the         ``ratio_error_pct``, ``code``,
             ratio at all 32 codes and the trim search                          ``density_na``
             (``python3 -m jerlin.benches.trim``)
 ``startup`` en rising, a supply ramp and en falling, code 15                   ``started``, ``settle_us``,
