@@ -35,18 +35,12 @@ OFF_SHARE = 0.01
 def sources(vdd, code, case):
     """Source lines of vdd, en and the trim pins for one case, each a PWL where it moves"""
 
-    def level(high):
-        return f"{vdd if high else 0.0:g}"
-
     rise = f"pwl(0 0 {EDGE_AT:g} 0 {EDGE_AT + EDGE_SECONDS:g} {vdd:g})"
     fall = f"pwl(0 {vdd:g} {EDGE_AT:g} {vdd:g} {EDGE_AT + EDGE_SECONDS:g} 0)"
     ramp = f"pwl(0 0 {RAMP_SECONDS:g} {vdd:g})"
     trims = tsense.trim_levels(code, vdd)
-    if case == "rise":
-        lines = [f"Vvdd vdd 0 {vdd:g}", f"Ven en 0 {rise}"]
-        lines += [f"V{port} {port} 0 {value:g}" for port, value in trims.items()]
-    elif case == "fall":
-        lines = [f"Vvdd vdd 0 {vdd:g}", f"Ven en 0 {fall}"]
+    if case in ("rise", "fall"):
+        lines = [f"Vvdd vdd 0 {vdd:g}", f"Ven en 0 {rise if case == 'rise' else fall}"]
         lines += [f"V{port} {port} 0 {value:g}" for port, value in trims.items()]
     elif case == "ramp":
         lines = [f"Vvdd vdd 0 {ramp}", f"Ven en 0 {ramp}"]
@@ -139,7 +133,9 @@ def measure(header, netlist, folder, vdd):
     print(f"{NAME}: operating point at {vdd:g} V, code {CODE}", flush=True)
     isense_dc, iref_dc, _ = operating_point(header, netlist, Path(folder) / "op", vdd)
     ratio_dc = isense_dc / iref_dc
-    figures = {}
+
+    # Count a start that fails as never settled
+    figures = {"settle_us": 1e6 * STOP, "final_vs_op_pct": 100.0}
 
     # Start from en rising, and from the supply ramp with en high
     starts = []
@@ -153,13 +149,11 @@ def measure(header, netlist, folder, vdd):
         starts.append(started(times, iref, iref_dc))
         if case == "rise":
             ratios = [sense / reference if reference > 0 else 0.0 for sense, reference in zip(isense, iref)]
-            figures["settle_us"] = 1e6 * settle_seconds(times, ratios) if starts[-1] else 1e6 * STOP
+            if starts[-1]:
+                figures["settle_us"] = 1e6 * settle_seconds(times, ratios)
             figures["final_vs_op_pct"] = 100 * (ratios[-1] / ratio_dc - 1)
     figures["started"] = min(starts)
     figures["started_en"], figures["started_ramp"] = starts
-    if "settle_us" not in figures:
-        figures["settle_us"] = 1e6 * STOP
-        figures["final_vs_op_pct"] = 100.0
 
     # Switch off with en falling
     print(f"{NAME}: fall, {1e6 * STOP:g} us", flush=True)
