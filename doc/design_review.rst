@@ -830,6 +830,11 @@ The start-up bench ran at all 15 crossings, 0 and 85 °C, 1.08 and 1.32 V with `
      - low
      - None yet. The loop's gate capacitors and the divider's RC into the sensing array's gates set it. The plan keeps the tap free of a buffer.
      - settle, stretch
+   * - S10 en level
+     - A fixed en below vdd turns on the pull-ups of pg and the cascodes' gate at ff, 85 °C, so supply_change fails.
+     - medium
+     - No circuit change. The pins table asks for en from vdd.
+     - the pins table
 
 Trim bench
 ----------

@@ -40,7 +40,10 @@ Pin         Direction   Description
 =========== =========== ==================================================================
 vdd         supply      1.08 to 1.32 V
 vss         supply      ground and substrate
-en          input       high enables the sensor, low leaves leakage only
+en          input       high enables the sensor, low leaves leakage only. Drive en from logic on the sensor's own
+                        vdd. A high level below vdd turns on the pull-ups of pg and of the cascodes' gate at the
+                        fast corners when hot, so the ratio falls. With en held at a fixed level while vdd moves,
+                        the ratio change over supply fails its limit at ff, 85 °C.
 trim0 to 4  input       static trim code, trim0 the least bit, vdd-level logic
 isense      output      sense current, sourced into a readout held from 0.4 V to vdd − 0.45 V
 iref        output      reference current, same compliance as isense
